@@ -1,0 +1,13 @@
+* Leaquad output offset with the excitation off
+.include common/channel.sp
+
+.control
+set num_threads=1
+.include common/setup.ctl
+
+alterparam excitation_v = 0
+alterparam load = 1
+set reading = offset.txt
+.include common/reading.ctl
+.endc
+.end

@@ -1,0 +1,26 @@
+* Leaquad main function at typical: Randles cell before and after hybridization
+.include common/channel.sp
+
+.control
+set num_threads=1
+.include common/setup.ctl
+set tran_stop = 40u
+
+alterparam excitation_v = 0
+alterparam load = 1
+set reading = offset.txt
+.include common/reading.ctl
+
+alterparam excitation_v = 30m
+set reading = calibration.txt
+.include common/reading.ctl
+
+alterparam load = 3
+set reading = before.txt
+.include common/reading.ctl
+
+alterparam load = 4
+set reading = after.txt
+.include common/reading.ctl
+.endc
+.end

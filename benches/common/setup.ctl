@@ -1,0 +1,7 @@
+* Output format and transient settings shared by the channel benches
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+set tran_step = 2n
+set tran_stop = 30u
+set tran_max = 4n

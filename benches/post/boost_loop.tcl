@@ -1,0 +1,19 @@
+# Phase margin of each boost loop by Tian's method
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+post::check_log
+set run1 [post::table tian_run1]
+set run2 [post::table tian_run2]
+set frequency [dict get $run1 frequency]
+if {$frequency ne [dict get $run2 frequency]} {
+    error "the two probe runs have different frequency grids"
+}
+
+foreach {loop suffix} {electrode e open o replica r} {
+    set gain [measure::loop_gain_tian [measure::complex_column $run1 v(loop_a_$suffix)] \
+        [measure::complex_column $run2 i(v_tian_$suffix)]]
+    lassign [measure::phase_margin $frequency $gain] margin crossover
+    post::figure pm_deg $margin
+    post::figure pm_${loop}_deg $margin
+    post::figure crossover_${loop}_mhz [expr {$crossover / 1e6}]
+}

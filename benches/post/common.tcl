@@ -1,0 +1,90 @@
+# Shared steps of the benches' post scripts
+
+source [file join [file dirname [file normalize [info script]]] .. .. lib measure.tcl]
+
+namespace eval post {
+    # LO period of the channel benches and the cycles that make one reading
+    variable lo_period 1e-6
+    variable reading_cycles 5
+}
+
+proc post::run_folder {} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)] || ![file isdirectory $env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR does not name the run's folder"
+    }
+    return $env(SIGNOFF_DIR)
+}
+
+# A run whose operating point came from ngspice's transient fallback has loops
+# and filtered bias lines in an unknown state, so none of its figures count.
+proc post::check_log {} {
+    set path [file join [run_folder] run.log]
+    if {![file isfile $path]} {
+        error "no ngspice log at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string match -nocase "*transient op*" $text]} {
+        error "ngspice fell back to a transient operating point"
+    }
+    if {![string match "*op_el_mv = *" $text] && ![string match "*start_ok = *" $text]
+            && ![string match "*el_offset_mv = *" $text]} {
+        error "the log holds no operating-point proof"
+    }
+}
+
+proc post::table {name} {
+    measure::read_table [file join [run_folder] $name.txt]
+}
+
+# V_X, V_Y and supply current of one channel reading, each averaged over the
+# last whole LO cycles of the record
+proc post::reading {name} {
+    variable lo_period
+    variable reading_cycles
+    set table [table $name]
+    set time [dict get $table time]
+    set result [dict create]
+    foreach column {vx vy idd} {
+        if {![dict exists $table $column]} {
+            error "reading $name has no column $column"
+        }
+        dict set result $column [measure::tail_average $time [dict get $table $column] \
+            $lo_period $reading_cycles 0]
+    }
+    return $result
+}
+
+proc post::pair {reading} {
+    list [dict get $reading vx] [dict get $reading vy]
+}
+
+# Whole-cycle averages of V_X and V_Y from the start of a reading
+proc post::settling {name} {
+    variable lo_period
+    set table [table $name]
+    set time [dict get $table time]
+    set xs [measure::cycle_averages $time [dict get $table vx] $lo_period 0]
+    set ys [measure::cycle_averages $time [dict get $table vy] $lo_period 0]
+    measure::settle_cycles $xs $ys
+}
+
+# |Y| and phase errors of a calibrated reading against the load's own admittance
+proc post::admittance_errors {offset calibration load impedance} {
+    set measured [measure::admittance [pair $offset] [pair $calibration] [pair $load] 10e3]
+    lassign [measure::admittance_of $impedance] reference_ymag reference_phase
+    set ymag [dict get $measured ymag]
+    set phase [dict get $measured phase_deg]
+    dict create \
+        ymag_us [expr {$ymag * 1e6}] \
+        phase_deg $phase \
+        ymag_err_pct [expr {100.0 * ($ymag / $reference_ymag - 1.0)}] \
+        phase_err_deg [measure::wrap_deg [expr {$phase - $reference_phase}]]
+}
+
+proc post::figure {name value} {
+    measure::require_number $name $value
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,26 @@
+* Leaquad TIA compression: 3 uA against 0.3 uA peak at 1 MHz into EL
+.include common/tia.sp
+
+.param input_a=0.3u
+I_test 0 EL dc 0 sin(0 {input_a} 1meg)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save el vcm vdd x_dut.tia_out x_dut.ref x_dut.x_core.el_r x_dut.x_core.gate x_dut.x_core.gate_r
+
+op
+.include common/op_proof.ctl
+tran 1n 12u 0 2n
+let vout = v(x_dut.tia_out) - v(x_dut.ref)
+wrdata small.txt vout
+
+alterparam input_a = 3u
+reset
+tran 1n 12u 0 2n
+let vout = v(x_dut.tia_out) - v(x_dut.ref)
+wrdata large.txt vout
+.endc
+.end

@@ -1,0 +1,19 @@
+* Leaquad TIA input-referred current noise at 1 MHz, 10 kOhm noiseless source
+.include common/tia.sp
+
+* the cell's own noise is excluded, so the source resistor is noiseless
+E_buffer vcm_copy 0 VCM 0 1
+R_source EL vcm_copy 10k noisy=0
+I_test 0 EL dc 0 ac 1
+
+.control
+set num_threads=1
+op
+.include common/op_proof.ctl
+
+noise v(x_dut.tia_out, x_dut.ref) I_test lin 1 1meg 1meg
+setplot noise1
+let inoise_1meg_pa = inoise_spectrum*1e12
+echo "inoise_1meg_pa = $&inoise_1meg_pa"
+.endc
+.end

@@ -1,0 +1,106 @@
+Design review findings
+======================
+
+The plan of the channel was reviewed against the specification before any
+circuit was drawn. Each finding below was shown with a concrete failing case
+worked by hand from the SKY130 model cards. The table keeps the case, how
+serious it is, what the design does about it, and the run that shows it
+closed. A run named here is a bench in ``signoff/leaquad.toml``; "every
+corner" means the three corners of the locked limits, and "0, 27 and 85 °C"
+means each of them at those temperatures as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - M2 at 10 µA asks for gm/I_D above the weak-inversion ceiling, so at
+       85 °C gm2 falls to about 0.25 mS and Z_in reaches about 320 Ω.
+       Widening the boost bandwidth alone leaves about 52° of phase margin
+       with the cartridge removed.
+     - serious
+     - M2 runs at about 20 µA, with a PMOS source at TIA_OUT carrying what
+       R_L does not. Budgets are taken at 85 °C with the cartridge removed
+       (Z_in at most 150 Ω, phase margin at least 60°).
+     - ``tia_ac`` and ``boost_loop`` at 0, 27 and 85 °C at every corner;
+       ``boost_loop`` prints the main loop with the electrode, the main loop
+       with only the 2 pF wiring, and the replica loop.
+   * - R2
+     - At ss, 1.7 V, 0 °C with res high, 10 µA in R_L put TIA_OUT at 0.91 V
+       and the mixer tails fell into triode on every negative half-cycle,
+       so calibration (3.0 µA) and test (2.4 µA) saw different clipping.
+     - serious
+     - R_L carries about 7 µA, so TIA_OUT stays at 1.15 V or more, and the
+       mixer stack is sized over the whole TIA_OUT range.
+     - ``channel_compression`` (at most 0.1 dB at 3 µA against 0.3 µA
+       through the mixers, every corner) and ``channel_admittance`` at
+       ss_1v70_0C.
+   * - R3
+     - With LOQ lagging LOI the non-inverting TIA gives V_Y proportional to
+       −sin φ, so 10 kΩ + 22 pF (+35.9°) reads −35.9°. A resistor
+       calibration cannot undo it, and the Randles cell's 1.8° hides it.
+     - serious
+     - LOQ leads LOI by 90°, fixed in the port table and in the LO fixture.
+     - ``channel_admittance`` (capacitive load, known positive phase) at
+       every corner; the |Y| script's test with a flipped phase sign.
+   * - R4
+     - A resistor calibration removes a series Z_in exactly only for a
+       resistive load. The inductive Z_in gives +1.3 % of |Y| error at
+       222 Ω, and compression near 1 dB adds up to 5.7 % between the
+       3.0 µA calibration and the 2.4 µA test current.
+     - serious
+     - Z_in target of 150 Ω at 85 °C, TIA and channel compression held to
+       0.1 dB at 3 µA, and an admittance line in the budget.
+     - ``channel_admittance`` at every corner and over 8 mismatch samples;
+       ``channel_compression``.
+   * - R5
+     - The 2·f_LO ripple before filtering is two thirds of the DC value, so
+       point by point neither output ever stays within 0.5 % (V_Y, about
+       12 % of |V| for the Randles cell, keeps 10 % of its own value).
+     - serious
+     - ``settle_cycles`` counts LO cycles on whole-cycle averages of V_X and
+       V_Y, with the band at 0.5 % of the final sqrt(V_X² + V_Y²).
+     - ``channel_tt`` (row ``randles_settling``); the settling measurement
+       has its own known-answer test with a known ripple.
+   * - R6
+     - res_high_po rises with temperature, so res high is +12 % at 0 °C but
+       +17.5 % at 85 °C. A lock with res high only cold and res low only hot
+       missed the worst resistor at each end.
+     - minor
+     - The TIA rows run at 0, 27 and 85 °C at every corner. With R_L
+       carrying 7 µA its drop moves by only about ±80 mV.
+     - The locked TIA rows at 0, 27 and 85 °C.
+   * - R7
+     - A railed boost OTA with EL below VCM is a valid DC solution, a failed
+       operating point silently becomes a short transient one, and an ideal
+       IBIAS pushes current at VDD = 0. "Reached" had no criterion.
+     - serious
+     - ``start_ok`` is 1 only when EL is within 5 mV of VCM and each boost
+       output is 0.15 V inside its rails, for both loops, after a supply
+       ramp with IBIAS from a mirror that ramps with VDD. Every bench
+       prints its operating point and stops with an error out of window or
+       after a transient operating point.
+     - ``startup`` at 0, 27 and 85 °C at every corner; the operating-point
+       proof in every channel and TIA bench. The planted fault that swaps
+       the boost inputs is not built yet and is listed as pending.
+   * - R8
+     - Built from kit devices, the 10 kΩ + 22 pF load would read 6.8 % and
+       5.9° off at ss and 0 °C with a perfect channel.
+     - minor
+     - The electrode, calibration resistor, test load and ADC load are ideal
+       elements at nominal values, and every reference answer comes from
+       those values.
+     - The bench fixtures in ``benches/fixtures``.
+   * - R9
+     - A 4 µA-per-side OTA gives 1.6 to 1.9 pA/√Hz at 85 °C over 10 kΩ, and
+       M1's flicker noise is 2 pA/√Hz at L = 2 µm.
+     - minor
+     - About 20 µA per OTA, M1 with L of 8 µm or more, VCM decoupled at the
+       OTA inputs, and the PMOS source counted in the noise budget (target
+       3 pA/√Hz at 85 °C). The 2 pA/√Hz stretch row may stay unmet.
+     - ``tia_noise`` at 0, 27 and 85 °C at every corner.

@@ -1,0 +1,50 @@
+* bias for the TIA core and the mixers
+
+.subckt bias IBIAS VCM NB_SINK PB_SRC PB_TAIL IMIX_I IMIX_Q VDD VSS
+
+* input diode
+XMN0 IBIAS IBIAS S0 VSS sky130_fd_pr__nfet_01v8 w=18 l=8 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 ; half an M1 sink
+XRS0A S0 S0B VSS sky130_fd_pr__res_high_po w=1 l=22.4 ; two M1 degeneration units in series
+XRS0B S0B VSS VSS sky130_fd_pr__res_high_po w=1 l=22.4
+
+* PMOS master
+XMN1 PB IBIAS S1 VSS sky130_fd_pr__nfet_01v8 w=18 l=8 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 ; 10 uA, copy of the input diode
+XRS1A S1 S1B VSS sky130_fd_pr__res_high_po w=1 l=22.4
+XRS1B S1B VSS VSS sky130_fd_pr__res_high_po w=1 l=22.4
+XMP0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 ; 10 uA at 0.12 V vdsat, for TIA_OUT headroom at ff
+
+* filtered gate lines
+* NB_SINK and PB_SRC set the signal-path currents, so they get 1 MOhm and 5 pF (32 kHz).
+* The tail line only carries common-mode noise and gets 300 kOhm.
+XRF_N IBIAS NB_SINK VSS sky130_fd_pr__res_high_po w=0.35 l=1026 ; 1 MOhm
+XCF_N NB_SINK VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF
+XRF_S PB PB_SRC VSS sky130_fd_pr__res_high_po w=0.35 l=1026 ; 1 MOhm
+XCF_S VDD PB_SRC sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF
+XRF_T PB PB_TAIL VSS sky130_fd_pr__res_high_po w=0.35 l=307 ; 300 kOhm
+XCF_T VDD PB_TAIL sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF
+
+* mixer reference currents
+XMPI IMIX_I PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 ; 10 uA
+XMPQ IMIX_Q PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 ; 10 uA
+
+* VCM
+* VCM is 0.53 of a degenerated M1-type diode voltage. The divider ratio does not move
+* with the resistor corner, and VCM falls where M1 has the most headroom to spare.
+XMPV VGS_REF PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 ; 10 uA
+XMNV VGS_REF VGS_REF SV VSS sky130_fd_pr__nfet_01v8 w=18 l=8 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 ; copy of the input diode
+XRSVA SV SVB VSS sky130_fd_pr__res_high_po w=1 l=22.4
+XRSVB SVB VSS VSS sky130_fd_pr__res_high_po w=1 l=22.4
+XRV_TOP VGS_REF VCM_RAW VSS sky130_fd_pr__res_high_po w=0.35 l=192.6 ; 188 kOhm
+XRV_BOT VCM_RAW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=217.3 ; 212 kOhm, 2.2 uA through the divider
+XRF_V VCM_RAW VCM VSS sky130_fd_pr__res_high_po w=0.35 l=410 ; 400 kOhm
+XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF, keeps VCM noise off EL at 1 MHz
+
+Cw_ibias IBIAS VSS 10f ; wire estimate, 100 um
+Cw_pb PB VSS 10f ; wire estimate, 100 um
+Cw_nsink NB_SINK VSS 20f ; wire estimate, 200 um
+Cw_psrc PB_SRC VSS 20f ; wire estimate, 200 um
+Cw_ptail PB_TAIL VSS 20f ; wire estimate, 200 um
+Cw_vcm VCM VSS 20f ; wire estimate, 200 um
+Cw_imixi IMIX_I VSS 30f ; wire estimate, 300 um
+Cw_imixq IMIX_Q VSS 30f ; wire estimate, 300 um
+.ends bias

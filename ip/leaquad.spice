@@ -1,0 +1,21 @@
+* Leaquad impedance readout channel
+
+.subckt leaquad VDD VSS IBIAS EL VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN
+
+X_bias IBIAS VCM NB_SINK PB_SRC PB_TAIL IMIX_I IMIX_Q VDD VSS bias
+X_core EL VCM TIA_OUT REF_RAW VDD VSS NB_SINK PB_SRC PB_TAIL tia_core
+X_ref REF_RAW REF VSS ref_filter
+X_mixer_i TIA_OUT REF LOIP LOIN VXP VXN VDD VSS IMIX_I mixer
+X_mixer_q TIA_OUT REF LOQP LOQN VYP VYN VDD VSS IMIX_Q mixer
+
+* wire estimates between blocks
+Cw_tia_out TIA_OUT VSS 20f ; wire estimate, 200 um to both mixers
+Cw_ref REF VSS 20f ; wire estimate, 200 um to both mixers
+Cw_imix_i IMIX_I VSS 15f ; wire estimate, 150 um
+Cw_imix_q IMIX_Q VSS 15f ; wire estimate, 150 um
+Cw_bias_lines NB_SINK VSS 10f ; wire estimate, 100 um
+Cw_lo_i LOIP VSS 10f ; wire estimate, 100 um from the pads
+Cw_lo_ib LOIN VSS 10f ; wire estimate, 100 um from the pads
+Cw_lo_q LOQP VSS 10f ; wire estimate, 100 um from the pads
+Cw_lo_qb LOQN VSS 10f ; wire estimate, 100 um from the pads
+.ends leaquad

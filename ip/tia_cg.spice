@@ -1,0 +1,24 @@
+* common-gate TIA stage
+
+.subckt tia_cg EL GATE OUT VDD VSS NB_SINK PB_SRC
+
+* common-gate device
+* lvt keeps the gate about 0.55 V above EL, inside the boost output range. W is kept
+* small because Cgd couples the whole TIA_OUT swing back onto the boost output.
+XM2 OUT GATE EL VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74 ; 20 uA, gm about 0.39 mS at 85 C
+
+* sink at EL
+* The long device shows about twice the textbook thermal noise in these models, so we
+* degenerate it. That halves its noise current at the cost of 0.15 V of headroom.
+XM1 EL NB_SINK SINK VSS sky130_fd_pr__nfet_01v8 w=36 l=8 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 ; 20 uA, vdsat 0.16 to 0.21 V
+XRS SINK VSS VSS sky130_fd_pr__res_high_po w=1 l=22.4 ; 7.5 kOhm, 0.15 V drop
+
+* load and PMOS source
+XRL VDD OUT VSS sky130_fd_pr__res_high_po w=1 l=219 ; 70 kOhm, sets the transimpedance
+XMP OUT PB_SRC VDD VDD sky130_fd_pr__pfet_01v8 w=81 l=4 nf=6 ad=11.74 as=15.66 pd=82.32 ps=109.8 ; 13.5 uA, 1.35x the bias master
+
+Cw_el EL VSS 4f ; wire estimate, 40 um
+Cw_gate GATE VSS 3f ; wire estimate, 30 um
+Cw_out OUT VSS 5f ; wire estimate, 50 um
+Cw_sink SINK VSS 2f ; wire estimate, 20 um
+.ends tia_cg

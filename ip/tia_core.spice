@@ -1,0 +1,30 @@
+* main and replica TIA with their boost loops
+.include tia_cg.spice
+.include boost_ota.spice
+
+.subckt tia_core EL VCM TIA_OUT REF_RAW VDD VSS NB_SINK PB_SRC PB_TAIL
+
+* main stage
+* EL drives the inverting input, so EL going up pulls the M2 gate down and M2 takes
+* less current. That is the sense that multiplies M2's transconductance.
+XSTAGE EL GATE TIA_OUT VDD VSS NB_SINK PB_SRC tia_cg
+XBOOST VCM EL GATE VDD VSS PB_TAIL boost_ota
+
+* replica stage
+XSTAGE_R EL_R GATE_R REF_RAW VDD VSS NB_SINK PB_SRC tia_cg
+XBOOST_R VCM EL_R GATE_R VDD VSS PB_TAIL boost_ota
+
+* replica EL load
+* The replica EL gets the 2 pF of the electrode wiring and no resistor. Its loop is then
+* the main loop with the cartridge removed, which is already checked for phase margin,
+* and no DC current can flow that would shift REF_RAW away from TIA_OUT.
+XCEL_R EL_R VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
+
+* VCM decoupling at the OTA inputs
+XCVCM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
+
+Cw_el EL VSS 10f ; wire estimate, 100 um to the pad
+Cw_vcm VCM VSS 10f ; wire estimate, 100 um
+Cw_out TIA_OUT VSS 10f ; wire estimate, 100 um
+Cw_ref REF_RAW VSS 10f ; wire estimate, 100 um
+.ends tia_core

@@ -1,0 +1,315 @@
+# Known-answer tests for the benches' post scripts, on synthetic run folders
+# Sourced by tests/run.tcl, which provides the harness.
+
+set post_folder [file join $root benches post]
+
+# A channel reading: V_X and V_Y approach their final values with time
+# constant tau from the offset, with the mixers' 2 f_LO ripple on top.
+proc write_reading {folder name offset final tau idd} {
+    lassign $offset x0 y0
+    lassign $final x1 y1
+    set channel [open [file join $folder $name] w]
+    puts $channel "time vx vy idd"
+    set step 10e-9
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * $step}]
+        set approach [expr {$tau > 0 ? 1.0 - exp(-$t / $tau) : 1.0}]
+        set ripple [expr {0.02 * sin(2.0 * $::pi * 2e6 * $t)}]
+        set x [expr {$x0 + ($x1 - $x0) * $approach + $ripple}]
+        set y [expr {$y0 + ($y1 - $y0) * $approach - $ripple}]
+        puts $channel [format "%.12e %.12e %.12e %.12e" $t $x $y $idd]
+    }
+    close $channel
+}
+
+# Offset plus G * V_e * Y, with the channel's own phase rotation
+proc reading_value {offset gain admittance rotation_deg} {
+    lassign $offset x0 y0
+    lassign $admittance ymag phase_deg
+    set angle [expr {($phase_deg + $rotation_deg) * $::pi / 180.0}]
+    set magnitude [expr {$gain * 30e-3 * $ymag}]
+    list [expr {$x0 + $magnitude * cos($angle)}] [expr {$y0 + $magnitude * sin($angle)}]
+}
+
+proc run_log {folder text} {
+    set channel [open [file join $folder run.log] w]
+    puts $channel $text
+    close $channel
+}
+
+proc run_post {script folder} {
+    global post_folder env
+    set saved [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]
+    set env(SIGNOFF_DIR) $folder
+    set code [catch {exec [info nameofexecutable] [file join $post_folder $script] 2>@1} output]
+    if {$saved eq ""} {
+        unset env(SIGNOFF_DIR)
+    } else {
+        set env(SIGNOFF_DIR) $saved
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict lappend figures $name $value
+        }
+    }
+    list $code $figures $output
+}
+
+proc post_result {script folder} {
+    lassign [run_post $script $folder] code figures output
+    if {$code != 0} {
+        error "$script failed: $output"
+    }
+    return $figures
+}
+
+proc post_rejects {script folder pattern} {
+    lassign [run_post $script $folder] code figures output
+    if {$code == 0} {
+        error "$script passed on bad input"
+    }
+    if {![string match $pattern $output]} {
+        error "$script said '$output', expected '$pattern'"
+    }
+}
+
+proc scratch_folder {} {
+    set folder [file join [pwd] build tests [clock microseconds]]
+    file mkdir $folder
+    return $folder
+}
+
+# 10 kOhm + 22 pF read 1% high in |Y| and 0.5 deg high in phase
+proc admittance_folder {} {
+    set folder [scratch_folder]
+    set offset {0.004 -0.002}
+    set reference [measure::admittance_of [measure::impedance_series_rc 10e3 22e-12 1e6]]
+    lassign $reference ymag phase
+    set test [list [expr {$ymag * 1.01}] [expr {$phase + 0.5}]]
+    write_reading $folder offset.txt $offset $offset 0 168e-6
+    write_reading $folder calibration.txt $offset [reading_value $offset 25e3 {1e-4 0} 12] 2e-6 168e-6
+    write_reading $folder test_load.txt $offset [reading_value $offset 25e3 $test 12] 2e-6 168e-6
+    run_log $folder "op_el_mv = 0.1"
+    return $folder
+}
+
+test "channel_admittance post finds a known |Y| and phase error" {
+    set figures [post_result channel_admittance.tcl [admittance_folder]]
+    near [dict get $figures ymag_err_pct] 1.0 1e-3 "ymag_err_pct"
+    near [dict get $figures phase_err_deg] 0.5 1e-3 "phase_err_deg"
+    near [dict get $figures ymag_us] [expr {81.0214 * 1.01}] 2e-3 "ymag_us"
+    near [dict get $figures gain_v_per_a] 25e3 1.0 "gain_v_per_a"
+}
+
+test "channel_admittance post rejects a transient operating point" {
+    set folder [admittance_folder]
+    run_log $folder "op_el_mv = 0.1\nNote: Transient op started"
+    post_rejects channel_admittance.tcl $folder "*transient operating point*"
+}
+
+test "channel_admittance post rejects a log with no operating-point proof" {
+    set folder [admittance_folder]
+    run_log $folder "No. of Data Rows : 1"
+    post_rejects channel_admittance.tcl $folder "*operating-point proof*"
+}
+
+test "channel_admittance post rejects a missing reading" {
+    set folder [admittance_folder]
+    file delete [file join $folder test_load.txt]
+    post_rejects channel_admittance.tcl $folder "*test_load.txt*"
+}
+
+test "channel_admittance post rejects a garbled reading" {
+    set folder [admittance_folder]
+    file copy -force [file join $cases table_text.txt] [file join $folder calibration.txt]
+    post_rejects channel_admittance.tcl $folder "*not a number*"
+}
+
+# Randles cell before and after, with unequal errors and settling in each order
+proc randles_folder {before_error after_error before_tau after_tau} {
+    set folder [scratch_folder]
+    set offset {0.004 -0.002}
+    write_reading $folder offset.txt $offset $offset 0 170e-6
+    write_reading $folder calibration.txt $offset [reading_value $offset 25e3 {1e-4 0} 0] 2e-6 170e-6
+    foreach {state cdl rct error tau} [list before 1000e-12 10e9 $before_error $before_tau \
+            after 500e-12 15e9 $after_error $after_tau] {
+        lassign [measure::admittance_of [measure::impedance_randles 10e3 $cdl $rct 1e6]] ymag phase
+        lassign $error ymag_pct phase_deg
+        set admittance [list [expr {$ymag * (1.0 + $ymag_pct / 100.0)}] [expr {$phase + $phase_deg}]]
+        write_reading $folder $state.txt $offset [reading_value $offset 25e3 $admittance 0] $tau 170e-6
+    }
+    run_log $folder "op_el_mv = 0.1"
+    return $folder
+}
+
+# Closed form of the whole-cycle averages of an exponential approach: in cycle
+# k (from 0) the average is off by (tau/T) (1 - exp(-T/tau)) exp(-k T/tau) of
+# the step, and the count ends with the first cycle from which both outputs
+# stay inside 0.5% of the final magnitude.
+proc expected_settle {offset final tau} {
+    lassign $offset x0 y0
+    lassign $final x1 y1
+    set band [expr {0.005 * hypot($x1, $y1)}]
+    set shape [expr {$tau / 1e-6 * (1.0 - exp(-1e-6 / $tau))}]
+    set count 0
+    for {set k 0} {$k < 40} {incr k} {
+        set decay [expr {$shape * exp(-$k * 1e-6 / $tau)}]
+        if {abs($x1 - $x0) * $decay > $band || abs($y1 - $y0) * $decay > $band} {
+            set count [expr {$k + 2}]
+        }
+    }
+    return $count
+}
+
+test "settling closed form gives 12 cycles at tau = 2 us and 22 at 4 us" {
+    same [expected_settle {0.004 -0.002} {0.079 -0.002} 2e-6] 12 "tau 2 us"
+    same [expected_settle {0.004 -0.002} {0.079 -0.002} 4e-6] 22 "tau 4 us"
+}
+
+test "channel_tt post picks the worst of both Randles states, in both orders" {
+    set offset {0.004 -0.002}
+    foreach {before after} {{{0.5 -0.2} 2e-6} {{-1.5 0.8} 4e-6} {{-1.5 0.8} 4e-6} {{0.5 -0.2} 2e-6}} {
+        lassign $before before_error before_tau
+        lassign $after after_error after_tau
+        set figures [post_result channel_tt.tcl [randles_folder $before_error $after_error $before_tau $after_tau]]
+        near [dict get $figures randles_ymag_err_pct] 1.5 0.02 "randles_ymag_err_pct"
+        near [dict get $figures randles_phase_err_deg] 0.8 2e-3 "randles_phase_err_deg"
+        near [dict get $figures idd_ua] 170.0 1e-6 "idd_ua"
+
+        # the slower state sets the figure, whichever state it is
+        set slow_error [expr {$before_tau > $after_tau ? $before_error : $after_error}]
+        set slow_state [expr {$before_tau > $after_tau ? "before" : "after"}]
+        lassign [expr {$slow_state eq "before" ? {1000e-12 10e9} : {500e-12 15e9}}] cdl rct
+        lassign [measure::admittance_of [measure::impedance_randles 10e3 $cdl $rct 1e6]] ymag phase
+        lassign $slow_error ymag_pct phase_deg
+        set final [reading_value $offset 25e3 [list [expr {$ymag * (1.0 + $ymag_pct / 100.0)}] \
+            [expr {$phase + $phase_deg}]] 0]
+        same [dict get $figures settle_cycles] [expected_settle $offset $final 4e-6] "settle_cycles"
+        same [dict get $figures ${slow_state}_settle_cycles] [dict get $figures settle_cycles] "slow state"
+    }
+}
+
+test "channel_tt post counts settling at tau = 2 us" {
+    set figures [post_result channel_tt.tcl [randles_folder {0 0} {0 0} 2e-6 2e-6]]
+    same [dict get $figures settle_cycles] 12 "settle_cycles"
+}
+
+test "channel_tt post rejects a record too short to settle" {
+    post_rejects channel_tt.tcl [randles_folder {0 0} {0 0} 2e-6 12e-6] "*too short*"
+}
+
+test "channel_offset post reports signed offsets in mV" {
+    set folder [scratch_folder]
+    write_reading $folder offset.txt {0.0031 -0.0012} {0.0031 -0.0012} 0 170e-6
+    run_log $folder "op_el_mv = 0.1"
+    set figures [post_result channel_offset.tcl $folder]
+    near [dict get $figures vx_os_mv] 3.1 1e-6 "vx_os_mv"
+    near [dict get $figures vy_os_mv] -1.2 1e-6 "vy_os_mv"
+}
+
+test "channel_offset post rejects a missing reading" {
+    set folder [scratch_folder]
+    run_log $folder "op_el_mv = 0.1"
+    post_rejects channel_offset.tcl $folder "*offset.txt*"
+}
+
+# 1 dB less gain at 30 mV than at 3 mV
+test "channel_compression post finds a known 1 dB compression" {
+    set folder [scratch_folder]
+    set offset {0.004 -0.002}
+    set small_gain 25e3
+    set large_gain [expr {$small_gain * 10 ** (-1.0 / 20.0)}]
+    write_reading $folder offset.txt $offset $offset 0 170e-6
+    set small [reading_value $offset $small_gain {1e-4 0} 20]
+    lassign $offset x0 y0
+    lassign $small xs ys
+    set small [list [expr {$x0 + ($xs - $x0) / 10.0}] [expr {$y0 + ($ys - $y0) / 10.0}]]
+    write_reading $folder small.txt $offset $small 2e-6 170e-6
+    write_reading $folder large.txt $offset [reading_value $offset $large_gain {1e-4 0} 20] 2e-6 170e-6
+    run_log $folder "op_el_mv = 0.1"
+    set figures [post_result channel_compression.tcl $folder]
+    near [dict get $figures compression_db] 1.0 1e-3 "compression_db"
+}
+
+# TIA output tone: 0.3 uA into 72 kOhm, and 3 uA into 10% less
+proc tia_folder {large_ratio} {
+    set folder [scratch_folder]
+    foreach {name current ratio} [list small 0.3e-6 1.0 large 3e-6 $large_ratio] {
+        set channel [open [file join $folder $name.txt] w]
+        puts $channel "time vout"
+        for {set k 0} {$k <= 1200} {incr k} {
+            set t [expr {$k * 10e-9}]
+            set v [expr {0.004 + $ratio * 72e3 * $current * sin(2.0 * $::pi * 1e6 * $t + 0.3)}]
+            puts $channel [format "%.12e %.12e" $t $v]
+        }
+        close $channel
+    }
+    run_log $folder "op_el_mv = 0.1"
+    return $folder
+}
+
+test "tia_compression post finds a known compression" {
+    set figures [post_result tia_compression.tcl [tia_folder 0.9]]
+    near [dict get $figures compression_db] [expr {-20.0 * log10(0.9)}] 1e-3 "compression_db"
+    near [dict get $figures small_zt_kohm] 72.0 1e-3 "small_zt_kohm"
+}
+
+test "tia_compression post rejects a missing run" {
+    set folder [tia_folder 1.0]
+    file delete [file join $folder large.txt]
+    post_rejects tia_compression.tcl $folder "*large.txt*"
+}
+
+test "opguard rejects a missing log" {
+    post_rejects opguard.tcl [scratch_folder] "*no ngspice log*"
+}
+
+# Tian's runs for three known two-pole loops. With V(A) = 0 in run 1 the
+# method reads T from I(Vtian) = T/(1 + T) in run 2.
+proc boost_folder {loops} {
+    set folder [scratch_folder]
+    set freqs [log_grid 1e3 1e9 40]
+    set run1 [open [file join $folder tian_run1.txt] w]
+    set run2 [open [file join $folder tian_run2.txt] w]
+    puts $run1 "frequency v(loop_a_e) v(loop_a_e) v(loop_a_o) v(loop_a_o) v(loop_a_r) v(loop_a_r)"
+    puts $run2 "frequency i(v_tian_e) i(v_tian_e) i(v_tian_o) i(v_tian_o) i(v_tian_r) i(v_tian_r)"
+    set gains {}
+    foreach loop $loops {
+        lappend gains [two_pole_gain $freqs {*}$loop]
+    }
+    set k 0
+    foreach f $freqs {
+        set row1 [list $f]
+        set row2 [list $f]
+        foreach gain $gains {
+            set t [lindex $gain $k]
+            set current [measure::cdiv $t [list [expr {1.0 + [lindex $t 0]}] [lindex $t 1]]]
+            lappend row1 0.0 0.0
+            lappend row2 {*}$current
+        }
+        puts $run1 [join $row1 " "]
+        puts $run2 [join $row2 " "]
+        incr k
+    }
+    close $run1
+    close $run2
+    run_log $folder "op_el_mv = 0.1"
+    return $folder
+}
+
+test "boost_loop post finds each loop's known phase margin" {
+    set loops {{50.0 1e5 2e7} {50.0 1e5 1e7} {200.0 1e4 3e7}}
+    set figures [post_result boost_loop.tcl [boost_folder $loops]]
+    foreach loop $loops name {electrode open replica} {
+        lassign [two_pole_margin {*}$loop] expected
+        near [dict get $figures pm_${name}_deg] $expected 0.3 "pm_${name}_deg"
+    }
+    same [llength [dict get $figures pm_deg]] 3 "pm_deg count"
+}
+
+test "boost_loop post rejects a missing probe run" {
+    set folder [boost_folder {{50.0 1e5 2e7} {50.0 1e5 1e7} {200.0 1e4 3e7}}]
+    file delete [file join $folder tian_run2.txt]
+    post_rejects boost_loop.tcl $folder "*tian_run2.txt*"
+}

@@ -1,0 +1,574 @@
+#!/usr/bin/env tclsh
+# Known-answer tests for lib/measure.tcl and scripts/ymag.tcl
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib measure.tcl]
+set cases [file join $root tests cases]
+set ymag_script [file join $root scripts ymag.tcl]
+set pi [expr {acos(-1.0)}]
+set passed 0
+set failed 0
+
+# Harness
+
+proc test {name body} {
+    global passed failed
+    if {[catch {uplevel #0 $body} message]} {
+        incr failed
+        puts "FAIL $name: $message"
+    } else {
+        incr passed
+        puts "pass $name"
+    }
+}
+
+proc near {actual expected tolerance {what value}} {
+    if {![string is double -strict $actual] || abs($actual - $expected) > $tolerance} {
+        error "$what is $actual, expected $expected within $tolerance"
+    }
+}
+
+proc same {actual expected {what value}} {
+    if {$actual ne $expected} {
+        error "$what is '$actual', expected '$expected'"
+    }
+}
+
+proc fails {script {pattern *}} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no error from: $script"
+    }
+    if {![string match $pattern $message]} {
+        error "error '$message' does not match '$pattern'"
+    }
+}
+
+# Samples spaced between 0.3 and 1.7 times the step, the way a transient run spaces them
+proc jittered_times {t_start t_stop step seed} {
+    expr {srand($seed)}
+    set t $t_start
+    set times [list $t]
+    while {1} {
+        set t [expr {$t + $step * (0.3 + 1.4 * rand())}]
+        if {$t >= $t_stop} {
+            break
+        }
+        lappend times $t
+    }
+    lappend times $t_stop
+    return $times
+}
+
+proc sample {times expression} {
+    set values {}
+    foreach t $times {
+        lappend values [expr $expression]
+    }
+    return $values
+}
+
+proc ymag {args} {
+    global ymag_script
+    set errors [file tempfile error_path]
+    close $errors
+    set code [catch {exec [info nameofexecutable] $ymag_script {*}$args 2> $error_path} output options]
+    if {$code} {
+        lassign [dict get $options -errorcode] kind pid status
+        if {$kind ne "CHILDSTATUS"} {
+            file delete $error_path
+            error "ymag did not run: $output"
+        }
+        set code $status
+    }
+    set channel [open $error_path r]
+    set stderr_text [read $channel]
+    close $channel
+    file delete $error_path
+
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    list $code $figures $stderr_text
+}
+
+proc ymag_result {file} {
+    global cases
+    lassign [ymag [file join $cases $file]] code figures stderr_text
+    if {$code != 0} {
+        error "ymag exited with $code: $stderr_text"
+    }
+    return $figures
+}
+
+proc ymag_rejects {args} {
+    lassign [ymag {*}$args] code figures stderr_text
+    if {$code != 1} {
+        error "ymag exited with $code on bad input"
+    }
+    if {[dict size $figures] != 0} {
+        error "ymag printed figures on bad input"
+    }
+    if {[string trim $stderr_text] eq ""} {
+        error "ymag gave no message on stderr"
+    }
+}
+
+# Tables
+
+test "read_table transient" {
+    set table [measure::read_table [file join $cases wrdata_tran.txt]]
+    same [dict keys $table] {time v(out) v(in)} "columns"
+    same [llength [dict get $table time]] 9 "rows"
+    near [lindex [dict get $table v(in) ] 2] 0.900402123 1e-12
+    near [lindex [dict get $table time] end] 2.56e-9 1e-20
+}
+
+test "read_table complex columns" {
+    set table [measure::read_table [file join $cases wrdata_ac.txt]]
+    same [dict keys $table] {frequency real(v(out)) imag(v(out)) real(i(v1)) imag(i(v1))} "columns"
+    set response [measure::complex_column $table v(out)]
+
+    # 10k into 10p, so v(out) = 1/(1 + j f/159.155 kHz)
+    foreach f [dict get $table frequency] point $response {
+        set x [expr {2.0 * $pi * $f * 1e-7}]
+        near [lindex $point 0] [expr {1.0 / (1.0 + $x * $x)}] 1e-7 "real part at $f"
+        near [lindex $point 1] [expr {-$x / (1.0 + $x * $x)}] 1e-7 "imaginary part at $f"
+    }
+    fails {measure::complex_column $table v(in)}
+}
+
+foreach {label file pattern} {
+    "a missing file" no_such_file.txt "no such file*"
+    "an empty file" table_empty.txt "*empty"
+    "no header" table_no_header.txt "*no header*"
+    "a single row" table_one_row.txt "*fewer than two rows*"
+    "a ragged row" table_ragged.txt "*line 3 has 2 fields*"
+    "a garbled number" table_text.txt "*not a number"
+    "nan" table_nan.txt "*'nan' is not a number"
+    "a repeated scale" table_two_scales.txt "*repeats column*"
+} {
+    test "read_table rejects $label" [list fails [list measure::read_table [file join $cases $file]] $pattern]
+}
+
+# Cycle averages
+
+test "cycle_averages of a ramp under a sine" {
+    set period 1e-6
+    set times [jittered_times 0 5.3e-6 7e-9 11]
+    set values [sample $times {0.4 + 2e4 * $t + 0.3 * sin(2.0 * $::pi * 1e6 * $t + 0.7)}]
+    set averages [measure::cycle_averages $times $values $period 0.25e-6]
+    same [llength $averages] 5 "cycle count"
+
+    # A sine averages out over a whole cycle, the ramp leaves its mid-cycle value
+    set k 0
+    foreach average $averages {
+        set middle [expr {0.25e-6 + ($k + 0.5) * $period}]
+        near $average [expr {0.4 + 2e4 * $middle}] 2e-5 "cycle $k"
+        incr k
+    }
+}
+
+test "cycle_averages starts at the first sample" {
+    set times [jittered_times 2e-6 6e-6 5e-9 12]
+    set values [sample $times {($t < 3e-6) ? 1.0 : 0.2}]
+    set averages [measure::cycle_averages $times $values 1e-6]
+    same [llength $averages] 4 "cycle count"
+    near [lindex $averages 0] 1.0 5e-3 "first cycle"
+    near [lindex $averages 1] 0.2 5e-3 "second cycle"
+}
+
+test "cycle_averages rejects bad input" {
+    set times {0 1e-7 2e-7 3e-7}
+    set values {1 2 3 4}
+    fails {measure::cycle_averages {0 1e-7 1e-7 3e-7} $values 1e-7} "*not increasing*"
+    fails {measure::cycle_averages $times $values 0} "*positive*"
+    fails {measure::cycle_averages $times $values -1e-7} "*positive*"
+    fails {measure::cycle_averages $times $values 4e-7} "no whole cycle*"
+    fails {measure::cycle_averages $times $values 1e-7 -1e-7} "*before the record*"
+    fails {measure::cycle_averages $times {1 2 3} 1e-7} "*points*"
+    fails {measure::cycle_averages $times {1 2 x 4} 1e-7} "*not a number*"
+}
+
+test "tail_average takes the last whole cycles only" {
+    set period 1e-6
+    set times [jittered_times 0 8e-6 5e-9 13]
+    set values [sample $times {($t < 5e-6 ? 0.8 : -0.3) + 0.5 * sin(2.0 * $::pi * 1e6 * $t)}]
+    near [measure::tail_average $times $values $period 3 0] -0.3 2e-3 "last three cycles"
+    near [measure::tail_average $times $values $period 4 0] [expr {(0.8 - 0.9) / 4.0}] 2e-3 "last four cycles"
+}
+
+test "tail_average rejects bad input" {
+    set times [jittered_times 0 3e-6 5e-9 14]
+    set values [sample $times {1.0}]
+    fails {measure::tail_average $times $values 1e-6 4 0} "*fewer than 4*"
+    fails {measure::tail_average $times $values 1e-6 0 0} "*whole number*"
+    fails {measure::tail_average $times $values 1e-6 x 0} "*whole number*"
+}
+
+# Tones
+
+test "tone finds amplitude and phase" {
+    set times [jittered_times 0 10e-6 4e-9 21]
+    set values [sample $times {0.2 + 0.05 * sin(2.0 * $::pi * 1e6 * $t + 30.0 * $::pi / 180.0) \
+        + 0.01 * sin(2.0 * $::pi * 3e6 * $t)}]
+    lassign [measure::tone $times $values 1e6 1.37e-6 4] amplitude phase
+    near $amplitude 0.05 5e-5 "amplitude"
+    near $phase 30.0 0.05 "phase"
+
+    set values [sample $times {0.7 * sin(2.0 * $::pi * 1e6 * $t - 120.0 * $::pi / 180.0)}]
+    lassign [measure::tone $times $values 1e6 2e-6 8] amplitude phase
+    near $amplitude 0.7 7e-4 "amplitude"
+    near $phase -120.0 0.05 "phase"
+
+    set values [sample $times {cos(2.0 * $::pi * 1e6 * $t)}]
+    lassign [measure::tone $times $values 1e6 0 10] amplitude phase
+    near $amplitude 1.0 1e-3 "amplitude"
+    near $phase 90.0 0.05 "phase"
+}
+
+test "tone rejects bad input" {
+    set times [jittered_times 0 3e-6 10e-9 22]
+    set values [sample $times {sin(2.0 * $::pi * 1e6 * $t)}]
+    fails {measure::tone $times $values 1e6 0.5e-6 3} "*fewer than 3 cycles*"
+    fails {measure::tone $times $values 1e6 0 0} "*whole number*"
+    fails {measure::tone $times $values 1e6 0 1.5} "*whole number*"
+    fails {measure::tone $times $values 0 0 1} "*positive*"
+    fails {measure::tone [lreverse $times] $values 1e6 0 1} "*not increasing*"
+}
+
+# Settling
+
+proc settling_record {count tau_x tau_y} {
+    set xs {}
+    set ys {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend xs [expr {1.0 - exp(-($k + 1.0) / $tau_x)}]
+        lappend ys [expr {1.0 - exp(-($k + 1.0) / $tau_y)}]
+    }
+    list $xs $ys
+}
+
+test "settle_cycles waits for the slower output" {
+    # Band 0.005 * sqrt(2). X is inside from cycle 50, Y from cycle 100, and a band
+    # taken on |X| alone would give 106.
+    lassign [settling_record 250 10.0 20.0] xs ys
+    same [measure::settle_cycles $xs $ys] 100 "settled cycle"
+    same [measure::settle_cycles $ys $xs] 100 "settled cycle with X and Y exchanged"
+    same [measure::settle_cycles $xs $xs] 50 "settled cycle of X alone"
+}
+
+test "settle_cycles counts a late excursion" {
+    lassign [settling_record 250 10.0 20.0] xs ys
+    lset xs 150 [expr {[lindex $xs 150] + 0.008}]
+    same [measure::settle_cycles $xs $ys] 152 "settled cycle"
+    lset xs 150 [expr {[lindex $xs 150] - 0.002}]
+    same [measure::settle_cycles $xs $ys] 100 "settled cycle inside the band"
+}
+
+test "settle_cycles of a settled record is 1" {
+    set xs [lrepeat 20 0.31]
+    set ys [lrepeat 20 -0.04]
+    same [measure::settle_cycles $xs $ys] 1 "settled cycle"
+    lset ys 0 -0.03
+    same [measure::settle_cycles $xs $ys] 2 "settled cycle after one outlier"
+}
+
+test "settle_cycles at the edge of the final window" {
+    set ys [lrepeat 20 0.0]
+    set xs [lrepeat 20 1.0]
+    lset xs 13 1.1
+    same [measure::settle_cycles $xs $ys] 15 "settled cycle just before the window"
+    set xs [lrepeat 20 1.0]
+    lset xs 14 1.1
+    fails {measure::settle_cycles $xs $ys} "not settled*"
+}
+
+test "settle_cycles rejects a short or bad record" {
+    lassign [settling_record 30 10.0 20.0] xs ys
+    fails {measure::settle_cycles $xs $ys} "not settled*"
+    fails {measure::settle_cycles $xs [lrange $ys 1 end]} "*averages*"
+    fails {measure::settle_cycles [lrepeat 10 0.0] [lrepeat 10 0.0]} "*zero*"
+    fails {measure::settle_cycles {1 1 1} {0 0 0}} "*final window*"
+    fails {measure::settle_cycles $xs $ys 0} "*positive*"
+}
+
+# Admittance
+
+proc reading {offset magnitude angle_deg} {
+    global pi
+    lassign $offset ox oy
+    list [expr {$ox + $magnitude * cos($angle_deg * $pi / 180.0)}] \
+        [expr {$oy + $magnitude * sin($angle_deg * $pi / 180.0)}]
+}
+
+test "admittance of 10 kOhm + 22 pF" {
+    # 200 kV/A conversion gain, 30 mV excitation, channel phase -20 deg
+    set offset {0.0021 -0.0013}
+    set calibration [reading $offset 0.6 -20.0]
+    set load [reading $offset [expr {2e5 * 0.03 * 81.0213905e-6}] [expr {-20.0 + 35.8831642}]]
+    set result [measure::admittance $offset $calibration $load 1e4]
+    near [dict get $result ymag] 81.0213905e-6 1e-12 "ymag"
+    near [dict get $result phase_deg] 35.8831642 1e-6 "phase"
+    near [measure::conversion_gain $offset $calibration 0.03 1e4] 2e5 1e-6 "gain"
+}
+
+test "admittance phase wraps past 180 deg" {
+    set offset {0.0021 -0.0013}
+    set calibration [reading $offset 0.6 170.0]
+    set load [reading $offset 0.3 [expr {170.0 + 35.0}]]
+    near [dict get [measure::admittance $offset $calibration $load 1e4] phase_deg] 35.0 1e-9
+    set load [reading $offset 0.3 [expr {170.0 - 175.0}]]
+    near [dict get [measure::admittance $offset $calibration $load 1e4] phase_deg] -175.0 1e-9
+    set load [reading $offset 0.3 [expr {170.0 + 180.0}]]
+    near [dict get [measure::admittance $offset $calibration $load 1e4] phase_deg] 180.0 1e-9
+}
+
+test "admittance rejects bad readings" {
+    fails {measure::admittance {0 0} {0 0} {0.1 0.1} 1e4} "*equals the offset*"
+    fails {measure::admittance {0 0} {0.5} {0.1 0.1} 1e4} "*pair*"
+    fails {measure::admittance {0 0} {0.5 0} {0.1 x} 1e4} "*not a number*"
+    fails {measure::admittance {0 0} {0.5 0} {0.1 0.1} -1e4} "*positive*"
+    fails {measure::conversion_gain {0 0} {0.5 0} 0 1e4} "*positive*"
+}
+
+# Reference impedances
+
+test "series RC reference" {
+    lassign [measure::admittance_of [measure::impedance_series_rc 10e3 22e-12 1e6]] ymag phase
+    near [expr {$ymag * 1e6}] 81.02 0.005 "ymag in uS"
+    near $phase 35.88 0.005 "phase"
+}
+
+test "Randles references" {
+    lassign [measure::admittance_of [measure::impedance_randles 10e3 1000e-12 10e9 1e6]] ymag phase
+    near $phase 0.912 0.0005 "phase before hybridization"
+    near [expr {$ymag * 1e6}] 99.987 0.001 "ymag in uS before hybridization"
+    lassign [measure::admittance_of [measure::impedance_randles 10e3 500e-12 15e9 1e6]] ymag phase
+    near $phase 1.823 0.0005 "phase after hybridization"
+}
+
+test "reference impedances reject bad values" {
+    fails {measure::impedance_series_rc 10e3 0 1e6} "*positive*"
+    fails {measure::impedance_randles 10e3 1e-9 10e9 -1} "*positive*"
+    fails {measure::admittance_of {0 0}} "*zero*"
+    fails {measure::admittance_of {1}} "*pair*"
+}
+
+# Worst cases
+
+test "worst keeps the sign" {
+    same [measure::worst 2 -5] -5 "worst of 2, -5"
+    same [measure::worst -5 2] -5 "worst of -5, 2"
+    same [measure::worst 5 -2] 5 "worst of 5, -2"
+    same [measure::worst -2 5] 5 "worst of -2, 5"
+    same [measure::worst 0.1 -0.3 0.2] -0.3 "worst of three"
+}
+
+test "worst_abs" {
+    near [measure::worst_abs 2 -5] 5 0 "worst_abs of 2, -5"
+    near [measure::worst_abs -5 2] 5 0 "worst_abs of -5, 2"
+    near [measure::worst_abs 3 -1] 3 0 "worst_abs of 3, -1"
+    near [measure::worst_abs -1 3] 3 0 "worst_abs of -1, 3"
+}
+
+test "worst rejects bad values" {
+    fails {measure::worst} "*at least one*"
+    fails {measure::worst_abs} "*at least one*"
+    fails {measure::worst 1 two} "*not a number*"
+}
+
+# Loop gain
+
+proc two_pole_gain {freqs dc f1 f2} {
+    set gain {}
+    foreach f $freqs {
+        set denominator [list [expr {1.0 - $f * $f / ($f1 * $f2)}] [expr {$f / $f1 + $f / $f2}]]
+        lappend gain [measure::cdiv [list $dc 0.0] $denominator]
+    }
+    return $gain
+}
+
+proc log_grid {f_start f_stop per_decade} {
+    set count [expr {int(round(log10($f_stop / $f_start) * $per_decade))}]
+    set freqs {}
+    for {set i 0} {$i <= $count} {incr i} {
+        lappend freqs [expr {$f_start * 10.0 ** (double($i) / $per_decade)}]
+    }
+    return $freqs
+}
+
+# Crossover and margin of T0 / ((1 + jf/f1)(1 + jf/f2)), from the quadratic in f^2
+proc two_pole_margin {dc f1 f2} {
+    global pi
+    set a [expr {1.0 / ($f1 * $f1 * $f2 * $f2)}]
+    set b [expr {1.0 / ($f1 * $f1) + 1.0 / ($f2 * $f2)}]
+    set c [expr {1.0 - $dc * $dc}]
+    set crossover [expr {sqrt((-$b + sqrt($b * $b - 4.0 * $a * $c)) / (2.0 * $a))}]
+    set margin [expr {180.0 - (atan($crossover / $f1) + atan($crossover / $f2)) * 180.0 / $pi}]
+    list $margin $crossover
+}
+
+test "loop_gain_tian of a unilateral loop" {
+    # Ideal amplifier driving a high-impedance input: run 1 gives V(A) = -A/(1+A), run 2 no current
+    set expected {{40.0 -30.0} {0.5 -2.0} {-3.0 -1.0}}
+    set v_run1 {}
+    set i_run2 {}
+    foreach a $expected {
+        lassign $a re im
+        lappend v_run1 [measure::cdiv [list [expr {-$re}] [expr {-$im}]] [list [expr {1.0 + $re}] $im]]
+        lappend i_run2 {0.0 0.0}
+    }
+    foreach t [measure::loop_gain_tian $v_run1 $i_run2] a $expected {
+        near [lindex $t 0] [lindex $a 0] 1e-9 "real part"
+        near [lindex $t 1] [lindex $a 1] 1e-9 "imaginary part"
+    }
+    fails {measure::loop_gain_tian {{0 0} {0 0}} {{0 0}}} "*points*"
+}
+
+test "phase_margin of two poles" {
+    set freqs [log_grid 1e3 1e9 20]
+    lassign [measure::phase_margin $freqs [two_pole_gain $freqs 50.0 1e5 1e7]] margin crossover
+    lassign [two_pole_margin 50.0 1e5 1e7] expected_margin expected_crossover
+    near $margin $expected_margin 0.2 "phase margin"
+    near [expr {$crossover / $expected_crossover}] 1.0 0.005 "crossover ratio"
+}
+
+test "phase_margin follows the phase past -180 deg" {
+    # 1000 / (1 + jf/1k)^3 crosses 1 at 9.95 kHz with a phase of -252.8 deg
+    set freqs [log_grid 10.0 1e6 40]
+    set gain {}
+    foreach f $freqs {
+        set pole [list 1.0 [expr {$f / 1e3}]]
+        set cube [measure::cdiv [measure::cdiv [measure::cdiv {1000.0 0.0} $pole] $pole] $pole]
+        lappend gain $cube
+    }
+    lassign [measure::phase_margin $freqs $gain] margin crossover
+    near $margin [expr {180.0 - 3.0 * atan(sqrt(99.0)) * 180.0 / $pi}] 0.2 "phase margin"
+    near [expr {$crossover / (1e3 * sqrt(99.0))}] 1.0 0.005 "crossover ratio"
+}
+
+test "phase_margin rejects a loop without a crossing" {
+    set freqs [log_grid 1e3 1e9 10]
+    fails {measure::phase_margin $freqs [two_pole_gain $freqs 0.5 1e5 1e7]} "*never falls through 1*"
+    fails {measure::phase_margin [lrange $freqs 0 10] [two_pole_gain [lrange $freqs 0 10] 50.0 1e5 1e7]} \
+        "*never falls through 1*"
+    fails {measure::phase_margin $freqs [two_pole_gain $freqs -50.0 1e5 1e7]} "*positive feedback*"
+    fails {measure::phase_margin [lrange $freqs 1 end] [two_pole_gain $freqs 50.0 1e5 1e7]} "*frequencies*"
+    fails {measure::phase_margin [lreverse $freqs] [two_pole_gain $freqs 50.0 1e5 1e7]} "*not increasing*"
+}
+
+test "Tian probe in ngspice on a two-pole loop" {
+    set ngspice [auto_execok ngspice]
+    if {$ngspice eq ""} {
+        error "ngspice is not on the path"
+    }
+    set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] measure_tian_[pid]]
+    file delete -force $work
+    file mkdir $work
+    set here [pwd]
+    cd $work
+    set status [catch {
+        exec {*}$ngspice -b [file join $cases tian_two_pole.sp] > tian.log 2>@1
+        set run1 [measure::read_table tian_run1.txt]
+        set run2 [measure::read_table tian_run2.txt]
+    } message]
+    cd $here
+    file delete -force $work
+    if {$status} {
+        error "ngspice run failed: $message"
+    }
+
+    same [dict get $run1 frequency] [dict get $run2 frequency] "frequencies of the two runs"
+    set freqs [dict get $run1 frequency]
+    set gain [measure::loop_gain_tian [measure::complex_column $run1 v(loop_a)] \
+        [measure::complex_column $run2 i(vtian)]]
+
+    # Voltage injection alone would read 101 here, because the break is loaded on both sides
+    near [lindex $gain 0 0] 50.0 0.01 "T at 1 kHz"
+
+    lassign [measure::phase_margin $freqs $gain] margin crossover
+    lassign [two_pole_margin 50.0 1e5 1e7] expected_margin expected_crossover
+    near $margin $expected_margin 0.1 "phase margin"
+    near [expr {$crossover / $expected_crossover}] 1.0 0.002 "crossover ratio"
+}
+
+# Compression
+
+test "compression_db" {
+    near [measure::compression_db 1.0 0.5] 6.0206 1e-4 "halved gain"
+    near [measure::compression_db 0.5 1.0] -6.0206 1e-4 "expansion"
+    near [measure::compression_db 31.6e3 [expr {31.6e3 * 10 ** (-1 / 20.0)}]] 1.0 1e-9 "1 dB"
+}
+
+test "compression_db rejects bad gains" {
+    fails {measure::compression_db 0 1} "*positive*"
+    fails {measure::compression_db 1 -1} "*positive*"
+    fails {measure::compression_db 1 x} "*not a number*"
+}
+
+# |Y| script
+
+test "ymag known answer" {
+    set figures [ymag_result ymag_known.txt]
+    near [dict get $figures ymag_us] 81.0214 2e-4 "ymag_us"
+    near [dict get $figures phase_deg] 35.8832 2e-4 "phase_deg"
+    near [dict get $figures gain_v_per_a] 2e5 1 "gain_v_per_a"
+}
+
+test "ymag reads leading zeros as decimal" {
+    set figures [ymag_result ymag_leading_zeros.txt]
+    near [dict get $figures ymag_us] 81.0214 2e-4 "ymag_us"
+    near [dict get $figures gain_v_per_a] 2e5 1 "gain_v_per_a"
+}
+
+test "ymag with V_Y negated" {
+    set figures [ymag_result ymag_flipped.txt]
+    near [dict get $figures ymag_us] 81.0214 2e-4 "ymag_us"
+    near [dict get $figures phase_deg] -35.8832 2e-4 "phase_deg"
+}
+
+test "ymag with I and Q swapped in the load reading" {
+    set figures [ymag_result ymag_zero_phase.txt]
+    near [dict get $figures phase_deg] 35.8832 2e-4 "phase_deg"
+    set figures [ymag_result ymag_zero_phase_swapped_load.txt]
+    near [dict get $figures ymag_us] 81.0214 2e-4 "ymag_us"
+    near [dict get $figures phase_deg] [expr {90.0 - 35.8832}] 2e-4 "phase_deg"
+}
+
+test "ymag with I and Q swapped in every reading" {
+    # The calibration angle swaps too, so the calibrated phase changes sign
+    set figures [ymag_result ymag_swapped.txt]
+    near [dict get $figures ymag_us] 81.0214 2e-4 "ymag_us"
+    near [dict get $figures phase_deg] -35.8832 2e-4 "phase_deg"
+}
+
+test "ymag across the phase wrap" {
+    set figures [ymag_result ymag_wrap.txt]
+    near [dict get $figures ymag_us] 81.0214 2e-4 "ymag_us"
+    near [dict get $figures phase_deg] 35.8832 2e-4 "phase_deg"
+}
+
+foreach {label file} {
+    "a missing load line" ymag_no_load.txt
+    "a garbled number" ymag_bad_number.txt
+    "a reading with one number" ymag_one_field.txt
+    "an unknown line" ymag_unknown_key.txt
+    "a repeated line" ymag_repeated.txt
+    "a calibration equal to the offset" ymag_no_calibration_signal.txt
+    "an empty file" ymag_empty.txt
+    "a missing file" no_such_file.txt
+} {
+    test "ymag rejects $label" [list ymag_rejects [file join $cases $file]]
+}
+
+test "ymag rejects a missing argument" {
+    ymag_rejects
+}
+
+source [file join $root tests post_scripts.tcl]
+
+puts "$passed passed, $failed failed"
+exit [expr {($failed > 0 || $passed == 0) ? 1 : 0}]

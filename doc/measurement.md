@@ -1,0 +1,99 @@
+# Measurement library and |Y| script
+
+`lib/measure.tcl` turns ngspice output into the channel's figures. A bench's post script sources it, reads the files that the deck wrote with `wrdata`, and prints each figure as `name = number`. Every procedure raises a Tcl error with a plain message on bad input, so a post script that lets the error through exits non-zero and the run is void. `scripts/ymag.tcl` computes |Y| and φ from a file of calibrated readings.
+
+## Writing data from a deck
+
+A deck writes its vectors like this:
+
+```
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata outputs.txt v(vxp) v(vxn) v(vyp) v(vyn)
+```
+
+The first line of the file holds the names, scale first (`time` or `frequency`), and every following line holds one point. `wr_singlescale` must be set, because without it every vector gets its own scale column and `read_table` refuses the repeated name. We set `numdgt=12` because the default nine significant digits resolve only 1 ps at 200 µs, and two transient points closer than that would print with equal times, which the waveform procedures refuse.
+
+A complex AC vector comes out as two columns under the same name, real part first. `read_table` stores them as `real(NAME)` and `imag(NAME)`, and `complex_column` returns them as a list of `{re im}` pairs. For example, `wrdata run.txt v(out) i(v1)` after an AC run gives the columns `frequency real(v(out)) imag(v(out)) real(i(v1)) imag(i(v1))`.
+
+## Procedures
+
+All procedures are in the namespace `measure`. Times are in seconds, frequencies in hertz and angles in degrees.
+
+| Procedure | Result |
+|---|---|
+| `read_table path` | dict of column name to a list of numbers |
+| `complex_column table name` | list of `{re im}` for a complex column |
+| `cycle_averages t v period ?start?` | average of v over every whole cycle from start (default: the first sample) |
+| `tone t v freq start cycles` | `{amplitude phase}` with v ≈ A·sin(2πft + φ), over exactly `cycles` cycles from start |
+| `settle_cycles xs ys ?tolerance? ?final_count?` | cycles until the whole-cycle averages of X and Y stay in the band |
+| `admittance offset calibration load calibration_ohm` | dict with `ymag` (S) and `phase_deg` |
+| `conversion_gain offset calibration excitation_v calibration_ohm` | G in V/A |
+| `impedance_series_rc r c f`, `impedance_randles rb cdl rct f` | complex impedance `{re im}` |
+| `admittance_of z` | `{ymag phase_deg}` of 1/z |
+| `worst args`, `worst_abs args` | value of largest magnitude with its sign, and its magnitude |
+| `loop_gain_tian v_run1 i_run2` | list of complex T |
+| `phase_margin freqs gain` | `{pm_deg crossover_hz}` |
+| `compression_db gain_small gain_big` | 20·log10(gain_small/gain_big), positive for compression |
+
+Samples need not be evenly spaced. The waveform procedures integrate by the trapezoidal rule and interpolate linearly at the cycle edges, and they need strictly increasing time. A cycle edge that lies within 1e-9 of a period outside the record is taken as the record end.
+
+`settle_cycles` takes the final value of X and Y as the mean of their last `final_count` averages (5 by default) and the band as `tolerance` (0.005 by default) times the final magnitude sqrt(X² + Y²). It returns the number of cycles from the start of the list to the end of the first cycle after which every average of both outputs is inside the band, so a list that is settled from its first cycle gives 1. It fails when that cycle lies in the final window. Note that the final value follows the tail of the record, so a record that drifts by less than the band per cycle can look settled when it is too short. We run the transient for at least twice the expected settling time.
+
+`admittance` subtracts the offset from both readings. |Y| is |load| / |calibration| / R_cal and the phase is the angle of the load less the angle of the calibration, wrapped to (-180°, 180°].
+
+## Loop gain
+
+The loop is broken at one point, between node A, where the signal comes back, and node B, which drives the rest of the loop. For a boost loop broken at the OTA output, A is the OTA output and B is the M2 gate. The probe is a series voltage source and a shunt current source:
+
+```
+Vtian loop_b loop_a dc 0 ac 1
+Itian 0 loop_a dc 0 ac 0
+
+.control
+ac dec 50 1k 1g
+wrdata tian_run1.txt v(loop_a)
+alter @vtian[acmag]=0
+alter @itian[acmag]=1
+ac dec 50 1k 1g
+wrdata tian_run2.txt i(vtian)
+.endc
+```
+
+Run 1 is a voltage injection and run 2 a current injection at A. By Middlebrook's relation 1/(1+T) = 1/(1+T_v) + 1/(1+T_i), which Tian's method evaluates from the same two runs, T = (I@2 − V@1)/(1 + V@1 − I@2). Here V@1 is V(loop_a) in run 1 and I@2 is I(Vtian) in run 2, the current that ngspice reports into the positive node. The result holds with both sides of the break loaded. T is positive and real at low frequency for a negative-feedback loop, and `phase_margin` fails when the phase at the lowest frequency is beyond ±90°, which is what a reversed probe gives.
+
+A post script, which starts in the project root, then reads:
+
+```tcl
+source lib/measure.tcl
+set run1 [measure::read_table [file join $env(SIGNOFF_DIR) tian_run1.txt]]
+set run2 [measure::read_table [file join $env(SIGNOFF_DIR) tian_run2.txt]]
+set gain [measure::loop_gain_tian [measure::complex_column $run1 v(loop_a)] \
+    [measure::complex_column $run2 i(vtian)]]
+lassign [measure::phase_margin [dict get $run1 frequency] $gain] pm crossover
+puts [format "pm_deg = %.2f" $pm]
+```
+
+`phase_margin` takes the first frequency where |T| falls through 1, interpolating log|T| on log f, and returns 180° + arg T there, with the phase unwrapped from the lowest frequency. It fails when |T| never falls through 1 in the sweep.
+
+The method is described in M. Tian et al., "Striving for small-signal stability", IEEE Circuits and Devices Magazine, 2001, and the relation in R. D. Middlebrook, "Measurement of loop gain in feedback systems", International Journal of Electronics, 1975.
+
+## Readings file for ymag.tcl
+
+```
+# 10 kOhm + 22 pF at 1 MHz
+excitation_v 0.03
+calibration_ohm 10000
+offset      0.0021       -0.0013
+calibration 0.565915572  -0.206512086
+load        0.469668822   0.131741956
+```
+
+The readings are V_X and V_Y in volts, each averaged over whole LO cycles after settling. Every line must be present exactly once, and blank lines and `#` comments are allowed. The script prints `ymag_us`, `phase_deg` and `gain_v_per_a`. On a missing, repeated or garbled line it prints a message on stderr and exits with 1. Numbers are read as decimal even with a leading zero.
+
+Since the phase is taken against the calibration reading, exchanging V_X and V_Y in every reading negates the phase, the same as negating V_Y. Exchanging them in the load reading alone gives 90° − φ when the calibration reading lies on the X axis.
+
+## Tests
+
+`tclsh tests/run.tcl` runs every test, prints one line per test and ends with `N passed, M failed`. It exits non-zero when a test fails or none ran. The files that the tests read are in `tests/cases/`, among them `tian_two_pole.sp`, a loop of ideal elements that the loop-gain test runs in ngspice. That test fails when ngspice is not on the path.
