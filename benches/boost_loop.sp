@@ -1,4 +1,8 @@
 * Leaquad boost loops: loop gain of each loop, broken at its OTA output
+* The break point lies inside tia_core, so the loops are built here from its
+* stage and OTA subcircuits, with the replica's EL capacitor as tia_core has it.
+.include ../ip/tia_cg.spice
+.include ../ip/boost_ota.spice
 .include fixtures/ibias.sp
 .include fixtures/electrode.sp
 .include fixtures/excitation.sp
@@ -37,7 +41,7 @@ C_ref_o REF_O 0 1n
 X_mixer_i_o OUT_O REF_O lo_high 0 VXP_O VXN_O VDD 0 IMIX_I_O mixer
 X_mixer_q_o OUT_O REF_O lo_high 0 VYP_O VYN_O VDD 0 IMIX_Q_O mixer
 
-* replica loop, with the replica's own EL capacitor as drawn in tia_core
+* replica loop
 X_ibias_r VDD IBIAS_R ibias_source
 X_bias_r IBIAS_R VCM_R NB_SINK_R PB_SRC_R PB_TAIL_R IMIX_I_R IMIX_Q_R VDD 0 bias
 X_stage_r EL_R GATE_R OUT_R VDD 0 NB_SINK_R PB_SRC_R tia_cg

@@ -86,8 +86,9 @@ means each of them at those temperatures as well.
        prints its operating point and stops with an error out of window or
        after a transient operating point.
      - ``startup`` at 0, 27 and 85 °C at every corner; the operating-point
-       proof in every channel and TIA bench. The planted fault that swaps
-       the boost inputs is not built yet and is listed as pending.
+       proof in every channel and TIA bench; the planted fault
+       ``tests/faults/swap_boost_inputs.patch``, which ``startup`` must
+       catch.
    * - R8
      - Built from kit devices, the 10 kΩ + 22 pF load would read 6.8 % and
        5.9° off at ss and 0 °C with a perfect channel.

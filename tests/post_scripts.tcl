@@ -313,3 +313,42 @@ test "boost_loop post rejects a missing probe run" {
     file delete [file join $folder tian_run2.txt]
     post_rejects boost_loop.tcl $folder "*tian_run2.txt*"
 }
+
+# The tia_ac measurement lines run in ngspice on an ideal network
+proc tia_ac_figures {deck} {
+    global cases
+    set ngspice [auto_execok ngspice]
+    if {$ngspice eq ""} {
+        error "ngspice is not on the path"
+    }
+    set here [pwd]
+    cd $cases
+    set status [catch {exec {*}$ngspice -b $deck 2>@1} output]
+    cd $here
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    list $figures $output
+}
+
+# 70 kOhm with a 5 MHz pole: 96.732 dBOhm at 1 MHz, and -3 dB at
+# 5 MHz * sqrt(10^0.3 - 1) = 4.988 MHz
+test "tia_ac measurement finds a known transimpedance, bandwidth and input impedance" {
+    lassign [tia_ac_figures tia_ac_known.sp] figures output
+    near [dict get $figures zt_1meg_dbohm] 96.732 0.002 "zt_1meg_dbohm"
+    near [dict get $figures bw_mhz] 4.988 0.005 "bw_mhz"
+    near [dict get $figures zin_1meg_ohm] 100.0 0.01 "zin_1meg_ohm"
+}
+
+test "tia_ac measurement errors out when the bandwidth is beyond the sweep" {
+    lassign [tia_ac_figures tia_ac_no_corner.sp] figures output
+    if {![string match "*Error:*" $output]} {
+        error "no ngspice error for a missing -3 dB point"
+    }
+    if {[dict exists $figures bw_mhz] && [string is double -strict [dict get $figures bw_mhz]]} {
+        error "a bandwidth was printed: [dict get $figures bw_mhz]"
+    }
+}
