@@ -28,3 +28,15 @@ pending:
 
 clean:
 	rm -rf build
+
+# Block benches at the three corners, for design work outside CI
+BLOCK_BENCHES := tia_op ota_offset mixer_op mixer_lin mixer_offset ref_filter_ac
+BLOCK_CORNERS := tt_1v80_27C ss_1v70_0C ff_1v90_85C
+
+.PHONY: blocks
+blocks:
+	@for bench in $(BLOCK_BENCHES); do \
+	    for corner in $(BLOCK_CORNERS); do \
+	        signoff sim benches/blocks/blocks.toml $$bench --corner $$corner --schematic; \
+	    done; \
+	done

@@ -1,0 +1,25 @@
+mixer output offset, INP and INN tied to VCM, LO running
+VDD vdd 0 {vdd}
+IREF vdd iref 10u
+VCM cm 0 {vcm}
+VLOP lop_src 0 PWL(0 0 5n {vdd} 500n {vdd} 505n 0 1u 0) r=0
+VLON lon_src 0 PWL(0 {vdd} 5n 0 500n 0 505n {vdd} 1u {vdd}) r=0
+RLOP lop_src lop 50
+RLON lon_src lon 50
+XDUT cm cm lop lon outp outn vdd 0 iref mixer
+CLP outp 0 2p
+CLN outn 0 2p
+
+.control
+set num_threads=1
+save outp outn
+tran 1n 20u 0 5n
+
+* whole-cycle averages over the last two LO periods, and the two before them
+linearize
+let running = integ(v(outp) - v(outn))
+let vos_mv = 1000*(running[20000] - running[18000])/2u
+let vos_drift_mv = vos_mv - 1000*(running[18000] - running[16000])/2u
+print vos_mv vos_drift_mv
+.endc
+.end

@@ -65,6 +65,7 @@ the three planted faults, the corner crossings and the noise stretch row.
 ```
 make          # the channel at typical on 10 kOhm + 22 pF: |Y|, phase and the verdict
 make check    # the test command: measurement tests, then signoff run on each configuration
+make blocks   # block benches (TIA operating point, OTA offset, mixer, reference filter) at the three corners
 ```
 
 `make check` runs `tclsh tests/run.tcl`, prints `signoff/pending`, and runs
@@ -91,6 +92,7 @@ list, which is where the channel stands today.
 |---|---|
 | `ip/` | one subcircuit a block: tia_cg, boost_ota, tia_core, ref_filter, mixer, bias, and the top level leaquad |
 | `benches/` | one ngspice deck a bench, the shared fixtures in `benches/fixtures/`, and the post scripts that turn waveforms into figures in `benches/post/` |
+| `benches/blocks/` | block benches for design work, with their own configuration, run by `make blocks` and not by CI |
 | `lib/measure.tcl` | whole-cycle averages, tones, settling, calibrated admittance, loop gain and phase margin |
 | `scripts/ymag.tcl` | \|Y\| and phase from V_X and V_Y readings |
 | `signoff/` | the locked limits, the configuration and the pending list |

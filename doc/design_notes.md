@@ -2,7 +2,10 @@
 
 Failures met while designing the channel, each with its cause and fix. Figures
 are from the schematic with estimated wire loads, run by the bench named in
-each entry.
+each entry. The benches in `benches/` run in CI; the block benches in
+`benches/blocks/` run with `make blocks` (configuration
+`benches/blocks/blocks.toml`). A figure that describes a failure comes from an
+earlier version of the block in the same bench.
 
 ## TIA core and bias
 
@@ -23,14 +26,14 @@ ss, 1.7 V, 0 °C.
 out at 0.50 V at ss with res high, where the OTA tail has the least room, and
 at 0.41 V at ff, where M1 has the highest vdsat. VCM is now 0.53 of the voltage
 of a degenerated M1-type diode. The divider ratio does not move with the
-resistor corner, and VCM stays between 0.42 V and 0.47 V.
+resistor corner, and VCM stays between 0.42 V and 0.47 V (`tia_op`).
 
 **Systematic offset of the boost OTA.** With a plain mirror at V_GS of about
 0.7 V and the output at the M2 gate (about 1.0 V), the two halves of the pair
 saw drain voltages 0.27 V apart. EL settled 11 mV below VCM, and the 1.1 µA
 that this pushed through the 10 kΩ electrode moved TIA_OUT 80 mV off REF_RAW.
 The mirror now has 18 kΩ of degeneration, which lifts MIR to the gate voltage,
-and the systematic offset is under 0.7 mV at every corner.
+and the systematic offset is under 0.7 mV at every corner (`ota_offset`).
 
 **Input impedance and the Cgd of M2.** With M2 at W = 80 µm, Z_in at 1 MHz was
 206 Ω at ss and 85 °C against about 125 Ω predicted from the open loop. TIA_OUT
@@ -71,15 +74,16 @@ plus the full 0.29 V difference) the input device kept only 34 mV of
 vds − vdsat. The conducting quad device sets DP one V_GS below VDD, about
 0.55 V with body effect, while INP comes within 0.11 V of VDD. We doubled the
 quad to W = 16 µm (nf = 4), which lowers its V_GS by about 30 mV in weak
-inversion and leaves 68 mV of margin at that corner (DC sweep of the mixer
-alone, LO held high).
+inversion and leaves 68 mV of margin at that corner (`mixer_op`, whose DC sweep holds
+LOP high).
 
 **Load drop over 0.35 V at the ff, res-high crossing.** With 26.5 kΩ loads the
 ff, 1.9 V, 85 °C case with res and cap high dropped 0.362 V on OUTN with a
 0.21 V in-phase input, because res_high_po is about 16 % high there and the
 signal adds (2/π)·i·R_L on one side. The loads were shortened to 24 kΩ and the
 low-pass went from 20 to 22 MIM units to hold τ near 2 µs. The drop is now
-0.328 V there, and the conversion gain at typical fell from 0.406 to 0.368.
+0.328 V there (`mixer_lin` at the ff_1v90_85C_rhigh crossing), and the
+conversion gain at typical fell from 0.406 to 0.368.
 
 **LO edges.** Near each LO crossing both quad gates sit at VDD/2 and DP and DN
 fall to within 10 mV of the tail nodes for about 2.5 ns, so the input pair is
