@@ -4,11 +4,11 @@
 * tail bias
 XMB IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; same unit as the tails, 1:1
 XMT1 SP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; W/L 4 keeps vdsat near 0.14 V for ss headroom
-XMT2 SN IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMT2 SN IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; matches XMT1
 
 * input pair
 XM1 DP INP SP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; lvt leaves the tails 0.1 V of margin at ss with INP at 0.82 V
-XM2 DN INN SN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XM2 DN INN SN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; matches XM1
 XRS SP SN VSS sky130_fd_pr__res_high_po w=0.69 l=138 ; 64k against 2/gm near 10k, so 0.25 V compresses 0.03 dB or less
 
 * switching quad
@@ -16,13 +16,13 @@ XRS SP SN VSS sky130_fd_pr__res_high_po w=0.69 l=138 ; 64k against 2/gm near 10k
 * Near each LO crossing both gates sit at VDD/2, and DP and DN fall to within 10 mV of SP and SN for about
 * 2.5 ns. The input pair is in triode for that time, which costs little because the in-phase input is near zero there.
 XM3 OUTN LOP DP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; wide lvt, low V_GS keeps XM1 saturated at ff, 1.9 V
-XM4 OUTP LON DP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XM5 OUTP LOP DN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XM6 OUTN LON DN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XM4 OUTP LON DP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; matches XM3
+XM5 OUTP LOP DN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; matches XM3
+XM6 OUTN LON DN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; matches XM3
 
 * loads
 XRL1 VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=103 ; 24k, 0.24 V at 10 uA; 145 um2 for 0.3% matching
-XRL2 VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=103
+XRL2 VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=103 ; matches XRL1
 
 * output low-pass, 22 x 1.8 pF across the outputs
 * Plate orientation alternates so that each output carries half of the bottom-plate parasitic.
