@@ -69,9 +69,9 @@ make blocks   # block benches (TIA operating point, OTA offset, mixer, reference
 ```
 
 `make check` runs `tclsh tests/run.tcl`, prints `signoff/pending`, and runs
-`signoff run` whole on every configuration in `signoff/`. A whole run took
-50 s of wall time on this 8-core machine (4 min 40 s of CPU), and `.ci/run`
-adds the package installation.
+`signoff run` whole on every configuration in `signoff/`. On this 8-core
+machine `make check` took 54 s of wall time (5 min 18 s of CPU), and the whole
+`.ci/run` on a fresh clone took 58 s.
 
 ## Tools
 
