@@ -38,10 +38,14 @@ proc run_log {folder text} {
 }
 
 proc run_post {script folder} {
+    run_post_args $script $folder
+}
+
+proc run_post_args {script folder args} {
     global post_folder env
     set saved [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]
     set env(SIGNOFF_DIR) $folder
-    set code [catch {exec [info nameofexecutable] [file join $post_folder $script] 2>@1} output]
+    set code [catch {exec [info nameofexecutable] [file join $post_folder $script] {*}$args 2>@1} output]
     if {$saved eq ""} {
         unset env(SIGNOFF_DIR)
     } else {
@@ -323,7 +327,7 @@ proc tia_ac_figures {deck} {
     }
     set here [pwd]
     cd $cases
-    set status [catch {exec {*}$ngspice -b $deck 2>@1} output]
+    catch {exec {*}$ngspice -b $deck 2>@1} output
     cd $here
     set figures [dict create]
     foreach line [split $output \n] {
@@ -351,4 +355,93 @@ test "tia_ac measurement errors out when the bandwidth is beyond the sweep" {
     if {[dict exists $figures bw_mhz] && [string is double -strict [dict get $figures bw_mhz]]} {
         error "a bandwidth was printed: [dict get $figures bw_mhz]"
     }
+}
+
+# Mixer block bench: gains 0.37 with 0.05 dB of compression (0.1 dB with the
+# DC shift up, 0.02 dB down), every cell settling from zero with tau = 2 us
+proc write_columns {folder name columns duration expressions} {
+    set channel [open [file join $folder $name] w]
+    puts $channel "time $columns"
+    for {set k 0} {$k <= int($duration / 10e-9)} {incr k} {
+        set t [expr {$k * 10e-9}]
+        set settle [expr {1.0 - exp(-$t / 2e-6)}]
+        set ripple [expr {0.01 * sin(2.0 * $::pi * 2e6 * $t)}]
+        set row [list [format %.12e $t]]
+        foreach expression $expressions {
+            lappend row [format %.12e [expr $expression]]
+        }
+        puts $channel [join $row " "]
+    }
+    close $channel
+}
+
+proc mixer_lin_folder {} {
+    set folder [scratch_folder]
+    set small {0.021 * 0.37}
+    set columns "supply small_amplitude large_amplitude idle small large idle_up small_up large_up\
+        idle_down small_down large_down large_p large_n large_up_n large_down_n"
+    set expressions [list 1.8 0.021 0.21 \
+        0.0 "$small * \$settle + \$ripple" "0.21 * 0.37 * 10 ** (-0.05 / 20.0) * \$settle + \$ripple" \
+        0.001 "0.001 + $small * \$settle" "0.001 + 0.21 * 0.37 * 10 ** (-0.1 / 20.0) * \$settle" \
+        -0.001 "-0.001 + $small * \$settle" "-0.001 + 0.21 * 0.37 * 10 ** (-0.02 / 20.0) * \$settle" \
+        1.58 1.55 1.50 1.52]
+    write_columns $folder mixer_lin.txt $columns 26e-6 $expressions
+    run_log $folder "outp_idle_v = 1.56"
+    return $folder
+}
+
+# 0.7869 exp(-k / 2) of the step falls inside 0.5% from cycle k = 11: 12 cycles
+test "mixer_lin post finds known gains, compression, load drop and settling" {
+    set figures [post_result mixer_lin.tcl [mixer_lin_folder]]
+    near [dict get $figures gain_small] 0.37 1e-5 "gain_small"
+    near [dict get $figures compression_db] 0.05 1e-4 "compression_db"
+    near [dict get $figures compression_up_db] 0.1 1e-4 "compression_up_db"
+    near [dict get $figures compression_down_db] 0.02 1e-4 "compression_down_db"
+    near [dict get $figures load_drop_max_v] 0.30 1e-6 "load_drop_max_v"
+    same [dict get $figures settle_cycles] 12 "settle_cycles"
+}
+
+test "mixer_lin post rejects a log with no output level" {
+    set folder [mixer_lin_folder]
+    run_log $folder "No. of Data Rows : 1"
+    post_rejects mixer_lin.tcl $folder "*outp_idle_v*"
+}
+
+test "mixer_lin post rejects a missing column" {
+    set folder [mixer_lin_folder]
+    write_columns $folder mixer_lin.txt "supply small" 26e-6 {1.8 0.0}
+    post_rejects mixer_lin.tcl $folder "*"
+}
+
+# 2.0 mV until 18 us and 2.1 mV after: offset 2.1 mV, drift 0.1 mV (less the
+# quarter percent that the one sample across the step takes off)
+proc mixer_offset_folder {} {
+    set folder [scratch_folder]
+    write_columns $folder mixer_offset.txt offset 20e-6 [list {($t < 18e-6 ? 2.0e-3 : 2.1e-3) + $ripple}]
+    run_log $folder "outp_v = 1.56"
+    return $folder
+}
+
+test "mixer_offset post finds a known offset and drift" {
+    set figures [post_result mixer_offset.tcl [mixer_offset_folder]]
+    near [dict get $figures vos_mv] 2.1 1e-4 "vos_mv"
+    near [dict get $figures vos_drift_mv] 0.1 1e-3 "vos_drift_mv"
+}
+
+test "mixer_offset post rejects a garbled record" {
+    set folder [mixer_offset_folder]
+    file copy -force [file join $cases table_text.txt] [file join $folder mixer_offset.txt]
+    post_rejects mixer_offset.tcl $folder "*not a number*"
+}
+
+test "opguard takes a bench's own proof figure and rejects its absence" {
+    set folder [scratch_folder]
+    run_log $folder "ref_v = 1.33"
+    lassign [run_post_args opguard.tcl $folder ref_v] code
+    same $code 0 "exit with the proof"
+    lassign [run_post_args opguard.tcl $folder idd_ua] code
+    same [expr {$code != 0}] 1 "exit without the proof"
+    run_log $folder "ref_v = "
+    lassign [run_post_args opguard.tcl $folder ref_v] code
+    same [expr {$code != 0}] 1 "exit with an empty proof"
 }

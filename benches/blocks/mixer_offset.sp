@@ -12,14 +12,17 @@ CLN outn 0 2p
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
 save outp outn
-tran 1n 20u 0 5n
 
-* whole-cycle averages over the last two LO periods, and the two before them
-linearize
-let running = integ(v(outp) - v(outn))
-let vos_mv = 1000*(running[20000] - running[18000])/2u
-let vos_drift_mv = vos_mv - 1000*(running[18000] - running[16000])/2u
-print vos_mv vos_drift_mv
+op
+let outp_v = v(outp)
+echo "outp_v = $&outp_v"
+
+tran 1n 20u 0 5n
+let offset = v(outp) - v(outn)
+wrdata mixer_offset.txt offset
 .endc
 .end

@@ -18,7 +18,9 @@ proc post::run_folder {} {
 
 # A run whose operating point came from ngspice's transient fallback has loops
 # and filtered bias lines in an unknown state, so none of its figures count.
-proc post::check_log {} {
+# The proof is the name of a figure that the deck prints from its operating
+# point (EL - VCM for the TIA and channel benches).
+proc post::check_log {{proofs {op_el_mv start_ok el_offset_mv}}} {
     set path [file join [run_folder] run.log]
     if {![file isfile $path]} {
         error "no ngspice log at $path"
@@ -29,10 +31,12 @@ proc post::check_log {} {
     if {[string match -nocase "*transient op*" $text]} {
         error "ngspice fell back to a transient operating point"
     }
-    if {![string match "*op_el_mv = *" $text] && ![string match "*start_ok = *" $text]
-            && ![string match "*el_offset_mv = *" $text]} {
-        error "the log holds no operating-point proof"
+    foreach proof $proofs {
+        if {[regexp -line "^$proof\\s*=\\s*\\S" $text]} {
+            return
+        }
     }
+    error "the log holds no operating-point proof ([join $proofs {, }])"
 }
 
 proc post::table {name} {

@@ -4,8 +4,9 @@ Failures met while designing the channel, each with its cause and fix. Figures
 are from the schematic with estimated wire loads, run by the bench named in
 each entry. The benches in `benches/` run in CI; the block benches in
 `benches/blocks/` run with `make blocks` (configuration
-`benches/blocks/blocks.toml`). A figure that describes a failure comes from an
-earlier version of the block in the same bench.
+`benches/blocks/blocks.toml`), and their transient figures go through the
+same tested measurement library as the channel benches. A figure that describes
+a failure comes from an earlier version of the block in the same bench.
 
 ## TIA core and bias
 
