@@ -70,8 +70,8 @@ make blocks   # block benches (TIA operating point, OTA offset, mixer, reference
 
 `make check` runs `tclsh tests/run.tcl`, prints `signoff/pending`, and runs
 `signoff run` whole on every configuration in `signoff/`. On this 8-core
-machine `make check` took 54 s of wall time (5 min 18 s of CPU), and the whole
-`.ci/run` on a fresh clone took 58 s.
+machine `make check` took 49 s of wall time (4 min 45 s of CPU), and the whole
+`.ci/run` on a fresh clone took 52 s.
 
 ## Tools
 
