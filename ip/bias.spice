@@ -4,13 +4,13 @@
 
 * input diode
 XMN0 IBIAS IBIAS S0 VSS sky130_fd_pr__nfet_01v8 w=18 l=8 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 ; half an M1 sink
-XRS0A S0 S0B VSS sky130_fd_pr__res_high_po w=1 l=22.4 ; two M1 degeneration units in series
-XRS0B S0B VSS VSS sky130_fd_pr__res_high_po w=1 l=22.4
+XRS0A S0 S0B VSS sky130_fd_pr__res_high_po w=1.41 l=32 ; two M1 degeneration units in series
+XRS0B S0B VSS VSS sky130_fd_pr__res_high_po w=1.41 l=32
 
 * PMOS master
 XMN1 PB IBIAS S1 VSS sky130_fd_pr__nfet_01v8 w=18 l=8 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 ; 10 uA, copy of the input diode
-XRS1A S1 S1B VSS sky130_fd_pr__res_high_po w=1 l=22.4
-XRS1B S1B VSS VSS sky130_fd_pr__res_high_po w=1 l=22.4
+XRS1A S1 S1B VSS sky130_fd_pr__res_high_po w=1.41 l=32
+XRS1B S1B VSS VSS sky130_fd_pr__res_high_po w=1.41 l=32
 XMP0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 ; 10 uA at 0.12 V vdsat, for TIA_OUT headroom at ff
 
 * filtered gate lines
@@ -32,8 +32,8 @@ XMPQ IMIX_Q PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=6
 * with the resistor corner, and VCM falls where M1 has the most headroom to spare.
 XMPV VGS_REF PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 ; 10 uA
 XMNV VGS_REF VGS_REF SV VSS sky130_fd_pr__nfet_01v8 w=18 l=8 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 ; copy of the input diode
-XRSVA SV SVB VSS sky130_fd_pr__res_high_po w=1 l=22.4
-XRSVB SVB VSS VSS sky130_fd_pr__res_high_po w=1 l=22.4
+XRSVA SV SVB VSS sky130_fd_pr__res_high_po w=1.41 l=32
+XRSVB SVB VSS VSS sky130_fd_pr__res_high_po w=1.41 l=32
 XRV_TOP VGS_REF VCM_RAW VSS sky130_fd_pr__res_high_po w=0.35 l=192.6 ; 188 kOhm
 XRV_BOT VCM_RAW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=217.3 ; 212 kOhm, 2.2 uA through the divider
 XRF_V VCM_RAW VCM VSS sky130_fd_pr__res_high_po w=0.35 l=410 ; 400 kOhm

@@ -15,15 +15,15 @@ XMB OUT INN TAIL TAIL sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=13.92 as=16.24
 * The degeneration lifts MIR to the M2 gate voltage, so both halves of the pair see the
 * same drain voltage and the systematic offset stays under 1 mV. It also cuts the
 * mirror noise. A larger mirror moves its pole close to the loop crossover.
-XMC MIR MIR SC VSS sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; small, keeps the mirror pole above 40 MHz
-XMD OUT MIR SD VSS sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; small, keeps the mirror pole above 40 MHz
-XRC SC VSS VSS sky130_fd_pr__res_high_po w=1 l=55.5 ; 18 kOhm, 0.18 V
-XRD SD VSS VSS sky130_fd_pr__res_high_po w=1 l=55.5 ; 18 kOhm, 0.18 V
+XMC MIR MIR SC VSS sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; small, keeps the mirror pole above 40 MHz
+XMD OUT MIR SD VSS sky130_fd_pr__nfet_01v8 w=3 l=1.5 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16 ; small, keeps the mirror pole above 40 MHz
+XRC SC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=78.7 ; 18.4 kOhm, 0.18 V
+XRD SD VSS VSS sky130_fd_pr__res_high_po w=1.41 l=78.7 ; 18.4 kOhm, 0.18 V
 
 * compensation
 * The series resistor puts a zero near the EL pole (about 24 MHz), which buys back the
 * phase that the higher crossover costs with the cartridge removed.
-XRZ OUT CZ VSS sky130_fd_pr__res_high_po w=1 l=43 ; 14 kOhm
+XRZ OUT CZ VSS sky130_fd_pr__res_high_po w=1.41 l=61.1 ; 14.3 kOhm
 XCC CZ VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.48 pF, boost gain about 30 at 1 MHz
 
 Cw_tail TAIL VSS 3f ; wire estimate, 30 um

@@ -10,12 +10,12 @@ XM2 OUT GATE EL VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 nf=4 ad=4.06 as=6.09
 * sink at EL
 * The long device shows about twice the textbook thermal noise in these models, so we
 * degenerate it. That halves its noise current at the cost of 0.15 V of headroom.
-XM1 EL NB_SINK SINK VSS sky130_fd_pr__nfet_01v8 w=36 l=8 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 ; 20 uA, vdsat 0.16 to 0.21 V
-XRS SINK VSS VSS sky130_fd_pr__res_high_po w=1 l=22.4 ; 7.5 kOhm, 0.15 V drop
+XM1 EL NB_SINK SINK VSS sky130_fd_pr__nfet_01v8 w=36 l=8 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 ; 4 units of the bias diode's 9 um finger, 20 uA
+XRS SINK VSS VSS sky130_fd_pr__res_high_po w=1.41 l=32 ; 7.6 kOhm, 0.15 V drop, the bias block's degeneration unit
 
 * load and PMOS source
-XRL VDD OUT VSS sky130_fd_pr__res_high_po w=1 l=219 ; 70 kOhm, sets the transimpedance
-XMP OUT PB_SRC VDD VDD sky130_fd_pr__pfet_01v8 w=81 l=4 nf=6 ad=11.74 as=15.66 pd=82.32 ps=109.8 ; 13.5 uA, 1.35x the bias master
+XRL VDD OUT VSS sky130_fd_pr__res_high_po w=1.41 l=309.3 ; 71.5 kOhm, sets the transimpedance
+XMP OUT PB_SRC VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; 8 units of the master's 10 um finger, 13.3 uA
 
 Cw_el EL VSS 4f ; wire estimate, 40 um
 Cw_gate GATE VSS 3f ; wire estimate, 30 um
