@@ -19,14 +19,14 @@ X_electrode DRIVE EL randles_before
 
 .control
 set num_threads=1
-save el vcm vdd x_dut.x_core.el_r x_dut.x_core.gate x_dut.x_core.gate_r
+save el vcm vdd x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r
 tran 10n 80u 0 20n uic
 
 meas tran el_v find v(el) at=80u
-meas tran replica_v find v(x_dut.x_core.el_r) at=80u
+meas tran replica_v find v(x_dut.x_channel.x_core.el_r) at=80u
 meas tran vcm_v find v(vcm) at=80u
-meas tran boost_main_v find v(x_dut.x_core.gate) at=80u
-meas tran boost_replica_v find v(x_dut.x_core.gate_r) at=80u
+meas tran boost_main_v find v(x_dut.gate) at=80u
+meas tran boost_replica_v find v(x_dut.gate_r) at=80u
 meas tran supply_v find v(vdd) at=80u
 let el_offset_mv = 1000*(el_v - vcm_v)
 let replica_offset_mv = 1000*(replica_v - vcm_v)

@@ -5,7 +5,7 @@ I_test 0 EL dc 0 ac 1
 
 .control
 set num_threads=1
-save el vcm vdd x_dut.tia_out x_dut.ref x_dut.x_core.el_r x_dut.x_core.gate x_dut.x_core.gate_r
+save el vcm vdd x_dut.x_channel.tia_out x_dut.x_channel.ref x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r
 op
 .include common/op_proof.ctl
 

@@ -9,18 +9,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save el vcm vdd x_dut.tia_out x_dut.ref x_dut.x_core.el_r x_dut.x_core.gate x_dut.x_core.gate_r
+save el vcm vdd x_dut.x_channel.tia_out x_dut.x_channel.ref x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r
 
 op
 .include common/op_proof.ctl
 tran 1n 12u 0 2n
-let vout = v(x_dut.tia_out) - v(x_dut.ref)
+let vout = v(x_dut.x_channel.tia_out) - v(x_dut.x_channel.ref)
 wrdata small.txt vout
 
 alterparam input_a = 3u
 reset
 tran 1n 12u 0 2n
-let vout = v(x_dut.tia_out) - v(x_dut.ref)
+let vout = v(x_dut.x_channel.tia_out) - v(x_dut.x_channel.ref)
 wrdata large.txt vout
 .endc
 .end

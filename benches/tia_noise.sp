@@ -11,7 +11,7 @@ set num_threads=1
 op
 .include common/op_proof.ctl
 
-noise v(x_dut.tia_out, x_dut.ref) I_test lin 1 1meg 1meg
+noise v(x_dut.x_channel.tia_out, x_dut.x_channel.ref) I_test lin 1 1meg 1meg
 setplot noise1
 let inoise_1meg_pa = inoise_spectrum*1e12
 echo "inoise_1meg_pa = $&inoise_1meg_pa"

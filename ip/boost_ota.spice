@@ -21,10 +21,10 @@ XRC SC VSS VSS sky130_fd_pr__res_high_po w=1.41 l=78.7 ; 18.4 kOhm, 0.18 V
 XRD SD VSS VSS sky130_fd_pr__res_high_po w=1.41 l=78.7 ; 18.4 kOhm, 0.18 V
 
 * compensation
-* The series resistor puts a zero near the EL pole (about 24 MHz), which buys back the
-* phase that the higher crossover costs with the cartridge removed.
-XRZ OUT CZ VSS sky130_fd_pr__res_high_po w=1.41 l=61.1 ; 14.3 kOhm
-XCC CZ VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.48 pF, boost gain about 30 at 1 MHz
+* The zero sits at about 16 MHz, below the EL pole that a pad and ESD add with the
+* cartridge removed (about 17 MHz with 4 pF at EL), so that loop keeps 60 degrees.
+XRZ OUT CZ VSS sky130_fd_pr__res_high_po w=1.41 l=72 ; 16.9 kOhm
+XCC CZ VSS sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1 ; 0.6 pF, boost gain about 25 at 1 MHz
 
 Cw_tail TAIL VSS 3f ; wire estimate, 30 um
 Cw_mir MIR VSS 3f ; wire estimate, 30 um

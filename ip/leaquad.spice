@@ -1,10 +1,17 @@
 * Leaquad impedance readout channel
+.include tia_core.spice
 
 .subckt leaquad VDD VSS IBIAS EL VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN
+X_channel VDD VSS IBIAS EL VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE GATE GATE_R GATE_R leaquad_loops
+.ends leaquad
+
+* The channel with both boost loops open at the M2 gates, so that the loop
+* bench can break them. leaquad above joins each gate to its OTA output.
+.subckt leaquad_loops VDD VSS IBIAS EL VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE BOOST GATE_R BOOST_R
 
 X_bias IBIAS VCM NB_SINK PB_SRC PB_TAIL IMIX_I IMIX_Q VDD VSS bias
-X_core EL VCM TIA_OUT REF_RAW VDD VSS NB_SINK PB_SRC PB_TAIL tia_core
-X_ref REF_RAW REF VSS ref_filter
+X_core EL VCM TIA_OUT REF_RAW VDD VSS NB_SINK PB_SRC PB_TAIL GATE BOOST GATE_R BOOST_R tia_core
+X_ref REF_RAW REF VDD VSS ref_filter
 X_mixer_i TIA_OUT REF LOIP LOIN VXP VXN VDD VSS IMIX_I mixer
 X_mixer_q TIA_OUT REF LOQP LOQN VYP VYN VDD VSS IMIX_Q mixer
 
@@ -18,4 +25,4 @@ Cw_lo_i LOIP VSS 10f ; wire estimate, 100 um from the pads
 Cw_lo_ib LOIN VSS 10f ; wire estimate, 100 um from the pads
 Cw_lo_q LOQP VSS 10f ; wire estimate, 100 um from the pads
 Cw_lo_qb LOQN VSS 10f ; wire estimate, 100 um from the pads
-.ends leaquad
+.ends leaquad_loops

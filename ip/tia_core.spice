@@ -2,17 +2,20 @@
 .include tia_cg.spice
 .include boost_ota.spice
 
-.subckt tia_core EL VCM TIA_OUT REF_RAW VDD VSS NB_SINK PB_SRC PB_TAIL
+* Each boost loop leaves tia_core open between the OTA output (BOOST) and the
+* M2 gate (GATE), both ports of the drawn leaves. The channel joins them, and
+* the loop bench puts its probe there.
+.subckt tia_core EL VCM TIA_OUT REF_RAW VDD VSS NB_SINK PB_SRC PB_TAIL GATE BOOST GATE_R BOOST_R
 
 * main stage
 * EL drives the inverting input, so EL going up pulls the M2 gate down and M2 takes
 * less current. That is the sense that multiplies M2's transconductance.
 XSTAGE EL GATE TIA_OUT VDD VSS NB_SINK PB_SRC tia_cg
-XBOOST VCM EL GATE VDD VSS PB_TAIL boost_ota
+XBOOST VCM EL BOOST VDD VSS PB_TAIL boost_ota
 
 * replica stage
 XSTAGE_R EL_R GATE_R REF_RAW VDD VSS NB_SINK PB_SRC tia_cg
-XBOOST_R VCM EL_R GATE_R VDD VSS PB_TAIL boost_ota
+XBOOST_R VCM EL_R BOOST_R VDD VSS PB_TAIL boost_ota
 
 * replica EL load
 * The replica EL gets the 2 pF of the electrode wiring and no resistor. Its loop is then
@@ -23,8 +26,12 @@ XCEL_R EL_R VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
 * VCM decoupling at the OTA inputs
 XCVCM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
 
-Cw_el EL VSS 10f ; wire estimate, 100 um to the pad
-Cw_vcm VCM VSS 10f ; wire estimate, 100 um
-Cw_out TIA_OUT VSS 10f ; wire estimate, 100 um
-Cw_ref REF_RAW VSS 10f ; wire estimate, 100 um
+* wire estimates between the leaves
+Cw_el EL VSS 10f ; 100 um to the pad
+Cw_vcm VCM VSS 10f ; 100 um
+Cw_out TIA_OUT VSS 10f ; 100 um
+Cw_ref REF_RAW VSS 10f ; 100 um
+Cw_gate BOOST VSS 3f ; 30 um
+Cw_gate_r BOOST_R VSS 3f ; 30 um
+Cw_el_r EL_R VSS 3f ; 30 um
 .ends tia_core

@@ -3,7 +3,7 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 IBIAS vdd ibias 10u
 XBIAS ibias vcm nb_sink pb_src pb_tail imix_i imix_q vdd vss bias
-XCORE el vcm tia_out ref_raw vdd vss nb_sink pb_src pb_tail tia_core
+XCORE el vcm tia_out ref_raw vdd vss nb_sink pb_src pb_tail gate gate gate_r gate_r tia_core
 VMI imix_i 0 0.7
 VMQ imix_q 0 0.7
 CEL el 0 2p
@@ -15,7 +15,7 @@ set num_threads=1
 op
 let os_main = 1000*(v(el)-v(vcm))
 let os_replica = 1000*(v(xcore.el_r)-v(vcm))
-let gate = v(xcore.gate)
+let gate = v(gate)
 echo "os_main_mv = $&os_main"
 echo "os_replica_mv = $&os_replica"
 echo "gate_v = $&gate"

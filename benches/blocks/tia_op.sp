@@ -3,7 +3,7 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 IBIAS vdd ibias 10u
 XBIAS ibias vcm nb_sink pb_src pb_tail imix_i imix_q vdd vss bias
-XCORE el vcm tia_out ref_raw vdd vss nb_sink pb_src pb_tail tia_core
+XCORE el vcm tia_out ref_raw vdd vss nb_sink pb_src pb_tail gate gate gate_r gate_r tia_core
 VMI imix_i 0 0.7
 VMQ imix_q 0 0.7
 
@@ -26,7 +26,7 @@ let replica_vcm_mv = 1000*(v(xcore.el_r)-v(vcm))
 echo "el_vcm_mv = $&el_vcm_mv"
 echo "replica_vcm_mv = $&replica_vcm_mv"
 echo "vcm_v = $&v(vcm)"
-echo "gate_v = $&v(xcore.gate)"
+echo "gate_v = $&v(gate)"
 echo "tia_out_v = $&v(tia_out)"
 echo "ref_raw_v = $&v(ref_raw)"
 

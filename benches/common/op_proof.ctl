@@ -1,9 +1,9 @@
 * Operating point proof for benches around the whole channel
 let op_el_mv = 1000*(v(el) - v(vcm))
-let op_replica_mv = 1000*(v(x_dut.x_core.el_r) - v(vcm))
-let op_boost_main_v = v(x_dut.x_core.gate)
-let op_boost_replica_v = v(x_dut.x_core.gate_r)
-let op_tia_out_v = v(x_dut.tia_out)
+let op_replica_mv = 1000*(v(x_dut.x_channel.x_core.el_r) - v(vcm))
+let op_boost_main_v = v(x_dut.gate)
+let op_boost_replica_v = v(x_dut.gate_r)
+let op_tia_out_v = v(x_dut.x_channel.tia_out)
 let op_vcm_v = v(vcm)
 echo "op_el_mv = $&op_el_mv"
 echo "op_replica_mv = $&op_replica_mv"

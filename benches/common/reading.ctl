@@ -1,6 +1,6 @@
 * One channel reading: transient from a fresh operating point, outputs to the file $reading
 reset
-save el vcm vdd x_dut.tia_out x_dut.x_core.el_r x_dut.x_core.gate x_dut.x_core.gate_r vxp vxn vyp vyn v_supply#branch
+save el vcm vdd x_dut.x_channel.tia_out x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r vxp vxn vyp vyn v_supply#branch
 op
 .include op_proof.ctl
 tran $tran_step $tran_stop 0 $tran_max

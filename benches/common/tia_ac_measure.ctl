@@ -1,5 +1,5 @@
 * Transimpedance, bandwidth and input impedance from an AC run with 1 A into EL
-let zt_db = db(v(x_dut.tia_out) - v(x_dut.ref))
+let zt_db = db(v(x_dut.x_channel.tia_out) - v(x_dut.x_channel.ref))
 let zin = mag(v(el))
 meas ac zt_1meg_dbohm find zt_db at=1meg
 meas ac zt_low_dbohm find zt_db at=10k

@@ -9,11 +9,14 @@ if {$frequency ne [dict get $run2 frequency]} {
     error "the two probe runs have different frequency grids"
 }
 
-foreach {loop suffix} {electrode e open o replica r} {
-    set gain [measure::loop_gain_tian [measure::complex_column $run1 v(loop_a_$suffix)] \
+# pm_deg holds the loops of the specification's row, the pad case has a row of its own
+foreach {loop suffix} {electrode e open o pad p replica r} {
+    set gain [measure::loop_gain_tian [measure::complex_column $run1 v(a_$suffix)] \
         [measure::complex_column $run2 i(v_tian_$suffix)]]
     lassign [measure::phase_margin $frequency $gain] margin crossover
-    post::figure pm_deg $margin
+    if {$loop ne "pad"} {
+        post::figure pm_deg $margin
+    }
     post::figure pm_${loop}_deg $margin
     post::figure crossover_${loop}_mhz [expr {$crossover / 1e6}]
 }

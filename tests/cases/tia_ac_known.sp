@@ -1,11 +1,16 @@
 * Known answer for the tia_ac measurement: 100 Ohm input, 70 kOhm with a 5 MHz pole
 .subckt ideal_tia EL
+X_channel EL ideal_stage
+.ends ideal_tia
+
+* the channel's nets sit one level down, as in leaquad
+.subckt ideal_stage EL
 R_in EL 0 100
 E_gain raw 0 EL 0 700
 R_pole raw tia_out 1k
 C_pole tia_out 0 {1/(2*3.14159265358979*1k*5meg)}
 R_ref ref 0 1k
-.ends ideal_tia
+.ends ideal_stage
 
 X_dut EL ideal_tia
 I_test 0 EL dc 0 ac 1
