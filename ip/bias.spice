@@ -15,12 +15,14 @@ XMP0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74
 
 * filtered gate lines
 * NB_SINK and PB_SRC set the signal-path currents, so they get 1 MOhm and 5 pF (32 kHz).
-* The tail line only carries common-mode noise and gets 300 kOhm.
+* The tail line only carries common-mode noise and gets 300 kOhm. The filters sit beside
+* the TIA core, and the PMOS lines' resistors lie over an n-well on VDD, so that PB_SRC
+* follows VDD at f_LO and the PMOS source adds no supply ripple to TIA_OUT.
 XRF_N IBIAS NB_SINK VSS sky130_fd_pr__res_high_po w=0.35 l=1026 ; 1 MOhm
 XCF_N NB_SINK VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF
-XRF_S PB PB_SRC VSS sky130_fd_pr__res_high_po w=0.35 l=1026 ; 1 MOhm
+XRF_S PB PB_SRC VDD sky130_fd_pr__res_high_po w=0.35 l=1026 ; 1 MOhm
 XCF_S VDD PB_SRC sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF
-XRF_T PB PB_TAIL VSS sky130_fd_pr__res_high_po w=0.35 l=307 ; 300 kOhm
+XRF_T PB PB_TAIL VDD sky130_fd_pr__res_high_po w=0.35 l=307 ; 300 kOhm
 XCF_T VDD PB_TAIL sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF
 
 * mixer reference currents
@@ -28,8 +30,10 @@ XMPI IMIX_I PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=6
 XMPQ IMIX_Q PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 ; 10 uA
 
 * VCM
-* VCM is 0.53 of a degenerated M1-type diode voltage. The divider ratio does not move
-* with the resistor corner, and VCM falls where M1 has the most headroom to spare.
+* VCM is 0.53 of a degenerated M1-type diode voltage, so the divider ratio does not move
+* with the resistor corner. VCM falls with temperature while M1's vdsat rises, so M1 has
+* the least room at 85 C (about 75 mV at ff) and the OTA tail at 0 C (about 0.1 V at ss, 1.7 V).
+* A higher VCM would take from the one what it gives the other.
 XMPV VGS_REF PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 ; 10 uA
 XMNV VGS_REF VGS_REF SV VSS sky130_fd_pr__nfet_01v8 w=18 l=8 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 ; copy of the input diode
 XRSVA SV SVB VSS sky130_fd_pr__res_high_po w=1.41 l=32
@@ -40,9 +44,9 @@ XRF_V VCM_RAW VCM VSS sky130_fd_pr__res_high_po w=0.35 l=410 ; 400 kOhm
 XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF, keeps VCM noise off EL at 1 MHz
 
 Cw_ibias IBIAS VSS 10f ; wire estimate, 100 um
-Cw_pb PB VSS 10f ; wire estimate, 100 um
+Cw_pb PB VSS 30f ; wire estimate, 300 um to the filters beside the TIA core
 Cw_nsink NB_SINK VSS 20f ; wire estimate, 200 um
-Cw_psrc PB_SRC VSS 20f ; wire estimate, 200 um
+Cw_psrc PB_SRC VSS 3f ; wire estimate, 30 um from its filter
 Cw_ptail PB_TAIL VSS 20f ; wire estimate, 200 um
 Cw_vcm VCM VSS 20f ; wire estimate, 200 um
 Cw_imixi IMIX_I VSS 30f ; wire estimate, 300 um

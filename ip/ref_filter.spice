@@ -1,13 +1,15 @@
 * replica reference low-pass
-.subckt ref_filter IN OUT VSS
-XR1 IN MID VSS sky130_fd_pr__res_high_po w=0.69 l=270 ; 2 x 125k with 10.9 pF: pole 57 kHz, under 80 kHz at res and cap low
-XR2 MID OUT VSS sky130_fd_pr__res_high_po w=0.69 l=270
-XC1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 6 x 1.8 pF, largest MIM unit
-XC2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC4 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC5 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XC6 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* The capacitor returns to VDD, so that above the pole REF follows VDD as TIA_OUT does
+* through R_L and the PMOS source, and supply ripple at f_LO reaches both mixer inputs alike.
+.subckt ref_filter IN OUT VDD VSS
+XR1 IN MID VDD sky130_fd_pr__res_high_po w=0.69 l=270 ; 2 x 125k with 10.9 pF: pole 57 kHz, under 80 kHz at res and cap low
+XR2 MID OUT VDD sky130_fd_pr__res_high_po w=0.69 l=270
+XC1 OUT VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 6 x 1.8 pF, largest MIM unit, bottom plate on VDD
+XC2 OUT VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC3 OUT VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC4 OUT VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC5 OUT VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XC6 OUT VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire estimates
 Cw_in IN VSS 5f ; wire estimate, 50 um from the replica

@@ -269,15 +269,15 @@ test "opguard rejects a missing log" {
     post_rejects opguard.tcl [scratch_folder] "*no ngspice log*"
 }
 
-# Tian's runs for three known two-pole loops. With V(A) = 0 in run 1 the
+# Tian's runs for four known two-pole loops. With V(A) = 0 in run 1 the
 # method reads T from I(Vtian) = T/(1 + T) in run 2.
 proc boost_folder {loops} {
     set folder [scratch_folder]
     set freqs [log_grid 1e3 1e9 40]
     set run1 [open [file join $folder tian_run1.txt] w]
     set run2 [open [file join $folder tian_run2.txt] w]
-    puts $run1 "frequency v(loop_a_e) v(loop_a_e) v(loop_a_o) v(loop_a_o) v(loop_a_r) v(loop_a_r)"
-    puts $run2 "frequency i(v_tian_e) i(v_tian_e) i(v_tian_o) i(v_tian_o) i(v_tian_r) i(v_tian_r)"
+    puts $run1 "frequency v(a_e) v(a_e) v(a_o) v(a_o) v(a_p) v(a_p) v(a_r) v(a_r)"
+    puts $run2 "frequency i(v_tian_e) i(v_tian_e) i(v_tian_o) i(v_tian_o) i(v_tian_p) i(v_tian_p) i(v_tian_r) i(v_tian_r)"
     set gains {}
     foreach loop $loops {
         lappend gains [two_pole_gain $freqs {*}$loop]
@@ -302,18 +302,29 @@ proc boost_folder {loops} {
     return $folder
 }
 
+set boost_loops {{50.0 1e5 2e7} {50.0 1e5 1e7} {30.0 1e5 5e6} {200.0 1e4 3e7}}
+
 test "boost_loop post finds each loop's known phase margin" {
-    set loops {{50.0 1e5 2e7} {50.0 1e5 1e7} {200.0 1e4 3e7}}
-    set figures [post_result boost_loop.tcl [boost_folder $loops]]
-    foreach loop $loops name {electrode open replica} {
+    set figures [post_result boost_loop.tcl [boost_folder $boost_loops]]
+    set margins {}
+    foreach loop $boost_loops name {electrode open pad replica} {
         lassign [two_pole_margin {*}$loop] expected
         near [dict get $figures pm_${name}_deg] $expected 0.3 "pm_${name}_deg"
+        if {$name ne "pad"} {
+            lappend margins $expected
+        }
     }
-    same [llength [dict get $figures pm_deg]] 3 "pm_deg count"
+
+    # pm_deg carries the three loops of the specification's row, not the pad case
+    set printed [dict get $figures pm_deg]
+    same [llength $printed] 3 "pm_deg count"
+    foreach value $printed expected $margins {
+        near $value $expected 0.3 "pm_deg"
+    }
 }
 
 test "boost_loop post rejects a missing probe run" {
-    set folder [boost_folder {{50.0 1e5 2e7} {50.0 1e5 1e7} {200.0 1e4 3e7}}]
+    set folder [boost_folder $boost_loops]
     file delete [file join $folder tian_run2.txt]
     post_rejects boost_loop.tcl $folder "*tian_run2.txt*"
 }
@@ -444,4 +455,51 @@ test "opguard takes a bench's own proof figure and rejects its absence" {
     run_log $folder "ref_v = "
     lassign [run_post_args opguard.tcl $folder ref_v] code
     same [expr {$code != 0}] 1 "exit with an empty proof"
+}
+
+# Supply ripple: 70 kOhm at f_LO, ripple of 0.05 + 0.03j V/V at 1 MHz and
+# 0.12j V/V at 3 MHz, so 0.8330 nA/mV at f_LO and 0.5714 nA/mV at 3 f_LO
+proc ripple_folder {} {
+    set folder [scratch_folder]
+    set ripple [open [file join $folder ripple.txt] w]
+    set transimpedance [open [file join $folder transimpedance.txt] w]
+    puts $ripple "frequency vout vout"
+    puts $transimpedance "frequency vout vout"
+    foreach f {1e6 2e6 3e6} re {0.05 0.2 0.0} im {0.03 0.2 0.12} zt {70e3 35e3 20e3} {
+        puts $ripple [format "%.12e %.12e %.12e" $f $re $im]
+        puts $transimpedance [format "%.12e %.12e %.12e" $f 0.0 [expr {-$zt}]]
+    }
+    close $ripple
+    close $transimpedance
+    run_log $folder "op_el_mv = 0.1"
+    return $folder
+}
+
+test "supply_ripple post finds known ripple currents at f_LO and 3 f_LO" {
+    set figures [post_result supply_ripple.tcl [ripple_folder]]
+    near [dict get $figures ripple_flo_na_per_mv] [expr {1e6 * hypot(0.05, 0.03) / 70e3}] 1e-6 "ripple_flo_na_per_mv"
+    near [dict get $figures ripple_3flo_na_per_mv] [expr {1e6 * 0.12 / 70e3 / 3.0}] 1e-6 "ripple_3flo_na_per_mv"
+    near [dict get $figures zt_flo_kohm] 70.0 1e-9 "zt_flo_kohm"
+}
+
+test "supply_ripple post rejects a missing run" {
+    set folder [ripple_folder]
+    file delete [file join $folder transimpedance.txt]
+    post_rejects supply_ripple.tcl $folder "*transimpedance.txt*"
+}
+
+test "supply_ripple post rejects a garbled run" {
+    set folder [ripple_folder]
+    file copy -force [file join $cases table_text.txt] [file join $folder ripple.txt]
+    post_rejects supply_ripple.tcl $folder "*not a number*"
+}
+
+test "supply_ripple post rejects runs without the 3 MHz point" {
+    set folder [ripple_folder]
+    foreach name {ripple transimpedance} {
+        set channel [open [file join $folder $name.txt] w]
+        puts $channel "frequency vout vout\n1e6 0.05 0.03\n2e6 0.2 0.2"
+        close $channel
+    }
+    post_rejects supply_ripple.tcl $folder "*no point at 1 MHz and 3 MHz*"
 }

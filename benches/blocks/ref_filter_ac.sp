@@ -1,7 +1,7 @@
 reference filter pole, loaded by both mixers
 VDD vdd 0 {vdd}
 VIN in 0 {vcm} AC 1
-XDUT in ref 0 ref_filter
+XDUT in ref vdd 0 ref_filter
 
 * I and Q mixers on REF, LO held static
 VCM cm 0 {vcm}
