@@ -1,4 +1,4 @@
-# Leaquad: make runs the channel at typical, make check is the project's test command
+# Leaquad
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c

@@ -1,13 +1,17 @@
 Design review findings
 ======================
 
-The plan of the channel was reviewed against the specification before any
-circuit was drawn. Each finding below was shown with a concrete failing case
-worked by hand from the SKY130 model cards. The table keeps the case, how
-serious it is, what the design does about it, and the run that shows it
-closed. A run named here is a bench in ``signoff/leaquad.toml``; "every
-corner" means the three corners of the locked limits, and "0, 27 and 85 °C"
-means each of them at those temperatures as well.
+The review had two rounds. First the plan of the channel was read against the
+specification before any circuit existed, with hand calculations from the
+SKY130 model cards and no simulation (R1 to R9). Then the first cut on
+transistors was simulated one corner at a time, its netlists, benches and
+waveforms were read, and the revised plan was read once more (R10 to R15).
+Each finding was shown with a concrete failing case. The table keeps the case,
+how serious it is, what the design does about it, and the run that shows it
+closed. A run named here is a bench in ``signoff/leaquad.toml`` or
+``signoff/tia_core.toml``; "every corner" means the three corners of the
+locked limits, and "0, 27 and 85 °C" means each of them at those temperatures
+as well.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +109,69 @@ means each of them at those temperatures as well.
        OTA inputs, and the PMOS source counted in the noise budget (target
        3 pA/√Hz at 85 °C). The 2 pA/√Hz stretch row may stay unmet.
      - ``tia_noise`` at 0, 27 and 85 °C at every corner.
+   * - R10
+     - REF was the replica after a 57 kHz low-pass to VSS, while R_L and the
+       PMOS source tie TIA_OUT to VDD. With AC on VDD at tt, 1 mV of ripple
+       at f_LO read as 15 nA at the input, half a percent of the
+       calibration current.
+     - serious
+     - The reference filter's capacitor returns to VDD, so REF follows VDD
+       at f_LO as TIA_OUT does. The gate-line filters sit beside the TIA
+       core and the PMOS line's resistors lie over VDD, so the PMOS source
+       adds no ripple of its own. What remains is TIA_OUT's capacitance to
+       VSS, held near 100 fF.
+     - ``supply_ripple`` (project rows ``supply_ripple_flo`` and
+       ``supply_ripple_3flo``, at most 1 nA per mV at f_LO and at 3·f_LO
+       weighted by 1/3, every corner at 0, 27 and 85 °C).
+   * - R11
+     - With the cartridge removed and 1.5 pF of pad capacitance added at EL,
+       the main loop kept only 55° at ff_1v90_85C, and 49° with 3 pF. A pad
+       with its ESD diodes and the drawn core add this much.
+     - serious
+     - The compensation zero moves to about 16 MHz (16.9 kΩ, 0.6 pF), below
+       the EL pole with 4 pF at EL, at a cost of about 20 Ω of input
+       impedance.
+     - ``boost_loop``, which reads the main loop with 2 pF of pad and ESD
+       capacitance added at EL (project row ``boost_phase_margin_pad``,
+       at least 55°, every corner at 0, 27 and 85 °C).
+   * - R12
+     - At each LO crossing both quad gates sit near VDD/2 and the mixer input
+       pair falls into triode, with the Q mixer crossing at the in-phase
+       signal's peak. TIA_OUT showed 55 mV glitches at ff, and with 20 ns
+       LO edges the admittance error at tt grew from 0.93 % to 1.17 %.
+     - serious
+     - An LO buffer inside the IP drives each quad with overlapping-high
+       gates, so both quad gates stay near VDD through every transfer. The
+       LO input is specified for edges from 5 ns to 20 ns.
+     - The mixer block transient with the calibration input and 20 ns
+       edges at ss_1v70_0C and ff_1v90_85C (least vds − vdsat of the input
+       pair over a whole LO cycle); the project rows for the admittance of
+       10 kΩ + 22 pF with 20 ns edges at every corner; the EL disturbance
+       printed with the excitation off.
+   * - R13
+     - The loop bench built its loops from the leaf schematics with a 10 MΩ,
+       1 nF stand-in for the reference filter, so a drawn core could never
+       enter it. Six slips in the measurement code passed the tests.
+     - serious
+     - tia_core leaves each loop open between the OTA output and the M2 gate,
+       ports of the drawn leaves, and the loop bench probes whole channels
+       there. A test catches each slip.
+     - ``boost_loop`` on the extracted leaves; ``tests/run.tcl``.
+   * - R14
+     - The TIA compresses by 1 dB near 6.4 µA peak, so at 30 mV a load under
+       about 10 kΩ saturates TIA_OUT. The specification's largest current
+       is 3 µA.
+     - minor
+     - The input range is measured and stated in the datasheet. A low-gain
+       range is later work.
+     - The ``tia_range`` block bench (``make blocks``), outside CI.
+   * - R15
+     - The PMOS source was 8.1 units of the master's finger and the drawn
+       leaves used 1 µm resistors, which Magic's generators do not draw.
+     - minor
+     - The PMOS source is 8 units (ratio 1.33), M1 is 4 units of the bias
+       diode's finger, and the resistors of the drawn leaves are 1.41 µm
+       wide.
+     - LVS of the drawn leaves in ``signoff/tia_core.toml``; the locked rows
+       on the extracted leaves.
+

@@ -41,14 +41,15 @@ and the systematic offset is under 0.7 mV at every corner (`ota_offset`).
 swings several hundred times more than EL, and M2's Cgd couples that swing onto
 the boost output, so the boost gain at 1 MHz fell from 30 to 18 with the loop
 closed. Narrowing M2 to 28 µm brought Z_in to 146 Ω worst case (`tia_ac`,
-ss_1v70_0C at 85 °C). gm2 is now 0.39 mS at 85 °C, just below the 0.4 mS of the
-plan.
+ss_1v70_0C at 85 °C). gm2 is now 0.39 mS at 85 °C, just below the 0.4 mS that
+the input-impedance budget asked for.
 
 **Phase margin with the cartridge removed.** Holding Z_in at 150 Ω puts the
 loop crossover close to the EL pole (about 24 MHz with 2 pF alone at EL). A
 14 kΩ resistor in series with the 0.48 pF compensation capacitor places a zero
-near that pole. The crossover is 26 to 40 MHz, above the 18 MHz of the plan,
-with at least 64° of phase margin in all three loops (`boost_loop`).
+near that pole. The crossover is 26 to 40 MHz, above the 18 MHz first budgeted,
+with at least 64° of phase margin in all three loops (`boost_loop`). The pad
+capacitance below moved this zero again.
 
 **Noise above 3 pA/√Hz.** The first noise runs gave 3.3 to 3.5 pA/√Hz at
 1 MHz. The long M1 showed about twice the textbook channel noise, the small
@@ -66,6 +67,50 @@ ff. With an ideal current source in place of the PMOS source it fell to
 across it). Lowering the master vdsat to about 0.12 V brought the TIA to
 0.08 dB and the whole channel to 0.087 dB at ff_1v90_85C (`tia_compression`,
 `channel_compression`).
+
+**Pad and ESD capacitance at EL.** A pad with its ESD diodes adds about 2 pF at
+EL beyond the 2 pF of wiring. With the cartridge removed and 2 pF added, the
+first-cut compensation (14.3 kΩ, 0.48 pF) kept only 56.4° at ff_1v90_85C and
+85 °C (`boost_loop`, schematic), too little to absorb the drawn core. The EL
+pole falls to about 17 MHz there, while the mirror and M2 gate poles already
+take 25° to 30° near the crossover. The OTA gain at 1 MHz sets Z_in, so the
+capacitor could only grow a little. We swept the zero (`boost_loop` at
+ff_1v90_85C, `tia_ac` at ss_1v70_0C, both schematic):
+
+| RZ | CC | pad loop, ff at 85 °C | other loops, worst at ff | Z_in, ss at 85 °C |
+|---|---|---|---|---|
+| 14.3 kΩ | 0.48 pF | 56.4° | 66.1° | 148 Ω |
+| 12.0 kΩ | 0.60 pF | 58.5° | 70.4° | 166 Ω |
+| 14.3 kΩ | 0.60 pF | 61.4° | 70.8° | 167 Ω |
+| 16.9 kΩ | 0.60 pF | 63.7° | 68.8° | 167 Ω |
+| 19.9 kΩ | 0.60 pF | 65.5° | 65.1° | 168 Ω |
+| 14.3 kΩ | 0.72 pF | 66.4° | 76.9° (85 °C only) | 189 Ω |
+
+A shorter RZ lost phase at every capacitor, because it moves the zero above the
+EL pole. We took 16.9 kΩ with 0.6 pF (zero near 16 MHz), which balances the pad
+loop against the replica loop and costs about 20 Ω of Z_in. At the three
+corners the pad loop keeps at least 63.7° and the other loops 68.5°.
+
+**Supply ripple at f_LO.** With the reference filter's capacitor to VSS, REF
+stood still while TIA_OUT followed VDD through R_L and the PMOS source, and
+1 mV of ripple at 1 MHz read as 15.4 nA at the input (`supply_ripple`,
+tt_1v80_27C, schematic). Returning the capacitor to VDD brought it to
+1.06 nA/mV. The rest was a gain mismatch: TIA_OUT followed VDD with a gain of
+1.045 and REF with 0.991. PB_SRC missed VDD by 0.3 %, because its 1 MΩ filter
+resistor and the 20 fF run to the TIA load it towards VSS, and the PMOS source
+turned that into current. The filters now sit beside the TIA core, the long run
+is on the low-impedance PB side, and the gate-line and reference-filter
+resistors lie over an n-well on VDD. That gives 0.67 nA/mV at typical and
+0.73 nA/mV at ss_1v70_0C, 85 °C. What remains is TIA_OUT's capacitance to VSS
+(about 105 fF). R_L over VDD would take another 0.15 nA/mV, which we keep in
+reserve for the drawn leaf.
+
+**Unit fingers.** The PMOS source was 8.1 units of the master's 10 µm finger.
+It is now 8 units (13.3 µA), so R_L carries 6.6 µA. M1 is 4 units of the bias
+diode's 9 µm finger, and every resistor in the drawn leaves and the bias diodes
+is 1.41 µm wide, a width that Magic's generators draw. The eight source fingers
+add drain capacitance at TIA_OUT, and the bandwidth at typical fell from 25.5
+to 23.0 MHz (`tia_ac`, schematic).
 
 ## Mixer
 
@@ -113,6 +158,14 @@ is the mean of the last five averages, so it follows the tail of the record,
 and a record that drifts by less than the band per cycle looks settled. The
 channel benches run 30 to 40 LO cycles against a settling of about 12, and
 the count fails when the settled point lies inside the final window.
+
+**Loop bench on the real channel.** The first boost_loop built each loop from
+the leaf schematics with a bias block of its own and a 10 MΩ, 1 nF stand-in
+for the reference filter, so the drawn core could never enter it. tia_core now
+leaves each loop open between the OTA output and the M2 gate, which are ports
+of the two drawn leaves, and the channel joins them. The bench runs four whole
+channels, each with its probe between those ports, so the real replica,
+reference filter and mixers are in every loop.
 
 **Tian probe placement.** Voltage injection alone read a loop gain of 101
 against the true 50 on the two-pole test loop, because the break is loaded on
