@@ -3,20 +3,30 @@
 
 set post_folder [file join $root benches post]
 
-# A channel reading: V_X and V_Y approach their final values with time
-# constant tau from the offset, with the mixers' 2 f_LO ripple on top.
-proc write_reading {folder name offset final tau idd} {
+# A channel reading: V_X and V_Y approach their final values from the offset
+# with time constant tau, or {tau_x tau_y}, with the mixers' 2 f_LO ripple on
+# top. The tail {dx dy} adds one period of a slow sine over the last five LO
+# cycles, which averages to zero over the five but to -0.55 of its amplitude
+# over the last one.
+proc write_reading {folder name offset final tau idd {tail {0 0}}} {
     lassign $offset x0 y0
     lassign $final x1 y1
+    lassign $tau tau_x tau_y
+    if {$tau_y eq ""} {
+        set tau_y $tau_x
+    }
+    lassign $tail dx dy
     set channel [open [file join $folder $name] w]
     puts $channel "time vx vy idd"
     set step 10e-9
     for {set k 0} {$k <= 4000} {incr k} {
         set t [expr {$k * $step}]
-        set approach [expr {$tau > 0 ? 1.0 - exp(-$t / $tau) : 1.0}]
+        set approach_x [expr {$tau_x > 0 ? 1.0 - exp(-$t / $tau_x) : 1.0}]
+        set approach_y [expr {$tau_y > 0 ? 1.0 - exp(-$t / $tau_y) : 1.0}]
         set ripple [expr {0.02 * sin(2.0 * $::pi * 2e6 * $t)}]
-        set x [expr {$x0 + ($x1 - $x0) * $approach + $ripple}]
-        set y [expr {$y0 + ($y1 - $y0) * $approach - $ripple}]
+        set wobble [expr {$k > 3500 ? sin(2.0 * $::pi * ($k - 3500) / 500.0) : 0.0}]
+        set x [expr {$x0 + ($x1 - $x0) * $approach_x + $ripple + $dx * $wobble}]
+        set y [expr {$y0 + ($y1 - $y0) * $approach_y - $ripple + $dy * $wobble}]
         puts $channel [format "%.12e %.12e %.12e %.12e" $t $x $y $idd]
     }
     close $channel
@@ -84,26 +94,39 @@ proc scratch_folder {} {
     return $folder
 }
 
-# 10 kOhm + 22 pF read 1% high in |Y| and 0.5 deg high in phase
-proc admittance_folder {} {
+# 10 kOhm + 22 pF read with a known |Y| error (%) and phase error (deg)
+proc admittance_folder {{error {1.0 0.5}}} {
     set folder [scratch_folder]
     set offset {0.004 -0.002}
     set reference [measure::admittance_of [measure::impedance_series_rc 10e3 22e-12 1e6]]
     lassign $reference ymag phase
-    set test [list [expr {$ymag * 1.01}] [expr {$phase + 0.5}]]
-    write_reading $folder offset.txt $offset $offset 0 168e-6
-    write_reading $folder calibration.txt $offset [reading_value $offset 25e3 {1e-4 0} 12] 2e-6 168e-6
-    write_reading $folder test_load.txt $offset [reading_value $offset 25e3 $test 12] 2e-6 168e-6
+    lassign $error ymag_pct phase_deg
+    set test [list [expr {$ymag * (1.0 + $ymag_pct / 100.0)}] [expr {$phase + $phase_deg}]]
+    write_reading $folder offset.txt $offset $offset 0 168e-6 {0.1e-3 -0.1e-3}
+    write_reading $folder calibration.txt $offset [reading_value $offset 25e3 {1e-4 0} 12] 2e-6 168e-6 \
+        {-0.2e-3 0.15e-3}
+    write_reading $folder test_load.txt $offset [reading_value $offset 25e3 $test 12] 2e-6 168e-6 \
+        {0.3e-3 0.2e-3}
     run_log $folder "op_el_mv = 0.1"
     return $folder
 }
 
 test "channel_admittance post finds a known |Y| and phase error" {
-    set figures [post_result channel_admittance.tcl [admittance_folder]]
+    set figures [post_result channel_admittance.tcl [admittance_folder {1.0 0.5}]]
     near [dict get $figures ymag_err_pct] 1.0 1e-3 "ymag_err_pct"
     near [dict get $figures phase_err_deg] 0.5 1e-3 "phase_err_deg"
     near [dict get $figures ymag_us] [expr {81.0214 * 1.01}] 2e-3 "ymag_us"
     near [dict get $figures gain_v_per_a] 25e3 1.0 "gain_v_per_a"
+}
+
+test "channel_admittance post reports negative errors by their magnitude" {
+    set figures [post_result channel_admittance.tcl [admittance_folder {-1.3 -0.7}]]
+    near [dict get $figures ymag_err_pct] 1.3 1e-3 "ymag_err_pct"
+    near [dict get $figures phase_err_deg] 0.7 1e-3 "phase_err_deg"
+    near [dict get $figures ymag_us] [expr {81.0214 * 0.987}] 2e-3 "ymag_us"
+    set figures [post_result channel_admittance.tcl [admittance_folder {-0.4 0.9}]]
+    near [dict get $figures ymag_err_pct] 0.4 1e-3 "ymag_err_pct with a positive phase error"
+    near [dict get $figures phase_err_deg] 0.9 1e-3 "phase_err_deg with a negative |Y| error"
 }
 
 test "channel_admittance post rejects a transient operating point" {
@@ -130,45 +153,67 @@ test "channel_admittance post rejects a garbled reading" {
     post_rejects channel_admittance.tcl $folder "*not a number*"
 }
 
-# Randles cell before and after, with unequal errors and settling in each order
-proc randles_folder {before_error after_error before_tau after_tau} {
+# Randles cell before and after, with unequal errors and settling in each
+# order. The rotation is the channel's own phase, which sets how much of the
+# step lands on V_Y.
+proc randles_folder {before_error after_error before_tau after_tau {rotation 0}} {
     set folder [scratch_folder]
     set offset {0.004 -0.002}
-    write_reading $folder offset.txt $offset $offset 0 170e-6
-    write_reading $folder calibration.txt $offset [reading_value $offset 25e3 {1e-4 0} 0] 2e-6 170e-6
-    foreach {state cdl rct error tau} [list before 1000e-12 10e9 $before_error $before_tau \
-            after 500e-12 15e9 $after_error $after_tau] {
-        lassign [measure::admittance_of [measure::impedance_randles 10e3 $cdl $rct 1e6]] ymag phase
-        lassign $error ymag_pct phase_deg
-        set admittance [list [expr {$ymag * (1.0 + $ymag_pct / 100.0)}] [expr {$phase + $phase_deg}]]
-        write_reading $folder $state.txt $offset [reading_value $offset 25e3 $admittance 0] $tau 170e-6
+    write_reading $folder offset.txt $offset $offset 0 170e-6 {0.1e-3 0.05e-3}
+    write_reading $folder calibration.txt $offset [reading_value $offset 25e3 {1e-4 0} $rotation] \
+        2e-6 170e-6 {-0.15e-3 0.1e-3}
+    foreach {state cdl rct error tau tail} [list \
+            before 1000e-12 10e9 $before_error $before_tau {0.2e-3 -0.1e-3} \
+            after 500e-12 15e9 $after_error $after_tau {-0.1e-3 0.2e-3}] {
+        write_reading $folder $state.txt $offset [randles_final $offset $cdl $rct $error $rotation] \
+            $tau 170e-6 $tail
     }
     run_log $folder "op_el_mv = 0.1"
     return $folder
 }
 
+proc randles_final {offset cdl rct error rotation} {
+    lassign [measure::admittance_of [measure::impedance_randles 10e3 $cdl $rct 1e6]] ymag phase
+    lassign $error ymag_pct phase_deg
+    set admittance [list [expr {$ymag * (1.0 + $ymag_pct / 100.0)}] [expr {$phase + $phase_deg}]]
+    reading_value $offset 25e3 $admittance $rotation
+}
+
 # Closed form of the whole-cycle averages of an exponential approach: in cycle
 # k (from 0) the average is off by (tau/T) (1 - exp(-T/tau)) exp(-k T/tau) of
 # the step, and the count ends with the first cycle from which both outputs
-# stay inside 0.5% of the final magnitude.
+# stay inside 0.5% of the final magnitude. tau is one value or {tau_x tau_y}.
 proc expected_settle {offset final tau} {
     lassign $offset x0 y0
     lassign $final x1 y1
+    lassign $tau tau_x tau_y
+    if {$tau_y eq ""} {
+        set tau_y $tau_x
+    }
     set band [expr {0.005 * hypot($x1, $y1)}]
-    set shape [expr {$tau / 1e-6 * (1.0 - exp(-1e-6 / $tau))}]
+    set shape_x [expr {$tau_x / 1e-6 * (1.0 - exp(-1e-6 / $tau_x))}]
+    set shape_y [expr {$tau_y / 1e-6 * (1.0 - exp(-1e-6 / $tau_y))}]
     set count 0
     for {set k 0} {$k < 40} {incr k} {
-        set decay [expr {$shape * exp(-$k * 1e-6 / $tau)}]
-        if {abs($x1 - $x0) * $decay > $band || abs($y1 - $y0) * $decay > $band} {
+        set miss_x [expr {abs($x1 - $x0) * $shape_x * exp(-$k * 1e-6 / $tau_x)}]
+        set miss_y [expr {abs($y1 - $y0) * $shape_y * exp(-$k * 1e-6 / $tau_y)}]
+        if {$miss_x > $band || $miss_y > $band} {
             set count [expr {$k + 2}]
         }
     }
     return $count
 }
 
-test "settling closed form gives 12 cycles at tau = 2 us and 22 at 4 us" {
-    same [expected_settle {0.004 -0.002} {0.079 -0.002} 2e-6] 12 "tau 2 us"
-    same [expected_settle {0.004 -0.002} {0.079 -0.002} 4e-6] 22 "tau 4 us"
+test "channel_tt post counts settling as the closed form: 12 cycles at tau = 2 us and 22 at 4 us" {
+    set offset {0.004 -0.002}
+    set figures [post_result channel_tt.tcl [randles_folder {0 0} {0 0} 2e-6 4e-6]]
+    set before [expected_settle $offset [randles_final $offset 1000e-12 10e9 {0 0} 0] 2e-6]
+    set after [expected_settle $offset [randles_final $offset 500e-12 15e9 {0 0} 0] 4e-6]
+    same $before 12 "closed form at tau 2 us"
+    same $after 22 "closed form at tau 4 us"
+    same [dict get $figures before_settle_cycles] $before "before_settle_cycles"
+    same [dict get $figures after_settle_cycles] $after "after_settle_cycles"
+    same [dict get $figures settle_cycles] $after "settle_cycles"
 }
 
 test "channel_tt post picks the worst of both Randles states, in both orders" {
@@ -185,27 +230,38 @@ test "channel_tt post picks the worst of both Randles states, in both orders" {
         set slow_error [expr {$before_tau > $after_tau ? $before_error : $after_error}]
         set slow_state [expr {$before_tau > $after_tau ? "before" : "after"}]
         lassign [expr {$slow_state eq "before" ? {1000e-12 10e9} : {500e-12 15e9}}] cdl rct
-        lassign [measure::admittance_of [measure::impedance_randles 10e3 $cdl $rct 1e6]] ymag phase
-        lassign $slow_error ymag_pct phase_deg
-        set final [reading_value $offset 25e3 [list [expr {$ymag * (1.0 + $ymag_pct / 100.0)}] \
-            [expr {$phase + $phase_deg}]] 0]
+        set final [randles_final $offset $cdl $rct $slow_error 0]
         same [dict get $figures settle_cycles] [expected_settle $offset $final 4e-6] "settle_cycles"
         same [dict get $figures ${slow_state}_settle_cycles] [dict get $figures settle_cycles] "slow state"
     }
 }
 
-test "channel_tt post counts settling at tau = 2 us" {
-    set figures [post_result channel_tt.tcl [randles_folder {0 0} {0 0} 2e-6 2e-6]]
-    same [dict get $figures settle_cycles] 12 "settle_cycles"
+# With the channel's phase at 40 deg, V_X and V_Y carry steps of similar size,
+# so the output with the longer tau sets each state's count.
+test "channel_tt post waits for the slower of V_X and V_Y" {
+    set offset {0.004 -0.002}
+    set figures [post_result channel_tt.tcl [randles_folder {0 0} {0 0} {2e-6 4e-6} {4e-6 2e-6} 40]]
+    set before [expected_settle $offset [randles_final $offset 1000e-12 10e9 {0 0} 40] {2e-6 4e-6}]
+    set after [expected_settle $offset [randles_final $offset 500e-12 15e9 {0 0} 40] {4e-6 2e-6}]
+    same [dict get $figures before_settle_cycles] $before "before_settle_cycles, V_Y slower"
+    same [dict get $figures after_settle_cycles] $after "after_settle_cycles, V_X slower"
+
+    # each output alone settles well before the pair
+    set x_alone [expected_settle $offset [randles_final $offset 1000e-12 10e9 {0 0} 40] {2e-6 1e-9}]
+    set y_alone [expected_settle $offset [randles_final $offset 500e-12 15e9 {0 0} 40] {1e-9 2e-6}]
+    if {$x_alone >= $before || $y_alone >= $after} {
+        error "the input cannot tell a count on one output from a count on both"
+    }
 }
 
 test "channel_tt post rejects a record too short to settle" {
     post_rejects channel_tt.tcl [randles_folder {0 0} {0 0} 2e-6 12e-6] "*too short*"
 }
 
-test "channel_offset post reports signed offsets in mV" {
+# The tail moves the last cycle by -0.11 mV on V_X and +0.055 mV on V_Y
+test "channel_offset post reports signed offsets over the last five LO cycles" {
     set folder [scratch_folder]
-    write_reading $folder offset.txt {0.0031 -0.0012} {0.0031 -0.0012} 0 170e-6
+    write_reading $folder offset.txt {0.0031 -0.0012} {0.0031 -0.0012} 0 170e-6 {0.2e-3 -0.1e-3}
     run_log $folder "op_el_mv = 0.1"
     set figures [post_result channel_offset.tcl $folder]
     near [dict get $figures vx_os_mv] 3.1 1e-6 "vx_os_mv"
@@ -224,19 +280,30 @@ test "channel_compression post finds a known 1 dB compression" {
     set offset {0.004 -0.002}
     set small_gain 25e3
     set large_gain [expr {$small_gain * 10 ** (-1.0 / 20.0)}]
-    write_reading $folder offset.txt $offset $offset 0 170e-6
+    write_reading $folder offset.txt $offset $offset 0 170e-6 {0.05e-3 0.02e-3}
     set small [reading_value $offset $small_gain {1e-4 0} 20]
     lassign $offset x0 y0
     lassign $small xs ys
     set small [list [expr {$x0 + ($xs - $x0) / 10.0}] [expr {$y0 + ($ys - $y0) / 10.0}]]
-    write_reading $folder small.txt $offset $small 2e-6 170e-6
-    write_reading $folder large.txt $offset [reading_value $offset $large_gain {1e-4 0} 20] 2e-6 170e-6
+    write_reading $folder small.txt $offset $small 2e-6 170e-6 {-0.03e-3 0.04e-3}
+    write_reading $folder large.txt $offset [reading_value $offset $large_gain {1e-4 0} 20] 2e-6 170e-6 \
+        {0.2e-3 -0.1e-3}
     run_log $folder "op_el_mv = 0.1"
     set figures [post_result channel_compression.tcl $folder]
     near [dict get $figures compression_db] 1.0 1e-3 "compression_db"
 }
 
-# TIA output tone: 0.3 uA into 72 kOhm, and 3 uA into 10% less
+# TIA output tone: 0.3 uA into 72 kOhm, and 3 uA into 10% less. Before the
+# tone's start at 2 us both records carry the same start-up transient, a DC
+# step and a 20 mV burst at 1 MHz that die out by 2 us.
+proc tia_startup {t} {
+    if {$t >= 2e-6} {
+        return 0.0
+    }
+    set fade [expr {(1.0 - $t / 2e-6) ** 2}]
+    expr {$fade * (0.05 + 0.02 * sin(2.0 * $::pi * 1e6 * $t + 1.1))}
+}
+
 proc tia_folder {large_ratio} {
     set folder [scratch_folder]
     foreach {name current ratio} [list small 0.3e-6 1.0 large 3e-6 $large_ratio] {
@@ -244,7 +311,8 @@ proc tia_folder {large_ratio} {
         puts $channel "time vout"
         for {set k 0} {$k <= 1200} {incr k} {
             set t [expr {$k * 10e-9}]
-            set v [expr {0.004 + $ratio * 72e3 * $current * sin(2.0 * $::pi * 1e6 * $t + 0.3)}]
+            set v [expr {0.004 + $ratio * 72e3 * $current * sin(2.0 * $::pi * 1e6 * $t + 0.3) \
+                + [tia_startup $t]}]
             puts $channel [format "%.12e %.12e" $t $v]
         }
         close $channel
@@ -410,22 +478,22 @@ test "mixer_lin post rejects a log with no output level" {
 test "mixer_lin post rejects a missing column" {
     set folder [mixer_lin_folder]
     write_columns $folder mixer_lin.txt "supply small" 26e-6 {1.8 0.0}
-    post_rejects mixer_lin.tcl $folder "*"
+    post_rejects mixer_lin.tcl $folder "*mixer_lin.txt has no column small_amplitude*"
 }
 
-# 2.0 mV until 18 us and 2.1 mV after: offset 2.1 mV, drift 0.1 mV (less the
-# quarter percent that the one sample across the step takes off)
+# Offset ramping by 0.02 mV per LO cycle from 1.8 mV: 2.18 mV over the last
+# two cycles (2.19 over the last one) and 2.14 mV over the two before them
 proc mixer_offset_folder {} {
     set folder [scratch_folder]
-    write_columns $folder mixer_offset.txt offset 20e-6 [list {($t < 18e-6 ? 2.0e-3 : 2.1e-3) + $ripple}]
+    write_columns $folder mixer_offset.txt offset 20e-6 [list {1.8e-3 + 20.0 * $t + $ripple}]
     run_log $folder "outp_v = 1.56"
     return $folder
 }
 
 test "mixer_offset post finds a known offset and drift" {
     set figures [post_result mixer_offset.tcl [mixer_offset_folder]]
-    near [dict get $figures vos_mv] 2.1 1e-4 "vos_mv"
-    near [dict get $figures vos_drift_mv] 0.1 1e-3 "vos_drift_mv"
+    near [dict get $figures vos_mv] 2.18 1e-6 "vos_mv"
+    near [dict get $figures vos_drift_mv] 0.04 1e-6 "vos_drift_mv"
 }
 
 test "mixer_offset post rejects a garbled record" {

@@ -229,6 +229,18 @@ test "tone finds amplitude and phase" {
     near $phase 90.0 0.05 "phase"
 }
 
+# A 0.3 V tone at 0 deg fades out up to 3 us and a 0.2 V cosine grows in from
+# 7 us, so only the window from 3 us to 7 us holds the 0.05 V tone at 30 deg alone
+test "tone measures from its start time" {
+    set times [jittered_times 0 10e-6 4e-9 23]
+    set values [sample $times {0.05 * sin(2.0 * $::pi * 1e6 * $t + 30.0 * $::pi / 180.0) \
+        + ($t < 3e-6 ? 0.3 * (1.0 - $t / 3e-6) * sin(2.0 * $::pi * 1e6 * $t) : 0.0) \
+        + ($t > 7e-6 ? 0.2 * ($t - 7e-6) / 3e-6 * cos(2.0 * $::pi * 1e6 * $t) : 0.0)}]
+    lassign [measure::tone $times $values 1e6 3e-6 4] amplitude phase
+    near $amplitude 0.05 5e-5 "amplitude"
+    near $phase 30.0 0.05 "phase"
+}
+
 test "tone rejects bad input" {
     set times [jittered_times 0 3e-6 10e-9 22]
     set values [sample $times {sin(2.0 * $::pi * 1e6 * $t)}]

@@ -43,19 +43,24 @@ proc post::table {name} {
     measure::read_table [file join [run_folder] $name.txt]
 }
 
+# One column of a table that post::table read from NAME.txt
+proc post::column {table name column} {
+    if {![dict exists $table $column]} {
+        error "$name.txt has no column $column"
+    }
+    dict get $table $column
+}
+
 # V_X, V_Y and supply current of one channel reading, each averaged over the
 # last whole LO cycles of the record
 proc post::reading {name} {
     variable lo_period
     variable reading_cycles
     set table [table $name]
-    set time [dict get $table time]
+    set time [column $table $name time]
     set result [dict create]
-    foreach column {vx vy idd} {
-        if {![dict exists $table $column]} {
-            error "reading $name has no column $column"
-        }
-        dict set result $column [measure::tail_average $time [dict get $table $column] \
+    foreach signal {vx vy idd} {
+        dict set result $signal [measure::tail_average $time [column $table $name $signal] \
             $lo_period $reading_cycles 0]
     }
     return $result
@@ -69,9 +74,9 @@ proc post::pair {reading} {
 proc post::settling {name} {
     variable lo_period
     set table [table $name]
-    set time [dict get $table time]
-    set xs [measure::cycle_averages $time [dict get $table vx] $lo_period 0]
-    set ys [measure::cycle_averages $time [dict get $table vy] $lo_period 0]
+    set time [column $table $name time]
+    set xs [measure::cycle_averages $time [column $table $name vx] $lo_period 0]
+    set ys [measure::cycle_averages $time [column $table $name vy] $lo_period 0]
     measure::settle_cycles $xs $ys
 }
 

@@ -3,12 +3,12 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 post::check_log outp_idle_v
 set table [post::table mixer_lin]
-set time [dict get $table time]
+set time [post::column $table mixer_lin time]
 
 # readings over the last two LO cycles of the record
 proc reading {name} {
     global table time
-    measure::tail_average $time [dict get $table $name] $post::lo_period 2 0
+    measure::tail_average $time [post::column $table mixer_lin $name] $post::lo_period 2 0
 }
 
 set small_amplitude [reading small_amplitude]
@@ -31,6 +31,6 @@ set lowest [expr {min([reading large_n], [reading large_up_n], [reading large_do
 post::figure load_drop_max_v [expr {[reading supply] - $lowest}]
 
 # settling of the large cell, a single output, so the second list is zero
-set averages [measure::cycle_averages $time [dict get $table large] $post::lo_period 0]
+set averages [measure::cycle_averages $time [post::column $table mixer_lin large] $post::lo_period 0]
 set zeros [lrepeat [llength $averages] 0.0]
 post::figure settle_cycles [measure::settle_cycles $averages $zeros]

@@ -3,7 +3,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 post::check_log outp_v
 set table [post::table mixer_offset]
-set averages [measure::cycle_averages [dict get $table time] [dict get $table offset] $post::lo_period 0]
+set averages [measure::cycle_averages [post::column $table mixer_offset time] \
+    [post::column $table mixer_offset offset] $post::lo_period 0]
 if {[llength $averages] < 4} {
     error "the record holds [llength $averages] whole LO cycles, fewer than 4"
 }
