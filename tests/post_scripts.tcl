@@ -399,8 +399,8 @@ proc tia_ac_figures {deck} {
     cd $here
     set figures [dict create]
     foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict lappend figures $name $value
         }
     }
     list $figures $output
@@ -413,6 +413,18 @@ test "tia_ac measurement finds a known transimpedance, bandwidth and input imped
     near [dict get $figures zt_1meg_dbohm] 96.732 0.002 "zt_1meg_dbohm"
     near [dict get $figures bw_mhz] 4.988 0.005 "bw_mhz"
     near [dict get $figures zin_1meg_ohm] 100.0 0.01 "zin_1meg_ohm"
+}
+
+test "tia_ac measurement prints each figure once" {
+    lassign [tia_ac_figures tia_ac_known.sp] figures output
+    foreach name {zt_1meg_dbohm bw_mhz zin_1meg_ohm} {
+        if {![dict exists $figures $name]} {
+            error "$name is not printed"
+        }
+    }
+    dict for {name values} $figures {
+        same [llength $values] 1 "number of values printed as $name"
+    }
 }
 
 test "tia_ac measurement errors out when the bandwidth is beyond the sweep" {

@@ -1,4 +1,5 @@
 * Transimpedance, bandwidth and input impedance from an AC run with 1 A into EL
+* meas prints each of its results, so only the derived bandwidth is echoed.
 let zt_db = db(v(x_dut.tia_out) - v(x_dut.ref))
 let zin = mag(v(el))
 meas ac zt_1meg_dbohm find zt_db at=1meg
@@ -7,6 +8,4 @@ let corner_db = zt_low_dbohm - 3
 meas ac bw_hz when zt_db = corner_db fall = 1
 meas ac zin_1meg_ohm find zin at=1meg
 let bw_mhz = bw_hz/1e6
-echo "zt_1meg_dbohm = $&zt_1meg_dbohm"
 echo "bw_mhz = $&bw_mhz"
-echo "zin_1meg_ohm = $&zin_1meg_ohm"
