@@ -5,7 +5,7 @@ package require Tcl 8.6
 namespace eval measure {
     namespace export read_table complex_column cycle_averages tail_average tone settle_cycles \
         admittance conversion_gain impedance_series_rc impedance_randles \
-        admittance_of worst worst_abs loop_gain_tian phase_margin compression_db
+        admittance_of worst worst_abs loop_gain_tian phase_margin compression_db compression_point
 
     variable pi [expr {acos(-1.0)}]
 }
@@ -533,4 +533,46 @@ proc measure::compression_db {gain_small gain_big} {
     require_positive "small-signal gain" $gain_small
     require_positive "large-signal gain" $gain_big
     expr {20.0 * log10(double($gain_small) / $gain_big)}
+}
+
+# Amplitude at which the compression first reaches target_db, by linear
+# interpolation between the two measured amplitudes that bracket it
+proc measure::compression_point {amplitudes compressions {target_db 1.0}} {
+    if {[llength $amplitudes] != [llength $compressions]} {
+        error "[llength $amplitudes] amplitudes for [llength $compressions] compressions"
+    }
+    if {[llength $amplitudes] < 2} {
+        error "a compression point needs at least two amplitudes"
+    }
+    foreach amplitude $amplitudes {
+        require_positive "amplitude" $amplitude
+    }
+    require_numbers "compression" $compressions
+    require_positive "target compression" $target_db
+
+    set points {}
+    foreach amplitude $amplitudes compression $compressions {
+        lappend points [list $amplitude $compression]
+    }
+    set points [lsort -real -index 0 $points]
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        if {[lindex $points $i 0] == [lindex $points $i-1 0]} {
+            error "amplitude [lindex $points $i 0] is given twice"
+        }
+    }
+
+    lassign [lindex $points 0] smallest first
+    if {$first >= $target_db} {
+        error [format "compression is already %.4g dB at the smallest amplitude %.4g" $first $smallest]
+    }
+    for {set i 0} {$i < [llength $points] - 1} {incr i} {
+        lassign [lindex $points $i] a0 c0
+        lassign [lindex $points $i+1] a1 c1
+        if {$c0 < $target_db && $c1 >= $target_db} {
+            return [expr {$a0 + ($target_db - $c0) / ($c1 - $c0) * ($a1 - $a0)}]
+        }
+    }
+    lassign [lindex $points end] largest last
+    error [format "compression never reaches %.4g dB up to the largest amplitude %.4g (%.4g dB there)" \
+        $target_db $largest $last]
 }

@@ -333,6 +333,70 @@ test "tia_compression post rejects a missing run" {
     post_rejects tia_compression.tcl $folder "*large.txt*"
 }
 
+# TIA input range: 70 kOhm at 0.3 uA, and the levels compressed by known
+# amounts, each with the start-up transient before 2 us
+proc range_folder {levels} {
+    set folder [scratch_folder]
+    set runs [list small 0.3e-6 0.0]
+    set level 0
+    foreach {current compression} $levels {
+        lappend runs level_[incr level] $current $compression
+    }
+    foreach {name current compression} $runs {
+        set amplitude [expr {70e3 * $current * 10 ** (-$compression / 20.0)}]
+        set channel [open [file join $folder $name.txt] w]
+        puts $channel "time vout iin"
+        for {set k 0} {$k <= 1200} {incr k} {
+            set t [expr {$k * 10e-9}]
+            set w [expr {2.0 * $::pi * 1e6 * $t}]
+            puts $channel [format "%.12e %.12e %.12e" $t \
+                [expr {0.004 + $amplitude * sin($w - 0.2) + [tia_startup $t]}] [expr {$current * sin($w)}]]
+        }
+        close $channel
+    }
+    run_log $folder "op_el_mv = 0.1"
+    return $folder
+}
+
+# 0.9 dB at 7.5 uA and 1.3 dB at 9 uA put 1 dB at 7.875 uA
+set range_levels {3e-6 0.05 4.5e-6 0.2 6e-6 0.5 7.5e-6 0.9 9e-6 1.3 12e-6 2.0}
+
+test "tia_range post finds a known 1 dB point" {
+    set figures [post_result tia_range.tcl [range_folder $range_levels]]
+    near [dict get $figures range_1db_ua] 7.875 1e-3 "range_1db_ua"
+    near [dict get $figures small_zt_kohm] 70.0 1e-3 "small_zt_kohm"
+    near [dict get $figures level_4_ua] 7.5 1e-4 "level_4_ua"
+    near [dict get $figures level_4_db] 0.9 1e-4 "level_4_db"
+}
+
+test "tia_range post takes the levels in either order" {
+    set reversed {}
+    foreach {current compression} [lreverse $range_levels] {
+        lappend reversed $compression $current
+    }
+    set figures [post_result tia_range.tcl [range_folder $reversed]]
+    near [dict get $figures range_1db_ua] 7.875 1e-3 "range_1db_ua"
+    near [dict get $figures level_1_ua] 12.0 1e-4 "level_1_ua"
+}
+
+test "tia_range post fails when no two levels bracket 1 dB" {
+    post_rejects tia_range.tcl [range_folder {3e-6 0.05 4.5e-6 0.2 6e-6 0.5 7.5e-6 0.6 9e-6 0.7 12e-6 0.9}] \
+        "*never reaches 1 dB up to the largest amplitude 1.2e-05 (0.9 dB there)*"
+    post_rejects tia_range.tcl [range_folder {3e-6 1.2 4.5e-6 1.5 6e-6 1.8 7.5e-6 2.0 9e-6 2.2 12e-6 2.5}] \
+        "*already 1.2 dB at the smallest amplitude 3e-06*"
+}
+
+test "tia_range post rejects a missing level or column" {
+    set folder [range_folder $range_levels]
+    file delete [file join $folder level_6.txt]
+    post_rejects tia_range.tcl $folder "*level_6.txt*"
+    set folder [range_folder $range_levels]
+    set channel [open [file join $folder level_2.txt] w]
+    puts $channel "time vout\n0 0\n1e-6 0\n2e-6 0"
+    close $channel
+    post_rejects tia_range.tcl $folder "*level_2.txt has no column iin*"
+}
+
 test "opguard rejects a missing log" {
     post_rejects opguard.tcl [scratch_folder] "*no ngspice log*"
 }

@@ -521,6 +521,45 @@ test "compression_db rejects bad gains" {
     fails {measure::compression_db 1 x} "*not a number*"
 }
 
+# 0.6 dB at 4 uA, 0.9 dB at 6 uA and 1.3 dB at 8 uA put 1 dB at 6.5 uA
+test "compression_point interpolates between the bracketing amplitudes" {
+    set amplitudes {2e-6 4e-6 6e-6 8e-6 10e-6}
+    set compressions {0.2 0.6 0.9 1.3 2.1}
+    near [measure::compression_point $amplitudes $compressions] 6.5e-6 1e-12 "1 dB point"
+    near [measure::compression_point $amplitudes $compressions 0.4] 3e-6 1e-12 "0.4 dB point"
+    near [measure::compression_point $amplitudes $compressions 1.3] 8e-6 1e-12 "point on a sample"
+    near [measure::compression_point {1e-6 3e-6} {0.5 1.5}] 2e-6 1e-12 "two amplitudes"
+}
+
+test "compression_point takes the amplitudes in any order" {
+    set amplitudes {2e-6 4e-6 6e-6 8e-6 10e-6}
+    set compressions {0.2 0.6 0.9 1.3 2.1}
+    near [measure::compression_point [lreverse $amplitudes] [lreverse $compressions]] 6.5e-6 1e-12 \
+        "descending"
+    near [measure::compression_point {8e-6 2e-6 10e-6 4e-6 6e-6} {1.3 0.2 2.1 0.6 0.9}] 6.5e-6 1e-12 \
+        "shuffled"
+}
+
+test "compression_point takes the first crossing" {
+    near [measure::compression_point {1e-6 2e-6 3e-6 4e-6} {0.5 1.5 0.8 3.0}] 1.5e-6 1e-12 "first crossing"
+}
+
+test "compression_point fails without a bracket" {
+    fails {measure::compression_point {2e-6 4e-6 6e-6} {0.2 0.5 0.9}} "compression never reaches 1 dB up to the largest amplitude 6e-06 (0.9 dB there)"
+    fails {measure::compression_point {6e-6 4e-6 2e-6} {0.9 0.5 0.2}} "compression never reaches 1 dB up to the largest amplitude 6e-06 (0.9 dB there)"
+    fails {measure::compression_point {2e-6 4e-6 6e-6} {1.1 1.5 2.0}} "compression is already 1.1 dB at the smallest amplitude 2e-06"
+    fails {measure::compression_point {2e-6 4e-6} {1.0 2.0}} "*already 1 dB*"
+}
+
+test "compression_point rejects bad input" {
+    fails {measure::compression_point {2e-6 4e-6} {0.5}} "2 amplitudes for 1 compressions"
+    fails {measure::compression_point {2e-6} {0.5}} "*at least two*"
+    fails {measure::compression_point {2e-6 -4e-6} {0.5 1.5}} "*positive*"
+    fails {measure::compression_point {2e-6 4e-6} {0.5 nan}} "*not a number*"
+    fails {measure::compression_point {2e-6 2e-6 4e-6} {0.5 0.7 1.5}} "*given twice"
+    fails {measure::compression_point {2e-6 4e-6} {0.5 1.5} 0} "*positive*"
+}
+
 # |Y| script
 
 test "ymag known answer" {

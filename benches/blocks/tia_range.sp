@@ -1,0 +1,40 @@
+TIA input range, 1 MHz current into EL at growing amplitudes with the LO held
+.include ../common/tia.sp
+
+* V_sense carries the input current into the records
+.param input_a=0.3u
+I_test 0 drive dc 0 sin(0 {input_a} 1meg)
+V_sense drive EL 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save el vcm vdd x_dut.tia_out x_dut.ref x_dut.x_core.el_r x_dut.x_core.gate x_dut.x_core.gate_r v_sense#branch
+
+* the counter is made before the first analysis, so it lives in the const plot
+let level = 0
+
+op
+.include ../common/op_proof.ctl
+
+* small-signal reference
+tran 1n 12u 0 2n
+let vout = v(x_dut.tia_out) - v(x_dut.ref)
+let iin = i(v_sense)
+wrdata small.txt vout iin
+
+* levels 1 to 6, as tia_range.tcl expects
+foreach amplitude 3u 4.5u 6u 7.5u 9u 12u
+  alterparam input_a = $amplitude
+  reset
+  tran 1n 12u 0 2n
+  let vout = v(x_dut.tia_out) - v(x_dut.ref)
+  let iin = i(v_sense)
+  let level = level + 1
+  set file = "level_{$&level}.txt"
+  wrdata $file vout iin
+end
+.endc
+.end

@@ -36,10 +36,13 @@ All procedures are in the namespace `measure`. Times are in seconds, frequencies
 | `loop_gain_tian v_run1 i_run2` | list of complex T |
 | `phase_margin freqs gain` | `{pm_deg crossover_hz}` |
 | `compression_db gain_small gain_big` | 20·log10(gain_small/gain_big), positive for compression |
+| `compression_point amplitudes compressions ?target_db?` | amplitude at which the compression first reaches target_db (default 1 dB) |
 
 Samples need not be evenly spaced. The waveform procedures integrate by the trapezoidal rule and interpolate linearly at the cycle edges, and they need strictly increasing time. A cycle edge that lies within 1e-9 of a period outside the record is taken as the record end.
 
 `settle_cycles` takes the final value of X and Y as the mean of their last `final_count` averages (5 by default) and the band as `tolerance` (0.005 by default) times the final magnitude sqrt(X² + Y²). It returns the number of cycles from the start of the list to the end of the first cycle after which every average of both outputs is inside the band, so a list that is settled from its first cycle gives 1. It fails when that cycle lies in the final window. Note that the final value follows the tail of the record, so a record that drifts by less than the band per cycle can look settled when it is too short. We run the transient for at least twice the expected settling time.
+
+`compression_point` sorts the points by amplitude, so they can be given in any order, and interpolates linearly between the two neighbouring amplitudes whose compressions bracket the target. For example, 0.9 dB at 7.5 µA and 1.3 dB at 9 µA give a 1 dB point of 7.875 µA. It fails when the smallest amplitude is already at the target or the largest has not reached it, and when an amplitude is given twice. The input range bench (`tia_range` in the block benches) uses it on the fundamental of TIA_OUT − REF at six amplitudes from 3 µA to 12 µA against a 0.3 µA reference. At tt_1v80_27C the compression at the interpolated 7.7 µA, run as a seventh level, was 1.004 dB.
 
 `admittance` subtracts the offset from both readings. |Y| is |load| / |calibration| / R_cal and the phase is the angle of the load less the angle of the calibration, wrapped to (-180°, 180°].
 
