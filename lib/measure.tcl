@@ -5,7 +5,8 @@ package require Tcl 8.6
 namespace eval measure {
     namespace export read_table complex_column cycle_averages tail_average tone settle_cycles \
         admittance conversion_gain impedance_series_rc impedance_randles \
-        admittance_of worst worst_abs loop_gain_tian phase_margin compression_db compression_point
+        admittance_of worst worst_abs loop_gain_tian phase_margin compression_db compression_point \
+        mean_sigma
 
     variable pi [expr {acos(-1.0)}]
 }
@@ -425,6 +426,25 @@ proc measure::admittance_of {z} {
         error "zero impedance has no admittance"
     }
     list [expr {1.0 / [cabs $z]}] [wrap_deg [expr {-[carg_deg $z]}]]
+}
+
+# Mean and sample standard deviation (n - 1), the sigma that signoff prints over mismatch samples
+proc measure::mean_sigma {values} {
+    if {[llength $values] < 2} {
+        error "a sigma needs at least two values, got [llength $values]"
+    }
+    require_numbers "value" $values
+    set count [llength $values]
+    set sum 0.0
+    foreach x $values {
+        set sum [expr {$sum + $x}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach x $values {
+        set squares [expr {$squares + ($x - $mean) ** 2}]
+    }
+    list $mean [expr {sqrt($squares / ($count - 1))}]
 }
 
 # Worst cases

@@ -578,6 +578,60 @@ test "mixer_offset post rejects a garbled record" {
     post_rejects mixer_offset.tcl $folder "*not a number*"
 }
 
+# Mismatch samples as signoff leaves them, one folder a sample
+proc samples_folder {offsets} {
+    set folder [scratch_folder]
+    set index 0
+    foreach offset $offsets {
+        set sample [file join $folder tt_1v80_27C_sample_[incr index]]
+        file mkdir $sample
+        set channel [open [file join $sample run.log] w]
+        puts $channel "outp_v = 1.56"
+        close $channel
+        set channel [open [file join $sample post.log] w]
+        puts $channel "vos_mv = $offset\nvos_drift_mv = 0.001"
+        close $channel
+    }
+    return $folder
+}
+
+test "sample_stats finds a known mean and sigma" {
+    set folder [samples_folder {0.3 -0.1 0.5 -0.3}]
+    lassign [run_post_args sample_stats.tcl $folder $folder tt_1v80_27C vos_mv outp_v] code figures output
+    same $code 0 "exit code"
+    near [dict get $figures vos_mv_mean] 0.1 1e-9 "vos_mv_mean"
+    near [dict get $figures vos_mv_sigma] [expr {sqrt(0.4 / 3.0)}] 1e-6 "vos_mv_sigma"
+    near [dict get $figures outp_v_mean] 1.56 1e-9 "outp_v_mean"
+    same [dict get $figures samples] 4 "samples"
+}
+
+test "sample_stats rejects a missing or repeated figure and a missing corner" {
+    set folder [samples_folder {0.3 -0.1 0.5}]
+    set channel [open [file join $folder tt_1v80_27C_sample_2 post.log] w]
+    puts $channel "vos_drift_mv = 0.001"
+    close $channel
+    lassign [run_post_args sample_stats.tcl $folder $folder tt_1v80_27C vos_mv] code figures output
+    same [expr {$code != 0}] 1 "exit without the figure"
+    if {![string match "*tt_1v80_27C_sample_2 prints vos_mv 0 times*" $output]} {
+        error "message '$output'"
+    }
+    lassign [run_post_args sample_stats.tcl $folder $folder tt_1v80_27C outp_v vos_drift_mv] code
+    same $code 0 "exit with the figures present"
+
+    set channel [open [file join $folder tt_1v80_27C_sample_3 post.log] a]
+    puts $channel "vos_drift_mv = 0.002"
+    close $channel
+    lassign [run_post_args sample_stats.tcl $folder $folder tt_1v80_27C vos_drift_mv] code figures output
+    if {$code == 0 || ![string match "*sample_3 prints vos_drift_mv 2 times*" $output]} {
+        error "a repeated figure gave '$output'"
+    }
+
+    lassign [run_post_args sample_stats.tcl $folder $folder ss_1v70_0C outp_v] code figures output
+    if {$code == 0 || ![string match "*no samples of ss_1v70_0C*" $output]} {
+        error "a missing corner gave '$output'"
+    }
+}
+
 test "opguard takes a bench's own proof figure and rejects its absence" {
     set folder [scratch_folder]
     run_log $folder "ref_v = 1.33"

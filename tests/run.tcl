@@ -392,6 +392,24 @@ test "worst rejects bad values" {
     fails {measure::worst 1 two} "*not a number*"
 }
 
+# Samples
+
+test "mean_sigma of known samples" {
+    # deviations -3, -1, 1, 3 from 2: squares 20 over 3
+    lassign [measure::mean_sigma {-1 1 3 5}] mean sigma
+    near $mean 2.0 1e-12 "mean"
+    near $sigma [expr {sqrt(20.0 / 3.0)}] 1e-12 "sigma"
+    lassign [measure::mean_sigma {0.2 0.2}] mean sigma
+    near $mean 0.2 1e-12 "mean of equal samples"
+    near $sigma 0.0 1e-12 "sigma of equal samples"
+}
+
+test "mean_sigma rejects bad samples" {
+    fails {measure::mean_sigma {}} "*at least two values, got 0"
+    fails {measure::mean_sigma {1.0}} "*at least two values, got 1"
+    fails {measure::mean_sigma {1.0 nan}} "*not a number*"
+}
+
 # Loop gain
 
 proc two_pole_gain {freqs dc f1 f2} {

@@ -32,6 +32,7 @@ All procedures are in the namespace `measure`. Times are in seconds, frequencies
 | `conversion_gain offset calibration excitation_v calibration_ohm` | G in V/A |
 | `impedance_series_rc r c f`, `impedance_randles rb cdl rct f` | complex impedance `{re im}` |
 | `admittance_of z` | `{ymag phase_deg}` of 1/z |
+| `mean_sigma values` | `{mean sigma}`, sigma with n − 1 in the denominator |
 | `worst args`, `worst_abs args` | value of largest magnitude with its sign, and its magnitude |
 | `loop_gain_tian v_run1 i_run2` | list of complex T |
 | `phase_margin freqs gain` | `{pm_deg crossover_hz}` |
@@ -42,7 +43,17 @@ Samples need not be evenly spaced. The waveform procedures integrate by the trap
 
 `settle_cycles` takes the final value of X and Y as the mean of their last `final_count` averages (5 by default) and the band as `tolerance` (0.005 by default) times the final magnitude sqrt(X² + Y²). It returns the number of cycles from the start of the list to the end of the first cycle after which every average of both outputs is inside the band, so a list that is settled from its first cycle gives 1. It fails when that cycle lies in the final window. Note that the final value follows the tail of the record, so a record that drifts by less than the band per cycle can look settled when it is too short. We run the transient for at least twice the expected settling time.
 
-`compression_point` sorts the points by amplitude, so they can be given in any order, and interpolates linearly between the two neighbouring amplitudes whose compressions bracket the target. For example, 0.9 dB at 7.5 µA and 1.3 dB at 9 µA give a 1 dB point of 7.875 µA. It fails when the smallest amplitude is already at the target or the largest has not reached it, and when an amplitude is given twice. The input range bench (`tia_range` in the block benches) uses it on the fundamental of TIA_OUT − REF at six amplitudes from 3 µA to 12 µA against a 0.3 µA reference. At tt_1v80_27C the compression at the interpolated 7.7 µA, run as a seventh level, was 1.004 dB.
+`compression_point` sorts the points by amplitude, so they can be given in any order, and interpolates linearly between the two neighbouring amplitudes whose compressions bracket the target. For example, 0.9 dB at 7.5 µA and 1.3 dB at 9 µA give a 1 dB point of 7.875 µA. It fails when the smallest amplitude is already at the target or the largest has not reached it, and when an amplitude is given twice. The input range bench (`tia_range` in the block benches) uses it on the fundamental of TIA_OUT − REF at six amplitudes from 3 µA to 12 µA against a 0.3 µA reference. As a check of the interpolation, the 7.7 µA that it gave at tt_1v80_27C (schematic) was run as a level of its own and compressed by 1.004 dB.
+
+## Mismatch samples
+
+`signoff sim CONFIG BENCH --samples N` prints each figure's least and greatest value and its sigma over the samples, but neither the mean nor the value of each sample. Each sample leaves its own folder, `CORNER_sample_K`, under `spec/BENCH` in the run's output folder, with what the deck printed in `run.log` and what the post script printed in `post.log`. `benches/post/sample_stats.tcl` reads them and prints the mean and sigma of the figures named:
+
+```
+tclsh benches/post/sample_stats.tcl build/signoff/blocks.mixer_offset/spec/mixer_offset tt_1v80_27C vos_mv
+```
+
+It fails when the corner has no samples there or when a sample prints a figure other than exactly once. Its sigma is `mean_sigma`'s, which is the one that signoff prints. `make blocks` runs `mixer_offset` this way on 20 samples at tt_1v80_27C, because without mismatch the mixer has no offset to measure.
 
 `admittance` subtracts the offset from both readings. |Y| is |load| / |calibration| / R_cal and the phase is the angle of the load less the angle of the calibration, wrapped to (-180°, 180°].
 
