@@ -7,7 +7,7 @@ VLOP lop_src 0 PWL(0 0 5n {vdd} 500n {vdd} 505n 0 1u 0) r=0
 VLON lon_src 0 PWL(0 {vdd} 5n 0 500n 0 505n {vdd} 1u {vdd}) r=0
 
 * replica side, and the amplitudes as nodes for the control block
-VREF inn 0 {vcm}
+VREF inn 0 {tia_out_v}
 VASMALL amp_small 0 {a_small}
 VALARGE amp_large 0 {a_large}
 
@@ -21,15 +21,15 @@ CLN outn 0 2p
 .ends cell
 
 * one mixer per amplitude and DC difference
-VIDLE in_idle 0 {vcm}
-VSMALL in_small 0 SIN({vcm} {a_small} 1meg 2.5n)
-VLARGE in_large 0 SIN({vcm} {a_large} 1meg 2.5n)
-VIDLEUP in_idle_up 0 {vcm+dc_shift}
-VSMALLUP in_small_up 0 SIN({vcm+dc_shift} {a_small} 1meg 2.5n)
-VLARGEUP in_large_up 0 SIN({vcm+dc_shift} {a_large} 1meg 2.5n)
-VIDLEDOWN in_idle_down 0 {vcm-dc_shift}
-VSMALLDOWN in_small_down 0 SIN({vcm-dc_shift} {a_small} 1meg 2.5n)
-VLARGEDOWN in_large_down 0 SIN({vcm-dc_shift} {a_large} 1meg 2.5n)
+VIDLE in_idle 0 {tia_out_v}
+VSMALL in_small 0 SIN({tia_out_v} {a_small} 1meg 2.5n)
+VLARGE in_large 0 SIN({tia_out_v} {a_large} 1meg 2.5n)
+VIDLEUP in_idle_up 0 {tia_out_v+dc_shift}
+VSMALLUP in_small_up 0 SIN({tia_out_v+dc_shift} {a_small} 1meg 2.5n)
+VLARGEUP in_large_up 0 SIN({tia_out_v+dc_shift} {a_large} 1meg 2.5n)
+VIDLEDOWN in_idle_down 0 {tia_out_v-dc_shift}
+VSMALLDOWN in_small_down 0 SIN({tia_out_v-dc_shift} {a_small} 1meg 2.5n)
+VLARGEDOWN in_large_down 0 SIN({tia_out_v-dc_shift} {a_large} 1meg 2.5n)
 XIDLE in_idle inn lop_src lon_src idle_p idle_n vdd cell
 XSMALL in_small inn lop_src lon_src small_p small_n vdd cell
 XLARGE in_large inn lop_src lon_src large_p large_n vdd cell

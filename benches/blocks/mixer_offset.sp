@@ -1,7 +1,7 @@
-mixer output offset, INP and INN tied to VCM, LO running
+mixer output offset, INP and INN tied to the TIA_OUT level, LO running
 VDD vdd 0 {vdd}
 IREF vdd iref 10u
-VCM cm 0 {vcm}
+VLEVEL cm 0 {tia_out_v}
 VLOP lop_src 0 PWL(0 0 5n {vdd} 500n {vdd} 505n 0 1u 0) r=0
 VLON lon_src 0 PWL(0 {vdd} 5n 0 500n 0 505n {vdd} 1u {vdd}) r=0
 RLOP lop_src lop 50

@@ -1,7 +1,7 @@
 mixer operating point, headroom over the input range and INP capacitance
 VDD vdd 0 {vdd}
 IREF vdd iref 10u
-VCM cm 0 {vcm}
+VLEVEL cm 0 {tia_out_v}
 VSWING inp cm 0 AC 1
 VSHIFT inn cm 0
 VLOP lop_src 0 {vdd}

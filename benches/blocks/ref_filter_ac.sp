@@ -1,10 +1,10 @@
 reference filter pole, loaded by both mixers
 VDD vdd 0 {vdd}
-VIN in 0 {vcm} AC 1
+VIN in 0 {tia_out_v} AC 1
 XDUT in ref 0 ref_filter
 
 * I and Q mixers on REF, LO held static
-VCM cm 0 {vcm}
+VLEVEL cm 0 {tia_out_v}
 VLOP lop 0 {vdd}
 VLON lon 0 0
 IREFI vdd irefi 10u
