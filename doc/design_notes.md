@@ -67,6 +67,15 @@ across it). Lowering the master vdsat to about 0.12 V brought the TIA to
 0.08 dB and the whole channel to 0.087 dB at ff_1v90_85C (`tia_compression`,
 `channel_compression`).
 
+**Input range.** The design review put the 1 dB compression point of the TIA
+near 6.4 µA peak. The `tia_range` block bench measures it on the fundamental
+of TIA_OUT − REF at 1 MHz, with six levels from 3 µA to 12 µA against 0.3 µA,
+and interpolates between the two levels that bracket 1 dB. On the schematic it
+gives 7.70 µA at tt_1v80_27C, 8.11 µA at ss_1v70_0C and 7.09 µA at
+ff_1v90_85C, so the input range is set by the fast corner. The bench holds the
+LO, as `tia_compression` does, and runs each corner at its own temperature
+only.
+
 ## Mixer
 
 **Input pair out of saturation at ff, 1.9 V, 85 °C.** The first switching quad
@@ -90,6 +99,12 @@ conversion gain at typical fell from 0.406 to 0.368.
 fall to within 10 mV of the tail nodes for about 2.5 ns, so the input pair is
 in triode for that time. It costs little because the in-phase input is near
 zero at those instants, and it is noted in the netlist rather than fixed.
+
+**Offset without mismatch.** Without mismatch the two halves of the mixer are
+identical, and `mixer_offset` printed about 1e-11 mV at every corner. It now
+runs on mismatch samples at tt_1v80_27C (schematic). Over 20 samples the offset
+has a mean of −0.37 mV and a sigma of 0.47 mV. A run of 100 samples gave
+−0.065 mV and 0.55 mV, so the mean of the 20 is within their spread of zero.
 
 ## Measurements
 
@@ -120,6 +135,22 @@ both sides. With the shunt current injected at the return node, Tian's two runs
 give 1/(1 + T) = 1 + V(A)@1 − I(Vtian)@2, which reads 50.0 and a phase margin
 within 0.1° of the closed form.
 
+**Test inputs that could not see a slip.** Six slips in the measurement code
+passed the tests, because each synthetic input gave the same answer with the
+slip as without it. The tone signals were the same before and after the start
+time, the TIA records had no start-up transient, V_X and V_Y settled at the
+same rate, readings were flat over their last five cycles, the |Y| and phase
+errors were positive, and the mixer offset was equal over its last two cycles.
+Each input now differs where a slip would look, and each new test was
+run against its slip in a scratch copy and failed there. The settling count of
+`channel_tt` is now compared with the closed form, where before only the
+test's own helper was.
+
+**Missing columns.** A record without a column that `mixer_lin` needs stopped
+with Tcl's own "key not known in dictionary", which does not say which file was
+wrong. The post scripts now read columns through `post::column`, which names
+the file and the column.
+
 ## Benches
 
 **ngspice `source` replaces the circuit.** Sharing the operating-point proof as
@@ -137,3 +168,9 @@ one-point noise analysis at 1 MHz and reads `inoise_spectrum` directly.
 **File names from control variables.** `wrdata $reading.txt` read the variable
 `reading.txt`, so every reading failed. The variable now holds the whole file
 name.
+
+**Figures printed twice.** `tia_ac` printed the transimpedance and the input
+impedance at 1 MHz once from `meas` and again from `echo`, so signoff showed a
+range of two equal values for each row. The `meas` lines alone print them now,
+and the test on the known-answer deck `tests/cases/tia_ac_known.sp` checks that every
+figure appears once.

@@ -45,16 +45,6 @@ Samples need not be evenly spaced. The waveform procedures integrate by the trap
 
 `compression_point` sorts the points by amplitude, so they can be given in any order, and interpolates linearly between the two neighbouring amplitudes whose compressions bracket the target. For example, 0.9 dB at 7.5 µA and 1.3 dB at 9 µA give a 1 dB point of 7.875 µA. It fails when the smallest amplitude is already at the target or the largest has not reached it, and when an amplitude is given twice. The input range bench (`tia_range` in the block benches) uses it on the fundamental of TIA_OUT − REF at six amplitudes from 3 µA to 12 µA against a 0.3 µA reference. As a check of the interpolation, the 7.7 µA that it gave at tt_1v80_27C (schematic) was run as a level of its own and compressed by 1.004 dB.
 
-## Mismatch samples
-
-`signoff sim CONFIG BENCH --samples N` prints each figure's least and greatest value and its sigma over the samples, but neither the mean nor the value of each sample. Each sample leaves its own folder, `CORNER_sample_K`, under `spec/BENCH` in the run's output folder, with what the deck printed in `run.log` and what the post script printed in `post.log`. `benches/post/sample_stats.tcl` reads them and prints the mean and sigma of the figures named:
-
-```
-tclsh benches/post/sample_stats.tcl build/signoff/blocks.mixer_offset/spec/mixer_offset tt_1v80_27C vos_mv
-```
-
-It fails when the corner has no samples there or when a sample prints a figure other than exactly once. Its sigma is `mean_sigma`'s, which is the one that signoff prints. `make blocks` runs `mixer_offset` this way on 20 samples at tt_1v80_27C, because without mismatch the mixer has no offset to measure.
-
 `admittance` subtracts the offset from both readings. |Y| is |load| / |calibration| / R_cal and the phase is the angle of the load less the angle of the calibration, wrapped to (-180°, 180°].
 
 ## Loop gain
@@ -92,6 +82,16 @@ puts [format "pm_deg = %.2f" $pm]
 `phase_margin` takes the first frequency where |T| falls through 1, interpolating log|T| on log f, and returns 180° + arg T there, with the phase unwrapped from the lowest frequency. It fails when |T| never falls through 1 in the sweep.
 
 The method is described in M. Tian et al., "Striving for small-signal stability", IEEE Circuits and Devices Magazine, 2001, and the relation in R. D. Middlebrook, "Measurement of loop gain in feedback systems", International Journal of Electronics, 1975.
+
+## Mismatch samples
+
+`signoff sim CONFIG BENCH --samples N` prints each figure's least and greatest value and its sigma over the samples, but neither the mean nor the value of each sample. Each sample leaves its own folder, `CORNER_sample_K`, under `spec/BENCH` in the run's output folder, with what the deck printed in `run.log` and what the post script printed in `post.log`. `benches/post/sample_stats.tcl` reads them and prints the mean and sigma of the figures named:
+
+```
+tclsh benches/post/sample_stats.tcl build/signoff/blocks.mixer_offset/spec/mixer_offset tt_1v80_27C vos_mv
+```
+
+It fails when the corner has no samples there or when a sample prints a figure other than exactly once. Its sigma is `mean_sigma`'s, which is the one that signoff prints. `make blocks` runs `mixer_offset` this way on 20 samples at tt_1v80_27C, because without mismatch the mixer has no offset to measure.
 
 ## Readings file for ymag.tcl
 
