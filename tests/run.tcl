@@ -229,6 +229,18 @@ test "tone finds amplitude and phase" {
     near $phase 90.0 0.05 "phase"
 }
 
+# A 0.3 V tone at 0 deg fades out up to 3 us and a 0.2 V cosine grows in from
+# 7 us, so only the window from 3 us to 7 us holds the 0.05 V tone at 30 deg alone
+test "tone measures from its start time" {
+    set times [jittered_times 0 10e-6 4e-9 23]
+    set values [sample $times {0.05 * sin(2.0 * $::pi * 1e6 * $t + 30.0 * $::pi / 180.0) \
+        + ($t < 3e-6 ? 0.3 * (1.0 - $t / 3e-6) * sin(2.0 * $::pi * 1e6 * $t) : 0.0) \
+        + ($t > 7e-6 ? 0.2 * ($t - 7e-6) / 3e-6 * cos(2.0 * $::pi * 1e6 * $t) : 0.0)}]
+    lassign [measure::tone $times $values 1e6 3e-6 4] amplitude phase
+    near $amplitude 0.05 5e-5 "amplitude"
+    near $phase 30.0 0.05 "phase"
+}
+
 test "tone rejects bad input" {
     set times [jittered_times 0 3e-6 10e-9 22]
     set values [sample $times {sin(2.0 * $::pi * 1e6 * $t)}]
@@ -380,6 +392,24 @@ test "worst rejects bad values" {
     fails {measure::worst 1 two} "*not a number*"
 }
 
+# Samples
+
+test "mean_sigma of known samples" {
+    # deviations -3, -1, 1, 3 from 2: squares 20 over 3
+    lassign [measure::mean_sigma {-1 1 3 5}] mean sigma
+    near $mean 2.0 1e-12 "mean"
+    near $sigma [expr {sqrt(20.0 / 3.0)}] 1e-12 "sigma"
+    lassign [measure::mean_sigma {0.2 0.2}] mean sigma
+    near $mean 0.2 1e-12 "mean of equal samples"
+    near $sigma 0.0 1e-12 "sigma of equal samples"
+}
+
+test "mean_sigma rejects bad samples" {
+    fails {measure::mean_sigma {}} "*at least two values, got 0"
+    fails {measure::mean_sigma {1.0}} "*at least two values, got 1"
+    fails {measure::mean_sigma {1.0 nan}} "*not a number*"
+}
+
 # Loop gain
 
 proc two_pole_gain {freqs dc f1 f2} {
@@ -507,6 +537,45 @@ test "compression_db rejects bad gains" {
     fails {measure::compression_db 0 1} "*positive*"
     fails {measure::compression_db 1 -1} "*positive*"
     fails {measure::compression_db 1 x} "*not a number*"
+}
+
+# 0.6 dB at 4 uA, 0.9 dB at 6 uA and 1.3 dB at 8 uA put 1 dB at 6.5 uA
+test "compression_point interpolates between the bracketing amplitudes" {
+    set amplitudes {2e-6 4e-6 6e-6 8e-6 10e-6}
+    set compressions {0.2 0.6 0.9 1.3 2.1}
+    near [measure::compression_point $amplitudes $compressions] 6.5e-6 1e-12 "1 dB point"
+    near [measure::compression_point $amplitudes $compressions 0.4] 3e-6 1e-12 "0.4 dB point"
+    near [measure::compression_point $amplitudes $compressions 1.3] 8e-6 1e-12 "point on a sample"
+    near [measure::compression_point {1e-6 3e-6} {0.5 1.5}] 2e-6 1e-12 "two amplitudes"
+}
+
+test "compression_point takes the amplitudes in any order" {
+    set amplitudes {2e-6 4e-6 6e-6 8e-6 10e-6}
+    set compressions {0.2 0.6 0.9 1.3 2.1}
+    near [measure::compression_point [lreverse $amplitudes] [lreverse $compressions]] 6.5e-6 1e-12 \
+        "descending"
+    near [measure::compression_point {8e-6 2e-6 10e-6 4e-6 6e-6} {1.3 0.2 2.1 0.6 0.9}] 6.5e-6 1e-12 \
+        "shuffled"
+}
+
+test "compression_point takes the first crossing" {
+    near [measure::compression_point {1e-6 2e-6 3e-6 4e-6} {0.5 1.5 0.8 3.0}] 1.5e-6 1e-12 "first crossing"
+}
+
+test "compression_point fails without a bracket" {
+    fails {measure::compression_point {2e-6 4e-6 6e-6} {0.2 0.5 0.9}} "compression never reaches 1 dB up to the largest amplitude 6e-06 (0.9 dB there)"
+    fails {measure::compression_point {6e-6 4e-6 2e-6} {0.9 0.5 0.2}} "compression never reaches 1 dB up to the largest amplitude 6e-06 (0.9 dB there)"
+    fails {measure::compression_point {2e-6 4e-6 6e-6} {1.1 1.5 2.0}} "compression is already 1.1 dB at the smallest amplitude 2e-06"
+    fails {measure::compression_point {2e-6 4e-6} {1.0 2.0}} "*already 1 dB*"
+}
+
+test "compression_point rejects bad input" {
+    fails {measure::compression_point {2e-6 4e-6} {0.5}} "2 amplitudes for 1 compressions"
+    fails {measure::compression_point {2e-6} {0.5}} "*at least two*"
+    fails {measure::compression_point {2e-6 -4e-6} {0.5 1.5}} "*positive*"
+    fails {measure::compression_point {2e-6 4e-6} {0.5 nan}} "*not a number*"
+    fails {measure::compression_point {2e-6 2e-6 4e-6} {0.5 0.7 1.5}} "*given twice"
+    fails {measure::compression_point {2e-6 4e-6} {0.5 1.5} 0} "*positive*"
 }
 
 # |Y| script
