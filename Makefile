@@ -5,17 +5,17 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1v80_27C
 
-.PHONY: run check test signoff pending clean
+.PHONY: run check test signoff pending clean layout layout-png
 
 run:
 	signoff sim signoff/leaquad.toml channel_admittance --corner $(TYPICAL)
 
-check: test pending signoff
+check: test pending layout signoff
 
 test:
 	tclsh tests/run.tcl
 
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
@@ -28,6 +28,31 @@ pending:
 
 clean:
 	rm -rf build
+
+# Drawn leaves: each script calls the kit's device generators in Magic and
+# writes build/gds/CELL.gds. Magic carries on past a Tcl error, so a missing
+# GDS is what tells a failed script.
+LEAVES := tia_cg boost_ota
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LEAVES:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	@magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/$*.log 2>&1 || true
+	@if [ ! -s $@ ] || grep -q "^Error" build/gds/$*.log; then \
+	    grep -i "error" build/gds/$*.log >&2; \
+	    echo "$<: no layout written, see build/gds/$*.log" >&2; \
+	    rm -f $@; exit 1; \
+	fi
+	@echo "wrote $@"
+
+# Pictures of the drawn leaves for the documents, made from the built GDS
+layout-png: $(LEAVES:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # Block benches at the three corners, for design work outside CI
 BLOCK_BENCHES := tia_op ota_offset mixer_op mixer_lin mixer_offset ref_filter_ac

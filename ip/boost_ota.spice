@@ -25,8 +25,4 @@ XRD SD VSS VSS sky130_fd_pr__res_high_po w=1.41 l=78.7 ; 18.4 kOhm, 0.18 V
 * phase that the higher crossover costs with the cartridge removed.
 XRZ OUT CZ VSS sky130_fd_pr__res_high_po w=1.41 l=61.1 ; 14.3 kOhm
 XCC CZ VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 ; 0.48 pF, boost gain about 30 at 1 MHz
-
-Cw_tail TAIL VSS 3f ; wire estimate, 30 um
-Cw_mir MIR VSS 3f ; wire estimate, 30 um
-Cw_out OUT VSS 3f ; wire estimate, 30 um
 .ends boost_ota

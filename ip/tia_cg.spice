@@ -16,9 +16,4 @@ XRS SINK VSS VSS sky130_fd_pr__res_high_po w=1.41 l=32 ; 7.6 kOhm, 0.15 V drop, 
 * load and PMOS source
 XRL VDD OUT VSS sky130_fd_pr__res_high_po w=1.41 l=309.3 ; 71.5 kOhm, sets the transimpedance
 XMP OUT PB_SRC VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; 8 units of the master's 10 um finger, 13.3 uA
-
-Cw_el EL VSS 4f ; wire estimate, 40 um
-Cw_gate GATE VSS 3f ; wire estimate, 30 um
-Cw_out OUT VSS 5f ; wire estimate, 50 um
-Cw_sink SINK VSS 2f ; wire estimate, 20 um
 .ends tia_cg
