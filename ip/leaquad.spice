@@ -1,4 +1,5 @@
 * Leaquad impedance readout channel
+.include tia_core.spice
 
 .subckt leaquad VDD VSS IBIAS EL VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN
 
