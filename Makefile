@@ -52,6 +52,7 @@ build/gds/%.gds: layout/%.tcl
 layout-png: $(LEAVES:%=doc/%_layout.png)
 
 doc/%_layout.png: build/gds/%.gds scripts/layout_png.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # Block benches at the three corners, for design work outside CI

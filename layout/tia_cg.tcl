@@ -164,7 +164,7 @@ set el_y [expr {$y1 + 2.0}]
 set low_y [expr {$y1 - 2.0}]
 set nf [dict get $XM1 nf]
 stripe_bus $XM1 $m1_x $el_y {1 3}
-stripe_bus $XM1 $m1_x $low_y {0 2 4} [expr {$m1_x - $rs_x + 1.0}]
+stripe_bus $XM1 $m1_x $low_y {0 2 4}
 set nb_y [gate_bar $XM1 $m1_x $y1 -1 0.275]
 vwire m1 $m1_x $nb_y -1.2 0.3
 stack $m1_x -1.2 m1 m2

@@ -25,9 +25,10 @@ def render(gds, png, width=900):
         node.visible = (node.source_layer, node.source_datatype) in SHOWN
         layers.next()
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    height = max(200, round(width * box.height() / box.width()))
+    box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
+    height = round(width * box.height() / box.width())
+    view.resize(width, height)
+    view.zoom_box(box)
     view.save_image(png, width, height)
 
 

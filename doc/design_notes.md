@@ -91,6 +91,31 @@ fall to within 10 mV of the tail nodes for about 2.5 ns, so the input pair is
 in triode for that time. It costs little because the in-phase input is near
 zero at those instants, and it is noted in the netlist rather than fixed.
 
+## Layout of the TIA core leaves
+
+These were found by `signoff run signoff/tia_core.toml` (DRC of the drawn
+leaves) while drawing tia_cg and boost_ota.
+
+**Gate pads of M2 under the minimum metal1 area.** At l = 0.35 µm the
+generator's poly contacts of XM2 carry metal1 pads of 0.07 µm², under the
+0.083 µm² of met1.6 (Magic and KLayout). The top and bottom pads of XM2 are
+now each joined by a metal1 bar.
+
+**CZ via next to the MIM bottom plate.** The via stack that takes CZ from
+metal3 up to XCC's top plate sat 0.8 µm from the bottom plate, against
+1.34 µm to unrelated metal3 (capm.11 in Magic, capm.2b_a in KLayout). It now
+sits 1.8 µm below the plate.
+
+**OUT under a larger compensation capacitor.** A trial with XCC at 27.4 µm
+(about 1.5 pF) and XRZ at 95 µm put XRZ's OUT riser under the bottom plate,
+with a via2 inside it (capm.8), and the riser would have shorted OUT to VSS
+through the plate. OUT now climbs in the lane between the two columns of
+boost_ota, clear of the room kept for XCC, and the trial passes DRC.
+
+**Step at a metal3 corner.** Two 0.4 µm wires that met at their centre lines
+left a 0.2 µm step at the outer corner (met3.1). Bent routes in boost_ota are
+now drawn as paths whose segments overlap by half a width at each corner.
+
 ## Measurements
 
 **Calibrated phase under an I/Q swap.** Exchanging V_X and V_Y in every reading

@@ -1,0 +1,141 @@
+# Layout of the TIA core leaves
+
+tia_cg and boost_ota are the two drawn leaves of the TIA core. Each one has a
+short Magic Tcl script in `layout/` that calls the kit's device generators
+(`sky130::..._draw` merged over the matching `..._defaults`), places the
+devices, draws the well and substrate rings with the kit's ring procedures,
+routes by explicit rectangles and via stacks, and labels every port on metal
+in the top cell. tia_core stays a netlist above them, with the main and
+replica instances, the replica's 2 pF, the VCM decoupling and the estimated
+wires between the leaves. The main and replica stages are instances of the
+same drawn cells, so they match by construction.
+
+```
+make layout       # build/gds/tia_cg.gds and build/gds/boost_ota.gds
+make layout-png   # doc/tia_cg_layout.png and doc/boost_ota_layout.png from the built GDS
+signoff extract signoff/tia_core.toml tia_cg boost_ota   # quick LVS and build/extracted/CELL.spice
+signoff run signoff/tia_core.toml                       # DRC, LVS, the input impedance row and the planted fault
+```
+
+Nothing under `build/` is committed. The two PNG files in `doc/` are made by
+`scripts/layout_png.py` (KLayout, through `$PYTHON_EXE`) and are committed
+with it.
+
+## Sizes and units
+
+Every size is a named value at the top of its script, copied from the
+schematic, so a change to the schematic is one edit in the script. MOSFET
+sizes are given per finger. The ratioed devices are whole numbers of the bias
+block's unit fingers:
+
+| Device | Drawn | Unit |
+|---|---|---|
+| XMP (tia_cg) | 8 fingers of 10 µm, l = 4 µm | PMOS master finger |
+| XMT (boost_ota) | 12 fingers of 10 µm, l = 4 µm | PMOS master finger |
+| XM1 (tia_cg) | 4 fingers of 9 µm, l = 8 µm | bias diode finger |
+
+Resistors are res_high_po at the kit's 1.41 µm width, drawn as one snake
+each. Magic extracts a 1.41 µm snake as nx·l + 1.2 − 0.93·(nx − 1) µm, so the
+scripts draw each stripe to make the extracted length equal the schematic's
+(XRL reads 309.33 µm against 309.3 µm). The schematics keep one resistor each.
+
+The compensation parts of boost_ota (XRZ, XCC) are expected to change. The
+floorplan keeps a 27.5 µm square for XCC (about 1.5 pF) and the script stops
+with an error for a larger one. A trial with XCC at 27.4 µm and XRZ at 95 µm
+passed Magic's and KLayout's DRC.
+
+## boost_ota
+
+![boost_ota](boost_ota_layout.png)
+
+The tail XMT sits across the top in its own VDD well. Below it, on the left,
+are the input pair, the mirror and the mirror's degeneration resistors XRC and
+XRD. On the right are XCC and, under it, XRZ.
+
+The input pair is one row of 26 fingers (8 µm, l = 0.5 µm) in a well of its
+own tied to TAIL. The 24 active fingers are 12 units of two fingers that
+share a drain, in the order A B B A A B B A A B B A (A is XMA, B is XMB), with
+a dummy finger at each end whose gate, source and drain are all on TAIL.
+Sources are on TAIL between the units. XMA's gates are tapped from the top
+contacts (INP) and XMB's from the bottom ones (INN).
+
+The mirror is a row of single-finger NMOS units, C D D C with a dummy at each
+end (C is XMC, D is XMD). Each unit is its own diffusion, because XMC and XMD
+have separate sources (SC, SD), and the dummies are tied to VSS through the
+ring. MIR also takes the four gates, which are joined by one bar.
+
+The patterns follow the nf of the named sizes: the pair takes nf in fours and
+the mirror nf in twos.
+
+## tia_cg
+
+![tia_cg](tia_cg_layout.png)
+
+The bottom row holds XRS, then XM1 and XM2 side by side on one centre line,
+so the EL bus runs straight from XM1's drains to XM2's sources. XMP is above
+them in its VDD well, and XRL is on the right. Every NMOS and resistor sits in
+a substrate ring, which is VSS.
+
+## Ports
+
+Labels are on metal2 unless the table says otherwise.
+
+| Cell | Port | Layer |
+|---|---|---|
+| tia_cg | EL, GATE, OUT, VDD, NB_SINK, PB_SRC | metal2 |
+| tia_cg | VSS | metal1 |
+| boost_ota | OUT, VDD, PB_TAIL | metal2 |
+| boost_ota | INP, INN | metal3 |
+| boost_ota | VSS | metal1 |
+
+## Results
+
+DRC (KLayout's deck and Magic's full rules) reports no errors on either leaf,
+and LVS matches, in `signoff run signoff/tia_core.toml`, which ends in
+SIGNOFF PASS. The planted fault `tests/faults/pair_finger_on_tail.patch` fails
+LVS of boost_ota, as it should.
+
+| Cell | Area | Width × height |
+|---|---|---|
+| tia_cg | 2526 µm² | 77.8 µm × 32.5 µm |
+| boost_ota | 4045 µm² | 57.5 µm × 70.3 µm |
+
+Wiring capacitance of the nets that matter, from `signoff extract` (Magic,
+capacitance only, one instance of each leaf):
+
+| Net | Leaf net | Total | To VSS | Largest other parts |
+|---|---|---|---|---|
+| EL | tia_cg EL | 12.5 fF | 1.9 fF | 4.8 fF to NB_SINK, 3.7 fF to OUT |
+| EL | boost_ota INN | 15.5 fF | 1.0 fF | 7.2 fF to TAIL, 4.6 fF to OUT |
+| TIA_OUT | tia_cg OUT | 22.2 fF | 3.2 fF | 8.9 fF to PB_SRC, 5.0 fF to VDD |
+| boost output | boost_ota OUT | 28.1 fF | 5.1 fF | 11.9 fF to TAIL, 4.6 fF to INN |
+| boost output | tia_cg GATE | 3.7 fF | 1.3 fF | 1.3 fF to OUT |
+| CZ | boost_ota CZ | 25.4 fF | 25.4 fF | beside XCC's 0.48 pF |
+
+The 28 fF at EL is small against the 2 pF of wiring, and TIA_OUT's 3.2 fF to
+VSS is a small part of its 160 fF budget (supply rejection, see the
+architecture's revision after the first cut). The boost output and CZ add
+about 60 fF to the 0.48 pF of compensation, and that is what raises the input
+impedance from 100 Ω to 110 Ω at typical. With the wiring capacitance of
+boost_ota's OUT and CZ and of tia_cg's GATE taken out of the extracted
+netlists, core_zin at tt_1v80_27C and 27 °C reads 99.6 Ω again. Most of the
+boost output's share is the coupling between the pair's drain and source
+stripes (OUT to TAIL), which the common-centroid row needs. The compensation,
+which is being reworked, should count these 60 fF.
+
+The channel benches at tt_1v80_27C, schematic leaves against extracted
+leaves, at 27 °C (the phase margin is the worst of the three loops):
+
+| Figure | Bench | Schematic | Extracted |
+|---|---|---|---|
+| Transimpedance at 1 MHz | tia_ac | 96.84 dBΩ | 96.73 dBΩ |
+| −3 dB bandwidth | tia_ac | 23.9 MHz | 21.2 MHz |
+| Input impedance at 1 MHz | tia_ac | 100.0 Ω | 109.7 Ω |
+| Input noise at 1 MHz | tia_noise | 2.651 pA/√Hz | 2.650 pA/√Hz |
+| Boost-loop phase margin | boost_loop | 68.6° | 65.6° |
+| Start-up | startup | start_ok = 1 | start_ok = 1 |
+
+The schematic runs here have no wire estimates inside the leaves, which were
+removed when the leaves were drawn. On the extracted leaves, the input
+impedance row of `signoff/tia_core.toml` (bench core_zin, every corner at 0,
+27 and 85 °C) is at most 159.8 Ω, at ss_1v70_0C and 85 °C.
