@@ -27,11 +27,23 @@ if {[dict get $XCC w] > $cc_room || [dict get $XCC l] > $cc_room} {
 if {[dict get $XMA nf] % 4 != 0 || [dict get $XMC nf] % 2 != 0} {
     error "the common-centroid rows need nf of the pair in fours and of the mirror in twos"
 }
+if {[dict get $XRC nx] % 2 != 1 || [dict get $XRZ nx] % 2 != 1} {
+    error "XRC, XRD and XRZ are routed for an odd number of stripes, one end at each side"
+}
 
 # Magic reads a w = 1.41 snake as nx*l + 1.2 - 0.93*(nx - 1) um, so each
 # stripe is drawn to make the extracted length equal the schematic's.
 proc snake_stripe {total nx} {
     return [expr {round(($total - 1.2 + 0.93 * ($nx - 1)) / $nx * 100) / 100.0}]
+}
+
+# Contact centres of a w = 1.41 snake placed at x y: the first stripe ends at
+# the bottom, and the last at the bottom for even nx or at the top for odd nx
+proc snake_ends {x y half_width half_height nx} {
+    set bottom [expr {$y - $half_height + 1.08}]
+    set top [expr {$y + $half_height - 1.08}]
+    return [list [expr {$x - $half_width + 0.705}] $bottom \
+        [expr {$x + $half_width - 0.705}] [expr {$nx % 2 ? $top : $bottom}]]
 }
 
 # Drawing helpers
@@ -160,15 +172,14 @@ place boost_ota_rc $rd_x $rc_y
 set resistors_right [expr {$rd_x + $rc_hw + $ring_margin}]
 set resistors_top [expr {2 * $rc_y}]
 ring ptap 0 0 $resistors_right $resistors_top
-set rc_bottom_end [expr {$rc_y - $rc_hh + 1.08}]
-set rc_top_end [expr {$rc_y + $rc_hh - 1.08}]
-foreach x [list $rc_x $rd_x] {
-    set end_x [expr {$x - $rc_hw + 0.705}]
-    stack $end_x $rc_bottom_end li m1
-    stack $end_x 0 li m1
-    vwire m1 $end_x 0 $rc_bottom_end 0.3
+lassign [snake_ends $rc_x $rc_y $rc_hw $rc_hh [dict get $XRC nx]] rc_vss_x rc_bottom_end rc_top_x rc_top_end
+lassign [snake_ends $rd_x $rc_y $rc_hw $rc_hh [dict get $XRD nx]] rd_vss_x rd_bottom_end rd_top_x
+foreach x [list $rc_vss_x $rd_vss_x] {
+    stack $x $rc_bottom_end li m1
+    stack $x 0 li m1
+    vwire m1 $x 0 $rc_bottom_end 0.3
 }
-label_at VSS m1 [expr {$rc_x - $rc_hw + 0.705}] [expr {$rc_bottom_end / 2.0}]
+label_at VSS m1 $rc_vss_x [expr {$rc_bottom_end / 2.0}]
 
 # Mirror: C D D C units of one finger, repeated for more fingers, a dummy at
 # each end, and below them the buses MIR, OUT, SC and SD
@@ -361,8 +372,6 @@ bus $pair_out_y [lindex $tail_taps 0] [expr {$out_lane + 0.3}] $out_taps
 label_at OUT m2 [expr {$pair_x + 0.4}] $pair_out_y
 
 # Mirror buses, with SC and SD down to the tops of XRC and XRD
-set rc_top_x [expr {$rc_x + $rc_hw - 0.705}]
-set rd_top_x [expr {$rd_x + $rc_hw - 0.705}]
 set bus_left [expr {min($mirror_x0, $rc_top_x) - 0.5}]
 set bus_right [expr {max($mirror_x0 + ($unit_count - 1) * $unit_pitch, $rd_top_x) + 0.5}]
 foreach net {MIR OUT SC SD} {
@@ -376,13 +385,10 @@ foreach {net x} [list SC $rc_top_x SD $rd_top_x] {
 
 # XRZ: first stripe (bottom) to OUT, last stripe (top) to CZ on the top plate.
 # OUT climbs in the lane between the columns, clear of the bottom plate.
-set rz_out_x [expr {$rz_x - $rz_hw + 0.705}]
-set rz_out_y [expr {$rz_y - $rz_hh + 1.08}]
+lassign [snake_ends $rz_x $rz_y $rz_hw $rz_hh [dict get $XRZ nx]] rz_out_x rz_out_y rz_cz_x rz_cz_y
 stack $rz_out_x $rz_out_y li m3
 stack $out_lane $pair_out_y m2 m3
 path m3 0.4 [list $rz_out_x $rz_out_y $out_lane $rz_out_y $out_lane $pair_out_y]
-set rz_cz_x [expr {$rz_x + $rz_hw - 0.705}]
-set rz_cz_y [expr {$rz_y + $rz_hh - 1.08}]
 set cc_plate_bottom [expr {$cc_y - [dict get $XCC l] / 2.0}]
 set via_y [expr {$cc_y - $cc_hh - 1.8}]
 stack $rz_cz_x $rz_cz_y li m3

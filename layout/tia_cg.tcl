@@ -13,10 +13,24 @@ set ring_gap 2.4
 set device_gap 1.6
 set bus_width 0.5
 
+# XRL turns back to end beside its start, XRS likewise
+if {[dict get $XRL nx] % 2 != 0 || [dict get $XRS nx] % 2 != 0} {
+    error "XRL and XRS are routed for an even number of stripes"
+}
+
 # Magic reads a w = 1.41 snake as nx*l + 1.2 - 0.93*(nx - 1) um, so each
 # stripe is drawn to make the extracted length equal the schematic's.
 proc snake_stripe {total nx} {
     return [expr {round(($total - 1.2 + 0.93 * ($nx - 1)) / $nx * 100) / 100.0}]
+}
+
+# Contact centres of a w = 1.41 snake placed at x y: the first stripe ends at
+# the bottom, and the last at the bottom for even nx or at the top for odd nx
+proc snake_ends {x y half_width half_height nx} {
+    set bottom [expr {$y - $half_height + 1.08}]
+    set top [expr {$y + $half_height - 1.08}]
+    return [list [expr {$x - $half_width + 0.705}] $bottom \
+        [expr {$x + $half_width - 0.705}] [expr {$nx % 2 ? $top : $bottom}]]
 }
 
 # Drawing helpers
@@ -36,6 +50,16 @@ proc hwire {layer x1 x2 y width} {
 
 proc vwire {layer x y1 y2 width} {
     rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# A Manhattan path through the points x1 y1 x2 y2 ..., squared off at each end
+proc path {layer width points} {
+    set half [expr {$width / 2.0}]
+    for {set i 0} {$i + 3 < [llength $points]} {incr i 2} {
+        lassign [lrange $points $i [expr {$i + 3}]] x1 y1 x2 y2
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
 }
 
 # A via stack from layer $from up to layer $to, centred on x y
@@ -80,6 +104,15 @@ proc stripe_x {parameters x k} {
 proc gate_x {parameters x j} {
     dict with parameters {}
     return [expr {$x + ($j - ($nf - 1) / 2.0) * ($l + 0.29)}]
+}
+
+# The outer stripes and every second one (sources), or the others (drains)
+proc stripes {parameters kind} {
+    set found {}
+    for {set k [expr {$kind eq "source" ? 0 : 1}]} {$k <= [dict get $parameters nf]} {incr k 2} {
+        lappend found $k
+    }
+    return $found
 }
 
 # Joins the poly contacts of every finger on one side (1 top, -1 bottom) and
@@ -162,9 +195,8 @@ ring ptap $rl_left 0 $rl_right [expr {2 * $rl_y}]
 # XM1: drains on EL, sources on SINK, gate bar below
 set el_y [expr {$y1 + 2.0}]
 set low_y [expr {$y1 - 2.0}]
-set nf [dict get $XM1 nf]
-stripe_bus $XM1 $m1_x $el_y {1 3}
-stripe_bus $XM1 $m1_x $low_y {0 2 4}
+stripe_bus $XM1 $m1_x $el_y [stripes $XM1 drain]
+stripe_bus $XM1 $m1_x $low_y [stripes $XM1 source]
 set nb_y [gate_bar $XM1 $m1_x $y1 -1 0.275]
 vwire m1 $m1_x $nb_y -1.2 0.3
 stack $m1_x -1.2 m1 m2
@@ -172,15 +204,15 @@ hwire m2 [expr {$m1_x - 2.0}] $m1_x -1.2 $bus_width
 label_at NB_SINK m2 [expr {$m1_x - 1.5}] -1.2
 
 # XM2: sources on EL, drains on OUT, gate bar above
-hwire m2 [stripe_x $XM1 $m1_x 1] [stripe_x $XM2 $m2_x 4] $el_y $bus_width
-foreach k {0 2 4} {
+hwire m2 [stripe_x $XM1 $m1_x 1] [stripe_x $XM2 $m2_x [dict get $XM2 nf]] $el_y $bus_width
+foreach k [stripes $XM2 source] {
     stack [stripe_x $XM2 $m2_x $k] $el_y m1 m2
 }
 label_at EL m2 $m1_x $el_y
-stripe_bus $XM2 $m2_x $low_y {1 3}
+stripe_bus $XM2 $m2_x $low_y [stripes $XM2 drain]
 set gate_y [gate_bar $XM2 $m2_x $y1 1 0.275]
 gate_bar $XM2 $m2_x $y1 -1 0.275
-set gate_x [gate_x $XM2 $m2_x 3]
+set gate_x [gate_x $XM2 $m2_x [expr {[dict get $XM2 nf] - 1}]]
 vwire m1 $gate_x $gate_y [expr {2 * $y1 + 1.2}] 0.3
 stack $gate_x [expr {2 * $y1 + 1.2}] m1 m2
 hwire m2 [expr {$gate_x - 3.0}] $gate_x [expr {2 * $y1 + 1.2}] $bus_width
@@ -190,23 +222,15 @@ label_at GATE m2 [expr {$gate_x - 2.5}] [expr {2 * $y1 + 1.2}]
 set vdd_y [expr {$y2 + 2.5}]
 set out_y [expr {$y2 - 2.5}]
 set mp_nf [dict get $XMP nf]
-set mp_stripes {}
-for {set k 0} {$k <= $mp_nf} {incr k 2} {
-    lappend mp_stripes $k
-}
 set mp_left [expr {$mp_x - $mp_hw - $ring_margin}]
-stripe_bus $XMP $mp_x $vdd_y $mp_stripes [expr {[stripe_x $XMP $mp_x 0] - $mp_left + 0.4}] \
-    [expr {$rl_x + $rl_hw - [stripe_x $XMP $mp_x $mp_nf]}]
+lassign [snake_ends $rl_x $rl_y $rl_hw $rl_hh [dict get $XRL nx]] rl_first rl_end_y rl_last
+stripe_bus $XMP $mp_x $vdd_y [stripes $XMP source] [expr {[stripe_x $XMP $mp_x 0] - $mp_left + 0.4}] \
+    [expr {$rl_last + 0.5 - [stripe_x $XMP $mp_x $mp_nf]}]
 stack $mp_left $vdd_y li m2
 stack $row1_right $vdd_y li m2
 label_at VDD m2 [expr {$mp_x + 1.0}] $vdd_y
-set out_stripes {}
-for {set k 1} {$k < $mp_nf} {incr k 2} {
-    lappend out_stripes $k
-}
-set rl_first [expr {$rl_x - $rl_hw + 0.705}]
-set rl_last [expr {$rl_x + $rl_hw - 0.705}]
-stripe_bus $XMP $mp_x $out_y $out_stripes 0 [expr {$rl_first + 0.5 - [stripe_x $XMP $mp_x [expr {$mp_nf - 1}]]}]
+stripe_bus $XMP $mp_x $out_y [stripes $XMP drain] 0 \
+    [expr {$rl_first + 0.5 - [stripe_x $XMP $mp_x [expr {$mp_nf - 1}]]}]
 label_at OUT m2 $mp_x $out_y
 set pb_y [gate_bar $XMP $mp_x $y2 1 0.32]
 vwire m1 $mp_x $pb_y [expr {$row2_top + 1.2}] 0.3
@@ -221,7 +245,6 @@ stack $out_x $out_y m2 m3
 vwire m3 $out_x $low_y $out_y 0.4
 
 # XRL: both ends at the bottom, OUT on the first stripe and VDD on the last
-set rl_end_y [expr {$rl_y - $rl_hh + 1.08}]
 foreach {x y} [list $rl_first $out_y $rl_last $vdd_y] {
     stack $x $rl_end_y li m3
     stack $x $y m2 m3
@@ -229,12 +252,9 @@ foreach {x y} [list $rl_first $out_y $rl_last $vdd_y] {
 }
 
 # XRS: SINK on the first stripe, VSS on the last, tied to the ring below it
-set rs_first [expr {$rs_x - $rs_hw + 0.705}]
-set rs_last [expr {$rs_x + $rs_hw - 0.705}]
-set rs_end_y [expr {$y1 - $rs_hh + 1.08}]
+lassign [snake_ends $rs_x $y1 $rs_hw $rs_hh [dict get $XRS nx]] rs_first rs_end_y rs_last
 stack $rs_first $rs_end_y li m2
-vwire m2 $rs_first $rs_end_y $low_y 0.4
-hwire m2 $rs_first [stripe_x $XM1 $m1_x 0] $low_y $bus_width
+path m2 0.4 [list $rs_first $rs_end_y $rs_first $low_y [stripe_x $XM1 $m1_x 0] $low_y]
 stack $rs_last $rs_end_y li m1
 stack $rs_last 0 li m1
 vwire m1 $rs_last 0 $rs_end_y 0.3
