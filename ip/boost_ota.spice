@@ -25,8 +25,4 @@ XRD SD VSS VSS sky130_fd_pr__res_high_po w=1.41 l=78.7 ; 18.4 kOhm, 0.18 V
 * cartridge removed (about 17 MHz with 4 pF at EL), so that loop keeps 60 degrees.
 XRZ OUT CZ VSS sky130_fd_pr__res_high_po w=1.41 l=72 ; 16.9 kOhm
 XCC CZ VSS sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1 ; 0.6 pF, boost gain about 25 at 1 MHz
-
-Cw_tail TAIL VSS 3f ; wire estimate, 30 um
-Cw_mir MIR VSS 3f ; wire estimate, 30 um
-Cw_out OUT VSS 3f ; wire estimate, 30 um
 .ends boost_ota
