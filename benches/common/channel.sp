@@ -12,11 +12,11 @@
 .include ../fixtures/test_load.sp
 .include ../fixtures/adc_load.sp
 
-.param excitation_v=0 load=1 lo_period=1u
+.param excitation_v=0 load=1 lo_period=1u lo_edge=5n
 
 V_supply VDD 0 {vdd}
 X_ibias VDD IBIAS ibias_source
-X_lo LOIP LOIN LOQP LOQN lo_pairs period={lo_period} high={vdd}
+X_lo LOIP LOIN LOQP LOQN lo_pairs period={lo_period} high={vdd} edge={lo_edge}
 X_dut VDD 0 IBIAS EL VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN leaquad
 X_adc VXP VXN VYP VYN adc_load
 X_wiring EL el_wiring
