@@ -534,3 +534,58 @@ proc measure::compression_db {gain_small gain_big} {
     require_positive "large-signal gain" $gain_big
     expr {20.0 * log10(double($gain_small) / $gain_big)}
 }
+
+# Extremes over whole cycles
+
+# Linear interpolation of v at time x inside the record
+proc measure::value_at {t v x} {
+    set i [lsearch -sorted -real -bisect $t $x]
+    if {$i < 0} {
+        error "time $x is before the record"
+    }
+    set last [expr {[llength $t] - 1}]
+    if {$i == $last} {
+        return [lindex $v $last]
+    }
+    set ta [lindex $t $i]
+    set tb [lindex $t $i+1]
+    set va [lindex $v $i]
+    set vb [lindex $v $i+1]
+    expr {$va + ($vb - $va) * ($x - $ta) / ($tb - $ta)}
+}
+
+# {min max} of v over every whole cycle from start (default: the first sample),
+# with the values at the cycle edges interpolated
+proc measure::cycle_extremes {t v period {start {}}} {
+    check_waveform $t $v
+    require_positive "period" $period
+    if {$start eq ""} {
+        set start [lindex $t 0]
+    }
+    require_number "start" $start
+    set count [whole_cycles $t $period $start]
+
+    set extremes {}
+    set n [llength $t]
+    set i 0
+    for {set k 1} {$k <= $count} {incr k} {
+        set a [clamp_time $t [expr {$start + ($k - 1) * $period}]]
+        set b [clamp_time $t [expr {$start + $k * $period}]]
+        set low [value_at $t $v $a]
+        set high $low
+        set edge [value_at $t $v $b]
+        set low [expr {min($low, $edge)}]
+        set high [expr {max($high, $edge)}]
+        while {$i < $n && [lindex $t $i] <= $a} {
+            incr i
+        }
+        while {$i < $n && [lindex $t $i] < $b} {
+            set x [lindex $v $i]
+            set low [expr {min($low, $x)}]
+            set high [expr {max($high, $x)}]
+            incr i
+        }
+        lappend extremes [list $low $high]
+    }
+    return $extremes
+}

@@ -568,6 +568,56 @@ test "ymag rejects a missing argument" {
     ymag_rejects
 }
 
+# Cycle extremes
+
+test "cycle_extremes of a growing sine on a negative level" {
+    # cycle k holds a sine of amplitude 0.1 (k + 1) around -0.7
+    set period 1e-6
+    set times [jittered_times 0 4e-6 2e-9 31]
+    set values [sample $times {-0.7 + 0.1 * (1 + int($t / 1e-6)) * sin(2.0 * $::pi * 1e6 * $t)}]
+    set extremes [measure::cycle_extremes $times $values $period]
+    same [llength $extremes] 4 "cycle count"
+    set k 0
+    foreach pair $extremes {
+        set amplitude [expr {0.1 * ($k + 1)}]
+        near [lindex $pair 0] [expr {-0.7 - $amplitude}] [expr {1e-4 * ($k + 1)}] "minimum of cycle $k"
+        near [lindex $pair 1] [expr {-0.7 + $amplitude}] [expr {1e-4 * ($k + 1)}] "maximum of cycle $k"
+        incr k
+    }
+}
+
+test "cycle_extremes finds a dip before or after the peak" {
+    set times [jittered_times 0 2e-6 1e-9 32]
+    foreach sign {1.0 -1.0} {
+        set values [sample $times "$sign * (\$t > 1.2e-6 && \$t < 1.3e-6 ? -0.05 : (\$t > 1.6e-6 && \$t < 1.7e-6 ? 0.02 : 0.0))"]
+        lassign [lindex [measure::cycle_extremes $times $values 1e-6] end] low high
+        near $low [expr {$sign > 0 ? -0.05 : -0.02}] 1e-12 "minimum with sign $sign"
+        near $high [expr {$sign > 0 ? 0.02 : 0.05}] 1e-12 "maximum with sign $sign"
+    }
+}
+
+test "cycle_extremes interpolates at the cycle edges" {
+    # a ramp has its extremes on the edges, between samples
+    set times {0 0.3e-6 0.9e-6 1.6e-6 2.2e-6}
+    set values [sample $times {2e6 * $t - 1.0}]
+    set extremes [measure::cycle_extremes $times $values 1e-6 0.1e-6]
+    same [llength $extremes] 2 "cycle count"
+    near [lindex $extremes 0 0] -0.8 1e-12 "start of the first cycle"
+    near [lindex $extremes 0 1] 1.2 1e-12 "end of the first cycle"
+    near [lindex $extremes 1 1] 3.2 1e-12 "end of the second cycle"
+}
+
+test "cycle_extremes rejects bad input" {
+    set times {0 1e-7 2e-7 3e-7}
+    set values {1 2 3 4}
+    fails {measure::cycle_extremes {0 1e-7 1e-7 3e-7} $values 1e-7} "*not increasing*"
+    fails {measure::cycle_extremes $times $values 0} "*period must be positive*"
+    fails {measure::cycle_extremes $times $values 4e-7} "no whole cycle*"
+    fails {measure::cycle_extremes $times $values 1e-7 -1e-7} "*before the record*"
+    fails {measure::cycle_extremes $times {1 2 3} 1e-7} "*points*"
+    fails {measure::cycle_extremes $times {1 2 nan 4} 1e-7} "*not a number*"
+}
+
 source [file join $root tests post_scripts.tcl]
 
 puts "$passed passed, $failed failed"
