@@ -30,7 +30,7 @@ clean:
 	rm -rf build
 
 # Block benches at the three corners, for design work outside CI
-BLOCK_BENCHES := tia_op ota_offset mixer_op mixer_lin mixer_offset ref_filter_ac
+BLOCK_BENCHES := tia_op ota_offset mixer_op mixer_lin mixer_offset mixer_lo ref_filter_ac
 BLOCK_CORNERS := tt_1v80_27C ss_1v70_0C ff_1v90_85C
 
 .PHONY: blocks

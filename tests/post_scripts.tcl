@@ -445,3 +445,52 @@ test "opguard takes a bench's own proof figure and rejects its absence" {
     lassign [run_post_args opguard.tcl $folder ref_v] code
     same [expr {$code != 0}] 1 "exit with an empty proof"
 }
+
+# Mixer input pair through the LO crossings: level margins per column, one
+# column dipping to the given depth at the last Q crossing, and a deeper dip
+# early in the record that the figure must ignore
+proc mixer_lo_folder {dip_column dip} {
+    set folder [scratch_folder]
+    set levels {i_up_m1 0.21 i_up_m2 0.19 i_down_m1 0.17 i_down_m2 0.20
+        q_up_m1 0.30 q_up_m2 0.28 q_down_m1 0.26 q_down_m2 0.31}
+    set expressions {}
+    dict for {column level} $levels {
+        set expression "$level + 0.02 * sin(2.0 * \$::pi * 1e6 * \$t) - (\$t > 3e-6 && \$t < 3.02e-6 ? 0.5 : 0.0)"
+        if {$column eq $dip_column} {
+            set expression "\$t > 11.25e-6 && \$t < 11.27e-6 ? $dip : $expression"
+        }
+        lappend expressions $expression
+    }
+    write_columns $folder mixer_lo.txt [dict keys $levels] 12e-6 $expressions
+    run_log $folder "outp_idle_v = 1.69"
+    return $folder
+}
+
+test "mixer_lo post finds the least margin in each cell and overall, in either order" {
+    foreach {column cell} {q_up_m1 q_up q_down_m2 q_down} {
+        set figures [post_result mixer_lo.tcl [mixer_lo_folder $column 0.12]]
+        near [dict get $figures sat_input_mv] 120.0 1e-6 "sat_input_mv with the dip in $column"
+        near [dict get $figures sat_${cell}_mv] 120.0 1e-6 "sat_${cell}_mv"
+        near [dict get $figures sat_i_up_mv] 170.0 1e-6 "sat_i_up_mv"
+        near [dict get $figures sat_i_down_mv] 150.0 1e-6 "sat_i_down_mv"
+    }
+    set figures [post_result mixer_lo.tcl [mixer_lo_folder q_up_m1 0.12]]
+    near [dict get $figures sat_q_down_mv] 240.0 1e-6 "sat_q_down_mv"
+}
+
+test "mixer_lo post keeps the sign of a margin lost to triode" {
+    set figures [post_result mixer_lo.tcl [mixer_lo_folder q_down_m1 -0.03]]
+    near [dict get $figures sat_input_mv] -30.0 1e-6 "sat_input_mv"
+}
+
+test "mixer_lo post rejects a missing column" {
+    set folder [mixer_lo_folder q_up_m1 0.12]
+    write_columns $folder mixer_lo.txt "i_up_m1 i_up_m2" 12e-6 {0.2 0.2}
+    post_rejects mixer_lo.tcl $folder "*mixer_lo has no column i_down_m1*"
+}
+
+test "mixer_lo post rejects a log with no output level" {
+    set folder [mixer_lo_folder q_up_m1 0.12]
+    run_log $folder "No. of Data Rows : 1"
+    post_rejects mixer_lo.tcl $folder "*outp_idle_v*"
+}

@@ -92,3 +92,12 @@ proc post::figure {name value} {
     measure::require_number $name $value
     puts [format "%s = %.6g" $name $value]
 }
+
+# {min max} of one column of a record over its last whole LO cycle
+proc post::last_cycle {name table column} {
+    variable lo_period
+    if {![dict exists $table $column]} {
+        error "$name has no column $column"
+    }
+    lindex [measure::cycle_extremes [dict get $table time] [dict get $table $column] $lo_period 0] end
+}
