@@ -5,8 +5,10 @@
 X_bias IBIAS VCM NB_SINK PB_SRC PB_TAIL IMIX_I IMIX_Q VDD VSS bias
 X_core EL VCM TIA_OUT REF_RAW VDD VSS NB_SINK PB_SRC PB_TAIL tia_core
 X_ref REF_RAW REF VSS ref_filter
-X_mixer_i TIA_OUT REF LOIP LOIN VXP VXN VDD VSS IMIX_I mixer
-X_mixer_q TIA_OUT REF LOQP LOQN VYP VYN VDD VSS IMIX_Q mixer
+X_lo_i LOIP LOIN GATE_IP GATE_IN VDD VSS lo_buffer
+X_lo_q LOQP LOQN GATE_QP GATE_QN VDD VSS lo_buffer
+X_mixer_i TIA_OUT REF GATE_IP GATE_IN VXP VXN VDD VSS IMIX_I mixer
+X_mixer_q TIA_OUT REF GATE_QP GATE_QN VYP VYN VDD VSS IMIX_Q mixer
 
 * wire estimates between blocks
 Cw_tia_out TIA_OUT VSS 20f ; wire estimate, 200 um to both mixers
@@ -18,4 +20,8 @@ Cw_lo_i LOIP VSS 10f ; wire estimate, 100 um from the pads
 Cw_lo_ib LOIN VSS 10f ; wire estimate, 100 um from the pads
 Cw_lo_q LOQP VSS 10f ; wire estimate, 100 um from the pads
 Cw_lo_qb LOQN VSS 10f ; wire estimate, 100 um from the pads
+Cw_gate_ip GATE_IP VSS 3f ; wire estimate, 30 um from the buffer to the quad
+Cw_gate_in GATE_IN VSS 3f ; wire estimate, 30 um from the buffer to the quad
+Cw_gate_qp GATE_QP VSS 3f ; wire estimate, 30 um from the buffer to the quad
+Cw_gate_qn GATE_QN VSS 3f ; wire estimate, 30 um from the buffer to the quad
 .ends leaquad

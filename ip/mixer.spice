@@ -13,8 +13,9 @@ XRS SP SN VSS sky130_fd_pr__res_high_po w=0.69 l=138 ; 64k against 2/gm near 10k
 
 * switching quad
 * LOP steers the INP side into OUTN, which makes OUTP - OUTN positive for INP > INN while LOP is high.
-* Near each LO crossing both gates sit at VDD/2, and DP and DN fall to within 10 mV of SP and SN for about
-* 2.5 ns. The input pair is in triode for that time, which costs little because the in-phase input is near zero there.
+* LOP and LON must come from lo_buffer. Its gates overlap high, so one of them is always within about 30 mV
+* of VDD and DP and DN dip by less than 20 mV at a transfer. Gates that cross at VDD/2 drop DP and DN onto
+* SP and SN and put the input pair in triode, at the input's peak in the Q mixer.
 XM3 OUTN LOP DP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; wide lvt, low V_GS keeps XM1 saturated at ff, 1.9 V
 XM4 OUTP LON DP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; matches XM3
 XM5 OUTP LOP DN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; matches XM3

@@ -14,6 +14,11 @@
 
 .param excitation_v=0 load=1 lo_period=1u lo_edge=5n
 
+* The LO buffers switch in a few hundred ps, in the middle of a slow LO edge
+* where the source has no breakpoint. With the default truncation tolerance
+* ngspice stepped across those edges and |Y| moved by 0.3 % with 20 ns edges.
+.options trtol=1
+
 V_supply VDD 0 {vdd}
 X_ibias VDD IBIAS ibias_source
 X_lo LOIP LOIN LOQP LOQN lo_pairs period={lo_period} high={vdd} edge={lo_edge}
