@@ -3,6 +3,10 @@ mixer input pair headroom through the LO crossings, calibration input, 20 ns LO 
 .param amplitude=0.21 dc_shift=0.04 lo_edge=20n
 VDD vdd 0 {vdd}
 
+* The gate edges last a few hundred ps. With the default truncation tolerance
+* ngspice steps across them in one point and misses the dip of the quad source.
+.options trtol=1
+
 * REF at the TIA_OUT level, and the calibration swing in phase with LOI on top
 * of the boost offset's DC shift either way
 VREF ref 0 {vcm}
@@ -50,9 +54,6 @@ save @m.xidown.xmix.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xidown.xmix.xm2.m
 save @m.xqup.xmix.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xqup.xmix.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xqdown.xmix.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xqdown.xmix.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 
-* The gate edges last a few hundred ps. With the default truncation tolerance
-* ngspice steps across them in one point and misses the dip of the quad source.
-option trtol=1
 tran 0.5n 12u 0 2n
 
 * vds - vdsat of each input device
