@@ -4,12 +4,13 @@
 set post_folder [file join $root benches post]
 
 # A channel reading: V_X and V_Y approach their final values with time
-# constant tau from the offset, with the mixers' 2 f_LO ripple on top.
-proc write_reading {folder name offset final tau idd} {
+# constant tau from the offset, with the mixers' 2 f_LO ripple on top. EL
+# carries 0.8 mV peak-to-peak at 2 f_LO and a 5 mV step in the second cycle.
+proc write_reading {folder name offset final tau idd {columns {time vx vy idd v(el)}}} {
     lassign $offset x0 y0
     lassign $final x1 y1
     set channel [open [file join $folder $name] w]
-    puts $channel "time vx vy idd"
+    puts $channel $columns
     set step 10e-9
     for {set k 0} {$k <= 4000} {incr k} {
         set t [expr {$k * $step}]
@@ -17,7 +18,9 @@ proc write_reading {folder name offset final tau idd} {
         set ripple [expr {0.02 * sin(2.0 * $::pi * 2e6 * $t)}]
         set x [expr {$x0 + ($x1 - $x0) * $approach + $ripple}]
         set y [expr {$y0 + ($y1 - $y0) * $approach - $ripple}]
-        puts $channel [format "%.12e %.12e %.12e %.12e" $t $x $y $idd]
+        set el [expr {0.45 + 0.4e-3 * cos(2.0 * $::pi * 2e6 * $t) + ($t > 1.2e-6 && $t < 1.4e-6 ? 5e-3 : 0.0)}]
+        set row [format "%.12e %.12e %.12e %.12e %.12e" $t $x $y $idd $el]
+        puts $channel [join [lrange $row 0 [expr {[llength $columns] - 1}]] " "]
     }
     close $channel
 }
@@ -104,6 +107,17 @@ test "channel_admittance post finds a known |Y| and phase error" {
     near [dict get $figures phase_err_deg] 0.5 1e-3 "phase_err_deg"
     near [dict get $figures ymag_us] [expr {81.0214 * 1.01}] 2e-3 "ymag_us"
     near [dict get $figures gain_v_per_a] 25e3 1.0 "gain_v_per_a"
+}
+
+test "channel_admittance post finds a known EL disturbance in the last cycle" {
+    set figures [post_result channel_admittance.tcl [admittance_folder]]
+    near [dict get $figures el_pp_uv] 800.0 0.01 "el_pp_uv"
+}
+
+test "channel_admittance post rejects an offset reading without EL" {
+    set folder [admittance_folder]
+    write_reading $folder offset.txt {0.004 -0.002} {0.004 -0.002} 0 168e-6 {time vx vy idd}
+    post_rejects channel_admittance.tcl $folder "*offset has no column v(el)*"
 }
 
 test "channel_admittance post rejects a transient operating point" {

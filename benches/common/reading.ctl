@@ -7,5 +7,5 @@ tran $tran_step $tran_stop 0 $tran_max
 let vx = v(vxp) - v(vxn)
 let vy = v(vyp) - v(vyn)
 let idd = -i(v_supply)
-wrdata $reading vx vy idd
+wrdata $reading vx vy idd v(el)
 destroy all

@@ -1,0 +1,22 @@
+* Leaquad channel admittance of 10 kOhm + 22 pF at 1 MHz with 20 ns LO edges
+.include common/channel.sp
+
+.control
+set num_threads=1
+.include common/setup.ctl
+alterparam lo_edge = 20n
+
+alterparam excitation_v = 0
+alterparam load = 1
+set reading = offset.txt
+.include common/reading.ctl
+
+alterparam excitation_v = 30m
+set reading = calibration.txt
+.include common/reading.ctl
+
+alterparam load = 2
+set reading = test_load.txt
+.include common/reading.ctl
+.endc
+.end
