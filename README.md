@@ -7,8 +7,10 @@ input transconductance is multiplied by a gain-boost OTA, so the electrode node
 stays at a virtual ground well past 1 MHz. The TIA output is compared with a
 filtered replica TIA, mixed down by two source-degenerated Gilbert cells driven
 by quadrature LO pairs, and low-pass filtered by MIM capacitors into the DC
-outputs V_X and V_Y. After an offset and a 10 kΩ calibration reading, |Y| and
-the phase of the load follow from V_X and V_Y.
+outputs V_X and V_Y. Each mixer's quad is driven by its own LO buffer, whose
+gates overlap high so that the mixer input pair stays saturated through every
+LO transfer. After an offset and a 10 kΩ calibration reading, |Y| and the
+phase of the load follow from V_X and V_Y.
 
 ```
  excitation  50R    electrode (Randles + 2 pF)
@@ -20,8 +22,8 @@ the phase of the load follow from V_X and V_Y.
      +---------------------------------------------------------------+
          TIA_OUT ---------------------------+-----------------+
          REF_RAW -- ref_filter -- REF ------+                 |
-                                      mixer I (LOI) --> VXP/VXN
-                                      mixer Q (LOQ) --> VYP/VYN
+                         LOI -- lo_buffer -- mixer I --> VXP/VXN
+                         LOQ -- lo_buffer -- mixer Q --> VYP/VYN
  IBIAS --> bias (mirrors, VCM, filtered gate lines) --> every block
 ```
 
@@ -65,7 +67,7 @@ the three planted faults, the corner crossings and the noise stretch row.
 ```
 make          # the channel at typical on 10 kOhm + 22 pF: |Y|, phase and the verdict
 make check    # the test command: measurement tests, then signoff run on each configuration
-make blocks   # block benches (TIA operating point, OTA offset, mixer, reference filter) at the three corners
+make blocks   # block benches (TIA operating point, OTA offset, mixer, LO crossings, reference filter) at the three corners
 ```
 
 `make check` runs `tclsh tests/run.tcl`, prints `signoff/pending`, and runs
@@ -90,7 +92,7 @@ list, which is where the channel stands today.
 
 | Path | Contents |
 |---|---|
-| `ip/` | one subcircuit a block: tia_cg, boost_ota, tia_core, ref_filter, mixer, bias, and the top level leaquad |
+| `ip/` | one subcircuit a block: tia_cg, boost_ota, tia_core, ref_filter, mixer, lo_buffer, bias, and the top level leaquad |
 | `benches/` | one ngspice deck a bench, the shared fixtures in `benches/fixtures/`, and the post scripts that turn waveforms into figures in `benches/post/` |
 | `benches/blocks/` | block benches for design work, with their own configuration, run by `make blocks` and not by CI |
 | `lib/measure.tcl` | whole-cycle averages, tones, settling, calibrated admittance, loop gain and phase margin |

@@ -36,8 +36,11 @@ All procedures are in the namespace `measure`. Times are in seconds, frequencies
 | `loop_gain_tian v_run1 i_run2` | list of complex T |
 | `phase_margin freqs gain` | `{pm_deg crossover_hz}` |
 | `compression_db gain_small gain_big` | 20·log10(gain_small/gain_big), positive for compression |
+| `cycle_extremes t v period ?start?` | `{min max}` of v over every whole cycle from start (default: the first sample) |
 
 Samples need not be evenly spaced. The waveform procedures integrate by the trapezoidal rule and interpolate linearly at the cycle edges, and they need strictly increasing time. A cycle edge that lies within 1e-9 of a period outside the record is taken as the record end.
+
+`cycle_extremes` takes the interpolated values at both cycle edges as well as every sample inside the cycle, so a ramp gives its edge values. The benches use its last cycle, for example the least vds − vdsat of the mixer input pair (`mixer_lo`) and the peak-to-peak of EL with the excitation off (`el_pp_uv`).
 
 `settle_cycles` takes the final value of X and Y as the mean of their last `final_count` averages (5 by default) and the band as `tolerance` (0.005 by default) times the final magnitude sqrt(X² + Y²). It returns the number of cycles from the start of the list to the end of the first cycle after which every average of both outputs is inside the band, so a list that is settled from its first cycle gives 1. It fails when that cycle lies in the final window. Note that the final value follows the tail of the record, so a record that drifts by less than the band per cycle can look settled when it is too short. We run the transient for at least twice the expected settling time.
 
