@@ -460,13 +460,15 @@ test "opguard takes a bench's own proof figure and rejects its absence" {
     same [expr {$code != 0}] 1 "exit with an empty proof"
 }
 
-# Mixer input pair through the LO crossings: level margins per column, one
-# column dipping to the given depth at the last Q crossing, and a deeper dip
-# early in the record that the figure must ignore
+# Mixer input pair through the LO crossings: a level with a small ripple in
+# each column, one column set to the given value at the last Q crossing, and a
+# dip early in the record that the figures must ignore. The gate columns hold
+# the drop of the higher quad gate below VDD, at most 0.02 V unless one is set.
 proc mixer_lo_folder {dip_column dip} {
     set folder [scratch_folder]
     set levels {i_up_m1 0.21 i_up_m2 0.19 i_down_m1 0.17 i_down_m2 0.20
-        q_up_m1 0.30 q_up_m2 0.28 q_down_m1 0.26 q_down_m2 0.31}
+        q_up_m1 0.30 q_up_m2 0.28 q_down_m1 0.26 q_down_m2 0.31
+        i_up_gate 0.0 i_down_gate 0.0 q_up_gate 0.0 q_down_gate 0.0}
     set expressions {}
     dict for {column level} $levels {
         set expression "$level + 0.02 * sin(2.0 * \$::pi * 1e6 * \$t) - (\$t > 3e-6 && \$t < 3.02e-6 ? 0.5 : 0.0)"
@@ -490,6 +492,15 @@ test "mixer_lo post finds the least margin in each cell and overall, in either o
     }
     set figures [post_result mixer_lo.tcl [mixer_lo_folder q_up_m1 0.12]]
     near [dict get $figures sat_q_down_mv] 240.0 1e-6 "sat_q_down_mv"
+}
+
+test "mixer_lo post finds the largest gate drop, in either order" {
+    foreach column {i_up_gate q_down_gate} {
+        set figures [post_result mixer_lo.tcl [mixer_lo_folder $column 0.045]]
+        near [dict get $figures gate_drop_mv] 45.0 1e-6 "gate_drop_mv with the drop in $column"
+    }
+    set figures [post_result mixer_lo.tcl [mixer_lo_folder q_up_m1 0.12]]
+    near [dict get $figures gate_drop_mv] 20.0 1e-6 "gate_drop_mv with no drop"
 }
 
 test "mixer_lo post keeps the sign of a margin lost to triode" {

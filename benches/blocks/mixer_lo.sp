@@ -45,6 +45,7 @@ if outp_idle_v lt v(vdd) - 0.35 or outp_idle_v gt v(vdd) - 0.15
   echo "Error: mixer output level out of window"
 end
 
+save vdd xiup.gatep xiup.gaten xidown.gatep xidown.gaten xqup.gatep xqup.gaten xqdown.gatep xqdown.gaten
 save xiup.xmix.dp xiup.xmix.sp xiup.xmix.dn xiup.xmix.sn
 save xidown.xmix.dp xidown.xmix.sp xidown.xmix.dn xidown.xmix.sn
 save xqup.xmix.dp xqup.xmix.sp xqup.xmix.dn xqup.xmix.sn
@@ -65,6 +66,12 @@ let q_up_m1 = v(xqup.xmix.dp) - v(xqup.xmix.sp) - @m.xqup.xmix.xm1.msky130_fd_pr
 let q_up_m2 = v(xqup.xmix.dn) - v(xqup.xmix.sn) - @m.xqup.xmix.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let q_down_m1 = v(xqdown.xmix.dp) - v(xqdown.xmix.sp) - @m.xqdown.xmix.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let q_down_m2 = v(xqdown.xmix.dn) - v(xqdown.xmix.sn) - @m.xqdown.xmix.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-wrdata mixer_lo.txt i_up_m1 i_up_m2 i_down_m1 i_down_m2 q_up_m1 q_up_m2 q_down_m1 q_down_m2
+
+* how far the higher of the two quad gates is below VDD
+let i_up_gate = v(vdd) - (v(xiup.gatep) + v(xiup.gaten) + abs(v(xiup.gatep) - v(xiup.gaten)))/2
+let i_down_gate = v(vdd) - (v(xidown.gatep) + v(xidown.gaten) + abs(v(xidown.gatep) - v(xidown.gaten)))/2
+let q_up_gate = v(vdd) - (v(xqup.gatep) + v(xqup.gaten) + abs(v(xqup.gatep) - v(xqup.gaten)))/2
+let q_down_gate = v(vdd) - (v(xqdown.gatep) + v(xqdown.gaten) + abs(v(xqdown.gatep) - v(xqdown.gaten)))/2
+wrdata mixer_lo.txt i_up_m1 i_up_m2 i_down_m1 i_down_m2 q_up_m1 q_up_m2 q_down_m1 q_down_m2 i_up_gate i_down_gate q_up_gate q_down_gate
 .endc
 .end

@@ -1,4 +1,4 @@
-# Least vds - vdsat of the mixer input pair over the last whole LO cycle
+# Least vds - vdsat of the mixer input pair, and the drop of the higher quad gate, over the last whole LO cycle
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 post::check_log outp_idle_v
@@ -15,3 +15,9 @@ foreach cell {i_up i_down q_up q_down} {
     lappend least $margin
 }
 post::figure sat_input_mv [expr {1e3 * [tcl::mathfunc::min {*}$least]}]
+
+set drops {}
+foreach cell {i_up i_down q_up q_down} {
+    lappend drops [lindex [post::last_cycle mixer_lo $table ${cell}_gate] 1]
+}
+post::figure gate_drop_mv [expr {1e3 * [tcl::mathfunc::max {*}$drops]}]
