@@ -14,7 +14,7 @@ XRS SP SN VSS sky130_fd_pr__res_high_po w=0.69 l=138 ; 64k against 2/gm near 10k
 * switching quad
 * LOP steers the INP side into OUTN, which makes OUTP - OUTN positive for INP > INN while LOP is high.
 * LOP and LON must come from lo_buffer. Its gates overlap high, so one of them is always within about 30 mV
-* of VDD and DP and DN dip by less than 20 mV at a transfer. Gates that cross at VDD/2 drop DP and DN onto
+* of VDD and DP and DN dip by about 20 mV at a transfer. Gates that cross at VDD/2 drop DP and DN onto
 * SP and SN and put the input pair in triode, at the input's peak in the Q mixer.
 XM3 OUTN LOP DP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; wide lvt, low V_GS keeps XM1 saturated at ff, 1.9 V
 XM4 OUTP LON DP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; matches XM3

@@ -86,10 +86,46 @@ low-pass went from 20 to 22 MIM units to hold τ near 2 µs. The drop is now
 0.328 V there (`mixer_lin` at the ff_1v90_85C_rhigh crossing), and the
 conversion gain at typical fell from 0.406 to 0.368.
 
-**LO edges.** Near each LO crossing both quad gates sit at VDD/2 and DP and DN
-fall to within 10 mV of the tail nodes for about 2.5 ns, so the input pair is
-in triode for that time. It costs little because the in-phase input is near
-zero at those instants, and it is noted in the netlist rather than fixed.
+**Input pair in triode at the LO crossings.** With the LO pins wired straight to
+the quad, both gates sat near VDD/2 at each crossing and DP and DN fell onto
+the tail nodes. The Q mixer crosses where the in-phase input peaks, so this
+happened at full signal. In `mixer_lo` (calibration input with the 40 mV shift
+either way, 20 ns LO edges) the least vds − vdsat of the input pair over an LO
+cycle was −355 mV at ss_1v70_0C and −480 mV at ff_1v90_85C. The kickback
+moved EL by 0.64 to 0.72 mV peak-to-peak with the excitation off and 5 ns
+edges, and by 1.1 to 1.3 mV with 20 ns edges (`channel_admittance` and
+`channel_slow_edges` at the three corners). Each quad now takes its gates from
+its own lo_buffer (below). The least vds − vdsat is +184 mV at ss_1v70_0C and
++131 mV at ff_1v90_85C, against +144 mV at ff where the I mixer sees the input
+peak with its LO steady, and EL moves by 19 to 27 µV peak-to-peak with either
+edge time.
+
+## LO buffer
+
+lo_buffer squares one LO pair with two inverters on each pin and drives the
+quad from a cross-coupled NAND pair. A gate line rises as soon as its LO input
+allows and falls only after the other gate line has come up, so one quad gate
+is always near VDD. `mixer_lo` prints how far the higher gate drops below VDD
+over an LO cycle: 25 mV at ss_1v70_0C and 31 mV at ff_1v90_85C. Both gates are
+high for a short time at each transfer, the same in I and Q, and calibration
+removes it. `channel_tt` reads 169.6 µA for the whole channel at tt_1v80_27C,
+against 169 µA without the buffers.
+
+**Gate falls too fast.** The first buffer had strong drivers (4 µm PMOS,
+2 µm NMOS) and took its feedback straight off the gate lines. The falling
+gate left while the rising one was still 0.17 V short of VDD, and `mixer_lo`
+read 78 mV at ff_1v90_85C. A longer feedback delay made it worse (32 mV),
+because a 60 ps fall pulls DP down through the quad's gate overlap capacitance
+faster than the other quad device can follow, and that device can only pull DP
+up against the 10 µA tail. The pull-down of each gate line is now starved by a
+long NMOS, which stretches the fall to a few ns, while the rise stays fast.
+
+**Kicks from the fall limiter.** A long NMOS used as the pull-down itself
+coupled the driver edge through its gate-drain capacitance and pushed the gate
+line 0.14 V below ground. Placed between the gate line and a short switch, the
+limiter's channel charge lifted the line 0.25 V above VDD each time the switch
+closed. The limiter now sits between the switch and VSS with its gate on VDD,
+so its channel never forms or collapses.
 
 ## Measurements
 
@@ -121,6 +157,16 @@ give 1/(1 + T) = 1 + V(A)@1 − I(Vtian)@2, which reads 50.0 and a phase margin
 within 0.1° of the closed form.
 
 ## Benches
+
+**Gate edges stepped over.** With the buffer in, `channel_slow_edges` at
+tt_1v80_27C read 0.63 % of |Y| error against 0.93 % with 5 ns edges, under the
+default truncation tolerance and the 4 ns step limit. A 20 ns LO ramp has no
+breakpoint where the buffer switches, and ngspice stepped across the gate edges
+of a few hundred ps. With a 0.5 ns step limit both edge times read 0.92 %, and
+with trtol = 1, now set in the channel harness, they read 0.96 % and 0.97 % in
+about half that run time. `mixer_lo` needs the same option to see the dip of
+the quad source, and then agrees within 0.5 mV with a run at a 0.1 ns step
+limit.
 
 **ngspice `source` replaces the circuit.** Sharing the operating-point proof as
 a control file read by `source` loaded that file as a new, empty circuit, and
