@@ -1,4 +1,4 @@
-# Least vds - vdsat of the mixer input pair, and the drop of the higher quad gate, over the last whole LO cycle
+# Input pair headroom and quad gate drop over the last whole LO cycle
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 post::check_log outp_idle_v
