@@ -56,7 +56,7 @@ doc/%_layout.png: build/gds/%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # Block benches at the three corners, for design work outside CI
-BLOCK_BENCHES := tia_op ota_offset mixer_op mixer_lin ref_filter_ac tia_range
+BLOCK_BENCHES := tia_op ota_offset mixer_op mixer_lin mixer_lo ref_filter_ac tia_range
 BLOCK_CORNERS := tt_1v80_27C ss_1v70_0C ff_1v90_85C
 BLOCK_JOBS := 2
 

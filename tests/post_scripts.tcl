@@ -7,8 +7,9 @@ set post_folder [file join $root benches post]
 # with time constant tau, or {tau_x tau_y}, with the mixers' 2 f_LO ripple on
 # top. The tail {dx dy} adds one period of a slow sine over the last five LO
 # cycles, which averages to zero over the five but to -0.55 of its amplitude
-# over the last one.
-proc write_reading {folder name offset final tau idd {tail {0 0}}} {
+# over the last one. EL carries 0.8 mV peak-to-peak at 2 f_LO and a 5 mV step
+# in the second cycle.
+proc write_reading {folder name offset final tau idd {tail {0 0}} {columns {time vx vy idd v(el)}}} {
     lassign $offset x0 y0
     lassign $final x1 y1
     lassign $tau tau_x tau_y
@@ -17,7 +18,7 @@ proc write_reading {folder name offset final tau idd {tail {0 0}}} {
     }
     lassign $tail dx dy
     set channel [open [file join $folder $name] w]
-    puts $channel "time vx vy idd"
+    puts $channel $columns
     set step 10e-9
     for {set k 0} {$k <= 4000} {incr k} {
         set t [expr {$k * $step}]
@@ -27,7 +28,9 @@ proc write_reading {folder name offset final tau idd {tail {0 0}}} {
         set wobble [expr {$k > 3500 ? sin(2.0 * $::pi * ($k - 3500) / 500.0) : 0.0}]
         set x [expr {$x0 + ($x1 - $x0) * $approach_x + $ripple + $dx * $wobble}]
         set y [expr {$y0 + ($y1 - $y0) * $approach_y - $ripple + $dy * $wobble}]
-        puts $channel [format "%.12e %.12e %.12e %.12e" $t $x $y $idd]
+        set el [expr {0.45 + 0.4e-3 * cos(2.0 * $::pi * 2e6 * $t) + ($t > 1.2e-6 && $t < 1.4e-6 ? 5e-3 : 0.0)}]
+        set row [format "%.12e %.12e %.12e %.12e %.12e" $t $x $y $idd $el]
+        puts $channel [join [lrange $row 0 [expr {[llength $columns] - 1}]] " "]
     }
     close $channel
 }
@@ -127,6 +130,17 @@ test "channel_admittance post reports negative errors by their magnitude" {
     set figures [post_result channel_admittance.tcl [admittance_folder {-0.4 0.9}]]
     near [dict get $figures ymag_err_pct] 0.4 1e-3 "ymag_err_pct with a positive phase error"
     near [dict get $figures phase_err_deg] 0.9 1e-3 "phase_err_deg with a negative |Y| error"
+}
+
+test "channel_admittance post finds a known EL disturbance in the last cycle" {
+    set figures [post_result channel_admittance.tcl [admittance_folder]]
+    near [dict get $figures el_pp_uv] 800.0 0.01 "el_pp_uv"
+}
+
+test "channel_admittance post rejects an offset reading without EL" {
+    set folder [admittance_folder]
+    write_reading $folder offset.txt {0.004 -0.002} {0.004 -0.002} 0 168e-6 {0 0} {time vx vy idd}
+    post_rejects channel_admittance.tcl $folder "*offset has no column v(el)*"
 }
 
 test "channel_admittance post rejects a transient operating point" {
@@ -700,4 +714,64 @@ test "supply_ripple post rejects runs without the 3 MHz point" {
         close $channel
     }
     post_rejects supply_ripple.tcl $folder "*no point at 1 MHz and 3 MHz*"
+}
+
+# Mixer input pair through the LO crossings: a level with a small ripple in
+# each column, one column set to the given value at the last Q crossing, and a
+# dip early in the record that the figures must ignore. The gate columns hold
+# the drop of the higher quad gate below VDD, at most 0.02 V unless one is set.
+proc mixer_lo_folder {dip_column dip} {
+    set folder [scratch_folder]
+    set levels {i_up_m1 0.21 i_up_m2 0.19 i_down_m1 0.17 i_down_m2 0.20
+        q_up_m1 0.30 q_up_m2 0.28 q_down_m1 0.26 q_down_m2 0.31
+        i_up_gate 0.0 i_down_gate 0.0 q_up_gate 0.0 q_down_gate 0.0}
+    set expressions {}
+    dict for {column level} $levels {
+        set expression "$level + 0.02 * sin(2.0 * \$::pi * 1e6 * \$t) - (\$t > 3e-6 && \$t < 3.02e-6 ? 0.5 : 0.0)"
+        if {$column eq $dip_column} {
+            set expression "\$t > 11.25e-6 && \$t < 11.27e-6 ? $dip : $expression"
+        }
+        lappend expressions $expression
+    }
+    write_columns $folder mixer_lo.txt [dict keys $levels] 12e-6 $expressions
+    run_log $folder "outp_idle_v = 1.69"
+    return $folder
+}
+
+test "mixer_lo post finds the least margin in each cell and overall, in either order" {
+    foreach {column cell} {q_up_m1 q_up q_down_m2 q_down} {
+        set figures [post_result mixer_lo.tcl [mixer_lo_folder $column 0.12]]
+        near [dict get $figures sat_input_mv] 120.0 1e-6 "sat_input_mv with the dip in $column"
+        near [dict get $figures sat_${cell}_mv] 120.0 1e-6 "sat_${cell}_mv"
+        near [dict get $figures sat_i_up_mv] 170.0 1e-6 "sat_i_up_mv"
+        near [dict get $figures sat_i_down_mv] 150.0 1e-6 "sat_i_down_mv"
+    }
+    set figures [post_result mixer_lo.tcl [mixer_lo_folder q_up_m1 0.12]]
+    near [dict get $figures sat_q_down_mv] 240.0 1e-6 "sat_q_down_mv"
+}
+
+test "mixer_lo post finds the largest gate drop, in either order" {
+    foreach column {i_up_gate q_down_gate} {
+        set figures [post_result mixer_lo.tcl [mixer_lo_folder $column 0.045]]
+        near [dict get $figures gate_drop_mv] 45.0 1e-6 "gate_drop_mv with the drop in $column"
+    }
+    set figures [post_result mixer_lo.tcl [mixer_lo_folder q_up_m1 0.12]]
+    near [dict get $figures gate_drop_mv] 20.0 1e-6 "gate_drop_mv with no drop"
+}
+
+test "mixer_lo post keeps the sign of a margin lost to triode" {
+    set figures [post_result mixer_lo.tcl [mixer_lo_folder q_down_m1 -0.03]]
+    near [dict get $figures sat_input_mv] -30.0 1e-6 "sat_input_mv"
+}
+
+test "mixer_lo post rejects a missing column" {
+    set folder [mixer_lo_folder q_up_m1 0.12]
+    write_columns $folder mixer_lo.txt "i_up_m1 i_up_m2" 12e-6 {0.2 0.2}
+    post_rejects mixer_lo.tcl $folder "*mixer_lo has no column i_down_m1*"
+}
+
+test "mixer_lo post rejects a log with no output level" {
+    set folder [mixer_lo_folder q_up_m1 0.12]
+    run_log $folder "No. of Data Rows : 1"
+    post_rejects mixer_lo.tcl $folder "*outp_idle_v*"
 }

@@ -12,11 +12,16 @@
 .include ../fixtures/test_load.sp
 .include ../fixtures/adc_load.sp
 
-.param excitation_v=0 load=1 lo_period=1u
+.param excitation_v=0 load=1 lo_period=1u lo_edge=5n
+
+* The LO buffers switch in a few hundred ps, in the middle of a slow LO edge
+* where the source has no breakpoint. With the default truncation tolerance
+* ngspice stepped across those edges and |Y| moved by 0.3 % with 20 ns edges.
+.options trtol=1
 
 V_supply VDD 0 {vdd}
 X_ibias VDD IBIAS ibias_source
-X_lo LOIP LOIN LOQP LOQN lo_pairs period={lo_period} high={vdd}
+X_lo LOIP LOIN LOQP LOQN lo_pairs period={lo_period} high={vdd} edge={lo_edge}
 X_dut VDD 0 IBIAS EL VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN leaquad
 X_adc VXP VXN VYP VYN adc_load
 X_wiring EL el_wiring
