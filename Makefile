@@ -74,3 +74,20 @@ blocks:
 	signoff sim benches/blocks/blocks.toml mixer_offset --corner $(TYPICAL) --schematic \
 	    --samples $(MIXER_OFFSET_SAMPLES) -j $(BLOCK_JOBS) --out $(MIXER_OFFSET_OUT)
 	tclsh benches/post/sample_stats.tcl $(MIXER_OFFSET_OUT)/spec/mixer_offset $(TYPICAL) vos_mv vos_drift_mv
+
+# Shortest bench of each block at the crossings of supply, temperature and passives, outside CI
+CROSSING_CONFIG := benches/blocks/crossings.toml
+CROSSINGS := ss_1v70_0C ss_1v70_85C ff_1v70_0C ff_1v70_85C ss_1v70_0C_rlow ff_1v90_85C_rhigh tt_1v70_85C tt_1v90_0C
+CROSSING_AC := tia_ac tia_noise boost_loop supply_ripple
+CROSSING_BLOCKS := tia_op mixer_op ref_filter_ac mixer_lo
+
+.PHONY: crossings
+crossings: layout
+	@for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_AC); do \
+	        signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner -j $(BLOCK_JOBS); \
+	    done; \
+	    for bench in $(CROSSING_BLOCKS); do \
+	        signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --schematic -j $(BLOCK_JOBS); \
+	    done; \
+	done

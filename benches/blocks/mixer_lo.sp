@@ -9,9 +9,9 @@ VDD vdd 0 {vdd}
 
 * REF at the TIA_OUT level, and the calibration swing in phase with LOI on top
 * of the boost offset's DC shift either way
-VREF ref 0 {vcm}
-VUP in_up 0 SIN({vcm+dc_shift} {amplitude} 1meg)
-VDOWN in_down 0 SIN({vcm-dc_shift} {amplitude} 1meg)
+VREF ref 0 {tia_out_v}
+VUP in_up 0 SIN({tia_out_v+dc_shift} {amplitude} 1meg)
+VDOWN in_down 0 SIN({tia_out_v-dc_shift} {amplitude} 1meg)
 
 .subckt cell inp inn lop lon outp outn vdd
 IREF vdd iref 10u

@@ -1,4 +1,5 @@
 boost OTA input offset, read as EL minus VCM with the cartridge removed
+.include ../../ip/tia_core.spice
 VDD vdd 0 {vdd}
 VSS vss 0 0
 IBIAS vdd ibias 10u

@@ -1,4 +1,5 @@
 TIA core and bias operating point
+.include ../../ip/tia_core.spice
 VDD vdd 0 {vdd}
 VSS vss 0 0
 IBIAS vdd ibias 10u

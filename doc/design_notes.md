@@ -212,6 +212,40 @@ boost_ota, clear of the room kept for XCC, and the trial passes DRC.
 left a 0.2 µm step at the outer corner (met3.1). Bent routes in boost_ota are
 now drawn as paths whose segments overlap by half a width at each corner.
 
+## Corner crossings
+
+Each block's shortest bench was run once at the crossings of supply,
+temperature and passives that the specification's ranges allow, with
+`make crossings` (configuration `benches/blocks/crossings.toml`, outside CI).
+The TIA's AC benches (`tia_ac`, `tia_noise`, `boost_loop`, `supply_ripple`)
+ran on the extracted leaves and the block benches (`tia_op`, `mixer_op`,
+`mixer_lo`, `ref_filter_ac`) on the schematic. A corner named ss or ff has
+res and cap high or low as the main corners do unless its name says
+otherwise, and tt has them typical. Each crossing runs at its own temperature.
+Every row of the configuration was met at every crossing.
+
+| Crossing | Z_T (dBΩ) | BW (MHz) | Z_in (Ω) | Noise (pA/√Hz) | PM (°) | PM, pad (°) | Ripple f_LO, 3 f_LO (nA/mV) | M1, tail, source margin (mV) | Mixer pair, LO held / through crossings (mV) | REF pole (kHz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_1v70_0C | 97.7 | 16.3 | 128 | 2.47 | 67.1 | 69.1 | 0.72, 0.70 | 137, 104, 405 | 112 / 166 | 46 |
+| ss_1v70_85C | 98.1 | 16.1 | 180 | 2.80 | 70.5 | 70.3 | 0.72, 0.70 | 73, 262, 407 | 125 / 184 | 44 |
+| ff_1v70_0C | 95.3 | 25.6 | 96 | 2.63 | 67.2 | 62.7 | 0.65, 0.61 | 139, 178, 279 | 56 / 114 | 75 |
+| ff_1v70_85C | 95.7 | 24.6 | 136 | 2.98 | 69.4 | 61.6 | 0.65, 0.63 | 76, 340, 275 | 73 / 135 | 72 |
+| ss_1v70_0C_rlow | 95.1 | 25.4 | 95 | 2.64 | 67.4 | 62.2 | 0.66, 0.63 | 151, 133, 272 | 0.4 / 56 | 78 |
+| ff_1v90_85C_rhigh | 98.2 | 16.4 | 177 | 2.79 | 70.0 | 70.2 | 0.70, 0.68 | 62, 508, 416 | 150 / 268 | 42 |
+| tt_1v70_85C | 97.0 | 19.7 | 157 | 2.88 | 70.3 | 66.7 | 0.68, 0.67 | 75, 300, 344 | 100 / 161 | 55 |
+| tt_1v90_0C | 96.6 | 20.3 | 108 | 2.53 | 65.9 | 66.0 | 0.66, 0.63 | 139, 339, 342 | 96 / 153 | 58 |
+
+The thinnest point is the mixer input pair at ss, 1.7 V, 0 °C with res and
+cap low. R_L is low there, so TIA_OUT sits at 1.30 V on a 1.7 V supply, and
+the ss quad takes DP lowest. `mixer_op` holds the LO and sweeps the input to
+0.29 V of difference with the 40 mV shift either way, and the pair keeps
+0.4 mV. Through the LO crossings with the calibration input (0.21 V and the
+40 mV shift, `mixer_lo`) it keeps 56 mV. The static sweep goes past the
+largest swing that the specification's 3 µA gives, so we keep the case as a
+row of the crossings configuration and do not widen the quad, which would load
+the LO buffer and add kickback through the gate overlap. M1 keeps 62 mV at
+ff, 1.9 V, 85 °C with res and cap high, its least margin.
+
 ## Measurements
 
 **Calibrated phase under an I/Q swap.** Exchanging V_X and V_Y in every reading
