@@ -39,10 +39,10 @@ each. Magic extracts a 1.41 µm snake as nx·l + 1.2 − 0.93·(nx − 1) µm, s
 scripts draw each stripe to make the extracted length equal the schematic's
 (XRL reads 309.33 µm against 309.3 µm). The schematics keep one resistor each.
 
-The compensation parts of boost_ota (XRZ, XCC) are expected to change. The
-floorplan keeps a 27.5 µm square for XCC (about 1.5 pF) and the script stops
-with an error for a larger one. A trial with XCC at 27.4 µm and XRZ at 95 µm
-passed Magic's and KLayout's DRC.
+The floorplan keeps a 27.5 µm square for XCC (about 1.5 pF), so the
+compensation can change without a new floorplan, and the script stops with an
+error for a larger one. XCC is drawn at 17.1 µm (0.6 pF) and XRZ at 72 µm. A
+trial with XCC at 27.4 µm and XRZ at 95 µm passed Magic's and KLayout's DRC.
 
 ## boost_ota
 
@@ -93,7 +93,7 @@ Labels are on metal2 unless the table says otherwise.
 DRC (KLayout's deck and Magic's full rules) reports no errors on either leaf,
 and LVS matches, in `signoff run signoff/tia_core.toml`, which ends in
 SIGNOFF PASS. The planted fault `tests/faults/pair_finger_on_tail.patch` fails
-LVS of boost_ota, as it should.
+LVS of boost_ota.
 
 | Cell | Area | Width × height |
 |---|---|---|
