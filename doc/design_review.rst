@@ -143,11 +143,14 @@ as well.
      - An LO buffer inside the IP drives each quad with overlapping-high
        gates, so both quad gates stay near VDD through every transfer. The
        LO input is specified for edges from 5 ns to 20 ns.
-     - The mixer block transient with the calibration input and 20 ns
-       edges at ss_1v70_0C and ff_1v90_85C (least vds − vdsat of the input
-       pair over a whole LO cycle); the project rows for the admittance of
-       10 kΩ + 22 pF with 20 ns edges at every corner; the EL disturbance
-       printed with the excitation off.
+     - The ``mixer_lo`` block bench (``make blocks``): buffer and mixer with
+       the calibration input and 20 ns edges at ss_1v70_0C and ff_1v90_85C,
+       printing the least vds − vdsat of the input pair over a whole LO
+       cycle; ``channel_slow_edges`` (project rows
+       ``admittance_magnitude_slow_edges`` and
+       ``admittance_phase_slow_edges``, every corner); ``el_pp_uv`` printed
+       by ``channel_admittance`` and ``channel_slow_edges`` from the
+       excitation-off reading.
    * - R13
      - The loop bench built its loops from the leaf schematics with a 10 MΩ,
        1 nF stand-in for the reference filter, so a drawn core could never

@@ -29,59 +29,96 @@ phase of the load follow from V_X and V_Y.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no
-block is drawn yet), in the `signoff run` of this commit on this machine. A
-row with temperatures runs at 0, 27 and 85 °C at each corner, and the worst
-figure names where it was found. Corners are tt_1v80_27C, ss_1v70_0C (res and
-cap high) and ff_1v90_85C (res and cap low).
+The figures below come from the `signoff run` of CI on this commit
+(`.ci/run` on a fresh clone). In every bench the drawn leaves of the TIA core
+(tia_cg and boost_ota, main and replica) are simulated from their extracted
+layout, capacitance only, while the bias block, reference filter, LO buffers
+and mixers stay schematic with estimated wire loads, as does the wiring
+between the leaves inside tia_core. The column "schematic" gives the worst
+figure of the same row with the schematic leaves (`signoff sim --schematic` at
+the three corners), so the difference is what the layout cost. A row with
+temperatures runs at 0, 27 and 85 °C at each corner, and the worst figure
+names where it was found. Corners are tt_1v80_27C, ss_1v70_0C (res and cap
+high) and ff_1v90_85C (res and cap low).
 
-| Row | Bench | Limit | Typical | Worst | Where |
-|---|---|---|---|---|---|
-| Transimpedance at 1 MHz | tia_ac | ≥ 94 dBΩ | 96.8 dBΩ | 95.4 dBΩ | ff, 0 °C |
-| −3 dB bandwidth | tia_ac | ≥ 5 MHz | 25.5 MHz | 20.5 MHz | ss, 85 °C |
-| Input impedance at 1 MHz | tia_ac | ≤ 300 Ω | 100 Ω | 146 Ω | ss, 85 °C |
-| Input noise at 1 MHz | tia_noise | ≤ 4 pA/√Hz | 2.65 pA/√Hz | 2.98 pA/√Hz | ff, 85 °C |
-| TIA compression at 3 µA | tia_compression | ≤ 1 dB | 0.047 dB | 0.083 dB | ff, 85 °C |
-| Boost-loop phase margin (worst of three loops) | boost_loop | ≥ 55° | 67.2° | 64.3° | ff, 0 °C |
-| Start-up | startup | start_ok = 1 | 1 | 1 | every point |
-| \|Y\| error, 10 kΩ + 22 pF | channel_admittance | ≤ 3 % | 0.93 % | 1.01 % | ff |
-| Phase error, 10 kΩ + 22 pF | channel_admittance | ≤ 2° | 0.10° | 0.15° | ff |
-| \|Y\| error, 8 mismatch samples | channel_admittance | ≤ 3 % | | 1.12 % | sample 6 |
-| Phase error, 8 mismatch samples | channel_admittance | ≤ 2° | | 0.16° | sample 2 |
-| Channel compression through the mixers | channel_compression | ≤ 0.1 dB | 0.054 dB | 0.087 dB | ff |
-| Settling of V_X, V_Y (Randles cell) | channel_tt | ≤ 100 cycles | 11 cycles | | typical only |
-| \|Y\| error, Randles cell | channel_tt | ≤ 3 % | 0.069 % | | typical only |
-| Phase error, Randles cell | channel_tt | ≤ 2° | 0.019° | | typical only |
-| Supply current (VDD pin, with the reader's IBIAS) | channel_tt | ≤ 300 µA | 169 µA | | typical only |
-| V_X offset, mean ± 3σ over 20 samples (stretch) | channel_offset | ±10 mV | | −2.0 mV | |
-| V_Y offset, mean ± 3σ over 20 samples (stretch) | channel_offset | ±10 mV | | −1.4 mV | |
-| Input noise (stretch) | tia_noise | ≤ 2 pA/√Hz | 2.65 pA/√Hz | 2.98 pA/√Hz | unmet |
-| Model against transistors | model | ≤ 2 % | | | not built |
+| Row | Bench | Limit | Typical | Worst, extracted | Where | Worst, schematic |
+|---|---|---|---|---|---|---|
+| Transimpedance at 1 MHz | tia_ac | ≥ 94 dBΩ | 96.7 dBΩ | 95.3 dBΩ | ff, 0 °C | 95.4 dBΩ |
+| −3 dB bandwidth | tia_ac | ≥ 5 MHz | 20.2 MHz | 16.1 MHz | ss, 85 °C | 18.1 MHz |
+| Input impedance at 1 MHz | tia_ac | ≤ 300 Ω | 123 Ω | 180 Ω | ss, 85 °C | 166 Ω |
+| Input noise at 1 MHz (.noise) | tia_noise | ≤ 4 pA/√Hz | 2.65 pA/√Hz | 2.98 pA/√Hz | ff, 85 °C | 2.98 pA/√Hz |
+| TIA compression at 3 µA | tia_compression | ≤ 1 dB | 0.051 dB | 0.090 dB | ff, 85 °C | 0.094 dB |
+| Boost-loop phase margin (worst of three loops) | boost_loop | ≥ 55° | 67.9° | 66.4° | tt, 0 °C | 68.8° |
+| Start-up | startup | start_ok = 1 | 1 | 1 | every point | 1 |
+| \|Y\| error, 10 kΩ + 22 pF | channel_admittance | ≤ 3 % | 1.08 % | 1.23 % | ff | 1.18 % |
+| Phase error, 10 kΩ + 22 pF | channel_admittance | ≤ 2° | 0.049° | 0.077° | ff | 0.089° |
+| \|Y\| error, 8 mismatch samples | channel_admittance | ≤ 3 % | | 1.28 % | sample 2 | 1.22 % |
+| Phase error, 8 mismatch samples | channel_admittance | ≤ 2° | | 0.34° | sample 7 | 0.34° |
+| Settling of V_X, V_Y (Randles cell) | channel_tt | ≤ 100 cycles | 11 cycles | | typical only | 11 cycles |
+| \|Y\| error, Randles cell | channel_tt | ≤ 3 % | 0.076 % | | typical only | 0.075 % |
+| Phase error, Randles cell | channel_tt | ≤ 2° | 0.021° | | typical only | 0.020° |
+| Supply current (VDD pin, with the reader's IBIAS) | channel_tt | ≤ 300 µA | 170 µA | | typical only | 170 µA |
+| Model against transistors | model | ≤ 2 % | | | not built | |
+
+Rows of the project's own, from the design review of the first cut:
+
+| Row | Bench | Limit | Typical | Worst, extracted | Where | Worst, schematic |
+|---|---|---|---|---|---|---|
+| Channel compression through the mixers | channel_compression | ≤ 0.1 dB | 0.060 dB | 0.096 dB | ff | 0.099 dB |
+| Boost-loop phase margin, 2 pF of pad and ESD at EL, cartridge removed | boost_loop | ≥ 55° | 66.6° | 61.3° | ff, 85 °C | 64.0° |
+| VDD ripple at f_LO, referred to the input | supply_ripple | ≤ 1 nA/mV | 0.67 nA/mV | 0.72 nA/mV | ss, 85 °C | 0.67 nA/mV |
+| VDD ripple at 3 f_LO, weighted by 1/3 | supply_ripple | ≤ 1 nA/mV | 0.64 nA/mV | 0.70 nA/mV | ss, 0 °C | 0.66 nA/mV |
+| \|Y\| error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 3 % | 1.08 % | 1.22 % | ff | 1.17 % |
+| Phase error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 2° | 0.043° | 0.072° | ff | 0.082° |
+
+Stretch rows, which gate nothing:
+
+| Row | Bench | Limit | Figure |
+|---|---|---|---|
+| V_X offset, mean ± 3σ over 20 samples | channel_offset | ±10 mV | −1.68 mV to 1.71 mV |
+| V_Y offset, mean ± 3σ over 20 samples | channel_offset | ±10 mV | −2.05 mV to 2.30 mV |
+| Input noise | tia_noise | ≤ 2 pA/√Hz | 2.98 pA/√Hz at ff, 85 °C, unmet |
+
+The drawn leaves pass DRC (KLayout's deck and Magic's full rules) and LVS in
+`signoff/tia_core.toml`, whose own row holds the input impedance of the drawn
+core at 180 Ω at worst (ss, 85 °C). Their areas are 2526 µm² (tia_cg) and
+4170 µm² (boost_ota). The layout, the wiring capacitance of the nets that
+matter and the schematic against extracted figures are in `doc/layout.md`.
+The eight corner crossings of supply, temperature and passives (`make
+crossings`) are in `doc/design_notes.md`. The input range at 1 dB of TIA
+compression is 7.1 µA peak at ff_1v90_85C (`tia_range` block bench, schematic).
 
 What is not met or not built yet is listed in `signoff/pending`, which CI
-prints: the real-number model, the layout of tia_core, the datasheet, two of
-the three planted faults, the corner crossings and the noise stretch row.
+prints: the real-number model and its agreement row, the datasheet, the
+planted circuit fault that moves a figure of the model, and the noise stretch
+row.
 
 ## Using it
 
 ```
-make          # the channel at typical on 10 kOhm + 22 pF: |Y|, phase and the verdict
-make check    # the test command: measurement tests, then signoff run on each configuration
-make blocks   # block benches (TIA operating point, OTA offset, mixer, LO crossings, reference filter) at the three corners
+make              # channel_admittance at typical: prints its figures (a list, not a verdict)
+make check        # the test command: measurement tests, the layout, then signoff run on each configuration
+make layout       # the drawn leaves into build/gds/ (Magic)
+make layout-png   # doc/tia_cg_layout.png and doc/boost_ota_layout.png from the built GDS (KLayout)
+make blocks       # block benches (TIA operating point, OTA offset, mixer, LO crossings, reference filter, input range) at the three corners
+make crossings    # each block's shortest bench at the eight crossings of supply, temperature and passives
 ```
 
-`make check` runs `tclsh tests/run.tcl`, prints `signoff/pending`, and runs
-`signoff run` whole on every configuration in `signoff/`. On this 8-core
-machine `make check` took 49 s of wall time (4 min 45 s of CPU), and the whole
-`.ci/run` on a fresh clone took 52 s.
+`make check` runs `tclsh tests/run.tcl`, prints `signoff/pending`, builds the
+layout, and runs `signoff run` whole on every configuration in `signoff/`:
+`leaquad.toml` (every row of the channel, kind models) and `tia_core.toml`
+(DRC, LVS and one row on the drawn leaves, kind analog). `make blocks` and
+`make crossings` stay outside CI.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off: runs every bench at every corner and mismatch sample and holds each figure to its row |
+| signoff | the project's sign-off: runs every bench at every corner and mismatch sample, checks DRC and LVS of the drawn leaves, and holds each figure to its row |
 | ngspice 45 | all simulation |
-| SKY130 PDK (sky130A under `$PDK_ROOT`) | device models |
+| SKY130 PDK (sky130A under `$PDK_ROOT`) | device models, Magic's device generators and DRC rules |
+| Magic, netgen | layout scripts, extraction and LVS (netgen through signoff) |
+| KLayout | DRC deck (through signoff) and the layout pictures (`$PYTHON_EXE` with the klayout module) |
 | Tcl 8.6 (`tclsh`) | post scripts, measurement library, \|Y\| script, tests |
 
 The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is
@@ -94,12 +131,14 @@ list, which is where the channel stands today.
 |---|---|
 | `ip/` | one subcircuit a block: tia_cg, boost_ota, tia_core, ref_filter, mixer, lo_buffer, bias, and the top level leaquad |
 | `benches/` | one ngspice deck a bench, the shared fixtures in `benches/fixtures/`, and the post scripts that turn waveforms into figures in `benches/post/` |
-| `benches/blocks/` | block benches for design work, with their own configuration, run by `make blocks` and not by CI |
+| `benches/blocks/` | block benches for design work and the corner crossings, with their own configurations, run by `make blocks` and `make crossings` and not by CI |
 | `lib/measure.tcl` | whole-cycle averages, tones, settling, calibrated admittance, loop gain and phase margin |
+| `layout/` | one Magic Tcl script a drawn leaf (tia_cg, boost_ota) |
 | `scripts/ymag.tcl` | \|Y\| and phase from V_X and V_Y readings |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `scripts/layout_png.py` | the layout pictures in `doc/`, through KLayout |
+| `signoff/` | the locked limits, the channel's configuration, the drawn leaves' configuration and the pending list |
 | `tests/` | known-answer tests (`tests/run.tcl`), their inputs and the planted faults |
-| `doc/` | design notes, the design review table and the measurement library's guide |
+| `doc/` | design notes, the design review table, the layout guide with its pictures, and the measurement library's guide |
 
 ## Calibration and measurement
 

@@ -98,7 +98,7 @@ LVS of boost_ota.
 | Cell | Area | Width × height |
 |---|---|---|
 | tia_cg | 2526 µm² | 77.8 µm × 32.5 µm |
-| boost_ota | 4045 µm² | 57.5 µm × 70.3 µm |
+| boost_ota | 4170 µm² | 57.5 µm × 72.5 µm |
 
 Wiring capacitance of the nets that matter, from `signoff extract` (Magic,
 capacitance only, one instance of each leaf):
@@ -110,32 +110,30 @@ capacitance only, one instance of each leaf):
 | TIA_OUT | tia_cg OUT | 22.2 fF | 3.2 fF | 8.9 fF to PB_SRC, 5.0 fF to VDD |
 | boost output | boost_ota OUT | 28.1 fF | 5.1 fF | 11.9 fF to TAIL, 4.6 fF to INN |
 | boost output | tia_cg GATE | 3.7 fF | 1.3 fF | 1.3 fF to OUT |
-| CZ | boost_ota CZ | 25.4 fF | 25.4 fF | beside XCC's 0.48 pF |
+| CZ | boost_ota CZ | 30.1 fF | 30.1 fF | beside XCC's 0.6 pF |
 
 The 28 fF at EL is small against the 2 pF of wiring, and TIA_OUT's 3.2 fF to
-VSS is a small part of its 160 fF budget (supply rejection, see the
-architecture's revision after the first cut). The boost output and CZ add
-about 60 fF to the 0.48 pF of compensation, and that is what raises the input
-impedance from 100 Ω to 110 Ω at typical. With the wiring capacitance of
-boost_ota's OUT and CZ and of tia_cg's GATE taken out of the extracted
-netlists, core_zin at tt_1v80_27C and 27 °C reads 99.6 Ω again. Most of the
-boost output's share is the coupling between the pair's drain and source
-stripes (OUT to TAIL), which the common-centroid row needs. The compensation,
-which is being reworked, should count these 60 fF.
+VSS is a small part of its 160 fF budget for supply rejection. The boost
+output, GATE and CZ add about 60 fF to the compensation, which lowers the OTA
+gain at 1 MHz and raises the input impedance by about 10 Ω at typical. Most of
+the boost output's share is the coupling between the pair's drain and source
+stripes (OUT to TAIL), which the common-centroid row needs.
 
-The channel benches at tt_1v80_27C, schematic leaves against extracted
-leaves, at 27 °C (the phase margin is the worst of the three loops):
+Schematic leaves against extracted leaves, the worst figure at the three
+corners and 0, 27 and 85 °C (`signoff sim --schematic` against CI's `signoff
+run`):
 
-| Figure | Bench | Schematic | Extracted |
-|---|---|---|---|
-| Transimpedance at 1 MHz | tia_ac | 96.84 dBΩ | 96.73 dBΩ |
-| −3 dB bandwidth | tia_ac | 23.9 MHz | 21.2 MHz |
-| Input impedance at 1 MHz | tia_ac | 100.0 Ω | 109.7 Ω |
-| Input noise at 1 MHz | tia_noise | 2.651 pA/√Hz | 2.650 pA/√Hz |
-| Boost-loop phase margin | boost_loop | 68.6° | 65.6° |
-| Start-up | startup | start_ok = 1 | start_ok = 1 |
+| Figure | Bench | Schematic | Extracted | Where |
+|---|---|---|---|---|
+| Transimpedance at 1 MHz | tia_ac | 95.4 dBΩ | 95.3 dBΩ | ff, 0 °C |
+| −3 dB bandwidth | tia_ac | 18.1 MHz | 16.1 MHz | ss, 85 °C |
+| Input impedance at 1 MHz | tia_ac | 166 Ω | 180 Ω | ss, 85 °C |
+| Input noise at 1 MHz | tia_noise | 2.98 pA/√Hz | 2.98 pA/√Hz | ff, 85 °C |
+| Boost-loop phase margin, three loops | boost_loop | 68.8° | 66.4° | tt, 0 °C |
+| Boost-loop phase margin, 2 pF pad at EL | boost_loop | 64.0° | 61.3° | ff, 85 °C |
+| VDD ripple at f_LO | supply_ripple | 0.67 nA/mV | 0.72 nA/mV | ss, 85 °C |
 
-The schematic runs here have no wire estimates inside the leaves, which were
+The schematic runs have no wire estimates inside the leaves, which were
 removed when the leaves were drawn. On the extracted leaves, the input
 impedance row of `signoff/tia_core.toml` (bench core_zin, every corner at 0,
-27 and 85 °C) is at most 159.8 Ω, at ss_1v70_0C and 85 °C.
+27 and 85 °C) is at most 180 Ω, at ss_1v70_0C and 85 °C.
