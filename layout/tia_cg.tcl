@@ -1,5 +1,7 @@
 # Layout of tia_cg, written to build/gds/tia_cg.gds (run from the project root)
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # Sizes from ip/tia_cg.spice. w is one finger.
 set XM2 {w 7 l 0.35 nf 4}
 set XM1 {w 9 l 8 nf 4}
@@ -16,83 +18,6 @@ set bus_width 0.5
 # XRL turns back to end beside its start, XRS likewise
 if {[dict get $XRL nx] % 2 != 0 || [dict get $XRS nx] % 2 != 0} {
     error "XRL and XRS are routed for an even number of stripes"
-}
-
-# Magic reads a w = 1.41 snake as nx*l + 1.2 - 0.93*(nx - 1) um, so each
-# stripe is drawn to make the extracted length equal the schematic's.
-proc snake_stripe {total nx} {
-    return [expr {round(($total - 1.2 + 0.93 * ($nx - 1)) / $nx * 100) / 100.0}]
-}
-
-# Contact centres of a w = 1.41 snake placed at x y: the first stripe ends at
-# the bottom, and the last at the bottom for even nx or at the top for odd nx
-proc snake_ends {x y half_width half_height nx} {
-    set bottom [expr {$y - $half_height + 1.08}]
-    set top [expr {$y + $half_height - 1.08}]
-    return [list [expr {$x - $half_width + 0.705}] $bottom \
-        [expr {$x + $half_width - 0.705}] [expr {$nx % 2 ? $top : $bottom}]]
-}
-
-# Drawing helpers
-proc um {value} {
-    return [expr {round($value * 200)}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y width} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-# A Manhattan path through the points x1 y1 x2 y2 ..., squared off at each end
-proc path {layer width points} {
-    set half [expr {$width / 2.0}]
-    for {set i 0} {$i + 3 < [llength $points]} {incr i 2} {
-        lassign [lrange $points $i [expr {$i + 3}]] x1 y1 x2 y2
-        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-    }
-}
-
-# A via stack from layer $from up to layer $to, centred on x y
-proc stack {x y from to} {
-    set levels {li m1 m2 m3 m4}
-    set cuts {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
-    for {set level [lsearch $levels $from]} {$level < [lsearch $levels $to]} {incr level} {
-        set cut [lindex $cuts [expr {2 * $level}]]
-        set half [expr {[lindex $cuts [expr {2 * $level + 1}]] / 2.0}]
-        box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
-        sky130::${cut}_draw
-    }
-}
-
-proc label_at {name layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-}
-
-# One device in a cell of its own, drawn by the kit's generator. Returns its
-# half width and half height.
-proc device {cell kind parameters} {
-    load $cell -silent
-    box values 0 0 0 0
-    sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] $parameters]
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    return [list [expr {max(-$x1, $x2) / 200.0}] [expr {max(-$y1, $y2) / 200.0}]]
-}
-
-proc place {cell x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
 }
 
 # Source and drain stripes, and gates, of a device centred on x
@@ -133,15 +58,6 @@ proc stripe_bus {parameters x y stripes {extend_left 0} {extend_right 0}} {
     hwire m2 [expr {$first - 0.2 - $extend_left}] [expr {$last + 0.2 + $extend_right}] $y $bus_width
     foreach k $stripes {
         stack [stripe_x $parameters $x $k] $y m1 m2
-    }
-}
-
-proc ring {kind x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    if {$kind eq "ptap"} {
-        sky130::subconn_guard_draw
-    } else {
-        sky130::nwell_draw
     }
 }
 

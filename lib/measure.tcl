@@ -217,22 +217,37 @@ proc measure::running_integral {t v} {
     return $integral
 }
 
-# Integral from the first sample to x, with v linear between samples
-proc measure::integral_at {t v integral x} {
+# Index of the sample at or before time x
+proc measure::sample_before {t x} {
     set i [lsearch -sorted -real -bisect $t $x]
     if {$i < 0} {
         error "time $x is before the record"
     }
-    set last [expr {[llength $t] - 1}]
-    if {$i == $last} {
-        return [lindex $integral $last]
+    return $i
+}
+
+# Linear interpolation of v at time x inside the record
+proc measure::value_at {t v x} {
+    set i [sample_before $t $x]
+    if {$i == [llength $t] - 1} {
+        return [lindex $v end]
     }
     set ta [lindex $t $i]
     set tb [lindex $t $i+1]
     set va [lindex $v $i]
     set vb [lindex $v $i+1]
-    set vx [expr {$va + ($vb - $va) * ($x - $ta) / ($tb - $ta)}]
-    expr {[lindex $integral $i] + 0.5 * ($x - $ta) * ($va + $vx)}
+    expr {$va + ($vb - $va) * ($x - $ta) / ($tb - $ta)}
+}
+
+# Integral from the first sample to x, with v linear between samples
+proc measure::integral_at {t v integral x} {
+    set i [sample_before $t $x]
+    if {$i == [llength $t] - 1} {
+        return [lindex $integral end]
+    }
+    set ta [lindex $t $i]
+    set va [lindex $v $i]
+    expr {[lindex $integral $i] + 0.5 * ($x - $ta) * ($va + [value_at $t $v $x])}
 }
 
 # Number of whole cycles of the period that fit between start and the record end
@@ -598,23 +613,6 @@ proc measure::compression_point {amplitudes compressions {target_db 1.0}} {
 }
 
 # Extremes over whole cycles
-
-# Linear interpolation of v at time x inside the record
-proc measure::value_at {t v x} {
-    set i [lsearch -sorted -real -bisect $t $x]
-    if {$i < 0} {
-        error "time $x is before the record"
-    }
-    set last [expr {[llength $t] - 1}]
-    if {$i == $last} {
-        return [lindex $v $last]
-    }
-    set ta [lindex $t $i]
-    set tb [lindex $t $i+1]
-    set va [lindex $v $i]
-    set vb [lindex $v $i+1]
-    expr {$va + ($vb - $va) * ($x - $ta) / ($tb - $ta)}
-}
 
 # {min max} of v over every whole cycle from start (default: the first sample),
 # with the values at the cycle edges interpolated
