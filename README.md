@@ -108,7 +108,9 @@ make crossings    # each block's shortest bench at the eight crossings of supply
 layout, and runs `signoff run` whole on every configuration in `signoff/`:
 `leaquad.toml` (every row of the channel, kind models) and `tia_core.toml`
 (DRC, LVS and one row on the drawn leaves, kind analog). `make blocks` and
-`make crossings` stay outside CI.
+`make crossings` stay outside CI. On this 8-core machine the whole `.ci/run`
+on a fresh clone took 17 min 16 s of wall time and 119 min of CPU, most of it
+in the channel transients of `signoff/leaquad.toml`.
 
 ## Tools
 

@@ -222,7 +222,9 @@ ran on the extracted leaves and the block benches (`tia_op`, `mixer_op`,
 `mixer_lo`, `ref_filter_ac`) on the schematic. A corner named ss or ff has
 res and cap high or low as the main corners do unless its name says
 otherwise, and tt has them typical. Each crossing runs at its own temperature.
-Every row of the configuration was met at every crossing.
+Every row of the configuration was met at every crossing. The three rows on
+`mixer_op` were added after that run, from the figures it printed, which all
+hold.
 
 | Crossing | Z_T (dBΩ) | BW (MHz) | Z_in (Ω) | Noise (pA/√Hz) | PM (°) | PM, pad (°) | Ripple f_LO, 3 f_LO (nA/mV) | M1, tail, source margin (mV) | Mixer pair, LO held / through crossings (mV) | REF pole (kHz) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -310,6 +312,13 @@ with trtol = 1, now set in the channel harness, they read 0.96 % and 0.97 % in
 about half that run time. `mixer_lo` needs the same option to see the dip of
 the quad source, and then agrees within 0.5 mV with a run at a 0.1 ns step
 limit.
+
+**Run time of the channel benches.** The LO buffers add fast edges to every
+LO cycle, and `trtol = 1` makes ngspice follow them, so a channel reading now
+takes about four times as long as in the first cut. The whole CI run went from
+52 s to 17 min 16 s on 8 cores (119 min of CPU, `.ci/run` on a fresh clone),
+which is inside the 30 minutes that CI aims at. On 2 cores it would take about
+an hour.
 
 **ngspice `source` replaces the circuit.** Sharing the operating-point proof as
 a control file read by `source` loaded that file as a new, empty circuit, and
