@@ -706,6 +706,31 @@ test "supply_ripple post rejects a garbled run" {
     post_rejects supply_ripple.tcl $folder "*not a number*"
 }
 
+test "supply_ripple and boost_loop posts reject runs on different frequency points" {
+    set folder [ripple_folder]
+    set channel [open [file join $folder transimpedance.txt] w]
+    puts $channel "frequency vout vout\n1e6 0 -70e3\n2.5e6 0 -35e3\n3e6 0 -20e3"
+    close $channel
+    post_rejects supply_ripple.tcl $folder "*ripple.txt and transimpedance.txt have different frequency points*"
+
+    set folder [boost_folder $boost_loops]
+    set channel [open [file join $folder tian_run2.txt] r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set channel [open [file join $folder tian_run2.txt] w]
+    puts $channel [join [lrange $lines 0 end-1] \n]
+    close $channel
+    post_rejects boost_loop.tcl $folder "*tian_run1.txt and tian_run2.txt have different frequency points*"
+}
+
+test "supply_ripple post rejects runs without a frequency column" {
+    set folder [ripple_folder]
+    set channel [open [file join $folder ripple.txt] w]
+    puts $channel "time vout\n0 0.1\n1e-9 0.2"
+    close $channel
+    post_rejects supply_ripple.tcl $folder "*ripple.txt has no column frequency*"
+}
+
 test "supply_ripple post rejects runs without the 3 MHz point" {
     set folder [ripple_folder]
     foreach name {ripple transimpedance} {

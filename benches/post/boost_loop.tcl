@@ -2,12 +2,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 post::check_log
-set run1 [post::table tian_run1]
-set run2 [post::table tian_run2]
+lassign [post::ac_pair tian_run1 tian_run2] run1 run2
 set frequency [dict get $run1 frequency]
-if {$frequency ne [dict get $run2 frequency]} {
-    error "the two probe runs have different frequency grids"
-}
 
 # pm_deg holds the loops of the specification's row, the pad case has a row of its own
 foreach {loop suffix} {electrode e open o pad p replica r} {

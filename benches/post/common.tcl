@@ -51,6 +51,15 @@ proc post::column {table name column} {
     dict get $table $column
 }
 
+# Two AC runs of one deck, which must share their frequency points
+proc post::ac_pair {first second} {
+    set tables [list [table $first] [table $second]]
+    if {[column [lindex $tables 0] $first frequency] ne [column [lindex $tables 1] $second frequency]} {
+        error "$first.txt and $second.txt have different frequency points"
+    }
+    return $tables
+}
+
 # V_X, V_Y and supply current of one channel reading, each averaged over the
 # last whole LO cycles of the record
 proc post::reading {name} {

@@ -2,12 +2,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 post::check_log
-set ripple [post::table ripple]
-set transimpedance [post::table transimpedance]
+lassign [post::ac_pair ripple transimpedance] ripple transimpedance
 set frequency [dict get $ripple frequency]
-if {$frequency ne [dict get $transimpedance frequency]} {
-    error "the ripple and transimpedance runs have different frequency points"
-}
 set ripple_v [measure::complex_column $ripple vout]
 set zt [measure::complex_column $transimpedance vout]
 
