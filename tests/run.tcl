@@ -688,6 +688,7 @@ test "cycle_extremes rejects bad input" {
 }
 
 source [file join $root tests post_scripts.tcl]
+source [file join $root tests model.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {($failed > 0 || $passed == 0) ? 1 : 0}]

@@ -1,0 +1,90 @@
+#!/usr/bin/env tclsh
+# Model bench: block benches at the corner, the model, and the transistor channel
+
+source [file join [file dirname [file normalize [info script]]] extract.tcl]
+
+proc environment {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set; run this through signoff"
+    }
+    return $env($name)
+}
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+set folder [environment SIGNOFF_DIR]
+set header [environment SIGNOFF_HEADER]
+set netlist [environment SIGNOFF_NETLIST]
+set corner [environment SIGNOFF_CORNER]
+
+set lo_period 1e-6
+set f_lo [expr {1.0 / $lo_period}]
+set reading_cycles 5
+set excitation_v 30e-3
+set calibration_ohm 10e3
+set test_load {+r_series=10e3 +c_parallel=22e-12}
+
+# TIA: transimpedance, pole and input impedance
+set log [model::ngspice [file join $folder tia] [model::deck benches/model/tia_ac.sp $header $netlist]]
+set tia_out_v [model::log_value $log op_tia_out_v]
+set parameters [model::tia_parameters [measure::read_table [file join $folder tia tia_ac.txt]] $f_lo]
+
+# TIA: input-referred noise
+model::ngspice [file join $folder noise] [model::deck benches/model/tia_noise.sp $header $netlist]
+set noise_table [measure::read_table [file join $folder noise tia_noise.txt]]
+dict set parameters inoise_a [model::noise_at $noise_table $f_lo]
+
+# Mixers at the TIA's output level: output low-pass, then conversion gain and offset
+model::ngspice [file join $folder mixer_ac] \
+    [model::deck benches/model/mixer_ac.sp $header $netlist [list tia_out_v $tia_out_v]]
+dict set parameters tau_s [model::output_tau [measure::read_table [file join $folder mixer_ac mixer_ac.txt]]]
+
+set mixer_folder [file join $folder mixer_tran]
+model::ngspice $mixer_folder \
+    [model::deck benches/model/mixer_tran.sp $header $netlist [list tia_out_v $tia_out_v]]
+set parameters [dict merge $parameters [model::mixer_parameters \
+    [measure::read_table [file join $mixer_folder mixer_idle.txt]] \
+    [measure::read_table [file join $mixer_folder mixer_signal.txt]] $lo_period $reading_cycles]]
+
+set params [file join $folder leaquad_model.params]
+model::write_parameters $params $parameters "Leaquad model parameters at $corner, from the model bench's block benches"
+dict for {name value} $parameters {
+    figure $name $value
+}
+
+# Model: offset, calibration and test load readings
+set vvp [model::compile $folder]
+set model_result [model::ymag $folder model_readings $excitation_v $calibration_ohm \
+    [model::reading $vvp $params +excitation=0 +r_series=$calibration_ohm] \
+    [model::reading $vvp $params +excitation=$excitation_v +r_series=$calibration_ohm] \
+    [model::reading $vvp $params +excitation=$excitation_v {*}$test_load]]
+
+# Transistors: the whole channel on the same readings
+set channel_folder [file join $folder channel]
+model::ngspice $channel_folder [model::deck benches/channel_admittance.sp $header $netlist]
+set channel_readings {}
+foreach name {offset calibration test_load} {
+    set table [measure::read_table [file join $channel_folder $name.txt]]
+    set pair {}
+    foreach output {vx vy} {
+        lappend pair [measure::tail_average [dict get $table time] [dict get $table $output] \
+            $lo_period $reading_cycles]
+    }
+    lappend channel_readings $pair
+}
+set channel_result [model::ymag $folder channel_readings $excitation_v $calibration_ohm {*}$channel_readings]
+
+# Agreement
+set reference [measure::admittance_of [measure::impedance_series_rc 10e3 22e-12 $f_lo]]
+figure model_ymag_us [dict get $model_result ymag_us]
+figure model_phase_deg [dict get $model_result phase_deg]
+figure model_gain_kohm [expr {[dict get $model_result gain_v_per_a] / 1e3}]
+figure channel_ymag_us [dict get $channel_result ymag_us]
+figure channel_phase_deg [dict get $channel_result phase_deg]
+figure channel_gain_kohm [expr {[dict get $channel_result gain_v_per_a] / 1e3}]
+figure reference_ymag_us [expr {[lindex $reference 0] * 1e6}]
+figure ymag_diff_pct [expr {100.0 * abs([dict get $model_result ymag_us] / [dict get $channel_result ymag_us] - 1.0)}]
+figure phase_diff_deg [expr {abs([dict get $model_result phase_deg] - [dict get $channel_result phase_deg])}]

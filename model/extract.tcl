@@ -1,0 +1,274 @@
+# Block benches for the model: decks, ngspice runs and parameter extraction
+
+source [file join [file dirname [file normalize [info script]]] .. lib measure.tcl]
+
+namespace eval model {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable pi [expr {acos(-1.0)}]
+    variable names {zt_ohm pole_hz zin_ohm zin_h inoise_a gain_i gain_q offset_x_v offset_y_v tau_s}
+}
+
+# Deck text with every .include inlined, leaving out the subcircuits that
+# signoff's netlist already holds (the leaf cells, extracted or schematic)
+proc model::flatten {path cells} {
+    if {![file isfile $path]} {
+        error "no deck $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines {}
+    set skipping ""
+    foreach line [split $text \n] {
+        if {$skipping ne ""} {
+            if {[regexp -nocase {^\s*\.ends\M} $line]} {
+                set skipping ""
+            }
+            continue
+        }
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]
+                && [lsearch -exact -nocase $cells $name] >= 0} {
+            set skipping $name
+            continue
+        }
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> included]} {
+            set included [file join [file dirname $path] $included]
+            lappend lines "* $line" [flatten $included $cells]
+            continue
+        }
+        lappend lines $line
+    }
+    if {$skipping ne ""} {
+        error "$path: subcircuit $skipping has no .ends"
+    }
+    join $lines \n
+}
+
+proc model::cells_of {netlist} {
+    if {![file isfile $netlist]} {
+        error "no netlist $netlist"
+    }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set cells {}
+    foreach {match name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
+        lappend cells $name
+    }
+    if {[llength $cells] == 0} {
+        error "$netlist defines no subcircuit"
+    }
+    return $cells
+}
+
+# A bench deck under benches/ made ready to run with signoff's models and cells
+proc model::deck {template header netlist {params {}}} {
+    variable root
+    set text [flatten [file join $root $template] [cells_of $netlist]]
+    foreach {name value} $params {
+        set pattern "(?n)^(\\s*\\.param\\M.*\\m$name\\s*=\\s*)\\S+"
+        if {![regsub $pattern $text "\\1$value" text]} {
+            error "$template has no .param $name"
+        }
+    }
+    set lines [split $text \n]
+    join [linsert $lines 1 ".include $header" ".include $netlist"] \n
+}
+
+# Runs a deck in its own folder and returns the log. ngspice stops with a
+# zero status after many errors, so the log is read as well.
+proc model::ngspice {folder text} {
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $text
+    close $channel
+    set log [file join $folder run.log]
+    set status [catch {exec sh -c {cd "$1" && exec ngspice -b deck.sp} sh $folder >& $log}]
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice failed in $folder"
+    }
+    foreach {pattern what} {
+        {(?n)^\s*Error\M} "an error"
+        {(?in)transient op} "a transient operating point"
+        {(?in)simulation\(s\) aborted} "an aborted simulation"
+        {(?in)^\s*Warning: .*not found} "a missing node or model"
+    } {
+        if {[regexp $pattern $output]} {
+            error "ngspice log in $folder shows $what"
+        }
+    }
+    return $output
+}
+
+# The last "name = number" line of a log
+proc model::log_value {log name} {
+    set matches [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)" $log]
+    if {[llength $matches] == 0} {
+        error "the log has no $name"
+    }
+    measure::parse_number [lindex $matches end]
+}
+
+# Linear interpolation in log frequency
+proc model::at_frequency {frequencies values f} {
+    measure::require_increasing "frequency" $frequencies
+    if {$f < [lindex $frequencies 0] || $f > [lindex $frequencies end]} {
+        error "$f Hz is outside the table's [lindex $frequencies 0] to [lindex $frequencies end] Hz"
+    }
+    set logs {}
+    foreach frequency $frequencies {
+        lappend logs [expr {log($frequency)}]
+    }
+    measure::value_at $logs $values [expr {log($f)}]
+}
+
+# First frequency where the magnitude falls to 1/sqrt(2) of its first point
+proc model::corner_frequency {frequencies magnitudes} {
+    set target [expr {[lindex $magnitudes 0] / sqrt(2.0)}]
+    for {set i 1} {$i < [llength $magnitudes]} {incr i} {
+        set high [lindex $magnitudes $i-1]
+        set low [lindex $magnitudes $i]
+        if {$high >= $target && $low < $target} {
+            set fa [expr {log([lindex $frequencies $i-1])}]
+            set fb [expr {log([lindex $frequencies $i])}]
+            return [expr {exp($fa + ($fb - $fa) * ($high - $target) / ($high - $low))}]
+        }
+    }
+    error "the magnitude never falls 3 dB below its first point"
+}
+
+proc model::magnitudes {pairs} {
+    set result {}
+    foreach pair $pairs {
+        lappend result [measure::cabs $pair]
+    }
+    return $result
+}
+
+# Transimpedance below the pole (sign kept), the pole, and R + jwL of the
+# input impedance fitted at f_LO, from a table of frequency, zt and zin
+proc model::tia_parameters {table f_lo} {
+    variable pi
+    set frequencies [dict get $table frequency]
+    set zt [measure::complex_column $table zt]
+    set zin [measure::complex_column $table zin]
+    measure::require_increasing "frequency" $frequencies
+
+    lassign [lindex $zt 0] zt_re zt_im
+    if {abs($zt_im) > 0.05 * abs($zt_re)} {
+        error "the transimpedance at [lindex $frequencies 0] Hz is not real (phase [measure::carg_deg [lindex $zt 0]] deg)"
+    }
+    set pole [corner_frequency $frequencies [magnitudes $zt]]
+
+    set zin_re {}
+    set zin_im {}
+    foreach pair $zin {
+        lappend zin_re [lindex $pair 0]
+        lappend zin_im [lindex $pair 1]
+    }
+    set resistance [at_frequency $frequencies $zin_re $f_lo]
+    set reactance [at_frequency $frequencies $zin_im $f_lo]
+    if {$resistance < 0} {
+        error "the input resistance at $f_lo Hz is negative"
+    }
+    set inductance [expr {max($reactance, 0.0) / (2.0 * $pi * $f_lo)}]
+    dict create zt_ohm $zt_re pole_hz $pole zin_ohm $resistance zin_h $inductance
+}
+
+# Noise density at f, interpolated in log-log
+proc model::noise_at {table f} {
+    set frequencies [dict get $table frequency]
+    set logs {}
+    foreach value [dict get $table inoise] {
+        measure::require_positive "noise density" $value
+        lappend logs [expr {log($value)}]
+    }
+    expr {exp([at_frequency $frequencies $logs $f])}
+}
+
+# Output time constant from the mixer's low-pass with the LO held
+proc model::output_tau {table} {
+    variable pi
+    set gain [measure::complex_column $table gain]
+    set f_corner [corner_frequency [dict get $table frequency] [magnitudes $gain]]
+    expr {1.0 / (2.0 * $pi * $f_corner)}
+}
+
+# Conversion gains and offsets from an idle and a signal reading: the
+# outputs averaged over the last whole LO cycles, per volt of input sine
+proc model::mixer_parameters {idle signal period cycles} {
+    set result [dict create]
+    set time [dict get $signal time]
+    set start [expr {[lindex $time end] - $cycles * $period}]
+    lassign [measure::tone $time [dict get $signal vin] [expr {1.0 / $period}] $start $cycles] amplitude phase
+    if {$amplitude <= 0 || abs($phase) > 1.0} {
+        error "the mixer input is not a sine in phase with the LO (amplitude $amplitude, phase $phase deg)"
+    }
+    foreach {output gain offset} {vx gain_i offset_x_v vy gain_q offset_y_v} {
+        set level [measure::tail_average [dict get $idle time] [dict get $idle $output] $period $cycles]
+        set value [measure::tail_average $time [dict get $signal $output] $period $cycles]
+        dict set result $offset $level
+        dict set result $gain [expr {($value - $level) / $amplitude}]
+    }
+    return $result
+}
+
+proc model::write_parameters {path parameters comment} {
+    variable names
+    set channel [open $path w]
+    puts $channel "# $comment"
+    foreach name $names {
+        if {![dict exists $parameters $name]} {
+            close $channel
+            error "no value for $name"
+        }
+        puts $channel [format "%-11s %.9g" $name [dict get $parameters $name]]
+    }
+    close $channel
+}
+
+# One reading of the model: V_X and V_Y averaged over whole LO cycles
+proc model::reading {vvp params args} {
+    set status [catch {exec vvp -n $vvp +params=$params {*}$args 2>@1} output]
+    if {$status} {
+        error "the model failed: $output"
+    }
+    set pair {}
+    foreach name {vx vy} {
+        lappend pair [log_value $output $name]
+    }
+    return $pair
+}
+
+# |Y| and phase through scripts/ymag.tcl from three readings
+proc model::ymag {folder name excitation_v calibration_ohm offset calibration load} {
+    variable root
+    set path [file join $folder $name.txt]
+    set channel [open $path w]
+    puts $channel "excitation_v $excitation_v"
+    puts $channel "calibration_ohm $calibration_ohm"
+    foreach {key pair} [list offset $offset calibration $calibration load $load] {
+        puts $channel [format "%-11s %.12g %.12g" $key {*}$pair]
+    }
+    close $channel
+    set output [exec [info nameofexecutable] [file join $root scripts ymag.tcl] $path 2>@1]
+    dict create ymag_us [log_value $output ymag_us] phase_deg [log_value $output phase_deg] \
+        gain_v_per_a [log_value $output gain_v_per_a]
+}
+
+proc model::compile {folder} {
+    variable root
+    set sources {}
+    foreach name {leaquad_params leaquad_model electrode reading_tb} {
+        lappend sources [file join $root model $name.sv]
+    }
+    set vvp [file join $folder leaquad_model.vvp]
+    if {[catch {exec iverilog -g2012 -o $vvp {*}$sources 2>@1} output]} {
+        error "the model does not compile: $output"
+    }
+    return $vvp
+}

@@ -1,0 +1,250 @@
+# Tests of the real-number model and of its parameter extraction
+# Sourced by tests/run.tcl, which provides the harness.
+
+source [file join $root model extract.tcl]
+
+set model_folder [file join [pwd] build tests model_[clock microseconds]]
+file mkdir $model_folder
+set model_vvp [model::compile $model_folder]
+set ideal_params [file join $cases model_params_ideal.txt]
+
+# Calibrated |Y| (uS) and phase of a load read by the model with the ideal parameters
+proc model_admittance {load_args} {
+    global model_vvp ideal_params model_folder
+    set offset [model::reading $model_vvp $ideal_params +excitation=0 +r_series=10e3]
+    set calibration [model::reading $model_vvp $ideal_params +r_series=10e3]
+    set load [model::reading $model_vvp $ideal_params {*}$load_args]
+    model::ymag $model_folder readings 0.03 10e3 $offset $calibration $load
+}
+
+# What calibration reads for a load Z behind the 50 Ohm source, with the ideal
+# parameters' 1 Ohm input resistance: Y (R_cal + 51) / R_cal, Y = 1 / (Z + 51)
+proc expected_admittance {z} {
+    set y [measure::admittance_of [list [expr {[lindex $z 0] + 51.0}] [lindex $z 1]]]
+    list [expr {[lindex $y 0] * 1e6 * (10e3 + 51.0) / 10e3}] [lindex $y 1]
+}
+
+test "model reads a resistor as its conductance at 0 deg" {
+    set result [model_admittance {+r_series=4.7e3}]
+    lassign [expected_admittance {4.7e3 0}] ymag phase
+    near [dict get $result ymag_us] $ymag [expr {0.001 * $ymag}] "|Y|"
+    near [dict get $result phase_deg] 0 0.05 "phase"
+}
+
+test "model reads a capacitor as wC at +90 deg" {
+    set result [model_admittance {+r_series=0 +c_parallel=10e-12}]
+    lassign [expected_admittance [list 0 [expr {-1.0 / (2 * $pi * 1e6 * 10e-12)}]]] ymag phase
+    near [dict get $result ymag_us] $ymag [expr {0.002 * $ymag}] "|Y|"
+    near [dict get $result phase_deg] $phase 0.05 "phase"
+    near $ymag 63.15 0.1 "expected |Y|"
+}
+
+test "model reads 10 kOhm + 22 pF" {
+    set result [model_admittance {+r_series=10e3 +c_parallel=22e-12}]
+    lassign [expected_admittance [measure::impedance_series_rc 10e3 22e-12 1e6]] ymag phase
+    near [dict get $result ymag_us] $ymag [expr {0.002 * $ymag}] "|Y|"
+    near [dict get $result phase_deg] $phase 0.05 "phase"
+}
+
+test "model V_Y changes sign with the LO Q pair swapped" {
+    set straight [model::reading $model_vvp $ideal_params +r_series=10e3 +c_parallel=22e-12]
+    set swapped [model::reading $model_vvp $ideal_params +r_series=10e3 +c_parallel=22e-12 +swap_q]
+    # offsets of the ideal parameters, added after the mixers
+    set vy [expr {[lindex $straight 1] + 0.003}]
+    set vy_swapped [expr {[lindex $swapped 1] + 0.003}]
+    if {abs($vy) < 0.01} {
+        error "V_Y is too small to test: $vy"
+    }
+    near $vy_swapped [expr {-$vy}] [expr {0.001 * abs($vy)}] "V_Y with LOQ swapped"
+    near [lindex $swapped 0] [lindex $straight 0] 1e-9 "V_X with LOQ swapped"
+}
+
+test "model adds its offsets with the excitation off" {
+    lassign [model::reading $model_vvp $ideal_params +excitation=0] vx vy
+    near $vx 0.002 1e-6 "V_X"
+    near $vy -0.003 1e-6 "V_Y"
+}
+
+test "model noise over a reading's average" {
+    # 5 LO cycles at 1 MHz average over 5 us, so sigma = A Zt i_n / sqrt(2 * 5 us)
+    set params [file join $cases model_params_noisy.txt]
+    set values {}
+    for {set seed 1} {$seed <= 20} {incr seed} {
+        lappend values [lindex [model::reading $model_vvp $params +excitation=0 +settle_cycles=1 +seed=$seed] 0]
+    }
+    lassign [measure::mean_sigma $values] mean sigma
+    set expected [expr {0.37 * $pi / 2 * 68000 * 3e-12 / sqrt(2 * 5e-6)}]
+    near $sigma $expected [expr {0.35 * $expected}] "sigma of V_X"
+    same [lindex [model::reading $model_vvp $params +excitation=0 +settle_cycles=1 +seed=7] 0] [lindex $values 6] "a repeated seed"
+}
+
+test "model rejects a bad parameter file" {
+    foreach {name pattern} {
+        no_such_file.txt "*no parameter file*"
+        model_params_garbled.txt "*line 3: expected a name and a number*"
+        model_params_short.txt "*has no tau_s*"
+        model_params_unknown.txt "*unknown parameter tau_i_s*"
+        model_params_repeated.txt "*zt_ohm is given twice*"
+    } {
+        fails {model::reading $model_vvp [file join $cases $name]} "the model failed: $pattern"
+    }
+}
+
+test "model needs its parameter file named" {
+    if {![catch {exec vvp -n $model_vvp 2>@1} output] || ![string match "*no +params=FILE*" $output]} {
+        error "the model ran without +params: $output"
+    }
+}
+
+# Extraction
+
+# A wrdata-style table: header names, complex columns written twice
+proc write_table {path names rows} {
+    set channel [open $path w]
+    puts $channel [join $names " "]
+    foreach row $rows {
+        puts $channel [join $row " "]
+    }
+    close $channel
+    measure::read_table $path
+}
+
+proc one_pole_rows {zt0 pole r l} {
+    global pi
+    set rows {}
+    foreach f [log_grid 1e4 1e8 20] {
+        set x [expr {$f / $pole}]
+        set re [expr {$zt0 / (1 + $x * $x)}]
+        set im [expr {-$zt0 * $x / (1 + $x * $x)}]
+        lappend rows [list $f $re $im $r [expr {2 * $pi * $f * $l}]]
+    }
+    return $rows
+}
+
+test "tia_parameters of a one-pole TIA" {
+    set table [write_table [file join $model_folder tia_ac.txt] {frequency zt zt zin zin} \
+        [one_pole_rows 70e3 20e6 45 18e-6]]
+    set result [model::tia_parameters $table 1e6]
+    near [dict get $result zt_ohm] 70e3 [expr {0.001 * 70e3}] "zt"
+    near [dict get $result pole_hz] 20e6 [expr {0.01 * 20e6}] "pole"
+    near [dict get $result zin_ohm] 45 0.01 "input resistance"
+    near [dict get $result zin_h] 18e-6 1e-8 "input inductance"
+}
+
+test "tia_parameters keeps the sign of an inverting TIA" {
+    set table [write_table [file join $model_folder tia_ac.txt] {frequency zt zt zin zin} \
+        [one_pole_rows -70e3 20e6 45 18e-6]]
+    near [dict get [model::tia_parameters $table 1e6] zt_ohm] -70e3 70 "zt"
+}
+
+test "tia_parameters rejects a TIA without a pole or with a reactive low end" {
+    set table [write_table [file join $model_folder tia_ac.txt] {frequency zt zt zin zin} \
+        [one_pole_rows 70e3 1e10 45 18e-6]]
+    fails {model::tia_parameters $table 1e6} "*never falls 3 dB*"
+    set table [write_table [file join $model_folder tia_ac.txt] {frequency zt zt zin zin} \
+        [one_pole_rows 70e3 1e5 45 18e-6]]
+    fails {model::tia_parameters $table 1e6} "*is not real*"
+    set table [write_table [file join $model_folder tia_ac.txt] {frequency zt zt} {{1e4 1 0} {1e5 1 0}}]
+    fails {model::tia_parameters $table 1e6} "*no complex column zin*"
+}
+
+test "noise_at interpolates in log-log" {
+    # 1/f below 100 kHz, white above
+    set rows {}
+    foreach f [log_grid 1e3 1e7 10] {
+        lappend rows [list $f [expr {2e-12 * sqrt(1 + 1e5 / $f)}]]
+    }
+    set table [write_table [file join $model_folder noise.txt] {frequency inoise} $rows]
+    near [model::noise_at $table 1e6] [expr {2e-12 * sqrt(1.1)}] 1e-15 "at a table point"
+    near [model::noise_at $table 1e4] [expr {2e-12 * sqrt(11)}] 2e-14 "at 10 kHz"
+    fails {model::noise_at $table 1e8} "*outside the table*"
+}
+
+test "output_tau of an RC low-pass" {
+    set tau 2e-6
+    set rows {}
+    foreach f [log_grid 1e3 1e7 20] {
+        set x [expr {2 * $pi * $f * $tau}]
+        lappend rows [list $f [expr {0.5 / (1 + $x * $x)}] [expr {-0.5 * $x / (1 + $x * $x)}]]
+    }
+    set table [write_table [file join $model_folder mixer_ac.txt] {frequency gain gain} $rows]
+    near [model::output_tau $table] $tau [expr {0.01 * $tau}] "tau"
+}
+
+# Mixer readings: each output settles from 0 to its level, then holds it with
+# a 2 f_LO ripple; the input is a 0.2 V sine at f_LO
+proc mixer_table {path levels amplitude} {
+    global pi
+    lassign $levels vx vy
+    set rows {}
+    for {set i 0} {$i <= 20000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        set settle [expr {1 - exp(-$t / 2e-6)}]
+        set ripple [expr {0.01 * cos(4 * $pi * 1e6 * $t)}]
+        lappend rows [list $t [expr {$vx * $settle + $ripple}] [expr {$vy * $settle - $ripple}] \
+            [expr {$amplitude * sin(2 * $pi * 1e6 * $t)}]]
+    }
+    write_table $path {time vx vy vin} $rows
+}
+
+test "mixer_parameters finds conversion gains and offsets" {
+    set idle [mixer_table [file join $model_folder idle.txt] {0.001 -0.002} 0]
+    set signal [mixer_table [file join $model_folder signal.txt] {0.075 -0.071} 0.2]
+    set result [model::mixer_parameters $idle $signal 1e-6 5]
+    near [dict get $result offset_x_v] 0.001 1e-5 "V_X offset"
+    near [dict get $result offset_y_v] -0.002 1e-5 "V_Y offset"
+    near [dict get $result gain_i] 0.37 0.001 "I gain"
+    near [dict get $result gain_q] -0.345 0.001 "Q gain"
+}
+
+test "mixer_parameters rejects an input out of phase with the LO" {
+    set idle [mixer_table [file join $model_folder idle.txt] {0.001 -0.002} 0]
+    set signal [mixer_table [file join $model_folder signal.txt] {0.075 -0.071} -0.2]
+    fails {model::mixer_parameters $idle $signal 1e-6 5} "*not a sine in phase*"
+}
+
+# Decks and runs
+
+test "deck inlines includes, drops the netlist's cells and sets a parameter" {
+    set folder [file join $model_folder deck]
+    file mkdir [file join $folder sub]
+    set channel [open [file join $folder top.sp] w]
+    puts $channel "* title\n.param level=1 other=2\n.include sub/part.sp\n.end"
+    close $channel
+    set channel [open [file join $folder sub part.sp] w]
+    puts $channel ".subckt leaf a b\nR1 a b 1k\n.ends leaf\n.subckt upper a b\nX1 a b leaf\n.ends upper"
+    close $channel
+    set netlist [file join $folder cells.spice]
+    set channel [open $netlist w]
+    puts $channel "* cells\n.subckt LEAF a b\nR1 a b 2k\n.ends LEAF"
+    close $channel
+
+    set text [model::deck [file join $folder top.sp] header.spice $netlist {level 3}]
+    set lines [split $text \n]
+    same [lindex $lines 0] "* title" "title line"
+    same [lindex $lines 1] ".include header.spice" "header"
+    same [lindex $lines 2] ".include $netlist" "netlist"
+    if {[string match "*R1 a b 1k*" $text]} {
+        error "the deck keeps its own copy of leaf"
+    }
+    if {![string match "*.subckt upper a b*" $text]} {
+        error "the deck lost the level above the leaf"
+    }
+    if {![string match "*.param level=3 other=2*" $text]} {
+        error "the parameter was not set"
+    }
+    fails {model::deck [file join $folder top.sp] header.spice $netlist {missing 3}} "*no .param missing*"
+    fails {model::deck [file join $folder none.sp] header.spice $netlist} "*no deck*"
+}
+
+test "ngspice runs a deck and fails on an error in its log" {
+    set folder [file join $model_folder divider]
+    set log [model::ngspice $folder "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nlet vb = v(b)\necho \"vb = \$&vb\"\n.endc\n.end"]
+    near [model::log_value $log vb] 0.75 1e-6 "divider"
+    fails {model::ngspice $folder "* broken\nV1 a 0 1\nR1 a b 1k\n.control\nop\necho \"Error: out of window\"\n.endc\n.end"} "*shows an error*"
+    fails {model::log_value $log va} "*has no va*"
+}
+
+test "write_parameters needs every parameter" {
+    fails {model::write_parameters [file join $model_folder short.params] {zt_ohm 1} "short"} "*no value for pole_hz*"
+}
