@@ -5,7 +5,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1v80_27C
 
-.PHONY: run check test signoff pending clean layout layout-png
+.PHONY: run check test signoff pending clean layout layout-png plots
 
 run:
 	signoff sim signoff/leaquad.toml channel_admittance --corner $(TYPICAL)
@@ -54,6 +54,16 @@ layout-png: $(LEAVES:%=doc/%_layout.png)
 doc/%_layout.png: build/gds/%.gds scripts/layout_png.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# Datasheet plots from a TIA run folder and a sweep folder, outside CI (needs gnuplot)
+PLOT_RUN ?= build/sweep/model/spec/model/tt_1v80_27C/tia
+PLOT_SWEEP ?= build/sweep
+PLOT_TIA_LABEL ?= $(PLOT_RUN)
+PLOT_SWEEP_LABEL ?= $(PLOT_SWEEP)
+
+plots:
+	tclsh scripts/plots.tcl --run $(PLOT_RUN) --sweep $(PLOT_SWEEP) --out doc/plots \
+	    --tia-label "$(PLOT_TIA_LABEL)" --sweep-label "$(PLOT_SWEEP_LABEL)"
 
 # Block benches at the three corners, for design work outside CI
 BLOCK_BENCHES := tia_op ota_offset mixer_op mixer_lin mixer_lo ref_filter_ac tia_range

@@ -102,15 +102,16 @@ make layout       # the drawn leaves into build/gds/ (Magic)
 make layout-png   # doc/tia_cg_layout.png and doc/boost_ota_layout.png from the built GDS (KLayout)
 make blocks       # block benches (TIA operating point, OTA offset, mixer, LO crossings, reference filter, input range) at the three corners
 make crossings    # each block's shortest bench at the eight crossings of supply, temperature and passives
+make plots        # the datasheet plots in doc/plots/ from a TIA run and a sweep folder (gnuplot)
 ```
 
 `make check` runs `tclsh tests/run.tcl`, prints `signoff/pending`, builds the
 layout, and runs `signoff run` whole on every configuration in `signoff/`:
 `leaquad.toml` (every row of the channel, kind models) and `tia_core.toml`
-(DRC, LVS and one row on the drawn leaves, kind analog). `make blocks` and
-`make crossings` stay outside CI. On this 8-core machine the whole `.ci/run`
-on a fresh clone took 17 min 16 s of wall time and 119 min of CPU, most of it
-in the channel transients of `signoff/leaquad.toml`.
+(DRC, LVS and one row on the drawn leaves, kind analog). `make blocks`,
+`make crossings` and `make plots` stay outside CI. On this 8-core machine the
+whole `.ci/run` on a fresh clone took 17 min 16 s of wall time and 119 min of
+CPU, most of it in the channel transients of `signoff/leaquad.toml`.
 
 ## Tools
 
@@ -122,6 +123,7 @@ in the channel transients of `signoff/leaquad.toml`.
 | Magic, netgen | layout scripts, extraction and LVS (netgen through signoff) |
 | KLayout | DRC deck (through signoff) and the layout pictures (`$PYTHON_EXE` with the klayout module) |
 | Tcl 8.6 (`tclsh`) | post scripts, measurement library, \|Y\| script, tests |
+| gnuplot (Debian gnuplot-nox) | the datasheet plots, drawn by `scripts/plots.tcl` outside CI |
 
 The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
@@ -138,6 +140,7 @@ list, which is where the channel stands today.
 | `layout/` | one Magic Tcl script a drawn leaf (tia_cg, boost_ota) |
 | `scripts/ymag.tcl` | \|Y\| and phase from V_X and V_Y readings |
 | `scripts/layout_png.py` | the layout pictures in `doc/`, through KLayout |
+| `scripts/plots.tcl` | the datasheet plots in `doc/plots/`, through gnuplot |
 | `signoff/` | the locked limits, the channel's configuration, the drawn leaves' configuration and the pending list |
 | `tests/` | known-answer tests (`tests/run.tcl`), their inputs and the planted faults |
 | `doc/` | design notes, the design review table, the layout guide with its pictures, and the measurement library's guide |
