@@ -39,6 +39,25 @@ proc post::check_log {{proofs {op_el_mv start_ok el_offset_mv}}} {
     error "the log holds no operating-point proof ([join $proofs {, }])"
 }
 
+# A number that the deck printed once in its log as "name = number"
+proc post::log_figure {name} {
+    set path [file join [run_folder] run.log]
+    if {![file isfile $path]} {
+        error "no ngspice log at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set values [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text]
+    if {[llength $values] == 0} {
+        error "the log prints no $name"
+    }
+    if {[llength $values] > 2} {
+        error "the log prints $name more than once"
+    }
+    measure::parse_number [lindex $values 1]
+}
+
 proc post::table {name} {
     measure::read_table [file join [run_folder] $name.txt]
 }
