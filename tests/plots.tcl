@@ -208,30 +208,29 @@ test "plots fails when gnuplot writes no plot" {
     }
 }
 
-if {[auto_execok gnuplot] ne ""} {
-    test "plots draws four PNGs" {
-        set folder [plots_case good]
-        lassign [plots_run $folder --tia-label "model, tt_1v80_27C"] code output
-        if {$code != 0} {
-            error "plots.tcl failed: $output"
-        }
-        foreach name {transimpedance input_noise randles_sweep admittance_error} {
-            set channel [open [file join $folder out $name.png] rb]
-            set signature [read $channel 8]
-            close $channel
-            if {$signature ne "\x89PNG\r\n\x1a\n"} {
-                error "$name.png is not a PNG"
-            }
-        }
-        set channel [open [file join $folder scratch plots.gp] r]
-        set commands [read $channel]
+test "plots draws four PNGs" {
+    if {[auto_execok gnuplot] eq ""} {
+        error "gnuplot is not installed"
+    }
+    set folder [plots_case good]
+    lassign [plots_run $folder --tia-label "model, tt_1v80_27C"] code output
+    if {$code != 0} {
+        error "plots.tcl failed: $output"
+    }
+    foreach name {transimpedance input_noise randles_sweep admittance_error} {
+        set channel [open [file join $folder out $name.png] rb]
+        set signature [read $channel 8]
         close $channel
-        if {![string match "*Source: model, tt_1v80_27C*" $commands]} {
-            error "the label is not in the plot titles"
+        if {$signature ne "\x89PNG\r\n\x1a\n"} {
+            error "$name.png is not a PNG"
         }
     }
-} else {
-    puts "skip plots draws four PNGs: no gnuplot"
+    set channel [open [file join $folder scratch plots.gp] r]
+    set commands [read $channel]
+    close $channel
+    if {![string match "*Source: model, tt_1v80_27C*" $commands]} {
+        error "the label is not in the plot titles"
+    }
 }
 
 file delete -force $plots_temp

@@ -689,6 +689,8 @@ test "cycle_extremes rejects bad input" {
 
 source [file join $root tests post_scripts.tcl]
 source [file join $root tests model.tcl]
+source [file join $root tests sweep_check.tcl]
+source [file join $root tests plots.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {($failed > 0 || $passed == 0) ? 1 : 0}]
