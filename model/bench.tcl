@@ -15,6 +15,12 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+# --no-channel stops after the model's own readings, for the short bench
+if {$argv ni {{} --no-channel}} {
+    error "usage: bench.tcl ?--no-channel?"
+}
+set with_channel [expr {$argv ne "--no-channel"}]
+
 set folder [environment SIGNOFF_DIR]
 set header [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]
@@ -62,6 +68,13 @@ set model_result [model::ymag $folder model_readings $excitation_v $calibration_
     [model::reading $vvp $params +excitation=$excitation_v +r_series=$calibration_ohm] \
     [model::reading $vvp $params +excitation=$excitation_v {*}$test_load]]
 
+figure model_ymag_us [dict get $model_result ymag_us]
+figure model_phase_deg [dict get $model_result phase_deg]
+figure model_gain_kohm [expr {[dict get $model_result gain_v_per_a] / 1e3}]
+if {!$with_channel} {
+    exit 0
+}
+
 # Transistors: the whole channel on the same readings
 set channel_folder [file join $folder channel]
 model::ngspice $channel_folder [model::deck benches/channel_admittance.sp $header $netlist]
@@ -79,9 +92,6 @@ set channel_result [model::ymag $folder channel_readings $excitation_v $calibrat
 
 # Agreement
 set reference [measure::admittance_of [measure::impedance_series_rc 10e3 22e-12 $f_lo]]
-figure model_ymag_us [dict get $model_result ymag_us]
-figure model_phase_deg [dict get $model_result phase_deg]
-figure model_gain_kohm [expr {[dict get $model_result gain_v_per_a] / 1e3}]
 figure channel_ymag_us [dict get $channel_result ymag_us]
 figure channel_phase_deg [dict get $channel_result phase_deg]
 figure channel_gain_kohm [expr {[dict get $channel_result gain_v_per_a] / 1e3}]
