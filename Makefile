@@ -55,14 +55,32 @@ doc/%_layout.png: build/gds/%.gds scripts/layout_png.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
-# Datasheet plots from a TIA run folder and a sweep folder, outside CI (needs gnuplot)
-PLOT_RUN ?= build/sweep/model/spec/model/tt_1v80_27C/tia
-PLOT_SWEEP ?= build/sweep
-PLOT_TIA_LABEL ?= $(PLOT_RUN)
-PLOT_SWEEP_LABEL ?= $(PLOT_SWEEP)
+# Model sweep of both Randles states at typical, with the transistor channel at
+# 10 kHz and 100 kHz, outside CI. The model bench also leaves the TIA's AC and
+# noise tables that the plots use.
+SWEEP_OUT := build/sweep
+SWEEP_MODEL := $(SWEEP_OUT)/model/spec/model/$(TYPICAL)
+SWEEP_RANGE := $(SWEEP_OUT)/range/spec/tia_range/$(TYPICAL)/post.log
+SWEEP_CHECKS := 10e3 $(SWEEP_OUT)/r10k/spec/randles_10k/$(TYPICAL)/post.log \
+    100e3 $(SWEEP_OUT)/r100k/spec/randles_100k/$(TYPICAL)/post.log
+
+.PHONY: sweep
+sweep: layout
+	@rm -rf $(SWEEP_OUT) && mkdir -p $(SWEEP_OUT)
+	signoff sim signoff/leaquad.toml model --corner $(TYPICAL) --out $(SWEEP_OUT)/model & \
+	signoff sim benches/blocks/blocks.toml tia_range --corner $(TYPICAL) --schematic --out $(SWEEP_OUT)/range & \
+	signoff sim benches/sweep/sweep.toml randles_10k --corner $(TYPICAL) --out $(SWEEP_OUT)/r10k & \
+	signoff sim benches/sweep/sweep.toml randles_100k --corner $(TYPICAL) --out $(SWEEP_OUT)/r100k & \
+	wait
+	tclsh model/sweep.tcl $(SWEEP_MODEL) $(SWEEP_RANGE) $(SWEEP_OUT)
+	tclsh model/compare.tcl $(SWEEP_OUT)/sweep.txt $(SWEEP_CHECKS) | tee $(SWEEP_OUT)/check.txt
+
+# Datasheet plots from the sweep's folders (needs gnuplot)
+PLOT_TIA_LABEL ?= extracted TIA leaves, tt_1v80_27C, make sweep
+PLOT_SWEEP_LABEL ?= model, tt_1v80_27C, make sweep
 
 plots:
-	tclsh scripts/plots.tcl --run $(PLOT_RUN) --sweep $(PLOT_SWEEP) --out doc/plots \
+	tclsh scripts/plots.tcl --run $(SWEEP_MODEL) --sweep $(SWEEP_OUT) --out doc/plots \
 	    --tia-label "$(PLOT_TIA_LABEL)" --sweep-label "$(PLOT_SWEEP_LABEL)"
 
 # Block benches at the three corners, for design work outside CI

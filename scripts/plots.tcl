@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Datasheet plots from a TIA run folder and a sweep folder, drawn by gnuplot
+# Datasheet plots from a model bench run (its tia and noise folders) and a sweep folder, drawn by gnuplot
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib measure.tcl]
@@ -160,7 +160,7 @@ proc read_sweep {path} {
 
 # Inputs
 
-set ac_path [file join $run_folder tia_ac.txt]
+set ac_path [file join $run_folder tia tia_ac.txt]
 set ac [read_wrdata $ac_path frequency {zt zin}]
 set ac_frequencies [dict get $ac frequency]
 require_positive $ac_path frequency $ac_frequencies
@@ -174,7 +174,7 @@ foreach frequency $ac_frequencies zt [measure::complex_column $ac zt] zin [measu
     lappend ac_rows [format "%.9e %.9e %.9e" $frequency [expr {20.0 * log10($zt_ohm)}] $zin_ohm]
 }
 
-set noise_path [file join $run_folder tia_noise.txt]
+set noise_path [file join $run_folder noise tia_noise.txt]
 set noise [read_wrdata $noise_path {frequency inoise}]
 set noise_frequencies [dict get $noise frequency]
 require_positive $noise_path frequency $noise_frequencies

@@ -53,8 +53,8 @@ proc plots_case {name} {
             [expr {68e3 / (1 + $x * $x)}] [expr {-68e3 * $x / (1 + $x * $x)}] 120.0 [expr {120.0 * $f / 5e6}]]
         lappend noise [format "%.6e %.6e" [expr {$f / 10.0}] 2.6e-12]
     }
-    write_text [file join $folder run tia_ac.txt] $ac
-    write_text [file join $folder run tia_noise.txt] $noise
+    write_text [file join $folder run tia tia_ac.txt] $ac
+    write_text [file join $folder run noise tia_noise.txt] $noise
 
     set sweep [list "state frequency_hz ymag_us phase_deg reference_ymag_us reference_phase_deg"]
     foreach state {before after} shift {0 10} {
@@ -104,13 +104,13 @@ proc plots_rejects {folder pattern args} {
 
 test "plots rejects a missing table" {
     set folder [plots_case missing]
-    file delete [file join $folder run tia_ac.txt]
+    file delete [file join $folder run tia tia_ac.txt]
     plots_rejects $folder "plots: no such file: *tia_ac.txt"
 }
 
 test "plots rejects a table without a header" {
     set folder [plots_case no_header]
-    write_text [file join $folder run tia_noise.txt] {"1e3 2.6e-12" "1e4 2.6e-12" "1e5 2.6e-12"}
+    write_text [file join $folder run noise tia_noise.txt] {"1e3 2.6e-12" "1e4 2.6e-12" "1e5 2.6e-12"}
     plots_rejects $folder "plots: *tia_noise.txt has no header line*"
 }
 
@@ -142,7 +142,7 @@ foreach {label file lines pattern} {
 
 test "plots rejects a real column where a complex one belongs" {
     set folder [plots_case real_zin]
-    write_text [file join $folder run tia_ac.txt] {
+    write_text [file join $folder run tia tia_ac.txt] {
         "frequency zt zt zin" "1e4 68e3 -34 120" "1e5 68e3 -340 120"
     }
     plots_rejects $folder "plots: *tia_ac.txt has no complex column zin*"
@@ -150,7 +150,7 @@ test "plots rejects a real column where a complex one belongs" {
 
 test "plots rejects a garbled number" {
     set folder [plots_case garbled]
-    write_text [file join $folder run tia_noise.txt] {"frequency inoise" "1e3 2.6e-12" "1e4 2.6e-l2"}
+    write_text [file join $folder run noise tia_noise.txt] {"frequency inoise" "1e3 2.6e-12" "1e4 2.6e-l2"}
     plots_rejects $folder "plots: *tia_noise.txt line 3: '2.6e-l2' is not a number"
 }
 

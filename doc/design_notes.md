@@ -341,3 +341,129 @@ impedance at 1 MHz once from `meas` and again from `echo`, so signoff showed a
 range of two equal values for each row. The `meas` lines alone print them now,
 and the test on the known-answer deck `tests/cases/tia_ac_known.sp` checks that every
 figure appears once.
+
+## Input noise stretch
+
+The binding noise row asks for 4 pA/√Hz at 1 MHz and the stretch row for
+2 pA/√Hz. The design as it stands gives 2.88, 2.80 and 2.98 pA/√Hz at
+tt_1v80_27C, ss_1v70_0C and ff_1v90_85C (`tia_noise`, schematic). Every corner
+is worst at 85 °C, where kT is highest, and the figures below are taken there. To see where the noise comes from, we ran a copy of the `tia_noise` deck
+with ngspice's per-device noise output and referred each contribution to the
+input through the same transimpedance. The scratch deck is not in the
+repository.
+
+| Contributor, ff_1v90_85C at 85 °C | Present | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|
+| PMOS source at TIA_OUT (MP, with XRP from attempt 1) | 1.59 | 1.06 | 1.06 | 0.75 |
+| Sink (M1 and XRS) | 1.57 | 1.47 | 1.47 | 1.16 |
+| Boost pair (MA, MB) | 1.33 | 1.34 | 0.95 | 0.93 |
+| Boost mirror (MC, MD, RC, RD) | 1.24 | 1.26 | 0.88 | 0.87 |
+| Load R_L | 0.56 | 0.56 | 0.56 | 0.56 |
+| Gate-line filters (XRF_S, XRF_N) | 0.50 | 0.27 | 0.27 | 0.18 |
+| Total | 2.98 | 2.67 | 2.33 | 1.97 |
+
+All values are in pA/√Hz. The bias block itself adds little. Its own devices
+give less than 0.04 pA/√Hz each, and what reaches the input from it is the
+thermal noise of the two 1 MΩ gate-line filters.
+
+**Attempt 1, quieter current sources.** The PMOS source got 11.4 kΩ of
+degeneration (res_high_po, 1.41 µm by 48 µm) and its own master in the bias
+block, an M1-type copy feeding a 60 µm by 4 µm diode with 15.2 kΩ (two 32 µm
+units) above it. The other PMOS copies keep the plain master. M1 went from
+4 to 8 units of the 9 µm finger (72 µm, L = 8 µm). It needs about 50 mV less
+V_GS at 20 µA, and that voltage went into XRS, now 10 kΩ (42 µm). M1
+keeps 76 mV beyond vdsat at ff_1v90_85C (`tia_op`). The noise fell to 2.54,
+2.44 and 2.67 pA/√Hz at tt, ss and ff (`tia_noise`, schematic). The source
+dropped from 1.59 to 1.06 pA/√Hz, but the sink only from 1.57 to
+1.47 pA/√Hz, because EL sits at VCM and leaves M1 no more room. Compression
+rose to 0.27 dB at ff_1v90_85C and 0 °C (`tia_compression`, schematic), since
+XRP takes 0.15 V of TIA_OUT's headroom.
+
+**Attempt 2, boost OTA at twice the current.** On top of attempt 1, the boost
+OTA was doubled as a whole: a 40 µA tail (240 µm), a 192 µm pair at
+L = 0.5 µm, 6 µm mirror devices over 9.2 kΩ, and 8.45 kΩ with 1.2 pF for the
+compensation. The pair then runs at the same gm/I_D (about 15 V⁻¹) with twice
+the gm, and the mirror pole and the loop crossover stay where they were. The
+noise fell to 2.20, 2.10 and 2.33 pA/√Hz (`tia_noise`, schematic). Both OTA
+groups dropped by close to √2, and every other TIA row improved. The two OTAs
+add 40 µA to the supply current.
+
+**Attempt 3, less current in the TIA branch.** On top of attempt 2, M1 went to
+5 units (45 µm) over 16 kΩ and the PMOS source to 4 units (40 µm) over
+22.8 kΩ. M2 then carries 12.5 µA instead of 20 µA, and R_L keeps about
+6 µA, so TIA_OUT stays close to its old level (1.49 V at ff_1v90_85C,
+`tia_op`). The noise fell to 1.87, 1.80 and 1.97 pA/√Hz (`tia_noise`,
+schematic), which meets the stretch row at every corner and temperature, by
+1.3 % at ff_1v90_85C and 85 °C. The price is gm2, which falls to 0.26 mS at
+85 °C. Z_in rises to 197 Ω and the pad loop's phase margin falls to 61.6°.
+The PMOS source also has less room at the positive peak. Compression at
+3 µA peak rises to 0.42 dB and the 1 dB input range at ff_1v90_85C falls from
+7.09 µA to 5.21 µA (`tia_range`, schematic).
+
+| Run (schematic) | Present | Attempt 1 | Attempt 2 | Attempt 3 |
+|---|---|---|---|---|
+| Noise, tt_1v80_27C (pA/√Hz) | 2.88 | 2.54 | 2.20 | 1.87 |
+| Noise, ss_1v70_0C (pA/√Hz) | 2.80 | 2.44 | 2.10 | 1.80 |
+| Noise, ff_1v90_85C (pA/√Hz) | 2.98 | 2.67 | 2.33 | 1.97 |
+| Transimpedance, least (dBΩ) | 95.36 | 95.40 | 95.40 | 95.46 |
+| Bandwidth, least (MHz) | 18.1 | 16.4 | 15.8 | 18.5 |
+| Z_in at 1 MHz, most (Ω) | 166 | 167 | 150 | 197 |
+| Boost phase margin, least (°) | 68.8 | 69.4 | 73.0 | 71.1 |
+| Pad loop phase margin, least (°) | 64.0 | 65.1 | 69.2 | 61.6 |
+| Compression at ff_1v90_85C (dB) | 0.09 | 0.27 | 0.27 | 0.42 |
+
+Noise is the 85 °C figure of each corner. The other rows are the worst over
+the three corners and three temperatures (`tia_ac`, `boost_loop`), except
+compression, which was run at ff_1v90_85C only (`tia_compression`).
+
+**Where the floor is.** Both current sources at the input carry DC current,
+and their noise current cannot go below that of a resistor that drops the
+whole headroom. A resistor carrying I across V gives 4kT·I/V. A MOSFET gives
+4kT·γ·gm with gm of about 2I/V_ov. In these models a single nfet_01v8 at
+L = 8 µm and 20 µA shows γ of about 2.2 at 1 MHz, and pfet_01v8 at L = 4 µm
+about 0.9. A volt spent on V_ov therefore costs about four times as much noise
+power as a volt spent on degeneration for M1, and about 1.4 times for the PMOS
+source. Shorter nfets are worse, because their flicker noise still counts at
+1 MHz (γ of about 3.6 at L = 2 µm).
+
+The headroom is tightest at ff_1v90_85C. EL sits at VCM, which is lowest there
+(0.42 V), and M1 must keep about 70 mV beyond vdsat, which leaves 0.35 V for
+V_ov and the drop across XRS. VCM cannot rise to give more, because the OTA
+tail has only 0.10 V beyond vdsat at ss_1v70_0C. At 85 °C, 4kT is
+1.98·10⁻²⁰ J, and a sink carrying 20 µA across 0.35 V of resistance alone would
+make 1.06 pA/√Hz. The PMOS source has VDD − TIA_OUT = 0.42 V at
+ff_1v90_85C, and 3 µA peak of signal takes 0.18 V of that, which leaves about
+0.24 V. At 13.3 µA that gives 1.05 pA/√Hz. R_L makes 0.57 pA/√Hz at 61 kΩ and
+can only grow, since the transimpedance row needs at least 50 kΩ. The boost
+pair at 10 µA a side gives 1.33 pA/√Hz through the 10 kΩ source, and it is
+already at gm/I_D of 15 V⁻¹ against about 24 V⁻¹ in weak inversion. Widening
+alone can gain at most 20 %.
+
+With the present currents these four floors alone add up to 2.08 pA/√Hz,
+before the mirror and before any MOSFET noise in the current sources. The
+stretch row therefore cannot be reached by sizing at the present currents.
+More OTA current alone leaves 20 µA in the branch and gives 2.33 pA/√Hz
+(attempt 2). The row needs current moved out of the branch and into the
+OTA. At the currents of attempt 3 the same floors add up to 1.57 pA/√Hz, and
+the real circuit gives 1.97 pA/√Hz. The branch current cannot fall much further, because Z_in grows
+as 1/gm2 and would reach 300 Ω at about 8 µA, and the pad loop loses phase
+as the EL pole follows gm2 down.
+
+**Conclusion.** Attempt 3 reaches 2 pA/√Hz on the schematic, by 1.3 % at
+ff_1v90_85C and 85 °C, but it does so by taking headroom from the PMOS source,
+and the whole channel then loses its linearity. With attempt 3 the channel
+compresses by 0.32 dB at 3 µA against 0.3 µA at ff_1v90_85C
+(`channel_compression`, schematic, no mismatch), where the project row allows
+0.1 dB and the present design gives 0.096 dB. The |Y| error of 10 kΩ + 22 pF
+rose from 1.18 % to 1.52 % there (`channel_admittance`, schematic), because
+calibration at 3 µA now compresses more than the test load at 2.4 µA. A met
+row is never traded for a stretch row, so none of the three attempts is in the
+design. The stretch row stays unmet at 2.98 pA/√Hz (ff_1v90_85C, 85 °C,
+`tia_noise`, extracted leaves), and the analysis above shows why. At the
+present branch current the input floor alone is 2.08 pA/√Hz, and a branch
+current low enough to go below 2 pA/√Hz leaves the PMOS source too little room
+for 3 µA at ff_1v90_85C. Attempt 3 was also run on the schematic with
+`tia_ac`, `boost_loop` and `supply_ripple` at all three corners,
+`tia_compression`, `startup` at ss_1v70_0C, and the block benches `tia_op`,
+`ota_offset` and `tia_range`. It was not drawn, extracted, or run with
+mismatch or at the resistor crossings.
