@@ -165,8 +165,8 @@ as well.
        about 10 kΩ saturates TIA_OUT. The specification's largest current
        is 3 µA.
      - minor
-     - The input range is measured and stated in the datasheet: 7.1 µA
-       peak at ff_1v90_85C, 7.7 µA at tt_1v80_27C (``tia_range``,
+     - The input range is measured and stated in the datasheet: 6.8 µA
+       peak at ff_1v90_85C, 7.3 µA at tt_1v80_27C (``tia_range``,
        schematic). A low-gain range is later work.
      - The ``tia_range`` block bench (``make blocks``), outside CI.
    * - R15

@@ -248,3 +248,59 @@ test "ngspice runs a deck and fails on an error in its log" {
 test "write_parameters needs every parameter" {
     fails {model::write_parameters [file join $model_folder short.params] {zt_ohm 1} "short"} "*no value for pole_hz*"
 }
+
+# Sweep points against transistor runs
+
+proc compare_run {args} {
+    global root
+    set code [catch {exec [info nameofexecutable] [file join $root model compare.tcl] {*}$args 2>@1} output]
+    list $code $output
+}
+
+proc compare_case {folder} {
+    file mkdir $folder
+    set channel [open [file join $folder sweep.txt] w]
+    puts $channel "state   frequency_hz ymag_us phase_deg reference_ymag_us reference_phase_deg"
+    puts $channel "before  10000        53.5    57.5      53.2              57.86"
+    puts $channel "after   10000        30.3    72.6      29.97             72.56"
+    puts $channel "before  100000       98.8    8.9       98.76             9.04"
+    close $channel
+    set channel [open [file join $folder r10k.log] w]
+    puts $channel "ymag_before_us = 50\nphase_before_deg = 58\nymag_after_us = 30.6\nphase_after_deg = 72.4"
+    close $channel
+    return $folder
+}
+
+test "compare gives signed differences in both directions" {
+    set folder [compare_case [file join $model_folder compare]]
+    lassign [compare_run [file join $folder sweep.txt] 10e3 [file join $folder r10k.log]] code output
+    same $code 0 "exit status"
+    near [model::log_value $output ymag_diff_before_10k_pct] 7.0 1e-9 "|Y| difference before"
+    near [model::log_value $output phase_diff_before_10k_deg] -0.5 1e-9 "phase difference before"
+    near [model::log_value $output ymag_diff_after_10k_pct] [expr {100 * (30.3 / 30.6 - 1)}] 1e-3 "|Y| difference after"
+    near [model::log_value $output phase_diff_after_10k_deg] 0.2 1e-9 "phase difference after"
+}
+
+test "compare fails on a missing point, log value or file" {
+    set folder [compare_case [file join $model_folder compare]]
+    set sweep [file join $folder sweep.txt]
+    set log [file join $folder r10k.log]
+    foreach {arguments pattern} [list \
+        [list $sweep 20e3 $log] "*no before point at 20000 Hz*" \
+        [list $sweep 10e3 [file join $folder none.log]] "*no such file*" \
+        [list $sweep 10e3] "*usage*" \
+        [list [file join $folder none.txt] 10e3 $log] "*no such file*" \
+    ] {
+        lassign [compare_run {*}$arguments] code output
+        if {$code == 0 || ![string match $pattern $output]} {
+            error "compare $arguments gave $code: $output"
+        }
+    }
+    set channel [open $log w]
+    puts $channel "ymag_before_us = 50\nphase_before_deg = 5x8"
+    close $channel
+    lassign [compare_run $sweep 10e3 $log] code output
+    if {$code == 0 || ![string match "*not a number*" $output]} {
+        error "a garbled log gave $code: $output"
+    }
+}

@@ -58,7 +58,7 @@ high) and ff_1v90_85C (res and cap low).
 | \|Y\| error, Randles cell | channel_tt | ≤ 3 % | 0.076 % | | typical only | 0.075 % |
 | Phase error, Randles cell | channel_tt | ≤ 2° | 0.021° | | typical only | 0.020° |
 | Supply current (VDD pin, with the reader's IBIAS) | channel_tt | ≤ 300 µA | 170 µA | | typical only | 170 µA |
-| Model against transistors | model | ≤ 2 % | | | not built | |
+| \|Y\| of the model against the transistors | model | ≤ 2 % | 0.20 % | 0.28 % | ff | |
 
 Rows of the project's own, from the design review of the first cut:
 
@@ -70,6 +70,7 @@ Rows of the project's own, from the design review of the first cut:
 | VDD ripple at 3 f_LO, weighted by 1/3 | supply_ripple | ≤ 1 nA/mV | 0.64 nA/mV | 0.70 nA/mV | ss, 0 °C | 0.66 nA/mV |
 | \|Y\| error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 3 % | 1.08 % | 1.22 % | ff | 1.17 % |
 | Phase error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 2° | 0.043° | 0.072° | ff | 0.082° |
+| Conversion gain G, read by the model | model_gain | 18 to 36 kV/A | 25.6 kV/A | 21.8 and 29.3 kV/A | ff and ss | |
 
 Stretch rows, which gate nothing:
 
@@ -86,12 +87,16 @@ core at 180 Ω at worst (ss, 85 °C). Their areas are 2526 µm² (tia_cg) and
 matter and the schematic against extracted figures are in `doc/layout.md`.
 The eight corner crossings of supply, temperature and passives (`make
 crossings`) are in `doc/design_notes.md`. The input range at 1 dB of TIA
-compression is 7.1 µA peak at ff_1v90_85C (`tia_range` block bench, schematic).
+compression is 6.8 µA peak at ff_1v90_85C (`tia_range` block bench, schematic).
 
-What is not met or not built yet is listed in `signoff/pending`, which CI
-prints: the real-number model and its agreement row, the datasheet, the
-planted circuit fault that moves a figure of the model, and the noise stretch
-row.
+The datasheet, `doc/datasheet.md`, gives every figure with its conditions and
+source, the input range, calibration with a worked example, the sweep of both
+Randles states from 10 kHz to 1 MHz with its dynamic range, and the curves.
+The real-number model and its bench are described in `doc/model.md`.
+
+`signoff/pending`, which CI prints, holds one row: the noise stretch row,
+unmet at 2.98 pA/√Hz. The design notes record three attempts at it and why
+the best one is not in the design.
 
 ## Using it
 
@@ -102,14 +107,15 @@ make layout       # the drawn leaves into build/gds/ (Magic)
 make layout-png   # doc/tia_cg_layout.png and doc/boost_ota_layout.png from the built GDS (KLayout)
 make blocks       # block benches (TIA operating point, OTA offset, mixer, LO crossings, reference filter, input range) at the three corners
 make crossings    # each block's shortest bench at the eight crossings of supply, temperature and passives
-make plots        # the datasheet plots in doc/plots/ from a TIA run and a sweep folder (gnuplot)
+make sweep        # model sweep of both Randles states and the transistor channel at 10 kHz and 100 kHz, into build/sweep/
+make plots        # the datasheet plots in doc/plots/ from the sweep's folders (gnuplot)
 ```
 
 `make check` runs `tclsh tests/run.tcl`, prints `signoff/pending`, builds the
 layout, and runs `signoff run` whole on every configuration in `signoff/`:
 `leaquad.toml` (every row of the channel, kind models) and `tia_core.toml`
 (DRC, LVS and one row on the drawn leaves, kind analog). `make blocks`,
-`make crossings` and `make plots` stay outside CI. On this 8-core machine the
+`make crossings`, `make sweep` and `make plots` stay outside CI. On this 8-core machine the
 whole `.ci/run` on a fresh clone took 17 min 16 s of wall time and 119 min of
 CPU, most of it in the channel transients of `signoff/leaquad.toml`.
 
@@ -122,7 +128,8 @@ CPU, most of it in the channel transients of `signoff/leaquad.toml`.
 | SKY130 PDK (sky130A under `$PDK_ROOT`) | device models, Magic's device generators and DRC rules |
 | Magic, netgen | layout scripts, extraction and LVS (netgen through signoff) |
 | KLayout | DRC deck (through signoff) and the layout pictures (`$PYTHON_EXE` with the klayout module) |
-| Tcl 8.6 (`tclsh`) | post scripts, measurement library, \|Y\| script, tests |
+| Tcl 8.6 (`tclsh`) | post scripts, measurement library, \|Y\| script, the model bench, tests |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the real-number model |
 | gnuplot (Debian gnuplot-nox) | the datasheet plots, drawn by `scripts/plots.tcl` outside CI |
 
 The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is
@@ -136,6 +143,9 @@ list, which is where the channel stands today.
 | `ip/` | one subcircuit a block: tia_cg, boost_ota, tia_core, ref_filter, mixer, lo_buffer, bias, and the top level leaquad |
 | `benches/` | one ngspice deck a bench, the shared fixtures in `benches/fixtures/`, and the post scripts that turn waveforms into figures in `benches/post/` |
 | `benches/blocks/` | block benches for design work and the corner crossings, with their own configurations, run by `make blocks` and `make crossings` and not by CI |
+| `benches/model/` | the block benches that the model bench runs for the model's parameters |
+| `benches/sweep/` | the transistor channel at 10 kHz and 100 kHz, run by `make sweep` and not by CI |
+| `model/` | the real-number SystemVerilog model, its bench script, the sweep and the comparison with transistor points |
 | `lib/measure.tcl` | whole-cycle averages, tones, settling, calibrated admittance, loop gain and phase margin |
 | `layout/` | one Magic Tcl script a drawn leaf (tia_cg, boost_ota) |
 | `scripts/ymag.tcl` | \|Y\| and phase from V_X and V_Y readings |
@@ -143,7 +153,7 @@ list, which is where the channel stands today.
 | `scripts/plots.tcl` | the datasheet plots in `doc/plots/`, through gnuplot |
 | `signoff/` | the locked limits, the channel's configuration, the drawn leaves' configuration and the pending list |
 | `tests/` | known-answer tests (`tests/run.tcl`), their inputs and the planted faults |
-| `doc/` | design notes, the design review table, the layout guide with its pictures, and the measurement library's guide |
+| `doc/` | the datasheet with its plots, the model's guide, design notes, the design review table, the layout guide with its pictures, and the measurement library's guide |
 
 ## Calibration and measurement
 

@@ -115,9 +115,10 @@ to 23.0 MHz (`tia_ac`, schematic).
 **Input range.** The design review put the 1 dB compression point of the TIA
 near 6.4 µA peak. The `tia_range` block bench measures it on the fundamental
 of TIA_OUT − REF at 1 MHz, with six levels from 3 µA to 12 µA against 0.3 µA,
-and interpolates between the two levels that bracket 1 dB. On the schematic it
-gives 7.70 µA at tt_1v80_27C, 8.11 µA at ss_1v70_0C and 7.09 µA at
-ff_1v90_85C, so the input range is set by the fast corner. The bench holds the
+and interpolates between the two levels that bracket 1 dB. On the schematic of
+the first cut it gave 7.70 µA at tt_1v80_27C, 8.11 µA at ss_1v70_0C and
+7.09 µA at ff_1v90_85C. Run again on the present design for the datasheet, it
+gives 7.30, 7.65 and 6.78 µA, so the input range is set by the fast corner. The bench holds the
 LO, as `tia_compression` does, and runs each corner at its own temperature
 only.
 
@@ -342,6 +343,38 @@ range of two equal values for each row. The `meas` lines alone print them now,
 and the test on the known-answer deck `tests/cases/tia_ac_known.sp` checks that every
 figure appears once.
 
+## Real-number model
+
+**Package variables through ports.** The first model read its parameters
+into a package and passed them to the mixers and low-pass filters as port
+connections. Icarus evaluated those connections once, before the parameter
+file was read, so every time constant and mixer gain was zero and the model
+printed V_X = V_Y = 0 at every load. Each module now reads the package
+variables in its own continuous assignments, and the tests read a known
+resistor, capacitor and offset through the whole model.
+
+**Icarus 13 and strings.** Associative arrays and initialised string arrays
+do not elaborate in Icarus 13, and a `case` on a string compared operands of
+different widths at run time. The parameter reader keeps its bookkeeping by
+index, with a function that names each index.
+
+**Floating outputs in the mixer AC deck.** The first mixer deck held the LO of
+the I mixer only, so VYP and VYN had nothing but the ADC's 2 pF each. ngspice
+found a singular matrix, fell back to a transient operating point, and the
+model bench stopped on its log check. The deck now holds both mixers, as the
+channel has them.
+
+**Where the model and the transistors differ.** The model's |Y| of
+10 kΩ + 22 pF is 0.20 %, 0.13 % and 0.28 % from the transistor channel's at
+tt_1v80_27C, ss_1v70_0C and ff_1v90_85C (`model`, extracted TIA leaves,
+`signoff sim` of each corner). Of the 1.08 % error that the transistors read
+against the ideal load at tt, the model reads 0.87 % from the 50 Ω source and
+the input impedance alone, which it has as 47 Ω + j114 Ω at 1 MHz. The
+model's conversion gain is 3 % above the channel's (25.6 against 24.8 kV/A at
+tt). The mixer decks drive the mixers through 1 kΩ rather than from TIA_OUT,
+which is the likeliest cause, but it was not traced further. Calibration
+takes a gain difference out of |Y|.
+
 ## Input noise stretch
 
 The binding noise row asks for 4 pA/√Hz at 1 MHz and the stretch row for
@@ -398,7 +431,7 @@ schematic), which meets the stretch row at every corner and temperature, by
 85 °C. Z_in rises to 197 Ω and the pad loop's phase margin falls to 61.6°.
 The PMOS source also has less room at the positive peak. Compression at
 3 µA peak rises to 0.42 dB and the 1 dB input range at ff_1v90_85C falls from
-7.09 µA to 5.21 µA (`tia_range`, schematic).
+6.78 µA to 5.21 µA (`tia_range`, schematic).
 
 | Run (schematic) | Present | Attempt 1 | Attempt 2 | Attempt 3 |
 |---|---|---|---|---|

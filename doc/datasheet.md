@@ -1,0 +1,251 @@
+# Leaquad impedance readout channel
+
+Leaquad reads the admittance of one microelectrode of a disposable DNA-assay
+chip. The reader drives the electrode with a sine of up to 30 mV on a copy of
+VCM and sends two quadrature LO pairs at the excitation frequency. The channel
+holds the electrode node EL at a virtual ground, turns the electrode current
+into a voltage, and mixes it down to two differential DC outputs, V_X (in
+phase with the excitation) and V_Y (in quadrature). After an offset reading and
+a 10 kΩ calibration reading, the reader computes |Y| and its phase from V_X
+and V_Y. The channel is built on SKY130 1.8 V devices and runs from 1.7 V to
+1.9 V and from 0 °C to 85 °C.
+
+The input stage is a common-gate TIA whose input transconductance is
+multiplied by a gain-boost OTA, so the input impedance at EL stays near 120 Ω
+at 1 MHz, where that of a resistive-feedback TIA would rise. A replica TIA with the
+same drawn cells gives the mixers their reference. Each source-degenerated
+Gilbert mixer is driven by its own LO buffer and filtered by MIM capacitors.
+
+```
+ excitation  50R    electrode (Randles + 2 pF)
+ VCM + sine --/\/\--[ R_B --( C_DL || R_CT ) ]--+-- EL
+                                                |
+     +------------------ tia_core --------------+--------------------+
+     |  boost_ota --> M2 gate   tia_cg (M2, M1, R_L, PMOS source) ---+--> TIA_OUT
+     |  boost_ota --> replica tia_cg --------------------------------+--> REF_RAW
+     +---------------------------------------------------------------+
+         TIA_OUT ---------------------------+-----------------+
+         REF_RAW -- ref_filter -- REF ------+                 |
+                         LOI -- lo_buffer -- mixer I --> VXP/VXN
+                         LOQ -- lo_buffer -- mixer Q --> VYP/VYN
+ IBIAS --> bias (mirrors, VCM, filtered gate lines) --> every block
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.7 V to 1.9 V |
+| VSS | supply | ground |
+| IBIAS | input | 10 µA sourced into the pin by the reader's PMOS mirror |
+| EL | input | electrode, held at VCM |
+| VCM | output | common-mode level for the reader's excitation buffer, 0.42 V to 0.47 V |
+| LOIP, LOIN | input | LO I pair, 0 to VDD |
+| LOQP, LOQN | input | LO Q pair, 0 to VDD, 90° ahead of LO I |
+| VXP, VXN | output | V_X = V(VXP) − V(VXN) |
+| VYP, VYN | output | V_Y = V(VYP) − V(VYN) |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.7 | 1.8 | 1.9 | V |
+| Temperature | 0 | 27 | 85 | °C |
+| IBIAS, sourced into the pin | | 10 | | µA |
+| Excitation amplitude, through 50 Ω | | | 30 | mV |
+| LO frequency, equal to the excitation frequency | 0.01 | 1 | 1 | MHz |
+| LO levels | 0 | | VDD | V |
+| LO edges, 10 % to 90 % | 5 | | 20 | ns |
+| Capacitance at EL (cartridge wiring) | | 2 | | pF |
+| Added pad and ESD capacitance at EL | | | 2 | pF |
+| ADC load on each output pin | | 2 | | pF |
+
+LOI must be high while the excitation sine is positive, and LOQ while its
+cosine is positive. V_X then follows cos(φ) and V_Y follows +sin(φ), where φ
+is the phase of the electrode admittance. Swapping one LO pair changes the
+sign of its output. The rows below are held at 1 MHz. Below 1 MHz the channel
+was run at 10 kHz and 100 kHz at typical only (Sweep of the Randles cell).
+
+VCM comes out of a 400 kΩ filter with 10 pF to ground. It may drive only the
+high-impedance input of the reader's buffer, because a DC load of 25 nA moves
+it by 10 mV. The outputs come from 24 kΩ loads to VDD and sit about 0.24 V
+below VDD. They need no DC load and must see none.
+
+## Electrical characteristics
+
+VDD = 1.8 V, 27 °C and IBIAS = 10 µA for typical figures. The worst figure is
+over the three corners tt_1v80_27C, ss_1v70_0C (res and cap high) and
+ff_1v90_85C (res and cap low), and over 0, 27 and 85 °C at each corner where
+the row names temperatures. "Extracted" means that the drawn TIA leaves
+(tia_cg and boost_ota, main and replica) were simulated from their extracted
+layout, capacitance only, while the bias block, reference filter, LO buffers
+and mixers were schematic with estimated wire loads. Extracted and model
+figures come from the `signoff run` of CI (`.ci/run`) on the commit that
+carries this datasheet, schematic figures from `signoff sim --schematic` and
+`make blocks`, and sweep figures from `make sweep`.
+
+| Parameter | Condition | Typ | Worst | Limit | Source |
+|---|---|---|---|---|---|
+| Transimpedance, TIA_OUT − REF | 1 MHz | 96.7 dBΩ | 95.3 dBΩ (ff, 0 °C) | ≥ 94 dBΩ | extracted, `tia_ac` |
+| −3 dB bandwidth of the TIA | | 20.2 MHz | 16.1 MHz (ss, 85 °C) | ≥ 5 MHz | extracted, `tia_ac` |
+| Input impedance | 1 MHz | 123 Ω | 180 Ω (ss, 85 °C) | ≤ 300 Ω | extracted, `tia_ac` |
+| Input current noise | 1 MHz, estimate from .noise | 2.65 pA/√Hz | 2.98 pA/√Hz (ff, 85 °C) | ≤ 4 pA/√Hz | extracted, `tia_noise` |
+| TIA compression | 3 µA against 0.3 µA peak | 0.051 dB | 0.090 dB (ff, 85 °C) | ≤ 1 dB | extracted, `tia_compression` |
+| Channel compression through the mixers | 3 µA against 0.3 µA peak | 0.060 dB | 0.096 dB (ff) | ≤ 0.1 dB | extracted, `channel_compression` |
+| Boost-loop phase margin | electrode, cartridge removed, replica | 67.9° | 66.4° (tt, 0 °C) | ≥ 55° | extracted, `boost_loop` |
+| Boost-loop phase margin | 2 pF of pad and ESD added at EL | 66.6° | 61.3° (ff, 85 °C) | ≥ 55° | extracted, `boost_loop` |
+| \|Y\| error after calibration | 10 kΩ + 22 pF, 1 MHz | 1.08 % | 1.23 % (ff) | ≤ 3 % | extracted, `channel_admittance` |
+| Phase error after calibration | 10 kΩ + 22 pF, 1 MHz | 0.049° | 0.077° (ff) | ≤ 2° | extracted, `channel_admittance` |
+| \|Y\| and phase error, 8 mismatch samples | 10 kΩ + 22 pF, 1 MHz | | 1.28 %, 0.34° | ≤ 3 %, ≤ 2° | extracted, `channel_admittance` |
+| \|Y\| and phase error, 20 ns LO edges | 10 kΩ + 22 pF, 1 MHz | 1.08 %, 0.043° | 1.22 %, 0.072° (ff) | ≤ 3 %, ≤ 2° | extracted, `channel_slow_edges` |
+| \|Y\| and phase error, Randles cell | both states, 1 MHz, typical only | 0.076 %, 0.021° | | ≤ 3 %, ≤ 2° | extracted, `channel_tt` |
+| Conversion gain G | from calibration, 1 MHz | 25.6 kV/A | 21.8 to 29.3 kV/A | 18 to 36 kV/A | model, `model_gain` |
+| Model against transistors, \|Y\| | 10 kΩ + 22 pF, 1 MHz | 0.20 % | 0.28 % (ff) | ≤ 2 % | model and extracted, `model` |
+| Output offset, mean ± 3σ | 20 mismatch samples, typical | | −1.68 to 1.71 mV (V_X), −2.05 to 2.30 mV (V_Y) | ±10 mV, stretch | extracted, `channel_offset` |
+| VDD ripple referred to the input | at f_LO; at 3 f_LO weighted by 1/3 | 0.67, 0.64 nA/mV | 0.72, 0.70 nA/mV (ss) | ≤ 1 nA/mV | extracted, `supply_ripple` |
+| Supply current | VDD pin, typical only | 170 µA | | ≤ 300 µA | extracted, `channel_tt` |
+| Output time constant | MIM filter with the ADC load | 1.97 µs | 1.55 µs (ff) to 2.46 µs (ss) | | model parameter, `model` |
+
+The input noise is an estimate. ngspice has no periodic noise analysis and its
+devices make no noise in a transient run, so the figure is the TIA's .noise
+with the LO held. The 2 pA/√Hz stretch row is not met, and the design notes
+(Input noise stretch) give three attempts at it and the reason.
+
+![TIA transimpedance and input impedance](plots/transimpedance.png)
+
+![TIA input noise](plots/input_noise.png)
+
+## Input range
+
+The TIA compresses by 1 dB on the fundamental at 7.30 µA peak at tt_1v80_27C,
+7.65 µA at ss_1v70_0C and 6.78 µA at ff_1v90_85C (`tia_range` block bench,
+schematic, LO held). The input range is therefore 6.8 µA peak, which is 2.3
+times the 3 µA that a Randles cell draws at 30 mV. At 30 mV the smallest load
+is about 4.4 kΩ. Whole-channel compression was run at 3 µA only
+(`channel_compression`), so the mixers' share above 3 µA is not measured.
+
+## Calibration and readout
+
+Each reading averages V_X and V_Y over 5 whole LO cycles, as the reader's ADC
+does, after the outputs have settled. A calibration has three readings at the
+operating corner:
+
+1. Offset: the excitation is off and the 10 kΩ calibration resistor is in place.
+2. Calibration: 10 kΩ with the excitation on.
+3. Load: the electrode with the excitation on.
+
+With the offset subtracted from the other two, the calibration reading gives
+the conversion gain G = |calibration − offset| · 10 kΩ / V_e and the channel's
+own phase. The load's |Y| is |load − offset| / (G · V_e), and its phase is the
+angle of (load − offset) less that of (calibration − offset).
+`scripts/ymag.tcl` does this from a readings file.
+
+As a worked example, these are the transistor channel's readings at
+tt_1v80_27C for 10 kΩ + 22 pF at 1 MHz (the `model` bench of `make sweep`,
+extracted TIA leaves), written as `scripts/ymag.tcl` reads them:
+
+```
+excitation_v 30e-3
+calibration_ohm 10e3
+offset      -1.5371785703e-09 9.84035842496e-09
+calibration 0.0742819955009 -0.00478030271219
+load        0.051610418922 0.0324404408973
+```
+
+`tclsh scripts/ymag.tcl readings.txt` prints:
+
+```
+ymag_us = 81.8951
+phase_deg = 35.8341
+gain_v_per_a = 24811.9
+```
+
+The load's own admittance is 81.02 µS at 35.87°. Calibration assumes that the
+10 kΩ resistor drew V_e / 10 kΩ, while it really drew V_e through the 50 Ω
+source and the channel's input impedance as well. That is most of the 1.08 %
+error, and it is the same for every load of the same size. The error against
+resistive loads, with calibration at 10 kΩ, is plotted below (model at
+tt_1v80_27C, noise left out).
+
+![Admittance error against load](plots/admittance_error.png)
+
+## Power-up and settling
+
+The `startup` bench starts every node at zero, ramps VDD in 10 µs with IBIAS
+following it, and checks at 80 µs that EL and the replica input are within 5 mV of VCM and
+both boost outputs are more than 0.15 V from the rails. It passes at every
+corner (extracted). After a new load or excitation frequency the outputs
+settle within 0.5 % in 11 LO cycles at 1 MHz for both Randles states
+(`channel_tt`, extracted), against the 100 cycles allowed. At 10 kHz and
+100 kHz the transistor channel settled in 2 and 3 cycles (`make sweep`).
+
+## Sweep of the Randles cell
+
+The real-number model sweeps both Randles states from 10 kHz to 1 MHz with
+calibration at each frequency and the outputs averaged over 5 whole LO
+cycles. Its parameters come from the block benches at tt_1v80_27C with the
+extracted TIA leaves (`make sweep`). The points are the model, and the lines
+are the ideal cell.
+
+![Randles sweep](plots/randles_sweep.png)
+
+| Frequency | Phase shift, model | Phase shift, ideal cell | Noise of one reading | Dynamic range |
+|---|---|---|---|---|
+| 10 kHz | 14.79° | 14.70° | 0.44 nA | 84.4 dB |
+| 20 kHz | 19.37° | 19.35° | 0.63 nA | 81.2 dB |
+| 50 kHz | 14.74° | 14.82° | 0.85 nA | 78.7 dB |
+| 100 kHz | 8.54° | 8.61° | 0.83 nA | 78.9 dB |
+| 200 kHz | 4.45° | 4.49° | 0.79 nA | 79.3 dB |
+| 500 kHz | 1.80° | 1.82° | 0.84 nA | 78.8 dB |
+| 1 MHz | 0.90° | 0.91° | 0.85 nA | 78.7 dB |
+
+The phase shift is the phase after hybridization less the phase before. The
+noise of one reading is the standard deviation of V_X over 20 seeded readings
+with the excitation off, referred to the input as the current amplitude that
+reads the same. The model's noise is white at the TIA's .noise density at the
+LO frequency. The dynamic range is the input range (7.30 µA peak at
+tt_1v80_27C, `tia_range`) over that noise.
+
+Two points were checked on the transistor channel at tt_1v80_27C
+(`benches/sweep/sweep.toml`, extracted TIA leaves, `make sweep`):
+
+| Point | \|Y\|, transistors | \|Y\|, model − transistors | Phase, transistors | Phase, model − transistors |
+|---|---|---|---|---|
+| 10 kHz, before | 53.72 µS | −0.26 % | 57.66° | −0.047° |
+| 10 kHz, after | 30.34 µS | −0.34 % | 72.44° | −0.033° |
+| 100 kHz, before | 98.83 µS | −0.030 % | 8.95° | +0.014° |
+| 100 kHz, after | 95.44 µS | −0.035 % | 17.49° | +0.013° |
+
+## Real-number model
+
+`model/` holds a SystemVerilog model of the channel that runs in Icarus
+Verilog. The electrode current is the steady-state current of the excitation
+through 50 Ω, the load and the channel's input impedance R + jωL, less what
+the 2 pF of wiring at EL takes. The TIA multiplies it by its transimpedance
+with one pole and adds its input noise from a seeded generator. Each mixer
+multiplies TIA_OUT − REF by its LO pair as a square wave, adds its offset and
+passes the MIM low-pass. The `model` bench measures every parameter on the
+blocks at the corner and compares the model's calibrated |Y| of 10 kΩ + 22 pF
+with the transistor channel's:
+
+| Corner | Model \|Y\| | Transistors \|Y\| | Difference |
+|---|---|---|---|
+| tt_1v80_27C | 81.73 µS | 81.90 µS | 0.20 % |
+| ss_1v70_0C | 81.75 µS | 81.85 µS | 0.13 % |
+| ff_1v90_85C | 81.78 µS | 82.02 µS | 0.28 % |
+
+The model leaves out compression, the mixers' delay (calibration removes it),
+the LO edges and the kickback of the mixers onto TIA_OUT. `doc/model.md`
+describes the model, its parameter file and its bench.
+
+## Layout
+
+The TIA core's two leaves are drawn. tia_cg (M2, M1, R_L and the PMOS source)
+is 2526 µm² and boost_ota is 4170 µm². Each is used twice, for the main TIA
+and the replica. The bias block, reference filter, LO buffers and mixers are
+not drawn yet, so the channel has no total area. The layout guide gives the
+placement and the extracted wiring.
+
+![tia_cg](tia_cg_layout.png)
+
+![boost_ota](boost_ota_layout.png)

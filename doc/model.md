@@ -1,0 +1,105 @@
+# Real-number model
+
+The model in `model/` is the channel written as its equations in
+SystemVerilog, with real-valued signals and one sample per clock. It runs in
+Icarus Verilog (`iverilog -g2012`) in well under a second a reading, so it
+carries the records that are too long for transistors: sweeps over
+frequency, many noise seeds, and loads that the benches never see. Every
+parameter is measured on the blocks at the corner by the `model` bench, and
+the same bench compares the model with the transistor channel.
+
+## Equations
+
+The bench's electrode fixture (`model/electrode.sv`) works in sinusoidal
+steady state. For an excitation V_e sin(ωt) behind 50 Ω and a load Z (R_series
+in series with C_parallel ∥ R_parallel), the current into EL is
+
+    I = V_e / (50 Ω + Z + Z_in ∥ Z_w) · Z_w / (Z_in + Z_w)
+
+with Z_in = R + jωL the channel's input impedance and Z_w = 1/(jω · 2 pF) the
+cartridge wiring. i_el(t) is the imaginary part of I·e^(jωt), since the
+excitation is a sine.
+
+The channel (`model/leaquad_model.sv`) then steps, every dt = T_LO / 1000,
+
+    tia_out  ← tia_out + (Zt · (i_el + i_n) − tia_out) · (1 − e^(−dt/τ_p)),   τ_p = 1/(2π f_p)
+    v_x      ← v_x + (G_I · π/2 · lo_I · tia_out + V_X0 − v_x) · (1 − e^(−dt/τ_out))
+    v_y      ← v_y + (G_Q · π/2 · lo_Q · tia_out + V_Y0 − v_y) · (1 − e^(−dt/τ_out))
+
+where lo is +1 while the pair's P pin alone is high, −1 while its N pin alone
+is high, and 0 otherwise. G_I and G_Q are the averaged output per volt of
+input sine in phase with the LO, which a square LO gives at 2/π of its
+switching gain, so the model switches at G · π/2. The noise i_n is white
+Gaussian from a seeded Box-Muller generator with standard deviation
+i_noise · sqrt(1/(2 dt)), i_noise being the TIA's input noise density. The
+testbench (`model/reading_tb.sv`) drives the LO pins with the channel's phase
+convention, lets the outputs settle for 20 LO cycles and prints the averages
+of v_x and v_y over the next 5 whole cycles.
+
+The model leaves out compression, the mixers' delay and the kickback of the
+mixers onto TIA_OUT. LO edges and dead time enter only through G, and
+calibration removes the delay. With all that left out, the model bench finds
+the model's |Y| of 10 kΩ + 22 pF within 0.13 % to 0.28 % of the transistors'
+at the three corners.
+
+## Parameters
+
+The parameter file has one name and value a line, and `#` starts a comment.
+The model stops with an error on a missing, repeated, unknown or garbled
+parameter.
+
+| Name | Meaning | tt_1v80_27C |
+|---|---|---|
+| zt_ohm | transimpedance TIA_OUT − REF per ampere into EL, 10 kHz, with its sign | 70.5 kΩ |
+| pole_hz | −3 dB frequency of the transimpedance | 20.2 MHz |
+| zin_ohm | real part of Z_in at f_LO | 47.2 Ω |
+| zin_h | imaginary part of Z_in at f_LO, over ω | 18.1 µH |
+| inoise_a | input current noise density at f_LO | 2.65 pA/√Hz |
+| gain_i, gain_q | mixer output averaged over whole LO cycles, per volt of in-phase input | 0.367 |
+| offset_x_v, offset_y_v | mixer outputs with no input, averaged | below 1 nV |
+| tau_s | output time constant, MIM filter with the ADC load | 1.97 µs |
+
+The tt_1v80_27C column is from `make sweep` with the extracted TIA leaves. The
+offsets are zero without mismatch, so at the three corners they are below
+1 nV.
+
+## Model bench
+
+`model` in `signoff/leaquad.toml` is a command bench, `tclsh model/bench.tcl`,
+that signoff runs once for each corner with the corner's models
+(`$SIGNOFF_HEADER`) and the leaf cells (`$SIGNOFF_NETLIST`), extracted where
+they are drawn. The script builds each deck from a bench under `benches/`
+with its includes inlined and the leaf cells taken from signoff's netlist,
+runs ngspice in a folder of its own, and stops with an error when ngspice
+fails or its log shows an error or a transient operating point.
+
+| Step | Deck | Gives |
+|---|---|---|
+| TIA, AC | `benches/model/tia_ac.sp` | zt_ohm, pole_hz, zin_ohm, zin_h, and TIA_OUT's level for the mixer decks |
+| TIA, noise | `benches/model/tia_noise.sp` | inoise_a, from the spectrum at f_LO |
+| Mixers, LO held, AC | `benches/model/mixer_ac.sp` | tau_s |
+| Mixers, LO running | `benches/model/mixer_tran.sp` | gain_i, gain_q, offset_x_v, offset_y_v |
+| Model | `model/*.sv` | offset, calibration and 10 kΩ + 22 pF readings |
+| Channel | `benches/channel_admittance.sp` | the same three readings on transistors |
+
+Both sets of readings go through `scripts/ymag.tcl`, and the bench prints
+ymag_diff_pct, the difference of the two |Y| in percent, for the
+model_agreement row. The mixer decks drive TIA_OUT and REF through 1 kΩ at
+the TIA's output level, and the transient one feeds both LO buffers from the
+I pair, so that one reading gives both conversion gains. The short bench
+`model_gain` (`tclsh model/bench.tcl --no-channel`) stops after the model's
+readings and prints the conversion gain for the conversion_gain row. The
+planted fault `tests/faults/half_mixer_load.patch` draws the mixer loads at
+half their length, and that row fails through the model's figure.
+
+## Sweep
+
+`make sweep` runs the model bench, the `tia_range` block bench and the
+transistor channel at 10 kHz and 100 kHz (`benches/sweep/sweep.toml`) at
+tt_1v80_27C. `model/sweep.tcl` then reads both Randles states from 10 kHz to
+1 MHz with calibration at each frequency, 20 noise seeds a frequency with the
+noise density of that frequency, and resistive loads from 4.7 kΩ to 1 MΩ at
+1 MHz. It writes `build/sweep/sweep.txt`, `loads.txt` and `summary.txt`, and
+`model/compare.tcl` writes the differences at the two transistor points to
+`check.txt`. `make plots` draws the datasheet's curves from these folders. The
+results are in the datasheet.
