@@ -292,7 +292,7 @@ foreach quantity {magnitude phase} {
         lappend series "$file using 1:[expr {$column + 2}] with lines lw 2 lc $color\
             title [quoted "$state, ideal cell"]"
         lappend series "$file using 1:$column with points pt 7 ps 1 lc $color\
-            title [quoted "$state, channel"]"
+            title [quoted "$state, calibrated reading"]"
         incr color
     }
     dict set sweep_plots $quantity "plot [join $series {, }]"
