@@ -110,17 +110,21 @@ proc measure::wrap_deg {angle} {
 
 # wrdata tables
 
-proc measure::read_table {path} {
+proc measure::read_text {path} {
     if {![file isfile $path]} {
         error "no such file: $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
 
+# The non-blank lines of a file, each as {line_number fields}
+proc measure::read_rows {path} {
     set rows {}
     set line_number 0
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path] \n] {
         incr line_number
         if {[string trim $line] ne ""} {
             lappend rows [list $line_number [regexp -all -inline {\S+} $line]]
@@ -129,6 +133,11 @@ proc measure::read_table {path} {
     if {[llength $rows] == 0} {
         error "$path is empty"
     }
+    return $rows
+}
+
+proc measure::read_table {path} {
+    set rows [read_rows $path]
 
     lassign [lindex $rows 0] header_line names
     if {[is_number [lindex $names 0]]} {

@@ -1,9 +1,5 @@
 #!/usr/bin/env tclsh
-# Model sweep points against transistor runs at the same frequency
-#
-# usage: compare.tcl SWEEP_TXT FREQUENCY POST_LOG ?FREQUENCY POST_LOG ...?
-# POST_LOG is the post log of a randles_* bench (benches/sweep/sweep.toml),
-# which prints ymag_before_us, phase_before_deg, ymag_after_us, phase_after_deg.
+# Model sweep points against the randles_* transistor benches at the same frequency
 
 source [file join [file dirname [file normalize [info script]]] extract.tcl]
 
@@ -12,28 +8,16 @@ proc fail {message} {
     exit 1
 }
 
-proc read_text {path} {
-    if {![file isfile $path]} {
-        error "no such file: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Rows of sweep.txt as a dict keyed by "state frequency"
 proc sweep_points {path} {
-    set lines [split [string trim [read_text $path]] \n]
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set rows [measure::read_rows $path]
+    set header [lindex $rows 0 1]
     if {[lrange $header 0 3] ne {state frequency_hz ymag_us phase_deg}} {
         error "$path does not start with state frequency_hz ymag_us phase_deg"
     }
     set points [dict create]
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        set fields [regexp -all -inline {\S+} $line]
+    foreach row [lrange $rows 1 end] {
+        lassign $row line_number fields
         if {[llength $fields] != [llength $header]} {
             error "$path line $line_number has [llength $fields] fields, the header has [llength $header]"
         }
@@ -68,7 +52,7 @@ if {[catch {
     foreach {f log_path} [lrange $argv 1 end] {
         set f [measure::parse_number $f]
         measure::require_positive "frequency" $f
-        set log [read_text $log_path]
+        set log [measure::read_text $log_path]
         set label [format %g [expr {$f / 1e3}]]k
         foreach state {before after} {
             lassign [point $points $state $f] model_ymag model_phase

@@ -14,9 +14,7 @@ proc model::flatten {path cells} {
     if {![file isfile $path]} {
         error "no deck $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $path]
 
     set lines {}
     set skipping ""
@@ -49,9 +47,7 @@ proc model::cells_of {netlist} {
     if {![file isfile $netlist]} {
         error "no netlist $netlist"
     }
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
+    set text [measure::read_text $netlist]
     set cells {}
     foreach {match name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
         lappend cells $name
@@ -85,9 +81,7 @@ proc model::ngspice {folder text} {
     close $channel
     set log [file join $folder run.log]
     set status [catch {exec sh -c {cd "$1" && exec ngspice -b deck.sp} sh $folder >& $log}]
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
+    set output [measure::read_text $log]
     if {$status} {
         error "ngspice failed in $folder"
     }

@@ -1,10 +1,5 @@
 #!/usr/bin/env tclsh
 # Model sweep of both Randles states, 10 kHz to 1 MHz, with the dynamic range
-#
-# usage: sweep.tcl MODEL_RUN RANGE_LOG OUT
-#   MODEL_RUN  folder of one model bench run (leaquad_model.params, noise/tia_noise.txt)
-#   RANGE_LOG  post log of the tia_range block bench at the same corner (range_1db_ua)
-#   OUT        folder for sweep.txt, loads.txt and summary.txt
 
 source [file join [file dirname [file normalize [info script]]] extract.tcl]
 
@@ -13,20 +8,10 @@ proc fail {message} {
     exit 1
 }
 
-proc read_text {path} {
-    if {![file isfile $path]} {
-        fail "no such file: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Parameter file with the noise density replaced by its value at f
 proc parameters_at {base noise_table f folder} {
     set lines {}
-    foreach line [split [string trimright [read_text $base] \n] \n] {
+    foreach line [split [string trimright [measure::read_text $base] \n] \n] {
         if {[regexp {^inoise_a\s} $line]} {
             set line [format "%-11s %.9g" inoise_a [model::noise_at $noise_table $f]]
         }
@@ -39,27 +24,34 @@ proc parameters_at {base noise_table f folder} {
     return $path
 }
 
-if {[llength $argv] != 3} {
-    fail "usage: sweep.tcl MODEL_RUN RANGE_LOG OUT"
+if {[llength $argv] < 3 || [llength $argv] > 5} {
+    fail "usage: sweep.tcl MODEL_RUN_FOLDER TIA_RANGE_POST_LOG OUT_FOLDER ?FREQUENCIES? ?NOISE_SEEDS?"
 }
-lassign $argv run range_log out
+lassign $argv run range_log out frequencies noise_seeds
+if {$frequencies eq ""} {
+    set frequencies {10e3 20e3 50e3 100e3 200e3 500e3 1e6}
+}
+if {$noise_seeds eq ""} {
+    set noise_seeds 20
+}
+if {![string is integer -strict $noise_seeds] || $noise_seeds < 2} {
+    fail "the noise needs at least 2 seeds, got '$noise_seeds'"
+}
 file mkdir $out
 
 set excitation_v 30e-3
 set calibration_ohm 10e3
-set frequencies {10e3 20e3 50e3 100e3 200e3 500e3 1e6}
 set states {
     before {10e3 1000e-12 10e9}
     after  {10e3 500e-12 15e9}
 }
-set noise_seeds 20
 set reading_cycles 5
 
 if {[catch {
     set base [file join $run leaquad_model.params]
-    read_text $base
+    measure::read_text $base
     set noise_table [measure::read_table [file join $run noise tia_noise.txt]]
-    set range_ua [model::log_value [read_text $range_log] range_1db_ua]
+    set range_ua [model::log_value [measure::read_text $range_log] range_1db_ua]
     set vvp [model::compile $out]
 } message]} {
     fail $message
@@ -119,7 +111,7 @@ if {[catch {
     set params [parameters_at $base $noise_table 1e6 $out]
     set quiet [file join $out params_quiet.txt]
     set channel [open $quiet w]
-    foreach line [split [string trimright [read_text $params] \n] \n] {
+    foreach line [split [string trimright [measure::read_text $params] \n] \n] {
         if {[regexp {^inoise_a\s} $line]} {
             set line "inoise_a    0"
         }
@@ -150,4 +142,4 @@ dict for {f values} $summary {
     }
 }
 close $channel
-puts [read_text [file join $out summary.txt]]
+puts [measure::read_text [file join $out summary.txt]]

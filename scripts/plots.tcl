@@ -85,23 +85,8 @@ proc require_increasing {path what values} {
 proc read_sweep {path} {
     global states
     set columns {state frequency_hz ymag_us phase_deg reference_ymag_us reference_phase_deg}
-    if {![file isfile $path]} {
-        fail "no such file: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set rows {}
-    set line_number 0
-    foreach line [split $text \n] {
-        incr line_number
-        if {[string trim $line] ne ""} {
-            lappend rows [list $line_number [regexp -all -inline {\S+} $line]]
-        }
-    }
-    if {[llength $rows] == 0} {
-        fail "$path is empty"
+    if {[catch {measure::read_rows $path} rows]} {
+        fail $rows
     }
 
     set header [lindex $rows 0 1]

@@ -304,3 +304,95 @@ test "compare fails on a missing point, log value or file" {
         error "a garbled log gave $code: $output"
     }
 }
+
+test "model bench stops outside signoff and on a bad argument" {
+    foreach arguments {{} {--no-channel} {--fast}} {
+        set saved [array get env SIGNOFF_*]
+        foreach name [array names env SIGNOFF_*] {
+            unset env($name)
+        }
+        set code [catch {exec [info nameofexecutable] [file join $root model bench.tcl] {*}$arguments 2>@1} output]
+        array set env $saved
+        if {!$code} {
+            error "bench.tcl $arguments exited 0: $output"
+        }
+        if {$arguments eq "--fast"} {
+            if {![string match "*usage: bench.tcl*" $output]} {
+                error "bench.tcl --fast said: $output"
+            }
+        } elseif {![string match "*SIGNOFF_DIR is not set*" $output]} {
+            error "bench.tcl $arguments said: $output"
+        }
+    }
+}
+
+# Sweep at 1 MHz on the noisy ideal parameters
+
+proc sweep_case {folder} {
+    global cases
+    file mkdir [file join $folder run noise]
+    file copy -force [file join $cases model_params_noisy.txt] [file join $folder run leaquad_model.params]
+    set channel [open [file join $folder run noise tia_noise.txt] w]
+    puts $channel "frequency inoise\n1e3 3e-12\n1e5 3e-12\n1e7 3e-12"
+    close $channel
+    set channel [open [file join $folder range.log] w]
+    puts $channel "range_1db_ua = 7.3"
+    close $channel
+    return $folder
+}
+
+proc sweep_run {folder args} {
+    global root
+    set code [catch {exec [info nameofexecutable] [file join $root model sweep.tcl] \
+        [file join $folder run] [file join $folder range.log] [file join $folder out] {*}$args 2>@1} output]
+    list $code $output
+}
+
+test "sweep reads both Randles states, their phase shift and the dynamic range" {
+    set folder [sweep_case [file join $model_folder sweep]]
+    lassign [sweep_run $folder 1e6 16] code output
+    same $code 0 "exit status: $output"
+    set rows [measure::read_rows [file join $folder out sweep.txt]]
+    foreach row [lrange $rows 1 end] {
+        lassign [lindex $row 1] state f ymag phase
+        set z [measure::impedance_randles 10e3 [expr {$state eq "before" ? 1000e-12 : 500e-12}] \
+            [expr {$state eq "before" ? 10e9 : 15e9}] $f]
+        lassign [expected_admittance $z] expected_ymag expected_phase
+        near $ymag $expected_ymag [expr {0.002 * $expected_ymag}] "|Y| $state"
+        near $phase $expected_phase 0.05 "phase $state"
+        dict set phases $state $phase
+    }
+    set rows [measure::read_rows [file join $folder out summary.txt]]
+    lassign [lindex $rows end 1] f shift reference_shift gain noise_na range_db
+    near $shift [expr {[dict get $phases after] - [dict get $phases before]}] 1e-3 "phase shift"
+    near $reference_shift 0.9114 1e-3 "ideal phase shift"
+    # sigma of V_X over 5 us, referred through G = 0.37 Zt (10051 / 10000)
+    set noise [expr {0.37 * $pi / 2 * 68000 * 3e-12 / sqrt(2 * 5e-6) / (0.37 * 68000 * 1.0051)}]
+    near $noise_na [expr {$noise * 1e9}] [expr {0.3 * $noise * 1e9}] "noise of one reading"
+    near $range_db [expr {20 * log10(7.3e-6 / $noise)}] 2.5 "dynamic range"
+    set rows [measure::read_rows [file join $folder out loads.txt]]
+    lassign [lindex $rows 1 1] load ymag_err phase_err
+    near $load 4700 1e-9 "first load"
+    set expected [expr {100.0 * ((10e3 + 51.0) / 10e3 * 4700 / 4751.0 - 1.0)}]
+    near $ymag_err $expected 0.05 "|Y| error of 4.7 kOhm"
+}
+
+test "sweep fails on a missing parameter file, range log or seed count" {
+    set folder [sweep_case [file join $model_folder sweep_bad]]
+    file delete [file join $folder range.log]
+    lassign [sweep_run $folder 1e6 4] code output
+    if {!$code || ![string match "*no such file*range.log*" $output]} {
+        error "a missing range log gave $code: $output"
+    }
+    set folder [sweep_case [file join $model_folder sweep_bad]]
+    file delete [file join $folder run leaquad_model.params]
+    lassign [sweep_run $folder 1e6 4] code output
+    if {!$code || ![string match "*no such file*leaquad_model.params*" $output]} {
+        error "a missing parameter file gave $code: $output"
+    }
+    set folder [sweep_case [file join $model_folder sweep_bad]]
+    lassign [sweep_run $folder 1e6 1] code output
+    if {!$code || ![string match "*at least 2 seeds*" $output]} {
+        error "one seed gave $code: $output"
+    }
+}

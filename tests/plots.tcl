@@ -1,32 +1,5 @@
 # Tests for scripts/plots.tcl on synthetic run and sweep folders
-# Runs on its own (tclsh tests/plots.tcl), or sourced by tests/run.tcl with its harness.
-
-set plots_standalone [expr {[info procs test] eq ""}]
-if {$plots_standalone} {
-    set root [file dirname [file dirname [file normalize [info script]]]]
-    set passed 0
-    set failed 0
-
-    proc test {name body} {
-        global passed failed
-        if {[catch {uplevel #0 $body} message]} {
-            incr failed
-            puts "FAIL $name: $message"
-        } else {
-            incr passed
-            puts "pass $name"
-        }
-    }
-
-    proc fails {script {pattern *}} {
-        if {![catch {uplevel 1 $script} message]} {
-            error "no error from: $script"
-        }
-        if {![string match $pattern $message]} {
-            error "error '$message' does not match '$pattern'"
-        }
-    }
-}
+# Sourced by tests/run.tcl, which provides the harness.
 
 set plots_script [file join $root scripts plots.tcl]
 set plots_temp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] leaquad_plots_[pid]]
@@ -234,8 +207,3 @@ test "plots draws four PNGs" {
 }
 
 file delete -force $plots_temp
-
-if {$plots_standalone} {
-    puts "$passed passed, $failed failed"
-    exit [expr {($failed > 0 || $passed == 0) ? 1 : 0}]
-}

@@ -1,7 +1,5 @@
 # Known-answer tests for the post script of the Randles sweep points
 
-set sweep_post [file join $root benches post randles_sweep.tcl]
-
 # One reading over 20 LO cycles of the given period, 200 samples a cycle. The
 # outputs approach their final values from the offset with time constant tau,
 # carry the mixers' ripple at 2 f_LO, and over the last five cycles one period
@@ -66,24 +64,22 @@ proc sweep_log {folder text} {
 }
 
 proc sweep_run {folder} {
-    global sweep_post env
-    set saved [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]
-    set env(SIGNOFF_DIR) $folder
-    set code [catch {exec [info nameofexecutable] $sweep_post 2>@1} output]
-    if {$saved eq ""} {
-        unset env(SIGNOFF_DIR)
-    } else {
-        set env(SIGNOFF_DIR) $saved
-    }
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        } elseif {$code == 0} {
-            error "randles_sweep printed a line that is not 'name = number': '$line'"
+    lassign [run_post_args randles_sweep.tcl $folder] code figures output
+    if {$code == 0} {
+        foreach line [split $output \n] {
+            if {![regexp {^(\w+) = (\S+)$} $line]} {
+                error "randles_sweep printed a line that is not 'name = number': '$line'"
+            }
         }
     }
-    list $code $figures $output
+    set single [dict create]
+    dict for {name values} $figures {
+        if {[llength $values] != 1} {
+            error "randles_sweep printed $name [llength $values] times"
+        }
+        dict set single $name [lindex $values 0]
+    }
+    list $code $single $output
 }
 
 proc sweep_result {folder} {

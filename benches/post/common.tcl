@@ -21,13 +21,7 @@ proc post::run_folder {} {
 # The proof is the name of a figure that the deck prints from its operating
 # point (EL - VCM for the TIA and channel benches).
 proc post::check_log {{proofs {op_el_mv start_ok el_offset_mv}}} {
-    set path [file join [run_folder] run.log]
-    if {![file isfile $path]} {
-        error "no ngspice log at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [log_text]
     if {[string match -nocase "*transient op*" $text]} {
         error "ngspice fell back to a transient operating point"
     }
@@ -40,14 +34,16 @@ proc post::check_log {{proofs {op_el_mv start_ok el_offset_mv}}} {
 }
 
 # A number that the deck printed once in its log as "name = number"
-proc post::log_figure {name} {
+proc post::log_text {} {
     set path [file join [run_folder] run.log]
     if {![file isfile $path]} {
         error "no ngspice log at $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    measure::read_text $path
+}
+
+proc post::log_figure {name} {
+    set text [log_text]
     set values [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text]
     if {[llength $values] == 0} {
         error "the log prints no $name"
