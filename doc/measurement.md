@@ -23,6 +23,8 @@ All procedures are in the namespace `measure`. Times are in seconds, frequencies
 
 | Procedure | Result |
 |---|---|
+| `read_text path` | the file's text, or an error when it is missing |
+| `read_rows path` | `{line_number fields}` for every non-blank line, or an error when there is none |
 | `read_table path` | dict of column name to a list of numbers |
 | `complex_column table name` | list of `{re im}` for a complex column |
 | `cycle_averages t v period ?start?` | average of v over every whole cycle from start (default: the first sample) |
