@@ -29,8 +29,9 @@ phase of the load follow from V_X and V_Y.
 
 ## Results
 
-The figures below come from the `signoff run` of CI on this commit
-(`.ci/run` on a fresh clone). In every bench the drawn leaves of the TIA core
+The figures below come from the `signoff run` of CI on commit 5e68b68
+(`.ci/run` on a fresh clone), whose circuits and benches are those of this
+commit. In every bench the drawn leaves of the TIA core
 (tia_cg and boost_ota, main and replica) are simulated from their extracted
 layout, capacitance only, while the bias block, reference filter, LO buffers
 and mixers stay schematic with estimated wire loads, as does the wiring
@@ -115,9 +116,10 @@ make plots        # the datasheet plots in doc/plots/ from the sweep's folders (
 layout, and runs `signoff run` whole on every configuration in `signoff/`:
 `leaquad.toml` (every row of the channel, kind models) and `tia_core.toml`
 (DRC, LVS and one row on the drawn leaves, kind analog). `make blocks`,
-`make crossings`, `make sweep` and `make plots` stay outside CI. On this 8-core machine the
-whole `.ci/run` on a fresh clone took 17 min 16 s of wall time and 119 min of
-CPU, most of it in the channel transients of `signoff/leaquad.toml`.
+`make crossings`, `make sweep` and `make plots` stay outside CI. On this
+8-core machine the whole `.ci/run` on a fresh clone took 23 min 3 s of wall
+time (`make check` 1380 s), most of it in the channel transients of
+`signoff/leaquad.toml`, which the model bench runs at each corner as well.
 
 ## Tools
 
@@ -130,11 +132,12 @@ CPU, most of it in the channel transients of `signoff/leaquad.toml`.
 | KLayout | DRC deck (through signoff) and the layout pictures (`$PYTHON_EXE` with the klayout module) |
 | Tcl 8.6 (`tclsh`) | post scripts, measurement library, \|Y\| script, the model bench, tests |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the real-number model |
-| gnuplot (Debian gnuplot-nox) | the datasheet plots, drawn by `scripts/plots.tcl` outside CI |
+| gnuplot (Debian gnuplot-nox) | the datasheet plots, drawn by `scripts/plots.tcl`; CI installs it for the plot script's tests |
 
 The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
-list, which is where the channel stands today.
+list. Both configurations end in `SIGNOFF PASS` today. The noise stretch row
+is printed as missed, and stretch rows gate nothing.
 
 ## Where things are
 

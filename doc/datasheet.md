@@ -80,8 +80,8 @@ the row names temperatures. "Extracted" means that the drawn TIA leaves
 (tia_cg and boost_ota, main and replica) were simulated from their extracted
 layout, capacitance only, while the bias block, reference filter, LO buffers
 and mixers were schematic with estimated wire loads. Extracted and model
-figures come from the `signoff run` of CI (`.ci/run`) on the commit that
-carries this datasheet, schematic figures from `signoff sim --schematic` and
+figures come from the `signoff run` of CI (`.ci/run` on a fresh clone of
+commit 5e68b68), schematic figures from `signoff sim --schematic` and
 `make blocks`, and sweep figures from `make sweep`.
 
 | Parameter | Condition | Typ | Worst | Limit | Source |
