@@ -380,9 +380,10 @@ takes a gain difference out of |Y|.
 The binding noise row asks for 4 pA/√Hz at 1 MHz and the stretch row for
 2 pA/√Hz. The design as it stands gives 2.88, 2.80 and 2.98 pA/√Hz at
 tt_1v80_27C, ss_1v70_0C and ff_1v90_85C (`tia_noise`, schematic). Every corner
-is worst at 85 °C, where kT is highest, and the figures below are taken there. To see where the noise comes from, we ran a copy of the `tia_noise` deck
-with ngspice's per-device noise output and referred each contribution to the
-input through the same transimpedance. The scratch deck is not in the
+is worst at 85 °C, where kT is highest, and the figures below are taken there.
+To see where the noise comes from, we ran a copy of the `tia_noise` deck with
+ngspice's per-device noise output and referred each contribution to the input
+through the same transimpedance. The scratch deck is not in the
 repository.
 
 | Contributor, ff_1v90_85C at 85 °C | Present | Attempt 1 | Attempt 2 | Attempt 3 |
