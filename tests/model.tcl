@@ -258,16 +258,15 @@ proc compare_run {args} {
 }
 
 proc compare_case {folder} {
-    file mkdir $folder
-    set channel [open [file join $folder sweep.txt] w]
-    puts $channel "state   frequency_hz ymag_us phase_deg reference_ymag_us reference_phase_deg"
-    puts $channel "before  10000        53.5    57.5      53.2              57.86"
-    puts $channel "after   10000        30.3    72.6      29.97             72.56"
-    puts $channel "before  100000       98.8    8.9       98.76             9.04"
-    close $channel
-    set channel [open [file join $folder r10k.log] w]
-    puts $channel "ymag_before_us = 50\nphase_before_deg = 58\nymag_after_us = 30.6\nphase_after_deg = 72.4"
-    close $channel
+    write_text [file join $folder sweep.txt] {
+        "state   frequency_hz ymag_us phase_deg reference_ymag_us reference_phase_deg"
+        "before  10000        53.5    57.5      53.2              57.86"
+        "after   10000        30.3    72.6      29.97             72.56"
+        "before  100000       98.8    8.9       98.76             9.04"
+    }
+    write_text [file join $folder r10k.log] {
+        "ymag_before_us = 50" "phase_before_deg = 58" "ymag_after_us = 30.6" "phase_after_deg = 72.4"
+    }
     return $folder
 }
 
@@ -296,9 +295,7 @@ test "compare fails on a missing point, log value or file" {
             error "compare $arguments gave $code: $output"
         }
     }
-    set channel [open $log w]
-    puts $channel "ymag_before_us = 50\nphase_before_deg = 5x8"
-    close $channel
+    write_text $log {"ymag_before_us = 50" "phase_before_deg = 5x8"}
     lassign [compare_run $sweep 10e3 $log] code output
     if {$code == 0 || ![string match "*not a number*" $output]} {
         error "a garbled log gave $code: $output"
@@ -330,14 +327,9 @@ test "model bench stops outside signoff and on a bad argument" {
 
 proc sweep_case {folder} {
     global cases
-    file mkdir [file join $folder run noise]
+    write_text [file join $folder run noise tia_noise.txt] {"frequency inoise" "1e3 3e-12" "1e5 3e-12" "1e7 3e-12"}
     file copy -force [file join $cases model_params_noisy.txt] [file join $folder run leaquad_model.params]
-    set channel [open [file join $folder run noise tia_noise.txt] w]
-    puts $channel "frequency inoise\n1e3 3e-12\n1e5 3e-12\n1e7 3e-12"
-    close $channel
-    set channel [open [file join $folder range.log] w]
-    puts $channel "range_1db_ua = 7.3"
-    close $channel
+    write_text [file join $folder range.log] {"range_1db_ua = 7.3"}
     return $folder
 }
 

@@ -7,13 +7,6 @@ file delete -force $plots_temp
 
 # Inputs
 
-proc write_text {path lines} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-}
-
 # A small good case: a one-pole TIA, flat noise and a made-up sweep
 proc plots_case {name} {
     global plots_temp

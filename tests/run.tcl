@@ -43,6 +43,13 @@ proc fails {script {pattern *}} {
     }
 }
 
+proc write_text {path lines} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
 # Samples spaced between 0.3 and 1.7 times the step, the way a transient run spaces them
 proc jittered_times {t_start t_stop step seed} {
     expr {srand($seed)}
