@@ -332,6 +332,11 @@ foreach name $plot_names {
     file delete [file join $out_folder $name.png]
 }
 
+# gnuplot 6.0 crashes when HOME is set but empty, so it runs without HOME then
+if {[info exists env(HOME)] && $env(HOME) eq ""} {
+    unset env(HOME)
+}
+
 # gnuplot writes warnings to stderr on a good run too, so only its exit status and the files count
 if {[catch {exec {*}$gnuplot $command_path 2>@1} message]} {
     fail "gnuplot failed on $command_path:\n$message"
