@@ -375,6 +375,11 @@ tt). The mixer decks drive the mixers through 1 kΩ rather than from TIA_OUT,
 which is the likeliest cause, but it was not traced further. Calibration
 takes a gain difference out of |Y|.
 
+**gnuplot and an empty HOME.** gnuplot 6.0 crashes with a segmentation fault
+when HOME is set to an empty string, and the plot script's test failed in a
+fresh clone run that way. The script now unsets an empty HOME before it calls
+gnuplot.
+
 ## Input noise stretch
 
 The binding noise row asks for 4 pA/√Hz at 1 MHz and the stretch row for
