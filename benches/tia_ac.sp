@@ -11,5 +11,13 @@ op
 
 ac dec 40 10k 100meg
 .include common/tia_ac_measure.ctl
+
+* complex records for the model bench and the datasheet
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+let zt = v(x_dut.x_channel.tia_out) - v(x_dut.x_channel.ref)
+let zin = v(el)
+wrdata tia_ac.txt zt zin
 .endc
 .end

@@ -15,5 +15,14 @@ noise v(x_dut.x_channel.tia_out, x_dut.x_channel.ref) I_test lin 1 1meg 1meg
 setplot noise1
 let inoise_1meg_pa = inoise_spectrum*1e12
 echo "inoise_1meg_pa = $&inoise_1meg_pa"
+
+* spectrum for the model bench and the datasheet; noise2 is its density plot
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+noise v(x_dut.x_channel.tia_out, x_dut.x_channel.ref) I_test dec 10 1k 10meg
+setplot noise2
+let inoise = inoise_spectrum
+wrdata tia_noise.txt inoise
 .endc
 .end

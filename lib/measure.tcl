@@ -120,6 +120,18 @@ proc measure::read_text {path} {
     return $text
 }
 
+# The number printed once in text as "name = number", as decks and scripts print figures
+proc measure::printed_value {text name} {
+    set values [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text]
+    if {[llength $values] == 0} {
+        error "no $name is printed"
+    }
+    if {[llength $values] > 2} {
+        error "$name is printed more than once"
+    }
+    parse_number [lindex $values 1]
+}
+
 # The non-blank lines of a file, each as {line_number fields}
 proc measure::read_rows {path} {
     set rows {}

@@ -34,12 +34,12 @@ set calibration_ohm 10e3
 set test_load {+r_series=10e3 +c_parallel=22e-12}
 
 # TIA: transimpedance, pole and input impedance
-set log [model::ngspice [file join $folder tia] [model::deck benches/model/tia_ac.sp $header $netlist]]
-set tia_out_v [model::log_value $log op_tia_out_v]
+set log [model::ngspice [file join $folder tia] [model::deck benches/tia_ac.sp $header $netlist]]
+set tia_out_v [measure::printed_value $log op_tia_out_v]
 set parameters [model::tia_parameters [measure::read_table [file join $folder tia tia_ac.txt]] $f_lo]
 
 # TIA: input-referred noise
-model::ngspice [file join $folder noise] [model::deck benches/model/tia_noise.sp $header $netlist]
+model::ngspice [file join $folder noise] [model::deck benches/tia_noise.sp $header $netlist]
 set noise_table [measure::read_table [file join $folder noise tia_noise.txt]]
 dict set parameters inoise_a [model::noise_at $noise_table $f_lo]
 

@@ -56,8 +56,8 @@ if {[catch {
         set label [format %g [expr {$f / 1e3}]]k
         foreach state {before after} {
             lassign [point $points $state $f] model_ymag model_phase
-            set ymag [model::log_value $log ymag_${state}_us]
-            set phase [model::log_value $log phase_${state}_deg]
+            set ymag [measure::printed_value $log ymag_${state}_us]
+            set phase [measure::printed_value $log phase_${state}_deg]
             measure::require_positive "transistor |Y|" $ymag
             lappend lines [format "ymag_diff_%s_%s_pct = %.4g" $state $label [expr {100.0 * ($model_ymag / $ymag - 1.0)}]]
             lappend lines [format "phase_diff_%s_%s_deg = %.4g" $state $label [expr {$model_phase - $phase}]]

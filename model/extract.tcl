@@ -98,15 +98,6 @@ proc model::ngspice {folder text} {
     return $output
 }
 
-# The last "name = number" line of a log
-proc model::log_value {log name} {
-    set matches [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)" $log]
-    if {[llength $matches] == 0} {
-        error "the log has no $name"
-    }
-    measure::parse_number [lindex $matches end]
-}
-
 # Linear interpolation in log frequency
 proc model::at_frequency {frequencies values f} {
     measure::require_increasing "frequency" $frequencies
@@ -169,7 +160,10 @@ proc model::tia_parameters {table f_lo} {
     if {$resistance < 0} {
         error "the input resistance at $f_lo Hz is negative"
     }
-    set inductance [expr {max($reactance, 0.0) / (2.0 * $pi * $f_lo)}]
+    if {$reactance < 0} {
+        error "the input impedance at $f_lo Hz is capacitive, and the model has R + jwL only"
+    }
+    set inductance [expr {$reactance / (2.0 * $pi * $f_lo)}]
     dict create zt_ohm $zt_re pole_hz $pole zin_ohm $resistance zin_h $inductance
 }
 
@@ -233,7 +227,7 @@ proc model::reading {vvp params args} {
     }
     set pair {}
     foreach name {vx vy} {
-        lappend pair [log_value $output $name]
+        lappend pair [measure::printed_value $output $name]
     }
     return $pair
 }
@@ -250,8 +244,8 @@ proc model::ymag {folder name excitation_v calibration_ohm offset calibration lo
     }
     close $channel
     set output [exec [info nameofexecutable] [file join $root scripts ymag.tcl] $path 2>@1]
-    dict create ymag_us [log_value $output ymag_us] phase_deg [log_value $output phase_deg] \
-        gain_v_per_a [log_value $output gain_v_per_a]
+    dict create ymag_us [measure::printed_value $output ymag_us] phase_deg [measure::printed_value $output phase_deg] \
+        gain_v_per_a [measure::printed_value $output gain_v_per_a]
 }
 
 proc model::compile {folder} {

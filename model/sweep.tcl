@@ -51,7 +51,7 @@ if {[catch {
     set base [file join $run leaquad_model.params]
     measure::read_text $base
     set noise_table [measure::read_table [file join $run noise tia_noise.txt]]
-    set range_ua [model::log_value [measure::read_text $range_log] range_1db_ua]
+    set range_ua [measure::printed_value [measure::read_text $range_log] range_1db_ua]
     set vvp [model::compile $out]
 } message]} {
     fail $message

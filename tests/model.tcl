@@ -144,6 +144,9 @@ test "tia_parameters rejects a TIA without a pole or with a reactive low end" {
     set table [write_table [file join $model_folder tia_ac.txt] {frequency zt zt zin zin} \
         [one_pole_rows 70e3 1e5 45 18e-6]]
     fails {model::tia_parameters $table 1e6} "*is not real*"
+    set table [write_table [file join $model_folder tia_ac.txt] {frequency zt zt zin zin} \
+        [one_pole_rows 70e3 20e6 45 -18e-6]]
+    fails {model::tia_parameters $table 1e6} "*is capacitive*"
     set table [write_table [file join $model_folder tia_ac.txt] {frequency zt zt} {{1e4 1 0} {1e5 1 0}}]
     fails {model::tia_parameters $table 1e6} "*no complex column zin*"
 }
@@ -240,9 +243,10 @@ test "deck inlines includes, drops the netlist's cells and sets a parameter" {
 test "ngspice runs a deck and fails on an error in its log" {
     set folder [file join $model_folder divider]
     set log [model::ngspice $folder "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nlet vb = v(b)\necho \"vb = \$&vb\"\n.endc\n.end"]
-    near [model::log_value $log vb] 0.75 1e-6 "divider"
+    near [measure::printed_value $log vb] 0.75 1e-6 "divider"
     fails {model::ngspice $folder "* broken\nV1 a 0 1\nR1 a b 1k\n.control\nop\necho \"Error: out of window\"\n.endc\n.end"} "*shows an error*"
-    fails {model::log_value $log va} "*has no va*"
+    fails {measure::printed_value $log va} "no va is printed"
+    fails {measure::printed_value "vb = 1\nvb = 2" vb} "vb is printed more than once"
 }
 
 test "write_parameters needs every parameter" {
@@ -274,10 +278,10 @@ test "compare gives signed differences in both directions" {
     set folder [compare_case [file join $model_folder compare]]
     lassign [compare_run [file join $folder sweep.txt] 10e3 [file join $folder r10k.log]] code output
     same $code 0 "exit status"
-    near [model::log_value $output ymag_diff_before_10k_pct] 7.0 1e-9 "|Y| difference before"
-    near [model::log_value $output phase_diff_before_10k_deg] -0.5 1e-9 "phase difference before"
-    near [model::log_value $output ymag_diff_after_10k_pct] [expr {100 * (30.3 / 30.6 - 1)}] 1e-3 "|Y| difference after"
-    near [model::log_value $output phase_diff_after_10k_deg] 0.2 1e-9 "phase difference after"
+    near [measure::printed_value $output ymag_diff_before_10k_pct] 7.0 1e-9 "|Y| difference before"
+    near [measure::printed_value $output phase_diff_before_10k_deg] -0.5 1e-9 "phase difference before"
+    near [measure::printed_value $output ymag_diff_after_10k_pct] [expr {100 * (30.3 / 30.6 - 1)}] 1e-3 "|Y| difference after"
+    near [measure::printed_value $output phase_diff_after_10k_deg] 0.2 1e-9 "phase difference after"
 }
 
 test "compare fails on a missing point, log value or file" {

@@ -186,13 +186,13 @@ test "randles_sweep rejects a garbled reading" {
 test "randles_sweep rejects a log with no LO period, a garbled one or two" {
     set folder [sweep_folder 10 {0 0} {0 0}]
     sweep_log $folder "op_el_mv = 0.1"
-    sweep_rejects $folder "*prints no lo_period_us*"
+    sweep_rejects $folder "*no lo_period_us is printed*"
     sweep_log $folder "op_el_mv = 0.1\nlo_period_us = 1O"
     sweep_rejects $folder "*not a number*"
     sweep_log $folder "op_el_mv = 0.1\nlo_period_us = -10"
     sweep_rejects $folder "*must be positive*"
     sweep_log $folder "op_el_mv = 0.1\nlo_period_us = 10\nlo_period_us = 100"
-    sweep_rejects $folder "*lo_period_us more than once*"
+    sweep_rejects $folder "*lo_period_us is printed more than once*"
 }
 
 test "randles_sweep rejects a record too short to settle" {

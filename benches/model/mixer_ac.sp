@@ -15,7 +15,8 @@ X_adc VXP VXN VYP VYN adc_load
 V_gate_p GATE_P 0 {vdd}
 V_gate_n GATE_N 0 0
 
-* input pair at the TIA's output level, driven through 1 kOhm
+* Input pair at the TIA's output level. 1 kOhm keeps the source pole far above
+* 10 MHz, because the TIA's own output pole is already in the TIA's AC figure.
 V_input input 0 {tia_out_v} ac 1
 R_input input TIA_OUT 1k
 V_ref ref_level 0 {tia_out_v}

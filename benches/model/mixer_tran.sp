@@ -20,7 +20,9 @@ X_mixer_i TIA_OUT REF GATE_IP GATE_IN VXP VXN VDD 0 IMIX_I mixer
 X_mixer_q TIA_OUT REF GATE_QP GATE_QN VYP VYN VDD 0 IMIX_Q mixer
 X_adc VXP VXN VYP VYN adc_load
 
-* input sine in phase with LO I, at the TIA's output level, through 1 kOhm
+* Input sine in phase with LO I, at the TIA's output level, through 1 kOhm as
+* in mixer_ac.sp. 0.2 V is about the calibration swing at TIA_OUT (3 uA into
+* 70 kOhm), so the gain includes the compression that calibration sees.
 V_input input 0 sin({tia_out_v} {input_v} {1/lo_period})
 R_input input TIA_OUT 1k
 V_ref ref_level 0 {tia_out_v}
@@ -44,6 +46,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
+* 20 us: the outputs settle with tau near 2 us, then the last 5 cycles are read
 alterparam input_v = 0
 reset
 save vxp vxn vyp vyn input ref_level

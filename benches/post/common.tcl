@@ -33,7 +33,6 @@ proc post::check_log {{proofs {op_el_mv start_ok el_offset_mv}}} {
     error "the log holds no operating-point proof ([join $proofs {, }])"
 }
 
-# A number that the deck printed once in its log as "name = number"
 proc post::log_text {} {
     set path [file join [run_folder] run.log]
     if {![file isfile $path]} {
@@ -42,16 +41,9 @@ proc post::log_text {} {
     measure::read_text $path
 }
 
+# A number that the deck printed once in its log as "name = number"
 proc post::log_figure {name} {
-    set text [log_text]
-    set values [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*\$" $text]
-    if {[llength $values] == 0} {
-        error "the log prints no $name"
-    }
-    if {[llength $values] > 2} {
-        error "the log prints $name more than once"
-    }
-    measure::parse_number [lindex $values 1]
+    measure::printed_value [log_text] $name
 }
 
 proc post::table {name} {

@@ -29,9 +29,8 @@ phase of the load follow from V_X and V_Y.
 
 ## Results
 
-The figures below come from the `signoff run` of CI on commit 5e68b68
-(`.ci/run` on a fresh clone), whose circuits and benches are those of this
-commit. In every bench the drawn leaves of the TIA core
+The figures below come from the `signoff run` of CI on this commit
+(`.ci/run` on a fresh clone). In every bench the drawn leaves of the TIA core
 (tia_cg and boost_ota, main and replica) are simulated from their extracted
 layout, capacitance only, while the bias block, reference filter, LO buffers
 and mixers stay schematic with estimated wire loads, as does the wiring
@@ -117,8 +116,8 @@ layout, and runs `signoff run` whole on every configuration in `signoff/`:
 `leaquad.toml` (every row of the channel, kind models) and `tia_core.toml`
 (DRC, LVS and one row on the drawn leaves, kind analog). `make blocks`,
 `make crossings`, `make sweep` and `make plots` stay outside CI. On this
-8-core machine the whole `.ci/run` on a fresh clone took 23 min 3 s of wall
-time (`make check` 1380 s), most of it in the channel transients of
+8-core machine the whole `.ci/run` on a fresh clone takes 23 to 25 minutes of
+wall time (23 min 3 s and 24 min 23 s in the last two runs), most of it in the channel transients of
 `signoff/leaquad.toml`, which the model bench runs at each corner as well.
 
 ## Tools
@@ -146,7 +145,7 @@ is printed as missed, and stretch rows gate nothing.
 | `ip/` | one subcircuit a block: tia_cg, boost_ota, tia_core, ref_filter, mixer, lo_buffer, bias, and the top level leaquad |
 | `benches/` | one ngspice deck a bench, the shared fixtures in `benches/fixtures/`, and the post scripts that turn waveforms into figures in `benches/post/` |
 | `benches/blocks/` | block benches for design work and the corner crossings, with their own configurations, run by `make blocks` and `make crossings` and not by CI |
-| `benches/model/` | the block benches that the model bench runs for the model's parameters |
+| `benches/model/` | the mixer block benches that the model bench runs for the model's parameters (the TIA's come from `tia_ac` and `tia_noise`) |
 | `benches/sweep/` | the transistor channel at 10 kHz and 100 kHz, run by `make sweep` and not by CI |
 | `model/` | the real-number SystemVerilog model, its bench script, the sweep and the comparison with transistor points |
 | `lib/measure.tcl` | whole-cycle averages, tones, settling, calibrated admittance, loop gain and phase margin |

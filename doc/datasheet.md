@@ -12,7 +12,8 @@ and V_Y. The channel is built on SKY130 1.8 V devices and runs from 1.7 V to
 
 The input stage is a common-gate TIA whose input transconductance is
 multiplied by a gain-boost OTA, so the input impedance at EL stays near 120 Ω
-at 1 MHz, where that of a resistive-feedback TIA would rise. A replica TIA with the
+at 1 MHz (123 Ω at typical, `tia_ac`, extracted), where that of a
+resistive-feedback TIA would rise. A replica TIA with the
 same drawn cells gives the mixers their reference. Each source-degenerated
 Gilbert mixer is driven by its own LO buffer and filtered by MIM capacitors.
 
@@ -39,7 +40,7 @@ Gilbert mixer is driven by its own LO buffer and filtered by MIM capacitors.
 | VSS | supply | ground |
 | IBIAS | input | 10 µA sourced into the pin by the reader's PMOS mirror |
 | EL | input | electrode, held at VCM |
-| VCM | output | common-mode level for the reader's excitation buffer, 0.42 V to 0.47 V |
+| VCM | output | common-mode level for the reader's excitation buffer |
 | LOIP, LOIN | input | LO I pair, 0 to VDD |
 | LOQP, LOQN | input | LO Q pair, 0 to VDD, 90° ahead of LO I |
 | VXP, VXN | output | V_X = V(VXP) − V(VXN) |
@@ -55,7 +56,7 @@ Gilbert mixer is driven by its own LO buffer and filtered by MIM capacitors.
 | Excitation amplitude, through 50 Ω | | | 30 | mV |
 | LO frequency, equal to the excitation frequency | 0.01 | 1 | 1 | MHz |
 | LO levels | 0 | | VDD | V |
-| LO edges, 10 % to 90 % | 5 | | 20 | ns |
+| LO edge, full swing | 5 | | 20 | ns |
 | Capacitance at EL (cartridge wiring) | | 2 | | pF |
 | Added pad and ESD capacitance at EL | | | 2 | pF |
 | ADC load on each output pin | | 2 | | pF |
@@ -66,10 +67,14 @@ is the phase of the electrode admittance. Swapping one LO pair changes the
 sign of its output. The rows below are held at 1 MHz. Below 1 MHz the channel
 was run at 10 kHz and 100 kHz at typical only (Sweep of the Randles cell).
 
-VCM comes out of a 400 kΩ filter with 10 pF to ground. It may drive only the
-high-impedance input of the reader's buffer, because a DC load of 25 nA moves
-it by 10 mV. The outputs come from 24 kΩ loads to VDD and sit about 0.24 V
-below VDD. They need no DC load and must see none.
+VCM lies between 0.419 V and 0.470 V over the three corners at 0, 27 and
+85 °C (operating point of `tia_ac`, extracted). It comes out of a 400 kΩ
+filter with 10 pF to ground, so it may drive only the high-impedance input of
+the reader's buffer, because a DC load of 25 nA moves it by 10 mV. The outputs
+come from 24 kΩ loads to VDD and sit 0.22 V to 0.26 V below VDD (operating
+point of the model bench's `mixer_ac` deck, schematic mixers, three corners).
+They need no DC load and must see none. The LO edges in the benches are
+linear ramps whose full swing takes the edge time.
 
 ## Electrical characteristics
 
@@ -80,8 +85,8 @@ the row names temperatures. "Extracted" means that the drawn TIA leaves
 (tia_cg and boost_ota, main and replica) were simulated from their extracted
 layout, capacitance only, while the bias block, reference filter, LO buffers
 and mixers were schematic with estimated wire loads. Extracted and model
-figures come from the `signoff run` of CI (`.ci/run` on a fresh clone of
-commit 5e68b68), schematic figures from `signoff sim --schematic` and
+figures come from the `signoff run` of CI (`.ci/run` on a fresh clone of the
+commit that carries this datasheet), schematic figures from `signoff sim --schematic` and
 `make blocks`, and sweep figures from `make sweep`.
 
 | Parameter | Condition | Typ | Worst | Limit | Source |
@@ -241,7 +246,8 @@ describes the model, its parameter file and its bench.
 ## Layout
 
 The TIA core's two leaves are drawn. tia_cg (M2, M1, R_L and the PMOS source)
-is 2526 µm² and boost_ota is 4170 µm². Each is used twice, for the main TIA
+is 2526 µm² and boost_ota is 4170 µm² (`signoff run` of `signoff/tia_core.toml`
+in CI). Each is used twice, for the main TIA
 and the replica. The bias block, reference filter, LO buffers and mixers are
 not drawn yet, so the channel has no total area. The layout guide gives the
 placement and the extracted wiring.

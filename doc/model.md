@@ -69,14 +69,15 @@ offsets are zero without mismatch, so at the three corners they are below
 that signoff runs once for each corner with the corner's models
 (`$SIGNOFF_HEADER`) and the leaf cells (`$SIGNOFF_NETLIST`), extracted where
 they are drawn. The script builds each deck from a bench under `benches/`
-with its includes inlined and the leaf cells taken from signoff's netlist,
+(the TIA's two are the decks of the `tia_ac` and `tia_noise` rows, which write
+their complex response and noise spectrum as tables) with its includes inlined and the leaf cells taken from signoff's netlist,
 runs ngspice in a folder of its own, and stops with an error when ngspice
 fails or its log shows an error or a transient operating point.
 
 | Step | Deck | Gives |
 |---|---|---|
-| TIA, AC | `benches/model/tia_ac.sp` | zt_ohm, pole_hz, zin_ohm, zin_h, and TIA_OUT's level for the mixer decks |
-| TIA, noise | `benches/model/tia_noise.sp` | inoise_a, from the spectrum at f_LO |
+| TIA, AC | `benches/tia_ac.sp` | zt_ohm, pole_hz, zin_ohm, zin_h, and TIA_OUT's level for the mixer decks |
+| TIA, noise | `benches/tia_noise.sp` | inoise_a, from the spectrum at f_LO |
 | Mixers, LO held, AC | `benches/model/mixer_ac.sp` | tau_s |
 | Mixers, LO running | `benches/model/mixer_tran.sp` | gain_i, gain_q, offset_x_v, offset_y_v |
 | Model | `model/*.sv` | offset, calibration and 10 kΩ + 22 pF readings |
