@@ -116,8 +116,8 @@ layout, and runs `signoff run` whole on every configuration in `signoff/`:
 `leaquad.toml` (every row of the channel, kind models) and `tia_core.toml`
 (DRC, LVS and one row on the drawn leaves, kind analog). `make blocks`,
 `make crossings`, `make sweep` and `make plots` stay outside CI. On this
-8-core machine the whole `.ci/run` on a fresh clone takes 23 to 25 minutes of
-wall time (23 min 3 s and 24 min 23 s in the last two runs), most of it in the channel transients of
+8-core machine the whole `.ci/run` on a fresh clone takes 20 to 25 minutes of
+wall time (19 min 56 s, 23 min 3 s and 24 min 23 s in three runs), most of it in the channel transients of
 `signoff/leaquad.toml`, which the model bench runs at each corner as well.
 
 ## Tools
