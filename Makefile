@@ -7,8 +7,9 @@ TYPICAL := tt_1v80_27C
 
 .PHONY: run check test signoff pending clean layout layout-png plots
 
-run:
-	signoff sim signoff/leaquad.toml channel_admittance --corner $(TYPICAL)
+# The drawn leaves are simulated from their layout, so the main command builds it first
+run: layout
+	signoff sim signoff/leaquad.toml channel_admittance --corner $(TYPICAL) --samples 0
 
 check: test pending layout signoff
 

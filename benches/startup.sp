@@ -5,44 +5,65 @@
 .include fixtures/excitation.sp
 .include fixtures/electrode.sp
 .include fixtures/adc_load.sp
+.include fixtures/pins.sp
 
 * Everything starts from zero (uic), so the supply ramp and the mirror fed
 * IBIAS bring the channel up as the reader does.
 V_supply VDD 0 pwl(0 0 10u {vdd})
 X_ibias VDD IBIAS ibias_source
 X_lo LOIP LOIN LOQP LOQN lo_pairs period=1u high={vdd}
-X_dut VDD 0 IBIAS EL VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN leaquad
+X_dut VDD 0 IBIAS WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 TIE VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN leaquad
+* The logic comes up in reset with the supply: every electrode parked, TIE high
+V_tie tie_level 0 pwl(0 0 10u {vdd})
+R_tie tie_level TIE 1k
+R_sw0 SW0 0 1k
+R_sw1 SW1 0 1k
+R_sw2 SW2 0 1k
+R_sw3 SW3 0 1k
+R_sw4 SW4 0 1k
+R_sw5 SW5 0 1k
+R_sw6 SW6 0 1k
+R_sw7 SW7 0 1k
+X_pins WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 electrode_pins
 X_adc VXP VXN VYP VYN adc_load
-X_wiring EL el_wiring
 X_excitation DRIVE VCM excitation amplitude=0 frequency=1meg
-X_electrode DRIVE EL randles_before
+X_electrode DRIVE WE0 randles_before
 
 .control
 set num_threads=1
-save el vcm vdd x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r
+save x_dut.el vcm vdd x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r
 tran 10n 80u 0 20n uic
 
-meas tran el_v find v(el) at=80u
-meas tran replica_v find v(x_dut.x_channel.x_core.el_r) at=80u
-meas tran vcm_v find v(vcm) at=80u
-meas tran boost_main_v find v(x_dut.gate) at=80u
-meas tran boost_replica_v find v(x_dut.gate_r) at=80u
-meas tran supply_v find v(vdd) at=80u
-let el_offset_mv = 1000*(el_v - vcm_v)
-let replica_offset_mv = 1000*(replica_v - vcm_v)
+* The loops are judged over the last 10 us, so that a loop still ringing or
+* slewing there fails where one instant could have caught it near VCM.
+let el_offset = v(x_dut.el) - v(vcm)
+let replica_offset = v(x_dut.x_channel.x_core.el_r) - v(vcm)
+meas tran el_offset_max max el_offset from=70u to=80u
+meas tran el_offset_min min el_offset from=70u to=80u
+meas tran replica_offset_max max replica_offset from=70u to=80u
+meas tran replica_offset_min min replica_offset from=70u to=80u
+meas tran boost_main_min min v(x_dut.gate) from=70u to=80u
+meas tran boost_main_max max v(x_dut.gate) from=70u to=80u
+meas tran boost_replica_min min v(x_dut.gate_r) from=70u to=80u
+meas tran boost_replica_max max v(x_dut.gate_r) from=70u to=80u
+meas tran supply_v min v(vdd) from=70u to=80u
+let el_offset_mv = 1000*max(abs(el_offset_max), abs(el_offset_min))
+let replica_offset_mv = 1000*max(abs(replica_offset_max), abs(replica_offset_min))
 echo "el_offset_mv = $&el_offset_mv"
 echo "replica_offset_mv = $&replica_offset_mv"
-echo "boost_main_v = $&boost_main_v"
-echo "boost_replica_v = $&boost_replica_v"
+echo "boost_main_min_v = $&boost_main_min"
+echo "boost_main_max_v = $&boost_main_max"
+echo "boost_replica_min_v = $&boost_replica_min"
+echo "boost_replica_max_v = $&boost_replica_max"
 
 let start_ok = 1
-if abs(el_offset_mv) gt 5 or abs(replica_offset_mv) gt 5
+if el_offset_mv gt 5 or replica_offset_mv gt 5
   let start_ok = 0
 end
-if boost_main_v lt 0.15 or boost_main_v gt supply_v - 0.15
+if boost_main_min lt 0.15 or boost_main_max gt supply_v - 0.15
   let start_ok = 0
 end
-if boost_replica_v lt 0.15 or boost_replica_v gt supply_v - 0.15
+if boost_replica_min lt 0.15 or boost_replica_max gt supply_v - 0.15
   let start_ok = 0
 end
 echo "start_ok = $&start_ok"

@@ -10,6 +10,7 @@ I_test 0 EL dc 0 ac 0
 
 .control
 set num_threads=1
+set el_node = el
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

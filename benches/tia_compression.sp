@@ -6,6 +6,7 @@ I_test 0 EL dc 0 sin(0 {input_a} 1meg)
 
 .control
 set num_threads=1
+set el_node = el
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -8,6 +8,7 @@ I_test 0 EL dc 0 ac 1
 
 .control
 set num_threads=1
+set el_node = el
 op
 .include common/op_proof.ctl
 

@@ -1,6 +1,6 @@
 * bias for the TIA core and the mixers
 
-.subckt bias IBIAS VCM NB_SINK PB_SRC PB_TAIL IMIX_I IMIX_Q VDD VSS
+.subckt bias IBIAS VCM NB_SINK PB_SRC PB_TAIL IMIX_I IMIX_Q VDD VSS PB
 
 * input diode
 XMN0 IBIAS IBIAS S0 VSS sky130_fd_pr__nfet_01v8 w=18 l=8 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16 ; half an M1 sink
@@ -17,13 +17,15 @@ XMP0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74
 * NB_SINK and PB_SRC set the signal-path currents, so they get 1 MOhm and 5 pF (32 kHz).
 * The tail line only carries common-mode noise and gets 300 kOhm. The filters sit beside
 * the TIA core, and the PMOS lines' resistors lie over an n-well on VDD, so that PB_SRC
-* follows VDD at f_LO and the PMOS source adds no supply ripple to TIA_OUT.
+* follows VDD at f_LO and the PMOS source adds no supply ripple to TIA_OUT. Each MIM's
+* metal3 bottom plate (its second terminal) is on VDD or VSS, never on a gate line,
+* because the plate's capacitance to the substrate would pull the line off VDD.
 XRF_N IBIAS NB_SINK VSS sky130_fd_pr__res_high_po w=0.35 l=1026 ; 1 MOhm
 XCF_N NB_SINK VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF
 XRF_S PB PB_SRC VDD sky130_fd_pr__res_high_po w=0.35 l=1026 ; 1 MOhm
-XCF_S VDD PB_SRC sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF
+XCF_S PB_SRC VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF
 XRF_T PB PB_TAIL VDD sky130_fd_pr__res_high_po w=0.35 l=307 ; 300 kOhm
-XCF_T VDD PB_TAIL sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF
+XCF_T PB_TAIL VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF
 
 * mixer reference currents
 XMPI IMIX_I PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 ; 10 uA
@@ -42,6 +44,13 @@ XRV_TOP VGS_REF VCM_RAW VSS sky130_fd_pr__res_high_po w=0.35 l=192.6 ; 188 kOhm
 XRV_BOT VCM_RAW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=217.3 ; 212 kOhm, 2.2 uA through the divider
 XRF_V VCM_RAW VCM VSS sky130_fd_pr__res_high_po w=0.35 l=410 ; 400 kOhm
 XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF, keeps VCM noise off EL at 1 MHz
+
+* MIM bottom plates to the substrate
+* The kit's model has no bottom-plate element. Kit metal3 rules: 12.37 aF/um^2 over
+* the plate, (w + 0.28) x (l + 0.28) um, and 40.99 aF/um of its edge. The plates of
+* XCF_N and XCV are on VSS and need no line.
+Cb_cf_s VDD VSS 39.5f ; XCF_S, 50 x 50 um
+Cb_cf_t VDD VSS 39.5f ; XCF_T, 50 x 50 um
 
 Cw_ibias IBIAS VSS 10f ; wire estimate, 100 um
 Cw_pb PB VSS 30f ; wire estimate, 300 um to the filters beside the TIA core

@@ -1,16 +1,26 @@
 * Leaquad impedance readout channel
 .include tia_core.spice
+.include emux.spice
 
-.subckt leaquad VDD VSS IBIAS EL VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN
-X_channel VDD VSS IBIAS EL VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE GATE GATE_R GATE_R leaquad_loops
+* The electrodes reach the TIA through the multiplexer, whose select lines SW0 to
+* SW7 and TIE come from leaquad_ctrl.
+.subckt leaquad VDD VSS IBIAS WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 TIE VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN
+X_channel VDD VSS IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 TIE VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE GATE GATE_R GATE_R leaquad_loops
 .ends leaquad
+
+* The same channel with the TIA's input EL brought out, for the benches that drive
+* the TIA itself. With TIE high the loop holds EL, as the specification's channel does.
+.subckt leaquad_el VDD VSS IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 TIE VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN
+X_channel VDD VSS IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 TIE VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE GATE GATE_R GATE_R leaquad_loops
+.ends leaquad_el
 
 * The channel with both boost loops open at the M2 gates, so that the loop
 * bench can break them. leaquad above joins each gate to its OTA output.
-.subckt leaquad_loops VDD VSS IBIAS EL VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE BOOST GATE_R BOOST_R
+.subckt leaquad_loops VDD VSS IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 TIE VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE BOOST GATE_R BOOST_R
 
-X_bias IBIAS VCM NB_SINK PB_SRC PB_TAIL IMIX_I IMIX_Q VDD VSS bias
-X_core EL VCM TIA_OUT REF_RAW VDD VSS NB_SINK PB_SRC PB_TAIL GATE BOOST GATE_R BOOST_R tia_core
+X_bias IBIAS VCM NB_SINK PB_SRC PB_TAIL IMIX_I IMIX_Q VDD VSS PB bias
+X_emux WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 EL SENSE VCM SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 TIE PB VDD VSS emux
+X_core EL SENSE VCM TIA_OUT REF_RAW VDD VSS NB_SINK PB_SRC PB_TAIL GATE BOOST GATE_R BOOST_R tia_core
 X_ref REF_RAW REF VDD VSS ref_filter
 X_lo_i LOIP LOIN GATE_IP GATE_IN VDD VSS lo_buffer
 X_lo_q LOQP LOQN GATE_QP GATE_QN VDD VSS lo_buffer
@@ -23,6 +33,8 @@ Cw_ref REF VSS 20f ; wire estimate, 200 um to both mixers
 Cw_imix_i IMIX_I VSS 15f ; wire estimate, 150 um
 Cw_imix_q IMIX_Q VSS 15f ; wire estimate, 150 um
 Cw_bias_lines NB_SINK VSS 10f ; wire estimate, 100 um
+Cw_pb PB VSS 20f ; wire estimate, 200 um to the multiplexer
+Cw_sense SENSE VSS 10f ; wire estimate, 100 um from the multiplexer
 Cw_lo_i LOIP VSS 10f ; wire estimate, 100 um from the pads
 Cw_lo_ib LOIN VSS 10f ; wire estimate, 100 um from the pads
 Cw_lo_q LOQP VSS 10f ; wire estimate, 100 um from the pads

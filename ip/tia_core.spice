@@ -5,13 +5,16 @@
 * Each boost loop leaves tia_core open between the OTA output (BOOST) and the
 * M2 gate (GATE), both ports of the drawn leaves. The channel joins them, and
 * the loop bench puts its probe there.
-.subckt tia_core EL VCM TIA_OUT REF_RAW VDD VSS NB_SINK PB_SRC PB_TAIL GATE BOOST GATE_R BOOST_R
+.subckt tia_core EL SENSE VCM TIA_OUT REF_RAW VDD VSS NB_SINK PB_SRC PB_TAIL GATE BOOST GATE_R BOOST_R
 
 * main stage
-* EL drives the inverting input, so EL going up pulls the M2 gate down and M2 takes
-* less current. That is the sense that multiplies M2's transconductance.
+* SENSE drives the inverting input, so the electrode going up pulls the M2 gate down
+* and M2 takes less current. That is the sense that multiplies M2's transconductance.
+* SENSE is the selected electrode pin, reached through the multiplexer's sense switch,
+* which carries no current, so the loop holds the pin itself and the force switch's
+* resistance is divided by the loop gain. With no electrode selected SENSE is tied to EL.
 XSTAGE EL GATE TIA_OUT VDD VSS NB_SINK PB_SRC tia_cg
-XBOOST VCM EL BOOST VDD VSS PB_TAIL boost_ota
+XBOOST VCM SENSE BOOST VDD VSS PB_TAIL boost_ota
 
 * replica stage
 XSTAGE_R EL_R GATE_R REF_RAW VDD VSS NB_SINK PB_SRC tia_cg

@@ -9,7 +9,7 @@ set post_folder [file join $root benches post]
 # cycles, which averages to zero over the five but to -0.55 of its amplitude
 # over the last one. EL carries 0.8 mV peak-to-peak at 2 f_LO and a 5 mV step
 # in the second cycle.
-proc write_reading {folder name offset final tau idd {tail {0 0}} {columns {time vx vy idd v(el)}}} {
+proc write_reading {folder name offset final tau idd {tail {0 0}} {columns {time vx vy idd el}}} {
     lassign $offset x0 y0
     lassign $final x1 y1
     lassign $tau tau_x tau_y
@@ -140,7 +140,7 @@ test "channel_admittance post finds a known EL disturbance in the last cycle" {
 test "channel_admittance post rejects an offset reading without EL" {
     set folder [admittance_folder]
     write_reading $folder offset.txt {0.004 -0.002} {0.004 -0.002} 0 168e-6 {0 0} {time vx vy idd}
-    post_rejects channel_admittance.tcl $folder "*offset has no column v(el)*"
+    post_rejects channel_admittance.tcl $folder "*offset has no column el*"
 }
 
 test "channel_admittance post rejects a transient operating point" {
@@ -415,15 +415,15 @@ test "opguard rejects a missing log" {
     post_rejects opguard.tcl [scratch_folder] "*no ngspice log*"
 }
 
-# Tian's runs for four known two-pole loops. With V(A) = 0 in run 1 the
+# Tian's runs for five known two-pole loops. With V(A) = 0 in run 1 the
 # method reads T from I(Vtian) = T/(1 + T) in run 2.
 proc boost_folder {loops} {
     set folder [scratch_folder]
     set freqs [log_grid 1e3 1e9 40]
     set run1 [open [file join $folder tian_run1.txt] w]
     set run2 [open [file join $folder tian_run2.txt] w]
-    puts $run1 "frequency v(a_e) v(a_e) v(a_o) v(a_o) v(a_p) v(a_p) v(a_r) v(a_r)"
-    puts $run2 "frequency i(v_tian_e) i(v_tian_e) i(v_tian_o) i(v_tian_o) i(v_tian_p) i(v_tian_p) i(v_tian_r) i(v_tian_r)"
+    puts $run1 "frequency v(a_e) v(a_e) v(a_o) v(a_o) v(a_p) v(a_p) v(a_w) v(a_w) v(a_r) v(a_r)"
+    puts $run2 "frequency i(v_tian_e) i(v_tian_e) i(v_tian_o) i(v_tian_o) i(v_tian_p) i(v_tian_p) i(v_tian_w) i(v_tian_w) i(v_tian_r) i(v_tian_r)"
     set gains {}
     foreach loop $loops {
         lappend gains [two_pole_gain $freqs {*}$loop]
@@ -448,20 +448,20 @@ proc boost_folder {loops} {
     return $folder
 }
 
-set boost_loops {{50.0 1e5 2e7} {50.0 1e5 1e7} {30.0 1e5 5e6} {200.0 1e4 3e7}}
+set boost_loops {{50.0 1e5 2e7} {50.0 1e5 1e7} {30.0 1e5 5e6} {40.0 1e5 4e6} {200.0 1e4 3e7}}
 
 test "boost_loop post finds each loop's known phase margin" {
     set figures [post_result boost_loop.tcl [boost_folder $boost_loops]]
     set margins {}
-    foreach loop $boost_loops name {electrode open pad replica} {
+    foreach loop $boost_loops name {electrode open pad we_pad replica} {
         lassign [two_pole_margin {*}$loop] expected
         near [dict get $figures pm_${name}_deg] $expected 0.3 "pm_${name}_deg"
-        if {$name ne "pad"} {
+        if {$name ni {pad we_pad}} {
             lappend margins $expected
         }
     }
 
-    # pm_deg carries the three loops of the specification's row, not the pad case
+    # pm_deg carries the three loops of the specification's row, not the pad cases
     set printed [dict get $figures pm_deg]
     same [llength $printed] 3 "pm_deg count"
     foreach value $printed expected $margins {

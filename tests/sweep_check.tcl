@@ -9,7 +9,7 @@ proc sweep_reading {folder name period offset final tau} {
     lassign $final x1 y1
     set points [expr {20 * 200}]
     set channel [open [file join $folder $name] w]
-    puts $channel "time vx vy idd v(el)"
+    puts $channel "time vx vy idd el"
     for {set k 0} {$k <= $points} {incr k} {
         set t [expr {$k * $period / 200.0}]
         set approach [expr {$tau > 0 ? 1.0 - exp(-$t / $tau) : 1.0}]

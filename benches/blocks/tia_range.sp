@@ -8,6 +8,7 @@ V_sense drive EL 0
 
 .control
 set num_threads=1
+set el_node = el
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -1,5 +1,6 @@
 * Operating point proof for benches around the whole channel
-let op_el_mv = 1000*(v(el) - v(vcm))
+* el_node names EL: el where the bench drives the TIA, x_dut.el behind the multiplexer.
+let op_el_mv = 1000*(v($el_node) - v(vcm))
 let op_replica_mv = 1000*(v(x_dut.x_channel.x_core.el_r) - v(vcm))
 let op_boost_main_v = v(x_dut.gate)
 let op_boost_replica_v = v(x_dut.gate_r)

@@ -1,4 +1,5 @@
 * Output format and transient settings shared by the channel benches
+set el_node = x_dut.el
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

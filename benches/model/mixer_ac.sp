@@ -6,7 +6,7 @@
 
 V_supply VDD 0 {vdd}
 X_ibias VDD IBIAS ibias_source
-X_bias IBIAS VCM NB_SINK PB_SRC PB_TAIL IMIX_I IMIX_Q VDD 0 bias
+X_bias IBIAS VCM NB_SINK PB_SRC PB_TAIL IMIX_I IMIX_Q VDD 0 PB bias
 X_mixer_i TIA_OUT REF GATE_P GATE_N VXP VXN VDD 0 IMIX_I mixer
 X_mixer_q TIA_OUT REF GATE_P GATE_N VYP VYN VDD 0 IMIX_Q mixer
 X_adc VXP VXN VYP VYN adc_load

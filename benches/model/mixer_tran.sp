@@ -12,7 +12,7 @@
 
 V_supply VDD 0 {vdd}
 X_ibias VDD IBIAS ibias_source
-X_bias IBIAS VCM NB_SINK PB_SRC PB_TAIL IMIX_I IMIX_Q VDD 0 bias
+X_bias IBIAS VCM NB_SINK PB_SRC PB_TAIL IMIX_I IMIX_Q VDD 0 PB bias
 X_lo LOIP LOIN LOQP LOQN lo_pairs period={lo_period} high={vdd} edge=5n
 X_lo_i LOIP LOIN GATE_IP GATE_IN VDD 0 lo_buffer
 X_lo_q LOIP LOIN GATE_QP GATE_QN VDD 0 lo_buffer

@@ -15,6 +15,8 @@ post::figure phase_err_deg [expr {abs([dict get $errors phase_err_deg])}]
 post::figure gain_v_per_a [measure::conversion_gain [post::pair $offset] \
     [post::pair $calibration] 30e-3 10e3]
 
+post::figure idd_ua [expr {1e6 * [dict get $offset idd]}]
+
 # LO disturbance at EL, excitation off
-lassign [post::last_cycle offset [post::table offset] v(el)] el_low el_high
+lassign [post::last_cycle offset [post::table offset] el] el_low el_high
 post::figure el_pp_uv [expr {1e6 * ($el_high - $el_low)}]

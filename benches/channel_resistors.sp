@@ -1,0 +1,42 @@
+* Leaquad resistive loads from 33 kOhm to 1 MOhm with the two-resistor calibration
+.include common/channel_base.sp
+
+.param pin=0
+
+* calibration resistors and loads, one a pin
+R_cal_10k DRIVE WE0 10k
+R_cal_100k DRIVE WE1 100k
+R_load_33k DRIVE WE2 33k
+R_load_330k DRIVE WE3 330k
+R_load_1meg DRIVE WE4 1meg
+
+.control
+set num_threads=1
+.include common/setup.ctl
+
+alterparam excitation_v = 0
+alterparam pin = 0
+set reading = offset.txt
+.include common/reading.ctl
+
+alterparam excitation_v = 30m
+set reading = cal_10k.txt
+.include common/reading.ctl
+
+alterparam pin = 1
+set reading = cal_100k.txt
+.include common/reading.ctl
+
+alterparam pin = 2
+set reading = load_33k.txt
+.include common/reading.ctl
+
+alterparam pin = 3
+set reading = load_330k.txt
+.include common/reading.ctl
+
+alterparam pin = 4
+set reading = load_1meg.txt
+.include common/reading.ctl
+.endc
+.end
