@@ -43,6 +43,7 @@ Cds_s1 WE MID 2f ; estimate
 Cds_s2 MID EL 2f ; estimate
 Cds_t1 WE SMID 0.2f ; estimate
 Cds_t2 SMID SENSE 0.2f ; estimate
+Cds_park PR VPARK 0.05f ; estimate
 
 Cw_mid MID VSS 2f ; wire estimate, 20 um
 Cw_smid SMID VSS 1f ; wire estimate, 10 um
@@ -83,8 +84,14 @@ Cbp_gate VSS VSS 39.5f ; bottom plate of XCG, on VSS
 * VPARK buffer
 * A five-transistor OTA in unity gain, compensated by its load capacitor. The lvt
 * pair in its own well keeps the tail out of the triode region at VCM of 0.42 V.
+* The tail follows the millivolts of VPARK ripple at 1 MHz, and the pair's Cgs
+* would carry them onto VCM and so onto EL. VCM therefore reaches the pair through
+* its own RC.
+XRV VCM VCMF VSS sky130_fd_pr__res_high_po w=0.35 l=1026 ; 1 MOhm, no DC current
+XCV VCMF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, 160 kHz
+Cbp_vcm VSS VSS 9.8f ; bottom plate of XCV, on VSS
 XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 1.7 uA, a sixth of the bias master
-XMA MIR VCM TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA MIR VCMF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB VPARK FB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMC MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD VPARK MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
