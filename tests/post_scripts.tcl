@@ -800,3 +800,59 @@ test "mixer_lo post rejects a log with no output level" {
     run_log $folder "No. of Data Rows : 1"
     post_rejects mixer_lo.tcl $folder "*outp_idle_v*"
 }
+
+# Tian's runs of the VPARK buffer, with cells and with the cartridge removed
+proc vpark_folder {loops} {
+    set folder [scratch_folder]
+    set freqs [log_grid 10 1e9 40]
+    set run1 [open [file join $folder tian_run1.txt] w]
+    set run2 [open [file join $folder tian_run2.txt] w]
+    puts $run1 "frequency v(a_c) v(a_c) v(a_o) v(a_o)"
+    puts $run2 "frequency i(v_tian_c) i(v_tian_c) i(v_tian_o) i(v_tian_o)"
+    set gains {}
+    foreach loop $loops {
+        lappend gains [two_pole_gain $freqs {*}$loop]
+    }
+    set k 0
+    foreach f $freqs {
+        set row1 [list $f]
+        set row2 [list $f]
+        foreach gain $gains {
+            set t [lindex $gain $k]
+            set current [measure::cdiv $t [list [expr {1.0 + [lindex $t 0]}] [lindex $t 1]]]
+            lappend row1 0.0 0.0
+            lappend row2 {*}$current
+        }
+        puts $run1 [join $row1 " "]
+        puts $run2 [join $row2 " "]
+        incr k
+    }
+    close $run1
+    close $run2
+    run_log $folder "vpark_vcm_mv = 2.5"
+    return $folder
+}
+
+test "vpark_loop post finds both known margins and the lower, in either order" {
+    set loops {{300.0 100.0 1e5} {300.0 100.0 3e4}}
+    foreach order [list $loops [lreverse $loops]] {
+        set figures [post_result vpark_loop.tcl [vpark_folder $order]]
+        set expected {}
+        foreach loop $order name {cells open} {
+            lassign [two_pole_margin {*}$loop] margin
+            near [dict get $figures pm_${name}_deg] $margin 0.3 "pm_${name}_deg"
+            lappend expected $margin
+        }
+        near [dict get $figures pm_deg] [tcl::mathfunc::min {*}$expected] 0.3 "pm_deg"
+    }
+}
+
+test "vpark_loop post rejects a missing probe run or operating point" {
+    set loops {{300.0 100.0 1e5} {300.0 100.0 3e4}}
+    set folder [vpark_folder $loops]
+    file delete [file join $folder tian_run2.txt]
+    post_rejects vpark_loop.tcl $folder "*tian_run2.txt*"
+    set folder [vpark_folder $loops]
+    run_log $folder "op_el_mv = 0.1"
+    post_rejects vpark_loop.tcl $folder "*no operating-point proof (vpark_vcm_mv)*"
+}

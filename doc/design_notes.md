@@ -188,6 +188,95 @@ runs on mismatch samples at tt_1v80_27C (schematic). Over 20 samples the offset
 has a mean of −0.37 mV and a sigma of 0.47 mV. A run of 100 samples gave
 −0.065 mV and 0.55 mV, so the mean of the 20 is within their spread of zero.
 
+## Electrode multiplexer
+
+emux connects one of eight WE pins to the TIA. Each pin has a force path to
+EL, a sense path to SENSE (the boost OTA's inverting input) and a 1 MΩ park
+path to VPARK. Both series paths are T-switches: two NMOS switches with a
+shunt at the middle that closes while the pin is parked. The shunts sit on
+VSHUNT, which is VPARK behind 1 MΩ and 5 pF, and VPARK is VCM copied by a
+five-transistor OTA in unity gain that runs on one 1.7 µA copy of the bias
+block's PMOS master and is compensated by its 10 pF load. The series gates are
+driven from VGATE, VDD behind 500 kΩ and 5 pF, and each pin's shunts are driven
+by NOR(SW, gate), so they close only after the series switches have opened.
+
+| Port | Use |
+|---|---|
+| WE0 to WE7 | electrode pins |
+| EL | TIA input, force paths |
+| SENSE | boost OTA inverting input, sense paths |
+| VCM | reference for VPARK, gate load only |
+| SW0 to SW7 | select of each pin, high closes its force and sense paths |
+| TIE | high closes SENSE to EL while no pin is selected |
+| PB | bias block's PMOS master gate |
+
+The figures below are from the schematic with estimated wire loads, block
+benches `emux_ron`, `emux_cap`, `emux_leak`, `emux_park` and `vpark_loop`
+(`benches/blocks/blocks.toml`, `--schematic`). ss_1v70_85C is the crossing of
+the slow corner with 85 °C, added to the configuration for R_on.
+
+| Figure | tt_1v80_27C | ss_1v70_0C | ff_1v90_85C | ss_1v70_85C |
+|---|---|---|---|---|
+| Force path R_on (Ω) | 56.6 | 75.6 | 58.7 | 89.3 |
+| Sense path R_on (Ω) | 591 | 795 | 565 | 928 |
+| C at EL, SENSE, pin selected (pF) | 0.427, 0.071 | 0.451, 0.074 | 0.399, 0.068 | 0.455, 0.075 |
+| C at EL, SENSE, none selected (pF) | 0.227, 0.052 | 0.238, 0.054 | 0.215, 0.050 | 0.241, 0.055 |
+| DC leakage into EL, SENSE (pA) | 7.3, 5.0 | 7.5, 5.2 | 79, 25 | 80, 26 |
+| Current into EL at 1 MHz, seven parked cells (pA) | 13.4 | 9.4 | 22.6 | 10.1 |
+| VPARK − VCM, DC (mV) | 2.7 | 2.7 | 4.6 | 2.2 |
+| VPARK, VSHUNT at 1 MHz (µV) | 2986, 27 | 2477, 24 | 3656, 52 | 2386, 26 |
+| VPARK loop phase margin, cells / removed (°) | 134 / 129 | 127 / 125 | 148 / 133 | 131 / 127 |
+| VPARK loop crossover, cells / removed (kHz) | 143 / 117 | 151 / 130 | 102 / 79 | 124 / 102 |
+| Buffer current (µA) | 1.66 | 1.64 | 1.67 | 1.65 |
+| Start-up, VPARK − VCM after 200 µs (mV) | 4.0 | 3.9 | 7.5 | 3.2 |
+
+`emux_cap` drives EL and SENSE together at 1 MHz, as the boost loop holds both
+at the pin, with the parked pins at VCM and the selected pin floating. With
+none selected only the off switches and wiring are left, 0.28 to 0.30 pF for
+EL and SENSE together. The selected pin's own path adds about 0.22 pF, which
+makes 0.53 pF together at ss. The leakage does not move between the parked
+pins at +30 mV and at −30 mV, since the shunts hold the middle of every off
+path at VSHUNT, so it is the junction leakage of EL and SENSE themselves. The
+DC offset of VPARK is the mirror's systematic offset, because its diode sits
+about 0.2 V above VPARK; in the start-up run the eight pins carry no cells, so
+the offset is the larger open-cartridge one.
+
+**R_on at the slow, hot crossing.** The first force switches were W = 32 µm
+(nf = 4, L = 0.15 µm) each. The path read 94.8 Ω at ss_1v70_0C and 112 Ω at
+ss_1v70_85C (`emux_ron`), where mobility is lowest and the switch source sits
+at VCM with body effect. Both switches are now W = 40 µm, which gives 89.3 Ω
+there.
+
+**VPARK ripple onto VCM.** In the first `emux_park` run the current into EL
+was 91.8 pA at tt. VPARK carries about 3 mV at 1 MHz, the park resistors'
+0.2 µA into 10 pF. The buffer's tail follows it, and the pair's Cgs carried
+3.1 µV onto VCM, which EL follows through the TIA and which drives the
+selected pin's 4 pF of pad and wiring. VCM now reaches the pair through 1 MΩ
+and 1 pF, VCM carries 0.27 to 0.90 µV, and the current into EL is 9.4 to
+22.6 pA. It is still mostly the remaining VCM ripple on the selected pin.
+
+**Drain-source coupling of off switches.** The kit's models give an off
+switch almost no drain-source capacitance, so a plain off switch would look
+clean in simulation. We add 0.05 fF per µm of width across each series
+switch, an estimate of the metal1 strips that face each other across every
+finger (2 fF for a force switch). Through that, a parked pin couples into the
+middle node, the shunt holds it at VSHUNT, and VSHUNT carries 24 to 52 µV at
+1 MHz against 2.4 to 3.7 mV on VPARK.
+
+**Supply ripple through the gates.** An on series switch has about 90 fF of
+gate-channel capacitance between its gate and the signal path. With the gate on
+VDD that would put about 0.6 nA/mV of supply ripple at 1 MHz into EL (hand
+figure), next to the 0.67 to 0.72 nA/mV that the channel already takes from
+its 1 nA/mV row. The series gates are therefore driven from VGATE, whose
+64 kHz corner cuts this by about 16 (hand figure). Leakage of the gate
+drivers takes VGATE 86 mV below VDD at ff_1v90_85C, which costs nothing in
+R_on at that corner.
+
+Still open: `supply_ripple` and `boost_loop` with the multiplexer in the
+channel, including the sense path's 0.93 kΩ ahead of the boost OTA's input at
+ss_1v70_85C, and the selected-pin capacitance, which is 0.53 pF for EL and
+SENSE together at ss.
+
 ## Layout of the TIA core leaves
 
 These were found by `signoff run signoff/tia_core.toml` (DRC of the drawn
