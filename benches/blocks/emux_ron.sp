@@ -2,11 +2,11 @@ Electrode multiplexer: R_on of the selected force and sense paths at EL = VCM
 VDD vdd 0 {vdd}
 VSS vss 0 0
 IBIAS vdd ibias 10u
-XBIAS ibias vcm nb_sink pb_src pb_tail imix_i imix_q vdd vss bias
+XBIAS ibias vcm nb_sink pb_src pb_tail imix_i imix_q vdd vss pb bias
 VMI imix_i 0 0.7
 VMQ imix_q 0 0.7
 
-XDUT we0 we1 we2 we3 we4 we5 we6 we7 el sense vcm sel 0 0 0 0 0 0 0 0 xbias.pb vdd vss emux
+XDUT we0 we1 we2 we3 we4 we5 we6 we7 el sense vcm sel 0 0 0 0 0 0 0 0 pb vdd vss emux
 VSEL sel 0 {vdd}
 
 * EL held at VCM through an ideal copy, so that the test current stays off VCM
@@ -25,7 +25,7 @@ echo "vcm_v = $&v(vcm)"
 echo "vpark_vcm_mv = $&vpark_vcm_mv"
 echo "vgate_v = $&v(xdut.x_mux.vgate)"
 echo "tail_ua = $&@m.xdut.x_mux.xmt.msky130_fd_pr__pfet_01v8[id]"
-echo "pb_v = $&v(xbias.pb)"
+echo "pb_v = $&v(pb)"
 
 * force path: test current into WE0, out through EL's source
 alter @iforce[acmag] = 1
