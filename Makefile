@@ -69,12 +69,21 @@ SWEEP_CHECKS := 10e3 $(SWEEP_OUT)/r10k/spec/randles_10k/$(TYPICAL)/post.log \
 sweep: layout
 	@rm -rf $(SWEEP_OUT) && mkdir -p $(SWEEP_OUT)
 	signoff sim signoff/leaquad.toml model --corner $(TYPICAL) --out $(SWEEP_OUT)/model & \
-	signoff sim benches/blocks/blocks.toml tia_range --corner $(TYPICAL) --schematic --out $(SWEEP_OUT)/range & \
+	signoff sim benches/sweep/sweep.toml tia_range --corner $(TYPICAL) --out $(SWEEP_OUT)/range & \
 	signoff sim benches/sweep/sweep.toml randles_10k --corner $(TYPICAL) --out $(SWEEP_OUT)/r10k & \
 	signoff sim benches/sweep/sweep.toml randles_100k --corner $(TYPICAL) --out $(SWEEP_OUT)/r100k & \
 	wait
 	tclsh model/sweep.tcl $(SWEEP_MODEL) $(SWEEP_RANGE) $(SWEEP_OUT)
 	tclsh model/compare.tcl $(SWEEP_OUT)/sweep.txt $(SWEEP_CHECKS) | tee $(SWEEP_OUT)/check.txt
+
+# Input range at 1 dB of TIA compression on the drawn leaves, at the three corners
+RANGE_OUT := build/range
+
+.PHONY: range
+range: layout
+	@for corner in $(BLOCK_CORNERS); do \
+	    signoff sim benches/sweep/sweep.toml tia_range --corner $$corner -j $(BLOCK_JOBS) --out $(RANGE_OUT)/$$corner; \
+	done
 
 # Datasheet plots from the sweep's folders (needs gnuplot)
 PLOT_TIA_LABEL ?= extracted TIA leaves, tt_1v80_27C, make sweep

@@ -79,7 +79,7 @@ Cds_tie SENSE EL 0.2f ; estimate
 * takes 40 mV off VGATE for a few microseconds.
 XRG VDD VGATE VSS sky130_fd_pr__res_high_po w=0.35 l=513 ; 500 kOhm
 XCG VGATE VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF
-Cbp_gate VSS VSS 39.5f ; bottom plate of XCG, on VSS
+* bottom plate of XCG on VSS, so it needs no line of its own
 
 * VPARK buffer
 * A five-transistor OTA in unity gain, compensated by its load capacitor. The lvt
@@ -89,7 +89,7 @@ Cbp_gate VSS VSS 39.5f ; bottom plate of XCG, on VSS
 * its own RC.
 XRV VCM VCMF VSS sky130_fd_pr__res_high_po w=0.35 l=1026 ; 1 MOhm, no DC current
 XCV VCMF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, 160 kHz
-Cbp_vcm VSS VSS 9.8f ; bottom plate of XCV, on VSS
+* bottom plate of XCV on VSS, so it needs no line of its own
 XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 1.7 uA, a sixth of the bias master
 XMA MIR VCMF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB VPARK FB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -101,10 +101,10 @@ XMD VPARK MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.
 * The shunts, whose ripple reaches EL, hang on VSHUNT behind a further RC, which
 * carries no DC current.
 XCP VPARK VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF
-Cbp_park VSS VSS 72.6f ; bottom plate of XCP, on VSS
+* bottom plate of XCP on VSS, so it needs no line of its own
 XRS VPARK VSHUNT VSS sky130_fd_pr__res_high_po w=0.35 l=1026 ; 1 MOhm
 XCS VSHUNT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF, 32 kHz with XRS
-Cbp_shunt VSS VSS 39.5f ; bottom plate of XCS, on VSS
+* bottom plate of XCS on VSS, so it needs no line of its own
 
 Cw_el EL VSS 20f ; wire estimate, 200 um past the eight pins
 Cw_sense SENSE VSS 20f ; wire estimate, 200 um past the eight pins

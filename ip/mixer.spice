@@ -50,6 +50,10 @@ XC20 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC21 OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC22 OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* MIM bottom plates to the substrate, 16.3 fF a plate from the kit's metal3 rules
+Cb_outp OUTP VSS 179f ; eleven 30 x 30 um plates
+Cb_outn OUTN VSS 179f ; eleven 30 x 30 um plates
+
 * wire estimates
 Cw_inp INP VSS 3f ; wire estimate, 30 um
 Cw_inn INN VSS 3f ; wire estimate, 30 um

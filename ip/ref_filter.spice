@@ -11,6 +11,9 @@ XC4 OUT VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC5 OUT VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC6 OUT VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* MIM bottom plates on VDD, 16.3 fF each to the substrate from the kit's metal3 rules
+Cb_plates VDD VSS 97.8f ; six 30 x 30 um plates
+
 * wire estimates
 Cw_in IN VSS 5f ; wire estimate, 50 um from the replica
 Cw_mid MID VSS 1f ; wire estimate, 10 um between segments
