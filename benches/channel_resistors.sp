@@ -1,7 +1,8 @@
 * Leaquad resistive loads from 33 kOhm to 1 MOhm with the two-resistor calibration
 .include common/channel_base.sp
 
-.param pin=0
+.param excitation_v=0 pin=0
+X_select SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 TIE electrode_select pin={pin} high={vdd}
 
 * calibration resistors and loads, one a pin
 R_cal_10k DRIVE WE0 10k

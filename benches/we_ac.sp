@@ -20,11 +20,13 @@ set num_threads=1
 set el_node = el
 alterparam select = 0
 reset
-save el we0 vcm vdd x_dut.x_channel.tia_out x_dut.x_channel.ref x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r
+save el we0 we1 vcm vdd x_dut.x_channel.tia_out x_dut.x_channel.ref x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r
 op
 .include common/op_proof.ctl
 let op_we_mv = 1000*(v(we0) - v(vcm))
+let op_parked_mv = 1000*(v(we1) - v(vcm))
 echo "op_we_mv = $&op_we_mv"
+echo "op_parked_mv = $&op_parked_mv"
 if abs(op_we_mv) gt 20
   echo "Error: the selected WE pin is off VCM"
 end

@@ -1,11 +1,16 @@
 Design review findings
 ======================
 
-The review had two rounds. First the plan of the channel was read against the
+The review had three rounds. First the plan of the channel was read against the
 specification before any circuit existed, with hand calculations from the
 SKY130 model cards and no simulation (R1 to R9). Then the first cut on
 transistors was simulated one corner at a time, its netlists, benches and
 waveforms were read, and the revised plan was read once more (R10 to R15).
+Last, the channel with its drawn core and its model was read side by side by a
+designer, an audit of the model, tests and documents, and a new user of the
+README, and the plan for the multiplexer, the low range and the on-chip
+excitation was read once (R16 to R30). Rows R26, R28 and R30 concern parts that
+are not built yet, and their runs are listed in ``signoff/pending``.
 Each finding was shown with a concrete failing case. The table keeps the case,
 how serious it is, what the design does about it, and the run that shows it
 closed. A run named here is a bench in ``signoff/leaquad.toml`` or
@@ -178,4 +183,117 @@ as well.
        wide.
      - LVS of the drawn leaves in ``signoff/tia_core.toml``; the locked rows
        on the extracted leaves.
-
+   * - R16
+     - The MIM bottom plates of the PB_SRC and PB_TAIL filters sat on the
+       gate lines. With their 40 fF to the substrate added, the supply
+       ripple at f_LO read 1.04 nA/mV at tt and 1.13 nA/mV at ff, 0 °C,
+       against the 1 nA/mV row.
+     - serious
+     - Both capacitors are turned so that the metal3 plate is on VDD. Every
+       MIM of a block that is not drawn (bias, reference filter, mixers,
+       multiplexer) carries a bottom-plate capacitor line from the kit's
+       metal3 area and fringe rules.
+     - ``supply_ripple`` (project rows ``supply_ripple_flo`` and
+       ``supply_ripple_3flo``, every corner at 0, 27 and 85 °C) with those
+       lines in.
+   * - R17
+     - ``make``, the README's main command, stopped on a fresh clone because
+       it did not build the layout, and CI ran only the test command.
+     - serious
+     - The main command depends on the layout, and ``.ci/run`` runs the
+       README's main command before its test command.
+     - ``.ci/run`` on a fresh clone.
+   * - R18
+     - The model took the TIA's gain at 10 kHz as a single pole, while
+       ``|zt|`` falls 2.6 to 2.8 % from 10 kHz to 1 MHz. Its G read 3 %
+       above the transistor channel's.
+     - serious
+     - The model takes the TIA from the complex table at f_LO.
+     - ``model`` prints the model's G beside the channel's at every corner
+       (project row on their difference).
+   * - R19
+     - Every model reading used one seed, so the noise cancelled in |Y|.
+     - serious
+     - Each reading has its own seed, and the spread is printed beside the
+       figure.
+     - ``tests/model.tcl`` (two seeds differ); ``model``.
+   * - R20
+     - The sign of the model's input reactance, its wiring divider and its
+       pole could each be removed with every test still passing.
+     - serious
+     - Known-answer tests for each, and for G.
+     - ``tests/model.tcl``.
+   * - R21
+     - Bad-input tests accepted any message, 1e999 passed as a number and a
+       NaN check could never fire.
+     - minor
+     - Each expected message is matched, and every reader rejects
+       non-finite numbers.
+     - ``tests/run.tcl``.
+   * - R22
+     - ``startup`` judged one instant, so a ringing loop could pass.
+     - minor
+     - EL − VCM, the replica's input and both boost outputs are judged by
+       their extremes over the last 10 µs.
+     - ``startup`` at 0, 27 and 85 °C at every corner.
+   * - R23
+     - ``channel_compression`` held by 0.004 dB at ff, on nominal devices
+       only.
+     - minor
+     - The row also runs on mismatch samples, at the same 0.1 dB.
+     - Project row ``channel_compression_mismatch``.
+   * - R24
+     - Documents spoke of runs as done by people, called computed test
+       inputs hand-written, rested the noise breakdown on a deck that was
+       not committed, called schematic rows extracted and gave a stale CI
+       time.
+     - minor
+     - Each is written as it is, with the noise breakdown deck and the
+       generators of computed test inputs committed.
+     - The documents and ``tests/cases``.
+   * - R25
+     - The datasheet's input range (6.8 µA) was a schematic figure.
+     - minor
+     - The 1 dB point is measured on the drawn leaves at the three corners.
+     - ``make range`` (``tia_range`` in ``benches/sweep/sweep.toml``),
+       outside CI, recorded in the datasheet.
+   * - R26
+     - A 16-step staircase against a square LO puts about 2.7° on
+       10 kΩ + 22 pF at 100 kHz (hand figure).
+     - serious (plan)
+     - A two-pole low-pass near 2·f_LO in the counter-electrode driver,
+       whose corner follows the divider.
+     - Not built yet (``signoff/pending``).
+   * - R27
+     - 100 Ω of switch resistance in series with a 1 kΩ + 220 pF load puts
+       3.1 % and −2.6° on it after a one-resistor calibration (hand
+       figure).
+     - serious (plan)
+     - The multiplexer has a force switch and a separate sense switch, so
+       the boost loop holds the WE pin itself, and the low range is
+       calibrated with two resistors.
+     - ``we_ac`` (project row ``input_impedance_we``) and
+       ``channel_resistors`` (two-resistor calibration rows); the low range
+       is not built yet.
+   * - R28
+     - The plan's supply budget added up to 305 µA.
+     - serious (plan)
+     - The budget is re-split, and the supply is measured in the mode that
+       draws most.
+     - ``channel_admittance`` (project row ``supply_current_corners``);
+       the worst mode is not built yet.
+   * - R29
+     - Seven parked pins swing with the excitation and, through plain off
+       switches, put 2.6 to 6.4 nA into EL (hand figure).
+     - serious (plan)
+     - T-switches with a shunt to a buffered VCM while parked, and a park
+       path of 1 MΩ.
+     - ``we_ac`` (project row ``parked_current``, at most 100 pA, every
+       corner at 0, 27 and 85 °C).
+   * - R30
+     - With the excitation made from the LO's phase ring, stopping the
+       clock for the offset reading would also stop the LO.
+     - serious (plan)
+     - EXC_EN switches the excitation to a VCM tap while the ring and the
+       LO run.
+     - Not built yet (``signoff/pending``).

@@ -4,5 +4,5 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 set tran_step = 2n
-set tran_stop = 30u
+set tran_stop = 20u
 set tran_max = 4n

@@ -86,13 +86,13 @@ proc post::pair {reading} {
     list [dict get $reading vx] [dict get $reading vy]
 }
 
-# Whole-cycle averages of V_X and V_Y from the start of a reading
-proc post::settling {name} {
+# LO cycles from START until the whole-cycle averages of V_X and V_Y settle
+proc post::settling {name {start 0}} {
     variable lo_period
     set table [table $name]
     set time [column $table $name time]
-    set xs [measure::cycle_averages $time [column $table $name vx] $lo_period 0]
-    set ys [measure::cycle_averages $time [column $table $name vy] $lo_period 0]
+    set xs [measure::cycle_averages $time [column $table $name vx] $lo_period $start]
+    set ys [measure::cycle_averages $time [column $table $name vy] $lo_period $start]
     measure::settle_cycles $xs $ys
 }
 

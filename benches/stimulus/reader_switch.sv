@@ -1,0 +1,46 @@
+`timescale 1ns/1ps
+
+// leaquad_ctrl with the reader's side of a channel change, for one d_cosim
+// instance (libvvp holds one design a run): a 16 MHz CLK, a reset, then SPI
+// mode 0 frames at 4 MHz selecting WE0 at 1 us and WE5 at 35 us. d_cosim takes
+// the output vector MSB first: [sdo tie sw7 ... sw0].
+module reader_switch (
+  output logic [9:0] outs   // {SDO, TIE, SW[7:0]}
+);
+  logic clk = 1'b0;
+  logic rstb = 1'b0;
+  logic sclk = 1'b0;
+  logic csb = 1'b1;
+  logic sdi = 1'b0;
+
+  leaquad_ctrl u_ctrl (
+    .CLK  (clk),
+    .RSTB (rstb),
+    .SCLK (sclk),
+    .CSB  (csb),
+    .SDI  (sdi),
+    .SDO  (outs[9]),
+    .TIE  (outs[8]),
+    .SW   (outs[7:0])
+  );
+
+  always #31.25 clk = ~clk;
+
+  // MSB first; SDI moves half a period before each rising SCLK edge
+  task automatic write_frame(input logic [15:0] word);
+    csb = 1'b0;
+    for (int bit_index = 15; bit_index >= 0; bit_index--) begin
+      sdi = word[bit_index];
+      #125 sclk = 1'b1;
+      #125 sclk = 1'b0;
+    end
+    #125 csb = 1'b1;
+    sdi = 1'b0;
+  endtask
+
+  initial begin
+    #500 rstb = 1'b1;
+    #500 write_frame(16'h0000);
+    #(35000 - 1000 - 4125) write_frame(16'h0005);
+  end
+endmodule
