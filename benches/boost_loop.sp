@@ -13,15 +13,14 @@ V_supply VDD 0 {vdd}
 V_lo_high lo_high 0 {vdd}
 
 * one whole channel a loop, LO held through the drivers' 50 Ohm
-* With pin < 0 the loop closes at the EL pin and its 2 pF is the cartridge wiring.
-* Otherwise the loop closes through WE<pin>, and the 2 pF at EL is its own pad.
+* With pin < 0 the loop closes at EL, which the deck loads with the cartridge
+* wiring. Otherwise it closes through WE<pin> with its wiring and pad.
 .subckt loop_channel EL WE0 VCM GATE BOOST GATE_R BOOST_R VDD lo_high pin=-1
 X_ibias VDD IBIAS ibias_source
 X_dut VDD 0 IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 TIE VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE BOOST GATE_R BOOST_R leaquad_loops
 X_adc VXP VXN VYP VYN adc_load
 X_select SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 TIE electrode_select pin={pin} high={vdd}
 X_pins WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 electrode_pins
-C_el EL 0 2p
 R_loip lo_high LOIP 50
 R_loin LOIN 0 50
 R_loqp lo_high LOQP 50
@@ -33,6 +32,7 @@ R_loqn LOQN 0 50
 
 * main loop with the electrode
 X_e EL_E WE_E VCM_E GATE_E A_E GATE_RE GATE_RE VDD lo_high loop_channel
+X_wiring_e EL_E el_wiring
 V_tian_e GATE_E A_E dc 0 ac 1
 I_tian_e 0 A_E dc 0 ac 0
 X_excitation_e DRIVE_E VCM_E excitation amplitude=0
@@ -40,11 +40,13 @@ X_cell_e DRIVE_E EL_E randles_before
 
 * main loop with the cartridge removed: the 2 pF wiring alone at EL
 X_o EL_O WE_O VCM_O GATE_O A_O GATE_RO GATE_RO VDD lo_high loop_channel
+X_wiring_o EL_O el_wiring
 V_tian_o GATE_O A_O dc 0 ac 1
 I_tian_o 0 A_O dc 0 ac 0
 
 * cartridge removed, with pad and ESD capacitance added at EL
 X_p EL_P WE_P VCM_P GATE_P A_P GATE_RP GATE_RP VDD lo_high loop_channel
+X_wiring_p EL_P el_wiring
 V_tian_p GATE_P A_P dc 0 ac 1
 I_tian_p 0 A_P dc 0 ac 0
 C_pad EL_P 0 {pad_c}
@@ -56,6 +58,7 @@ I_tian_w 0 A_W dc 0 ac 0
 
 * replica loop, main loop closed with the electrode
 X_r EL_R WE_R VCM_R GATE_MR GATE_MR GATE_R A_R VDD lo_high loop_channel
+X_wiring_r EL_R el_wiring
 V_tian_r GATE_R A_R dc 0 ac 1
 I_tian_r 0 A_R dc 0 ac 0
 X_excitation_r DRIVE_R VCM_R excitation amplitude=0
