@@ -4,7 +4,7 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export read_table complex_column cycle_averages tail_average tone settle_cycles \
-        admittance conversion_gain impedance_series_rc impedance_randles \
+        admittance conversion_gain two_resistor_admittance impedance_series_rc impedance_randles \
         admittance_of worst worst_abs loop_gain_tian phase_margin compression_db compression_point \
         mean_sigma
 
@@ -75,6 +75,12 @@ proc measure::csub {a b} {
     lassign $a ar ai
     lassign $b br bi
     list [expr {$ar - $br}] [expr {$ai - $bi}]
+}
+
+proc measure::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
 }
 
 proc measure::cdiv {a b} {
@@ -433,6 +439,45 @@ proc measure::conversion_gain {offset calibration excitation_v calibration_ohm} 
     require_positive "excitation" $excitation_v
     require_positive "calibration resistance" $calibration_ohm
     expr {[cabs [csub $calibration $offset]] * $calibration_ohm / $excitation_v}
+}
+
+# Two-resistor calibration. With the offset taken off, the reading V of a
+# load Z follows 1/V = a Z + b, where 1/a is the gain and b/a the impedance in
+# series with the load (source, switch, input impedance). Two known resistors
+# give a and b, and the load's Z follows from its reading.
+proc measure::two_resistor_admittance {offset first first_ohm second second_ohm load} {
+    require_pair "offset" $offset
+    require_pair "first calibration" $first
+    require_pair "second calibration" $second
+    require_pair "load" $load
+    require_positive "first calibration resistance" $first_ohm
+    require_positive "second calibration resistance" $second_ohm
+    if {$first_ohm == $second_ohm} {
+        error [format "the two calibration resistors are equal (%g Ohm)" $first_ohm]
+    }
+
+    set inverses {}
+    foreach {what reading} [list "first calibration" $first "second calibration" $second load $load] {
+        set signal [csub $reading $offset]
+        if {[cabs $signal] == 0} {
+            error "the $what reading equals the offset"
+        }
+        lappend inverses [cdiv {1.0 0.0} $signal]
+    }
+    lassign $inverses first_inverse second_inverse load_inverse
+    set difference [csub $first_inverse $second_inverse]
+    if {[cabs $difference] == 0} {
+        error "the two calibration readings are equal"
+    }
+
+    set a [cdiv $difference [list [expr {double($first_ohm) - $second_ohm}] 0.0]]
+    set b [csub $first_inverse [cmul $a [list $first_ohm 0.0]]]
+    set impedance [cdiv [csub $load_inverse $b] $a]
+    if {[cabs $impedance] == 0} {
+        error "the load reads as zero impedance"
+    }
+    lassign [admittance_of $impedance] ymag phase
+    dict create ymag $ymag phase_deg $phase impedance $impedance series [cdiv $b $a]
 }
 
 # Reference impedances

@@ -61,15 +61,31 @@ dict for {name value} $parameters {
     figure $name $value
 }
 
-# Model: offset, calibration and test load readings
+# Model: offset, calibration and test load readings, a noise seed each.
+# The first set gives the figures and the spread is taken over every set.
+set seed [model::run_seed [array get env SIGNOFF_SEED] $header]
 set vvp [model::compile $folder]
-set model_result [model::ymag $folder model_readings $excitation_v $calibration_ohm \
-    [model::reading $vvp $params +excitation=0 +r_series=$calibration_ohm] \
-    [model::reading $vvp $params +excitation=$excitation_v +r_series=$calibration_ohm] \
-    [model::reading $vvp $params +excitation=$excitation_v {*}$test_load]]
+set sets 8
+set ymags {}
+set phases {}
+for {set k 0} {$k < $sets} {incr k} {
+    lassign [lmap index {0 1 2} {model::reading_seed $seed [expr {3 * $k + $index}]}] \
+        offset_seed calibration_seed load_seed
+    set result [model::ymag $folder model_readings_$k $excitation_v $calibration_ohm \
+        [model::reading $vvp $params +excitation=0 +r_series=$calibration_ohm +seed=$offset_seed] \
+        [model::reading $vvp $params +excitation=$excitation_v +r_series=$calibration_ohm +seed=$calibration_seed] \
+        [model::reading $vvp $params +excitation=$excitation_v {*}$test_load +seed=$load_seed]]
+    if {$k == 0} {
+        set model_result $result
+    }
+    lappend ymags [dict get $result ymag_us]
+    lappend phases [dict get $result phase_deg]
+}
 
 figure model_ymag_us [dict get $model_result ymag_us]
+figure model_ymag_sigma_us [lindex [measure::mean_sigma $ymags] 1]
 figure model_phase_deg [dict get $model_result phase_deg]
+figure model_phase_sigma_deg [lindex [measure::mean_sigma $phases] 1]
 figure model_gain_kohm [expr {[dict get $model_result gain_v_per_a] / 1e3}]
 if {!$with_channel} {
     exit 0
@@ -95,6 +111,7 @@ set reference [measure::admittance_of [measure::impedance_series_rc 10e3 22e-12 
 figure channel_ymag_us [dict get $channel_result ymag_us]
 figure channel_phase_deg [dict get $channel_result phase_deg]
 figure channel_gain_kohm [expr {[dict get $channel_result gain_v_per_a] / 1e3}]
+figure gain_diff_pct [expr {100.0 * abs([dict get $model_result gain_v_per_a] / [dict get $channel_result gain_v_per_a] - 1.0)}]
 figure reference_ymag_us [expr {[lindex $reference 0] * 1e6}]
 figure ymag_diff_pct [expr {100.0 * abs([dict get $model_result ymag_us] / [dict get $channel_result ymag_us] - 1.0)}]
 figure phase_diff_deg [expr {abs([dict get $model_result phase_deg] - [dict get $channel_result phase_deg])}]

@@ -111,6 +111,17 @@ proc model::at_frequency {frequencies values f} {
     measure::value_at $logs $values [expr {log($f)}]
 }
 
+# {re im} of a complex column at f, each part interpolated in log frequency
+proc model::complex_at {frequencies pairs f} {
+    set reals {}
+    set imaginaries {}
+    foreach pair $pairs {
+        lappend reals [lindex $pair 0]
+        lappend imaginaries [lindex $pair 1]
+    }
+    list [at_frequency $frequencies $reals $f] [at_frequency $frequencies $imaginaries $f]
+}
+
 # First frequency where the magnitude falls to 1/sqrt(2) of its first point
 proc model::corner_frequency {frequencies magnitudes} {
     set target [expr {[lindex $magnitudes 0] / sqrt(2.0)}]
@@ -134,8 +145,11 @@ proc model::magnitudes {pairs} {
     return $result
 }
 
-# Transimpedance below the pole (sign kept), the pole, and R + jwL of the
-# input impedance fitted at f_LO, from a table of frequency, zt and zin
+# One pole at the table's -3 dB frequency, scaled so that its magnitude at
+# f_LO is the table's (sign kept), and R + jwL of the input impedance at f_LO.
+# |zt| falls about 2.7 % from 10 kHz to 1 MHz, mostly below 100 kHz where the
+# reference filter acts, which a 20 MHz pole alone does not give. Taking the
+# low-frequency point would put the model's G that much high.
 proc model::tia_parameters {table f_lo} {
     variable pi
     set frequencies [dict get $table frequency]
@@ -149,14 +163,15 @@ proc model::tia_parameters {table f_lo} {
     }
     set pole [corner_frequency $frequencies [magnitudes $zt]]
 
-    set zin_re {}
-    set zin_im {}
-    foreach pair $zin {
-        lappend zin_re [lindex $pair 0]
-        lappend zin_im [lindex $pair 1]
+    lassign [complex_at $frequencies $zt $f_lo] at_re at_im
+    set sign [expr {$at_re < 0 ? -1.0 : 1.0}]
+    set lag [measure::carg_deg [list [expr {$sign * $at_re}] [expr {$sign * $at_im}]]]
+    if {abs($lag) > 45.0} {
+        error "the transimpedance at $f_lo Hz is not near real (phase [measure::carg_deg [list $at_re $at_im]] deg)"
     }
-    set resistance [at_frequency $frequencies $zin_re $f_lo]
-    set reactance [at_frequency $frequencies $zin_im $f_lo]
+    set zt_ohm [expr {$sign * hypot($at_re, $at_im) * hypot(1.0, $f_lo / $pole)}]
+
+    lassign [complex_at $frequencies $zin $f_lo] resistance reactance
     if {$resistance < 0} {
         error "the input resistance at $f_lo Hz is negative"
     }
@@ -164,7 +179,7 @@ proc model::tia_parameters {table f_lo} {
         error "the input impedance at $f_lo Hz is capacitive, and the model has R + jwL only"
     }
     set inductance [expr {$reactance / (2.0 * $pi * $f_lo)}]
-    dict create zt_ohm $zt_re pole_hz $pole zin_ohm $resistance zin_h $inductance
+    dict create zt_ohm $zt_ohm pole_hz $pole zin_ohm $resistance zin_h $inductance
 }
 
 # Noise density at f, interpolated in log-log
@@ -217,6 +232,39 @@ proc model::write_parameters {path parameters comment} {
         puts $channel [format "%-11s %.9g" $name [dict get $parameters $name]]
     }
     close $channel
+}
+
+# Noise seed of one reading, fixed by the run's seed and the reading's index,
+# so that no two readings of a run share their noise
+proc model::reading_seed {base index} {
+    foreach {what value} [list "seed" $base "reading index" $index] {
+        if {![string is entier -strict $value] || $value < 0} {
+            error "$what must be a whole number of at least 0, got '$value'"
+        }
+    }
+    if {$index >= 1000} {
+        error "reading index $index is beyond the 1000 readings a seed covers"
+    }
+    expr {(1000 * $base + $index) % 2147483647 + 1}
+}
+
+# The run's seed: SIGNOFF_SEED where signoff gives one, otherwise the seed
+# that the corner's header gives ngspice. A run without mismatch gives no
+# SIGNOFF_SEED and writes ".option seed=1" in its header.
+proc model::run_seed {environment header} {
+    if {[dict exists $environment SIGNOFF_SEED] && [dict get $environment SIGNOFF_SEED] ne ""} {
+        set seed [dict get $environment SIGNOFF_SEED]
+    } else {
+        set seeds [regexp -all -inline -nocase -line {^\s*\.options?\s.*\mseed\s*=\s*(\S+)} [measure::read_text $header]]
+        if {[llength $seeds] != 2} {
+            error "SIGNOFF_SEED is not set and $header gives no single seed"
+        }
+        set seed [lindex $seeds 1]
+    }
+    if {![string is entier -strict $seed] || $seed < 0} {
+        error "the run's seed is not a whole number: '$seed'"
+    }
+    return $seed
 }
 
 # One reading of the model: V_X and V_Y averaged over whole LO cycles

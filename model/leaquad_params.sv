@@ -22,6 +22,12 @@ package leaquad_params;
   real tau_s;
 
   localparam int COUNT = 10;
+  localparam real LARGEST = 1.7976931348623157e308;
+
+  // false for NaN as well, since every comparison with NaN is false
+  function automatic bit is_finite(input real value);
+    return value >= -LARGEST && value <= LARGEST;
+  endfunction
 
   // parameter of each index, for the check that every one was given
   function automatic string name_of(input int index);
@@ -83,8 +89,8 @@ package leaquad_params;
         continue;
       if (count < 2 || (count == 3 && rest.substr(0, 0) != "#"))
         $fatal(1, "%s line %0d: expected a name and a number", path, line_number);
-      if (value != value)
-        $fatal(1, "%s line %0d: %s is not a number", path, line_number, name);
+      if (!is_finite(value))
+        $fatal(1, "%s line %0d: %s is not a finite number", path, line_number, name);
 
       index = -1;
       for (int i = 0; i < COUNT; i++)

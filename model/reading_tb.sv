@@ -58,6 +58,9 @@ module reading_tb;
     swap_q = $test$plusargs("swap_q");
     if (frequency <= 0 || reading_cycles < 1 || settle_cycles < 0)
       $fatal(1, "frequency and cycle counts must be positive");
+    if (!is_finite(frequency) || !is_finite(excitation_v) || !is_finite(r_series)
+        || !is_finite(c_parallel) || !is_finite(r_parallel))
+      $fatal(1, "frequency, excitation and load must be finite numbers");
 
     read_file(params_path);
     dt = 1.0 / (frequency * steps_per_cycle);

@@ -61,18 +61,28 @@ set sweep [open [file join $out sweep.txt] w]
 puts $sweep [format "%-7s %-12s %-12s %-12s %-18s %s" state frequency_hz ymag_us phase_deg reference_ymag_us reference_phase_deg]
 set summary [dict create]
 
+# A seed of its own for every noisy reading
+set reading_index 0
+proc next_seed {} {
+    global reading_index
+    set seed [model::reading_seed 1 $reading_index]
+    incr reading_index
+    return +seed=$seed
+}
+
 foreach f $frequencies {
     if {[catch {
         set params [parameters_at $base $noise_table $f $out]
         set common [list +frequency=$f +reading_cycles=$reading_cycles]
-        set offset [model::reading $vvp $params {*}$common +excitation=0 +r_series=$calibration_ohm]
-        set calibration [model::reading $vvp $params {*}$common +excitation=$excitation_v +r_series=$calibration_ohm]
+        set offset [model::reading $vvp $params {*}$common +excitation=0 +r_series=$calibration_ohm [next_seed]]
+        set calibration [model::reading $vvp $params {*}$common +excitation=$excitation_v \
+            +r_series=$calibration_ohm [next_seed]]
         set phases {}
         set reference_phases {}
         foreach {state cell} $states {
             lassign $cell rb cdl rct
             set load [model::reading $vvp $params {*}$common +excitation=$excitation_v \
-                +r_series=$rb +c_parallel=$cdl +r_parallel=$rct]
+                +r_series=$rb +c_parallel=$cdl +r_parallel=$rct [next_seed]]
             set result [model::ymag $out readings_${state}_$f $excitation_v $calibration_ohm \
                 $offset $calibration $load]
             lassign [measure::admittance_of [measure::impedance_randles $rb $cdl $rct $f]] reference_ymag reference_phase
@@ -89,9 +99,9 @@ foreach f $frequencies {
         # referred to the input as the current amplitude that reads the same
         set gain [dict get $result gain_v_per_a]
         set values {}
-        for {set seed 1} {$seed <= $noise_seeds} {incr seed} {
+        for {set k 0} {$k < $noise_seeds} {incr k} {
             lappend values [lindex [model::reading $vvp $params {*}$common +excitation=0 \
-                +r_series=$calibration_ohm +seed=$seed] 0]
+                +r_series=$calibration_ohm [next_seed]] 0]
         }
         set sigma_v [lindex [measure::mean_sigma $values] 1]
         set noise_a [expr {$sigma_v / $gain}]

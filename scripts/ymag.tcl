@@ -16,7 +16,9 @@ proc read_readings {path} {
     set text [read $channel]
     close $channel
 
-    set fields {excitation_v 1 calibration_ohm 1 offset 2 calibration 2 load 2}
+    set fields {excitation_v 1 calibration_ohm 1 offset 2 calibration 2 load 2
+        second_calibration_ohm 1 second_calibration 2}
+    set optional {second_calibration_ohm second_calibration}
     set readings [dict create]
     set line_number 0
     foreach line [split $text \n] {
@@ -47,8 +49,13 @@ proc read_readings {path} {
         dict set readings $key $numbers
     }
     foreach key [dict keys $fields] {
-        if {![dict exists $readings $key]} {
+        if {$key ni $optional && ![dict exists $readings $key]} {
             fail "$path has no $key line"
+        }
+    }
+    foreach {key other} {second_calibration second_calibration_ohm second_calibration_ohm second_calibration} {
+        if {[dict exists $readings $key] && ![dict exists $readings $other]} {
+            fail "$path has a $key line but no $other line"
         }
     }
     return $readings
@@ -64,6 +71,10 @@ dict with readings {
     if {[catch {
         set result [measure::admittance $offset $calibration $load $calibration_ohm]
         set gain [measure::conversion_gain $offset $calibration $excitation_v $calibration_ohm]
+        if {[info exists second_calibration]} {
+            set two [measure::two_resistor_admittance $offset $calibration $calibration_ohm \
+                $second_calibration $second_calibration_ohm $load]
+        }
     } message]} {
         fail $message
     }
@@ -71,3 +82,10 @@ dict with readings {
 puts [format "ymag_us = %.6g" [expr {[dict get $result ymag] * 1e6}]]
 puts [format "phase_deg = %.6g" [dict get $result phase_deg]]
 puts [format "gain_v_per_a = %.6g" $gain]
+if {[info exists two]} {
+    lassign [dict get $two series] series_real series_imag
+    puts [format "two_ymag_us = %.6g" [expr {[dict get $two ymag] * 1e6}]]
+    puts [format "two_phase_deg = %.6g" [dict get $two phase_deg]]
+    puts [format "series_real_ohm = %.6g" $series_real]
+    puts [format "series_imag_ohm = %.6g" $series_imag]
+}

@@ -78,6 +78,141 @@ test "model noise over a reading's average" {
     same [lindex [model::reading $model_vvp $params +excitation=0 +settle_cycles=1 +seed=7] 0] [lindex $values 6] "a repeated seed"
 }
 
+# Known answers of the electrode, the input impedance, the wiring and the pole
+
+proc parameters_of {path} {
+    set result [dict create]
+    foreach row [measure::read_rows $path] {
+        lassign [lindex $row 1] name value
+        if {[string index $name 0] ne "#"} {
+            dict set result $name [measure::parse_number $value]
+        }
+    }
+    return $result
+}
+
+# V_X + jV_Y of a reading less the offsets, written out from the model's
+# equations: 50 Ohm, the load, Z_in || 2 pF, the wiring's share, the
+# transimpedance with its pole, and the mixer gain
+proc expected_reading {params f excitation z} {
+    global pi
+    set omega [expr {2.0 * $pi * $f}]
+    set input [list [dict get $params zin_ohm] [expr {$omega * [dict get $params zin_h]}]]
+    set wiring [list 0.0 [expr {-1.0 / ($omega * 2e-12)}]]
+    set sum [list [expr {[lindex $input 0] + [lindex $wiring 0]}] [expr {[lindex $input 1] + [lindex $wiring 1]}]]
+    set el [measure::cdiv [measure::cmul $input $wiring] $sum]
+    set total [list [expr {50.0 + [lindex $z 0] + [lindex $el 0]}] [expr {[lindex $z 1] + [lindex $el 1]}]]
+    set current [measure::cmul [measure::cdiv [list $excitation 0.0] $total] [measure::cdiv $wiring $sum]]
+    set tia [measure::cdiv [list [dict get $params zt_ohm] 0.0] [list 1.0 [expr {$f / [dict get $params pole_hz]}]]]
+    set v [measure::cmul $tia $current]
+    list [expr {[dict get $params gain_i] * [lindex $v 0]}] [expr {[dict get $params gain_q] * [lindex $v 1]}]
+}
+
+# A raw reading against expected_reading. TIA_OUT reaches the mixers one
+# sample late, which is 0.36 deg at 1000 samples a cycle.
+proc check_reading {file load_args z {f 1e6}} {
+    global model_vvp cases
+    set path [file join $cases $file]
+    set params [parameters_of $path]
+    lassign [model::reading $model_vvp $path +frequency=$f {*}$load_args] vx vy
+    set measured [list [expr {$vx - [dict get $params offset_x_v]}] [expr {$vy - [dict get $params offset_y_v]}]]
+    set expected [expected_reading $params $f 0.03 $z]
+    near [expr {[measure::cabs $measured] / [measure::cabs $expected]}] 1.0 1e-4 "magnitude against [measure::cabs $expected] V"
+    near [measure::wrap_deg [expr {[measure::carg_deg $measured] - [measure::carg_deg $expected]}]] -0.36 0.01 \
+        "phase against [measure::carg_deg $expected] deg"
+    return $expected
+}
+
+test "model input impedance of 47 Ohm + 18 uH" {
+    # 1 kOhm: the current lags by atan(113 / 1097) = 5.9 deg, and leads by as much with the sign slipped
+    set expected [check_reading model_params_inductive.txt {+r_series=1e3} {1e3 0}]
+    near [measure::carg_deg $expected] -8.789 0.001 "expected phase"
+
+    # calibrated on 10 kOhm, 10 kOhm + 22 pF reads |10097 + j113| / |Z + 97 + j113|
+    set path [file join $cases model_params_inductive.txt]
+    set result [model::ymag $model_folder inductive 0.03 10e3 \
+        [model::reading $model_vvp $path +excitation=0] [model::reading $model_vvp $path] \
+        [model::reading $model_vvp $path +c_parallel=22e-12]]
+    set reactance [expr {2.0 * $pi * 1e6 * 18e-6}]
+    set z [measure::impedance_series_rc 10e3 22e-12 1e6]
+    set seen [list [expr {[lindex $z 0] + 97.0}] [expr {[lindex $z 1] + $reactance}]]
+    set scale [expr {[measure::cabs [list 10097.0 $reactance]] / 10e3}]
+    set ymag [expr {1e6 * $scale / [measure::cabs $seen]}]
+    near [dict get $result ymag_us] $ymag [expr {2e-4 * $ymag}] "|Y|"
+    near $ymag 81.725 0.001 "expected |Y|"
+    set phase [expr {atan2($reactance, 10097.0) * 180.0 / $pi - [measure::carg_deg $seen]}]
+    near [dict get $result phase_deg] $phase 0.01 "phase"
+}
+
+test "model wiring takes most of the current from a 200 kOhm input" {
+    # 2 pF is -j79.6 kOhm at 1 MHz, so the TIA gets 0.37 of the series current, lagging by 68 deg
+    set expected [check_reading model_params_wiring.txt {+r_series=10e3} {10e3 0}]
+    near [measure::cabs $expected] 3.5633e-3 1e-7 "expected magnitude"
+}
+
+test "model pole at f_LO" {
+    set expected [check_reading model_params_slow_pole.txt {+r_series=10e3} {10e3 0}]
+    near [measure::carg_deg $expected] -45.0 0.01 "expected phase"
+    check_reading model_params_slow_pole.txt {+r_series=10e3} {10e3 0} 100e3
+    check_reading model_params_ideal.txt {+r_series=10e3} {10e3 0}
+}
+
+test "model conversion gain G from calibration" {
+    # G = 0.37 * 68 kOhm / |1 + j/20| * 10 kOhm / 10051 Ohm = 25.001 kV/A
+    set expected [expr {0.37 * 68e3 / hypot(1.0, 1e6 / 20e6) * 10e3 / 10051.0}]
+    set path [file join $cases model_params_ideal.txt]
+    set result [model::ymag $model_folder gain 0.03 10e3 [model::reading $model_vvp $path +excitation=0] \
+        [model::reading $model_vvp $path] [model::reading $model_vvp $path +c_parallel=22e-12]]
+    near [dict get $result gain_v_per_a] $expected [expr {1e-4 * $expected}] "G"
+    near $expected 25001 1 "expected G"
+
+    set path [file join $cases model_params_slow_pole.txt]
+    set result [model::ymag $model_folder gain 0.03 10e3 [model::reading $model_vvp $path +excitation=0] \
+        [model::reading $model_vvp $path] [model::reading $model_vvp $path +c_parallel=22e-12]]
+    set expected [expr {0.37 * 68e3 / sqrt(2.0) * 10e3 / 10051.0}]
+    near [dict get $result gain_v_per_a] $expected [expr {1e-4 * $expected}] "G with the pole at f_LO"
+}
+
+# Seeds
+
+test "model readings with two seeds differ" {
+    set params [file join $cases model_params_noisy.txt]
+    set first [model::reading $model_vvp $params +excitation=0 +settle_cycles=1 +seed=[model::reading_seed 1 0]]
+    set second [model::reading $model_vvp $params +excitation=0 +settle_cycles=1 +seed=[model::reading_seed 1 1]]
+    if {[lindex $first 0] == [lindex $second 0] || [lindex $first 1] == [lindex $second 1]} {
+        error "seeds [model::reading_seed 1 0] and [model::reading_seed 1 1] read the same: $first"
+    }
+    same [model::reading $model_vvp $params +excitation=0 +settle_cycles=1 +seed=[model::reading_seed 1 0]] $first \
+        "the first seed again"
+}
+
+test "reading_seed gives every reading of a run its own seed" {
+    set seeds [dict create]
+    foreach base {0 1 2} {
+        for {set index 0} {$index < 24} {incr index} {
+            dict set seeds [model::reading_seed $base $index] 1
+        }
+    }
+    same [dict size $seeds] 72 "distinct seeds"
+    same [model::reading_seed 1 0] 1001 "seed of run 1, reading 0"
+    same [model::reading_seed 1 5] 1006 "seed of run 1, reading 5"
+    same [model::reading_seed 4294967296 0] [expr {4294967296000 % 2147483647 + 1}] "seed of a large run seed"
+    fails {model::reading_seed 1.5 0} "seed must be a whole number of at least 0, got '1.5'"
+    fails {model::reading_seed 1 -1} "reading index must be a whole number of at least 0, got '-1'"
+    fails {model::reading_seed 1 1000} "reading index 1000 is beyond the 1000 readings a seed covers"
+}
+
+test "run_seed takes SIGNOFF_SEED, else the header's seed" {
+    set header [file join $model_folder header.spice]
+    write_text $header {"* corner" ".option seed=7" ".lib models tt"}
+    same [model::run_seed {SIGNOFF_SEED 12} $header] 12 "from the environment"
+    same [model::run_seed {} $header] 7 "from the header"
+    same [model::run_seed {SIGNOFF_SEED ""} $header] 7 "from the header with an empty variable"
+    fails {model::run_seed {SIGNOFF_SEED x3} $header} "the run's seed is not a whole number: 'x3'"
+    write_text $header {"* corner" ".lib models tt"}
+    fails {model::run_seed {} $header} "SIGNOFF_SEED is not set and $header gives no single seed"
+}
+
 test "model rejects a bad parameter file" {
     foreach {name pattern} {
         no_such_file.txt "*no parameter file*"
@@ -85,6 +220,8 @@ test "model rejects a bad parameter file" {
         model_params_short.txt "*has no tau_s*"
         model_params_unknown.txt "*unknown parameter tau_i_s*"
         model_params_repeated.txt "*zt_ohm is given twice*"
+        model_params_infinite.txt "*line 3: pole_hz is not a finite number*"
+        model_params_negative_infinite.txt "*line 2: zt_ohm is not a finite number*"
     } {
         fails {model::reading $model_vvp [file join $cases $name]} "the model failed: $pattern"
     }
@@ -129,6 +266,33 @@ test "tia_parameters of a one-pole TIA" {
     near [dict get $result pole_hz] 20e6 [expr {0.01 * 20e6}] "pole"
     near [dict get $result zin_ohm] 45 0.01 "input resistance"
     near [dict get $result zin_h] 18e-6 1e-8 "input inductance"
+}
+
+# A shelf from a pole at 50 kHz and a zero at 51.4 kHz takes 2.7 % off |zt|
+# above 100 kHz, as the reference filter does in the drawn TIA
+proc shelf_rows {zt0 pole} {
+    set rows {}
+    foreach f [log_grid 1e4 1e8 40] {
+        set shelf [measure::cdiv [list 1.0 [expr {$f / 51.4e3}]] [list 1.0 [expr {$f / 50e3}]]]
+        set zt [measure::cdiv [measure::cmul [list $zt0 0.0] $shelf] [list 1.0 [expr {$f / $pole}]]]
+        lappend rows [list $f {*}$zt 45 [expr {2 * $::pi * $f * 18e-6}]]
+    }
+    return $rows
+}
+
+test "tia_parameters fits the transimpedance at f_LO" {
+    set table [write_table [file join $model_folder tia_ac.txt] {frequency zt zt zin zin} [shelf_rows 70e3 20e6]]
+    set result [model::tia_parameters $table 1e6]
+    set pole [dict get $result pole_hz]
+    set at_lo [expr {70e3 * hypot(1.0, 1e6 / 51.4e3) / hypot(1.0, 1e6 / 50e3) / hypot(1.0, 1e6 / 20e6)}]
+    near [expr {[dict get $result zt_ohm] / hypot(1.0, 1e6 / $pole)}] $at_lo [expr {1e-4 * $at_lo}] "|zt| of the model at f_LO"
+    near [dict get $result zt_ohm] [expr {$at_lo * hypot(1.0, 1e6 / 20e6)}] [expr {3e-3 * $at_lo}] "zt"
+    near $at_lo 68014 1 "expected |zt| at f_LO"
+
+    set table [write_table [file join $model_folder tia_ac.txt] {frequency zt zt zin zin} [shelf_rows -70e3 20e6]]
+    set result [model::tia_parameters $table 1e6]
+    near [expr {[dict get $result zt_ohm] / hypot(1.0, 1e6 / [dict get $result pole_hz])}] [expr {-$at_lo}] \
+        [expr {1e-4 * $at_lo}] "inverting |zt| at f_LO"
 }
 
 test "tia_parameters keeps the sign of an inverting TIA" {
@@ -354,8 +518,10 @@ test "sweep reads both Randles states, their phase shift and the dynamic range" 
         set z [measure::impedance_randles 10e3 [expr {$state eq "before" ? 1000e-12 : 500e-12}] \
             [expr {$state eq "before" ? 10e9 : 15e9}] $f]
         lassign [expected_admittance $z] expected_ymag expected_phase
+        # every reading has noise of its own, about 0.045 deg and 0.07 % of sigma
+        # after calibration at 1 MHz, so the bounds are three sigma
         near $ymag $expected_ymag [expr {0.002 * $expected_ymag}] "|Y| $state"
-        near $phase $expected_phase 0.05 "phase $state"
+        near $phase $expected_phase 0.15 "phase $state"
         dict set phases $state $phase
     }
     set rows [measure::read_rows [file join $folder out summary.txt]]

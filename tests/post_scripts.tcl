@@ -800,3 +800,91 @@ test "mixer_lo post rejects a log with no output level" {
     run_log $folder "No. of Data Rows : 1"
     post_rejects mixer_lo.tcl $folder "*outp_idle_v*"
 }
+
+# Two-resistor calibration: every reading is the offset plus G V_e / (Z + Z_s),
+# with 25 kV/A, a channel phase of 12 deg and 97 Ohm + j113 Ohm in series.
+# Each load reads as R / ((1 + e / 100) e^(j p)), so the two-resistor
+# calibration gives the |Y| error e (%) and the phase error p (deg).
+set two_series [list 97.0 [expr {2.0 * $pi * 1e6 * 18e-6}]]
+
+proc series_value {offset z} {
+    global two_series
+    set angle [expr {12.0 * $::pi / 180.0}]
+    set gain [list [expr {25e3 * 30e-3 * cos($angle)}] [expr {25e3 * 30e-3 * sin($angle)}]]
+    set v [measure::cdiv $gain [list [expr {[lindex $z 0] + [lindex $two_series 0]}] \
+        [expr {[lindex $z 1] + [lindex $two_series 1]}]]]
+    list [expr {[lindex $offset 0] + [lindex $v 0]}] [expr {[lindex $offset 1] + [lindex $v 1]}]
+}
+
+proc resistors_folder {errors} {
+    set folder [scratch_folder]
+    set offset {0.004 -0.002}
+    write_reading $folder offset.txt $offset $offset 0 168e-6 {0.1e-3 -0.1e-3}
+    write_reading $folder cal_10k.txt $offset [series_value $offset {10e3 0}] 2e-6 168e-6 {-0.2e-3 0.15e-3}
+    write_reading $folder cal_100k.txt $offset [series_value $offset {100e3 0}] 2e-6 168e-6 {0.1e-3 0.1e-3}
+    foreach {label ohm} {33k 33e3 330k 330e3 1meg 1e6} error $errors {
+        lassign $error ymag_pct phase_deg
+        set angle [expr {$phase_deg * $::pi / 180.0}]
+        set scale [expr {$ohm / (1.0 + $ymag_pct / 100.0)}]
+        set z [list [expr {$scale * cos($angle)}] [expr {-$scale * sin($angle)}]]
+        write_reading $folder load_$label.txt $offset [series_value $offset $z] 2e-6 168e-6 {0.3e-3 -0.2e-3}
+    }
+    run_log $folder "op_el_mv = 0.1"
+    return $folder
+}
+
+test "two_resistor post finds known errors with both calibrations" {
+    set figures [post_result two_resistor.tcl [resistors_folder {{0.1 -0.05} {-0.3 0.2} {0.2 -0.1}}]]
+    foreach {label ymag_pct phase_deg} {33k 0.1 -0.05 330k -0.3 0.2 1meg 0.2 -0.1} {
+        near [dict get $figures two_ymag_err_pct_$label] $ymag_pct 1e-4 "two_ymag_err_pct_$label"
+        near [dict get $figures two_phase_err_deg_$label] $phase_deg 1e-4 "two_phase_err_deg_$label"
+    }
+    near [dict get $figures series_real_ohm] 97.0 0.01 "series_real_ohm"
+    near [dict get $figures series_imag_ohm] [lindex $two_series 1] 0.01 "series_imag_ohm"
+
+    # with one resistor the load reads (10 kOhm + Z_s) / (Z + Z_s) / 10 kOhm, so 33 kOhm reads 0.68 % high and 0.45 deg
+    set figures [post_result two_resistor.tcl [resistors_folder {{0 0} {0 0} {0 0}}]]
+    foreach {label ohm} {33k 33e3 330k 330e3 1meg 1e6} {
+        lassign $two_series rs xs
+        set ratio [measure::cdiv [list [expr {10e3 + $rs}] $xs] [list [expr {$ohm + $rs}] $xs]]
+        near [dict get $figures one_ymag_err_pct_$label] [expr {100.0 * ([measure::cabs $ratio] * $ohm / 10e3 - 1.0)}] \
+            1e-4 "one_ymag_err_pct_$label"
+        near [dict get $figures one_phase_err_deg_$label] [measure::carg_deg $ratio] 1e-4 "one_phase_err_deg_$label"
+        near [dict get $figures two_ymag_err_pct_$label] 0.0 1e-4 "two_ymag_err_pct_$label"
+    }
+    near [dict get $figures one_ymag_err_pct_33k] 0.680 0.001 "one_ymag_err_pct_33k"
+    near [dict get $figures one_phase_err_deg_33k] 0.446 0.001 "one_phase_err_deg_33k"
+}
+
+test "two_resistor post picks the worst error in either order" {
+    set figures [post_result two_resistor.tcl [resistors_folder {{-0.4 0.05} {0.1 0.1} {0.2 -0.25}}]]
+    near [dict get $figures two_ymag_err_pct] 0.4 1e-4 "two_ymag_err_pct, worst first"
+    near [dict get $figures two_phase_err_deg] 0.25 1e-4 "two_phase_err_deg, worst last"
+    set figures [post_result two_resistor.tcl [resistors_folder {{0.2 -0.25} {0.1 0.1} {-0.4 0.05}}]]
+    near [dict get $figures two_ymag_err_pct] 0.4 1e-4 "two_ymag_err_pct, worst last"
+    near [dict get $figures two_phase_err_deg] 0.25 1e-4 "two_phase_err_deg, worst first"
+}
+
+test "two_resistor post rejects a missing reading" {
+    set folder [resistors_folder {{0 0} {0 0} {0 0}}]
+    file delete [file join $folder load_330k.txt]
+    post_rejects two_resistor.tcl $folder "*no such file: *load_330k.txt*"
+}
+
+test "two_resistor post rejects a garbled reading" {
+    set folder [resistors_folder {{0 0} {0 0} {0 0}}]
+    file copy -force [file join $cases table_text.txt] [file join $folder cal_100k.txt]
+    post_rejects two_resistor.tcl $folder "*cal_100k.txt line 3: '9.0002513e-0l' is not a number*"
+}
+
+test "two_resistor post rejects equal calibration readings" {
+    set folder [resistors_folder {{0 0} {0 0} {0 0}}]
+    file copy -force [file join $folder cal_10k.txt] [file join $folder cal_100k.txt]
+    post_rejects two_resistor.tcl $folder "*the two calibration readings are equal*"
+}
+
+test "two_resistor post rejects a transient operating point" {
+    set folder [resistors_folder {{0 0} {0 0} {0 0}}]
+    run_log $folder "op_el_mv = 0.1\nNote: Transient op started"
+    post_rejects two_resistor.tcl $folder "*ngspice fell back to a transient operating point*"
+}

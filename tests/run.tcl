@@ -34,7 +34,7 @@ proc same {actual expected {what value}} {
     }
 }
 
-proc fails {script {pattern *}} {
+proc fails {script pattern} {
     if {![catch {uplevel 1 $script} message]} {
         error "no error from: $script"
     }
@@ -110,7 +110,7 @@ proc ymag_result {file} {
     return $figures
 }
 
-proc ymag_rejects {args} {
+proc ymag_rejects {pattern args} {
     lassign [ymag {*}$args] code figures stderr_text
     if {$code != 1} {
         error "ymag exited with $code on bad input"
@@ -118,8 +118,8 @@ proc ymag_rejects {args} {
     if {[dict size $figures] != 0} {
         error "ymag printed figures on bad input"
     }
-    if {[string trim $stderr_text] eq ""} {
-        error "ymag gave no message on stderr"
+    if {![string match "ymag: $pattern" [string trim $stderr_text]]} {
+        error "ymag said '[string trim $stderr_text]', expected 'ymag: $pattern'"
     }
 }
 
@@ -144,7 +144,7 @@ test "read_table complex columns" {
         near [lindex $point 0] [expr {1.0 / (1.0 + $x * $x)}] 1e-7 "real part at $f"
         near [lindex $point 1] [expr {-$x / (1.0 + $x * $x)}] 1e-7 "imaginary part at $f"
     }
-    fails {measure::complex_column $table v(in)}
+    fails {measure::complex_column $table v(in)} "no complex column v(in)"
 }
 
 foreach {label file pattern} {
@@ -155,6 +155,7 @@ foreach {label file pattern} {
     "a ragged row" table_ragged.txt "*line 3 has 2 fields*"
     "a garbled number" table_text.txt "*not a number"
     "nan" table_nan.txt "*'nan' is not a number"
+    "an infinite number" table_infinite.txt "*table_infinite.txt line 3: '1e999' is not a finite number"
     "a repeated scale" table_two_scales.txt "*repeats column*"
 } {
     test "read_table rejects $label" [list fails [list measure::read_table [file join $cases $file]] $pattern]
@@ -190,13 +191,13 @@ test "cycle_averages starts at the first sample" {
 test "cycle_averages rejects bad input" {
     set times {0 1e-7 2e-7 3e-7}
     set values {1 2 3 4}
-    fails {measure::cycle_averages {0 1e-7 1e-7 3e-7} $values 1e-7} "*not increasing*"
-    fails {measure::cycle_averages $times $values 0} "*positive*"
-    fails {measure::cycle_averages $times $values -1e-7} "*positive*"
+    fails {measure::cycle_averages {0 1e-7 1e-7 3e-7} $values 1e-7} "time is not increasing at 1e-7"
+    fails {measure::cycle_averages $times $values 0} "period must be positive, got 0"
+    fails {measure::cycle_averages $times $values -1e-7} "period must be positive, got -1e-7"
     fails {measure::cycle_averages $times $values 4e-7} "no whole cycle*"
-    fails {measure::cycle_averages $times $values 1e-7 -1e-7} "*before the record*"
-    fails {measure::cycle_averages $times {1 2 3} 1e-7} "*points*"
-    fails {measure::cycle_averages $times {1 2 x 4} 1e-7} "*not a number*"
+    fails {measure::cycle_averages $times $values 1e-7 -1e-7} "start -1e-7 is before the record, which begins at 0"
+    fails {measure::cycle_averages $times {1 2 3} 1e-7} "time has 4 points, the signal 3"
+    fails {measure::cycle_averages $times {1 2 x 4} 1e-7} "signal is not a number: 'x'"
 }
 
 test "tail_average takes the last whole cycles only" {
@@ -210,9 +211,9 @@ test "tail_average takes the last whole cycles only" {
 test "tail_average rejects bad input" {
     set times [jittered_times 0 3e-6 5e-9 14]
     set values [sample $times {1.0}]
-    fails {measure::tail_average $times $values 1e-6 4 0} "*fewer than 4*"
-    fails {measure::tail_average $times $values 1e-6 0 0} "*whole number*"
-    fails {measure::tail_average $times $values 1e-6 x 0} "*whole number*"
+    fails {measure::tail_average $times $values 1e-6 4 0} "the record holds 3 whole cycles, fewer than 4"
+    fails {measure::tail_average $times $values 1e-6 0 0} "count must be a whole number of at least 1, got '0'"
+    fails {measure::tail_average $times $values 1e-6 x 0} "count must be a whole number of at least 1, got 'x'"
 }
 
 # Tones
@@ -251,11 +252,11 @@ test "tone measures from its start time" {
 test "tone rejects bad input" {
     set times [jittered_times 0 3e-6 10e-9 22]
     set values [sample $times {sin(2.0 * $::pi * 1e6 * $t)}]
-    fails {measure::tone $times $values 1e6 0.5e-6 3} "*fewer than 3 cycles*"
-    fails {measure::tone $times $values 1e6 0 0} "*whole number*"
-    fails {measure::tone $times $values 1e6 0 1.5} "*whole number*"
-    fails {measure::tone $times $values 0 0 1} "*positive*"
-    fails {measure::tone [lreverse $times] $values 1e6 0 1} "*not increasing*"
+    fails {measure::tone $times $values 1e6 0.5e-6 3} "the record holds fewer than 3 cycles after 0.5e-6"
+    fails {measure::tone $times $values 1e6 0 0} "cycles must be a whole number of at least 1, got '0'"
+    fails {measure::tone $times $values 1e6 0 1.5} "cycles must be a whole number of at least 1, got '1.5'"
+    fails {measure::tone $times $values 0 0 1} "frequency must be positive, got 0"
+    fails {measure::tone [lreverse $times] $values 1e6 0 1} "time is not increasing at *"
 }
 
 # Settling
@@ -308,10 +309,10 @@ test "settle_cycles at the edge of the final window" {
 test "settle_cycles rejects a short or bad record" {
     lassign [settling_record 30 10.0 20.0] xs ys
     fails {measure::settle_cycles $xs $ys} "not settled*"
-    fails {measure::settle_cycles $xs [lrange $ys 1 end]} "*averages*"
-    fails {measure::settle_cycles [lrepeat 10 0.0] [lrepeat 10 0.0]} "*zero*"
-    fails {measure::settle_cycles {1 1 1} {0 0 0}} "*final window*"
-    fails {measure::settle_cycles $xs $ys 0} "*positive*"
+    fails {measure::settle_cycles $xs [lrange $ys 1 end]} "X has 30 averages, Y has 29"
+    fails {measure::settle_cycles [lrepeat 10 0.0] [lrepeat 10 0.0]} "the final value is zero, so there is no band to settle into"
+    fails {measure::settle_cycles {1 1 1} {0 0 0}} "3 averages do not reach past a final window of 5"
+    fails {measure::settle_cycles $xs $ys 0} "tolerance must be positive, got 0"
 }
 
 # Admittance
@@ -346,11 +347,132 @@ test "admittance phase wraps past 180 deg" {
 }
 
 test "admittance rejects bad readings" {
-    fails {measure::admittance {0 0} {0 0} {0.1 0.1} 1e4} "*equals the offset*"
-    fails {measure::admittance {0 0} {0.5} {0.1 0.1} 1e4} "*pair*"
-    fails {measure::admittance {0 0} {0.5 0} {0.1 x} 1e4} "*not a number*"
-    fails {measure::admittance {0 0} {0.5 0} {0.1 0.1} -1e4} "*positive*"
-    fails {measure::conversion_gain {0 0} {0.5 0} 0 1e4} "*positive*"
+    fails {measure::admittance {0 0} {0 0} {0.1 0.1} 1e4} "the calibration reading equals the offset"
+    fails {measure::admittance {0 0} {0.5} {0.1 0.1} 1e4} "calibration must be a pair of numbers, got '0.5'"
+    fails {measure::admittance {0 0} {0.5 0} {0.1 x} 1e4} "load is not a number: 'x'"
+    fails {measure::admittance {0 0} {0.5 0} {0.1 0.1} -1e4} "calibration resistance must be positive, got -1e4"
+    fails {measure::conversion_gain {0 0} {0.5 0} 0 1e4} "excitation must be positive, got 0"
+}
+
+# Two-resistor calibration
+
+# Offset plus gain / (Z + Z_series), the reading that the calibration assumes
+proc series_reading {offset gain series z} {
+    set v [measure::cdiv $gain [list [expr {[lindex $z 0] + [lindex $series 0]}] \
+        [expr {[lindex $z 1] + [lindex $series 1]}]]]
+    list [expr {[lindex $offset 0] + [lindex $v 0]}] [expr {[lindex $offset 1] + [lindex $v 1]}]
+}
+
+test "two_resistor_admittance removes a series impedance" {
+    # gain 6 V Ohm at -20 deg, 47 Ohm + 18 uH at 1 MHz behind the source's 50 Ohm
+    set offset {0.0021 -0.0013}
+    set gain [list [expr {6.0 * cos(-20.0 * $pi / 180.0)}] [expr {6.0 * sin(-20.0 * $pi / 180.0)}]]
+    set series [list 97.0 [expr {2.0 * $pi * 1e6 * 18e-6}]]
+    set z [measure::impedance_series_rc 10e3 22e-12 1e6]
+    set result [measure::two_resistor_admittance $offset [series_reading $offset $gain $series {10e3 0}] 10e3 \
+        [series_reading $offset $gain $series {100e3 0}] 100e3 [series_reading $offset $gain $series $z]]
+    near [dict get $result ymag] 81.0213905e-6 1e-12 "ymag"
+    near [dict get $result phase_deg] 35.8831642 1e-6 "phase"
+    near [lindex [dict get $result series] 0] 97.0 1e-6 "series resistance"
+    near [lindex [dict get $result series] 1] [lindex $series 1] 1e-6 "series reactance"
+    near [lindex [dict get $result impedance] 1] [lindex $z 1] 1e-6 "load reactance"
+
+    # the same readings through the one-resistor calibration keep the series impedance
+    set one [measure::admittance $offset [series_reading $offset $gain $series {10e3 0}] \
+        [series_reading $offset $gain $series $z] 10e3]
+    lassign [measure::admittance_of [list [expr {[lindex $z 0] + 97.0}] [expr {[lindex $z 1] + [lindex $series 1]}]]] \
+        expected_ymag expected_phase
+    set scale [measure::cabs [list 10097.0 [lindex $series 1]]]
+    near [dict get $one ymag] [expr {$expected_ymag * $scale / 10e3}] 1e-12 "one-resistor ymag"
+}
+
+test "two_resistor_admittance without a series impedance is the one-resistor calibration" {
+    set offset {0.0021 -0.0013}
+    set gain {5.5 -2.1}
+    set z {3.3e4 -1.2e4}
+    set low [series_reading $offset $gain {0 0} {10e3 0}]
+    set load [series_reading $offset $gain {0 0} $z]
+    set two [measure::two_resistor_admittance $offset $low 10e3 [series_reading $offset $gain {0 0} {100e3 0}] 100e3 $load]
+    set one [measure::admittance $offset $low $load 10e3]
+    near [dict get $two ymag] [dict get $one ymag] 1e-15 "ymag"
+    near [dict get $two phase_deg] [dict get $one phase_deg] 1e-9 "phase"
+    near [measure::cabs [dict get $two series]] 0.0 1e-6 "series impedance"
+    lassign [measure::admittance_of $z] ymag phase
+    near [dict get $two ymag] $ymag 1e-15 "ymag against 1/Z"
+    near [dict get $two phase_deg] $phase 1e-9 "phase against 1/Z"
+}
+
+test "two_resistor_admittance takes the resistors in either order" {
+    set offset {0 0}
+    set gain {4.0 1.0}
+    set series {120.0 -40.0}
+    set low [series_reading $offset $gain $series {10e3 0}]
+    set high [series_reading $offset $gain $series {100e3 0}]
+    set load [series_reading $offset $gain $series {1e6 0}]
+    set forward [measure::two_resistor_admittance $offset $low 10e3 $high 100e3 $load]
+    set backward [measure::two_resistor_admittance $offset $high 100e3 $low 10e3 $load]
+    near [dict get $forward ymag] 1e-6 1e-15 "ymag, 10 kOhm first"
+    near [dict get $backward ymag] 1e-6 1e-15 "ymag, 100 kOhm first"
+    near [dict get $backward phase_deg] 0.0 1e-9 "phase, 100 kOhm first"
+}
+
+test "two_resistor_admittance rejects missing, garbled and degenerate input" {
+    set offset {0.001 0.002}
+    set low {0.5 -0.1}
+    set high {0.06 -0.01}
+    set load {0.2 0.05}
+    fails {measure::two_resistor_admittance $offset $low 10e3 $high 10e3 $load} \
+        "the two calibration resistors are equal (10000 Ohm)"
+    fails {measure::two_resistor_admittance $offset $low 10e3 $low 100e3 $load} "the two calibration readings are equal"
+    fails {measure::two_resistor_admittance $offset $offset 10e3 $high 100e3 $load} \
+        "the first calibration reading equals the offset"
+    fails {measure::two_resistor_admittance $offset $low 10e3 $offset 100e3 $load} \
+        "the second calibration reading equals the offset"
+    fails {measure::two_resistor_admittance $offset $low 10e3 $high 100e3 $offset} "the load reading equals the offset"
+    fails {measure::two_resistor_admittance $offset $low 10e3 {0.06} 100e3 $load} \
+        "second calibration must be a pair of numbers, got '0.06'"
+    fails {measure::two_resistor_admittance $offset $low 10e3 $high 100e3 {0.2 x}} "load is not a number: 'x'"
+    fails {measure::two_resistor_admittance $offset $low 10e3 $high 1e999 $load} \
+        "second calibration resistance is not a number: '1e999'"
+    fails {measure::two_resistor_admittance $offset $low 0 $high 100e3 $load} \
+        "first calibration resistance must be positive, got 0"
+    fails {measure::two_resistor_admittance {} $low 10e3 $high 100e3 $load} "offset must be a pair of numbers, got ''"
+}
+
+# Numbers
+
+test "parse_number reads decimal forms" {
+    same [measure::parse_number 010] 10.0 "leading zero"
+    near [measure::parse_number -2.5e-3] -2.5e-3 1e-18 "exponent"
+    near [measure::parse_number .5] 0.5 0 "no integer part"
+    near [measure::parse_number 1e308] 1e308 1e293 "near the largest double"
+}
+
+test "parse_number rejects non-finite and garbled numbers" {
+    foreach {text pattern} {
+        1e999 "'1e999' is not a finite number"
+        -1e999 "'-1e999' is not a finite number"
+        inf "'inf' is not a number"
+        -Inf "'-Inf' is not a number"
+        nan "'nan' is not a number"
+        NaN "'NaN' is not a number"
+        0x10 "'0x10' is not a number"
+        1.5x "'1.5x' is not a number"
+        "" "'' is not a number"
+    } {
+        fails [list measure::parse_number $text] $pattern
+    }
+}
+
+test "is_number and the checks refuse non-finite values" {
+    foreach value {Inf -Inf NaN 1e999} {
+        same [measure::is_number $value] 0 "is_number $value"
+    }
+    same [measure::is_number -1.5e-300] 1 "is_number of a small number"
+    fails {measure::require_number "gain" Inf} "gain is not a number: 'Inf'"
+    fails {measure::require_positive "period" NaN} "period is not a number: 'NaN'"
+    fails {measure::printed_value "gain = 1e999" gain} "'1e999' is not a finite number"
+    fails {measure::printed_value "gain = nan" gain} "'nan' is not a number"
 }
 
 # Reference impedances
@@ -370,10 +492,10 @@ test "Randles references" {
 }
 
 test "reference impedances reject bad values" {
-    fails {measure::impedance_series_rc 10e3 0 1e6} "*positive*"
-    fails {measure::impedance_randles 10e3 1e-9 10e9 -1} "*positive*"
-    fails {measure::admittance_of {0 0}} "*zero*"
-    fails {measure::admittance_of {1}} "*pair*"
+    fails {measure::impedance_series_rc 10e3 0 1e6} "capacitance must be positive, got 0"
+    fails {measure::impedance_randles 10e3 1e-9 10e9 -1} "frequency must be positive, got -1"
+    fails {measure::admittance_of {0 0}} "zero impedance has no admittance"
+    fails {measure::admittance_of {1}} "impedance must be a pair of numbers, got '1'"
 }
 
 # Worst cases
@@ -394,9 +516,9 @@ test "worst_abs" {
 }
 
 test "worst rejects bad values" {
-    fails {measure::worst} "*at least one*"
-    fails {measure::worst_abs} "*at least one*"
-    fails {measure::worst 1 two} "*not a number*"
+    fails {measure::worst} "worst needs at least one value"
+    fails {measure::worst_abs} "worst needs at least one value"
+    fails {measure::worst 1 two} "value is not a number: 'two'"
 }
 
 # Samples
@@ -414,7 +536,7 @@ test "mean_sigma of known samples" {
 test "mean_sigma rejects bad samples" {
     fails {measure::mean_sigma {}} "*at least two values, got 0"
     fails {measure::mean_sigma {1.0}} "*at least two values, got 1"
-    fails {measure::mean_sigma {1.0 nan}} "*not a number*"
+    fails {measure::mean_sigma {1.0 nan}} "value is not a number: 'nan'"
 }
 
 # Loop gain
@@ -462,7 +584,7 @@ test "loop_gain_tian of a unilateral loop" {
         near [lindex $t 0] [lindex $a 0] 1e-9 "real part"
         near [lindex $t 1] [lindex $a 1] 1e-9 "imaginary part"
     }
-    fails {measure::loop_gain_tian {{0 0} {0 0}} {{0 0}}} "*points*"
+    fails {measure::loop_gain_tian {{0 0} {0 0}} {{0 0}}} "run 1 has 2 points, run 2 has 1"
 }
 
 test "phase_margin of two poles" {
@@ -489,12 +611,12 @@ test "phase_margin follows the phase past -180 deg" {
 
 test "phase_margin rejects a loop without a crossing" {
     set freqs [log_grid 1e3 1e9 10]
-    fails {measure::phase_margin $freqs [two_pole_gain $freqs 0.5 1e5 1e7]} "*never falls through 1*"
+    fails {measure::phase_margin $freqs [two_pole_gain $freqs 0.5 1e5 1e7]} "loop gain magnitude never falls through 1 between 1000.0 and 1000000000.0 Hz"
     fails {measure::phase_margin [lrange $freqs 0 10] [two_pole_gain [lrange $freqs 0 10] 50.0 1e5 1e7]} \
         "*never falls through 1*"
-    fails {measure::phase_margin $freqs [two_pole_gain $freqs -50.0 1e5 1e7]} "*positive feedback*"
-    fails {measure::phase_margin [lrange $freqs 1 end] [two_pole_gain $freqs 50.0 1e5 1e7]} "*frequencies*"
-    fails {measure::phase_margin [lreverse $freqs] [two_pole_gain $freqs 50.0 1e5 1e7]} "*not increasing*"
+    fails {measure::phase_margin $freqs [two_pole_gain $freqs -50.0 1e5 1e7]} "loop gain phase is * deg at 1000.0 Hz, so the loop is positive feedback or the probe is reversed"
+    fails {measure::phase_margin [lrange $freqs 1 end] [two_pole_gain $freqs 50.0 1e5 1e7]} "60 frequencies for 61 gain points"
+    fails {measure::phase_margin [lreverse $freqs] [two_pole_gain $freqs 50.0 1e5 1e7]} "frequency is not increasing at *"
 }
 
 test "Tian probe in ngspice on a two-pole loop" {
@@ -541,9 +663,9 @@ test "compression_db" {
 }
 
 test "compression_db rejects bad gains" {
-    fails {measure::compression_db 0 1} "*positive*"
-    fails {measure::compression_db 1 -1} "*positive*"
-    fails {measure::compression_db 1 x} "*not a number*"
+    fails {measure::compression_db 0 1} "small-signal gain must be positive, got 0"
+    fails {measure::compression_db 1 -1} "large-signal gain must be positive, got -1"
+    fails {measure::compression_db 1 x} "large-signal gain is not a number: 'x'"
 }
 
 # 0.6 dB at 4 uA, 0.9 dB at 6 uA and 1.3 dB at 8 uA put 1 dB at 6.5 uA
@@ -573,16 +695,16 @@ test "compression_point fails without a bracket" {
     fails {measure::compression_point {2e-6 4e-6 6e-6} {0.2 0.5 0.9}} "compression never reaches 1 dB up to the largest amplitude 6e-06 (0.9 dB there)"
     fails {measure::compression_point {6e-6 4e-6 2e-6} {0.9 0.5 0.2}} "compression never reaches 1 dB up to the largest amplitude 6e-06 (0.9 dB there)"
     fails {measure::compression_point {2e-6 4e-6 6e-6} {1.1 1.5 2.0}} "compression is already 1.1 dB at the smallest amplitude 2e-06"
-    fails {measure::compression_point {2e-6 4e-6} {1.0 2.0}} "*already 1 dB*"
+    fails {measure::compression_point {2e-6 4e-6} {1.0 2.0}} "compression is already 1 dB at the smallest amplitude 2e-06"
 }
 
 test "compression_point rejects bad input" {
     fails {measure::compression_point {2e-6 4e-6} {0.5}} "2 amplitudes for 1 compressions"
-    fails {measure::compression_point {2e-6} {0.5}} "*at least two*"
-    fails {measure::compression_point {2e-6 -4e-6} {0.5 1.5}} "*positive*"
-    fails {measure::compression_point {2e-6 4e-6} {0.5 nan}} "*not a number*"
+    fails {measure::compression_point {2e-6} {0.5}} "a compression point needs at least two amplitudes"
+    fails {measure::compression_point {2e-6 -4e-6} {0.5 1.5}} "amplitude must be positive, got -4e-6"
+    fails {measure::compression_point {2e-6 4e-6} {0.5 nan}} "compression is not a number: 'nan'"
     fails {measure::compression_point {2e-6 2e-6 4e-6} {0.5 0.7 1.5}} "*given twice"
-    fails {measure::compression_point {2e-6 4e-6} {0.5 1.5} 0} "*positive*"
+    fails {measure::compression_point {2e-6 4e-6} {0.5 1.5} 0} "target compression must be positive, got 0"
 }
 
 # |Y| script
@@ -627,21 +749,71 @@ test "ymag across the phase wrap" {
     near [dict get $figures phase_deg] 35.8832 2e-4 "phase_deg"
 }
 
-foreach {label file} {
-    "a missing load line" ymag_no_load.txt
-    "a garbled number" ymag_bad_number.txt
-    "a reading with one number" ymag_one_field.txt
-    "an unknown line" ymag_unknown_key.txt
-    "a repeated line" ymag_repeated.txt
-    "a calibration equal to the offset" ymag_no_calibration_signal.txt
-    "an empty file" ymag_empty.txt
-    "a missing file" no_such_file.txt
+# Readings of the two-resistor calibration in a scratch file: gain 6 V Ohm at
+# -20 deg and 97 Ohm + j113 Ohm in series with every load
+proc ymag_two_file {load_z {second_ohm 100e3}} {
+    global pi
+    set offset {0.0021 -0.0013}
+    set gain [list [expr {6.0 * cos(-20.0 * $pi / 180.0)}] [expr {6.0 * sin(-20.0 * $pi / 180.0)}]]
+    set series [list 97.0 [expr {2.0 * $pi * 1e6 * 18e-6}]]
+    set path [file join [pwd] build tests ymag_two_[clock microseconds].txt]
+    set lines [list "excitation_v 0.03" "calibration_ohm 10000" "second_calibration_ohm $second_ohm" \
+        [format "offset %.12g %.12g" {*}$offset]]
+    foreach {key z} [list calibration {10e3 0} second_calibration [list $second_ohm 0] load $load_z] {
+        lappend lines [format "%s %.12g %.12g" $key {*}[series_reading $offset $gain $series $z]]
+    }
+    write_text $path $lines
+    return $path
+}
+
+test "ymag with a second calibration resistor" {
+    set figures [ymag_result [ymag_two_file [measure::impedance_series_rc 10e3 22e-12 1e6]]]
+    near [dict get $figures two_ymag_us] 81.0214 2e-4 "two_ymag_us"
+    near [dict get $figures two_phase_deg] 35.8832 2e-4 "two_phase_deg"
+    near [dict get $figures series_real_ohm] 97.0 1e-3 "series_real_ohm"
+    near [dict get $figures series_imag_ohm] [expr {2.0 * $pi * 1e6 * 18e-6}] 1e-3 "series_imag_ohm"
+
+    # the one-resistor figures beside them keep the series impedance
+    set z [list [expr {10e3 + 97.0}] [expr {-1.0 / (2.0 * $pi * 1e6 * 22e-12) + 2.0 * $pi * 1e6 * 18e-6}]]
+    set scale [expr {[measure::cabs [list 10097.0 [expr {2.0 * $pi * 1e6 * 18e-6}]]] / 10e3}]
+    near [dict get $figures ymag_us] [expr {1e6 * [lindex [measure::admittance_of $z] 0] * $scale}] 2e-4 "ymag_us"
+}
+
+test "ymag without a second resistor prints no two-resistor figures" {
+    set figures [ymag_result ymag_known.txt]
+    if {[dict exists $figures two_ymag_us] || [dict exists $figures series_real_ohm]} {
+        error "two-resistor figures without a second resistor: $figures"
+    }
+}
+
+test "ymag rejects two equal calibration resistors in a computed file" {
+    ymag_rejects "the two calibration resistors are equal (10000 Ohm)" [ymag_two_file {33e3 0} 10e3]
+}
+
+foreach {label file pattern} {
+    "a missing load line" ymag_no_load.txt "*ymag_no_load.txt has no load line"
+    "a garbled number" ymag_bad_number.txt "line 5: '0.13174l956' is not a number"
+    "a reading with one number" ymag_one_field.txt "line 4: calibration needs 2 number(s), got 1"
+    "an unknown line" ymag_unknown_key.txt "line 2: unknown reading 'calibration_ohms'"
+    "a repeated line" ymag_repeated.txt "line 6: load is given twice"
+    "a calibration equal to the offset" ymag_no_calibration_signal.txt "the calibration reading equals the offset"
+    "an empty file" ymag_empty.txt "*ymag_empty.txt has no excitation_v line"
+    "a missing file" no_such_file.txt "no such file: *no_such_file.txt"
+    "an infinite number" ymag_infinite.txt "line 6: '1e999' is not a finite number"
+    "inf" ymag_inf.txt "line 5: 'inf' is not a number"
+    "nan" ymag_nan.txt "line 7: 'nan' is not a number"
+    "a second resistor without its reading" ymag_two_no_reading.txt
+        "*ymag_two_no_reading.txt has a second_calibration_ohm line but no second_calibration line"
+    "a second reading without its resistor" ymag_two_no_ohm.txt
+        "*ymag_two_no_ohm.txt has a second_calibration line but no second_calibration_ohm line"
+    "two equal calibration resistors" ymag_two_equal.txt "the two calibration resistors are equal (10000 Ohm)"
+    "a garbled second reading" ymag_two_garbled.txt "line 7: '-0.0O5' is not a number"
 } {
-    test "ymag rejects $label" [list ymag_rejects [file join $cases $file]]
+    test "ymag rejects $label" [list ymag_rejects $pattern [file join $cases $file]]
 }
 
 test "ymag rejects a missing argument" {
-    ymag_rejects
+    ymag_rejects "usage: ymag.tcl READINGS_FILE"
 }
 
 # Cycle extremes
@@ -686,12 +858,12 @@ test "cycle_extremes interpolates at the cycle edges" {
 test "cycle_extremes rejects bad input" {
     set times {0 1e-7 2e-7 3e-7}
     set values {1 2 3 4}
-    fails {measure::cycle_extremes {0 1e-7 1e-7 3e-7} $values 1e-7} "*not increasing*"
-    fails {measure::cycle_extremes $times $values 0} "*period must be positive*"
+    fails {measure::cycle_extremes {0 1e-7 1e-7 3e-7} $values 1e-7} "time is not increasing at 1e-7"
+    fails {measure::cycle_extremes $times $values 0} "period must be positive, got 0"
     fails {measure::cycle_extremes $times $values 4e-7} "no whole cycle*"
-    fails {measure::cycle_extremes $times $values 1e-7 -1e-7} "*before the record*"
-    fails {measure::cycle_extremes $times {1 2 3} 1e-7} "*points*"
-    fails {measure::cycle_extremes $times {1 2 nan 4} 1e-7} "*not a number*"
+    fails {measure::cycle_extremes $times $values 1e-7 -1e-7} "start -1e-7 is before the record, which begins at 0"
+    fails {measure::cycle_extremes $times {1 2 3} 1e-7} "time has 4 points, the signal 3"
+    fails {measure::cycle_extremes $times {1 2 nan 4} 1e-7} "signal is not a number: 'nan'"
 }
 
 source [file join $root tests post_scripts.tcl]

@@ -364,16 +364,20 @@ found a singular matrix, fell back to a transient operating point, and the
 model bench stopped on its log check. The deck now holds both mixers, as the
 channel has them.
 
-**Where the model and the transistors differ.** The model's |Y| of
-10 kΩ + 22 pF is 0.20 %, 0.13 % and 0.28 % from the transistor channel's at
-tt_1v80_27C, ss_1v70_0C and ff_1v90_85C (`model`, extracted TIA leaves,
-`signoff sim` of each corner). Of the 1.08 % error that the transistors read
-against the ideal load at tt, the model reads 0.87 % from the 50 Ω source and
-the input impedance alone, which it has as 47 Ω + j114 Ω at 1 MHz. The
-model's conversion gain is 3 % above the channel's (25.6 against 24.8 kV/A at
-tt). The mixer decks drive the mixers through 1 kΩ rather than from TIA_OUT,
-which is the likeliest cause, but it was not traced further. Calibration
-takes a gain difference out of |Y|.
+**Where the model and the transistors differ.** Of the 1.08 % error that the
+transistors read against the ideal load at tt, the model reads 0.87 % from
+the 50 Ω source and the input impedance alone, which it has as 47 Ω + j114 Ω
+at 1 MHz. The first model took zt at 10 kHz, and its conversion gain came out
+3.3 % above the channel's (25.6 against 24.8 kV/A at tt). An earlier version
+of this note put that on the mixer decks, which drive the mixers through
+1 kΩ rather than from TIA_OUT. The tia_ac table shows the real cause: |zt|
+falls by 2.7 % from 10 kHz to 1 MHz, mostly below 100 kHz where the reference
+filter acts, while the 20 MHz pole gives only 0.1 %. With the model's
+transimpedance fitted at f_LO, G is 24.97 kV/A against 24.81 kV/A (0.65 %)
+and |Y| of 10 kΩ + 22 pF is 0.11 % from the channel's at tt_1v80_27C
+(`signoff sim signoff/leaquad.toml model --corner tt_1v80_27C`, extracted TIA
+leaves). Calibration takes a gain difference out of |Y|, so the gain is held
+by a row of its own.
 
 **gnuplot and an empty HOME.** gnuplot 6.0 crashes with a segmentation fault
 when HOME is set to an empty string, and the plot script's test failed in a

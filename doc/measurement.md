@@ -19,7 +19,7 @@ A complex AC vector comes out as two columns under the same name, real part firs
 
 ## Procedures
 
-All procedures are in the namespace `measure`. Times are in seconds, frequencies in hertz and angles in degrees.
+All procedures are in the namespace `measure`. Times are in seconds, frequencies in hertz and angles in degrees. Every number that a procedure reads from text goes through `parse_number`, which takes decimal forms only and refuses `inf`, `nan` and numbers that overflow a double, such as 1e999.
 
 | Procedure | Result |
 |---|---|
@@ -32,6 +32,7 @@ All procedures are in the namespace `measure`. Times are in seconds, frequencies
 | `settle_cycles xs ys ?tolerance? ?final_count?` | cycles until the whole-cycle averages of X and Y stay in the band |
 | `admittance offset calibration load calibration_ohm` | dict with `ymag` (S) and `phase_deg` |
 | `conversion_gain offset calibration excitation_v calibration_ohm` | G in V/A |
+| `two_resistor_admittance offset first first_ohm second second_ohm load` | dict with `ymag` (S), `phase_deg`, `impedance` and `series` (`{re im}` in Ω) |
 | `impedance_series_rc r c f`, `impedance_randles rb cdl rct f` | complex impedance `{re im}` |
 | `admittance_of z` | `{ymag phase_deg}` of 1/z |
 | `mean_sigma values` | `{mean sigma}`, sigma with n − 1 in the denominator |
@@ -51,6 +52,30 @@ Samples need not be evenly spaced. The waveform procedures integrate by the trap
 `compression_point` sorts the points by amplitude, so they can be given in any order, and interpolates linearly between the two neighbouring amplitudes whose compressions bracket the target. For example, 0.9 dB at 7.5 µA and 1.3 dB at 9 µA give a 1 dB point of 7.875 µA. It fails when the smallest amplitude is already at the target or the largest has not reached it, and when an amplitude is given twice. The input range bench (`tia_range` in the block benches) uses it on the fundamental of TIA_OUT − REF at six amplitudes from 3 µA to 12 µA against a 0.3 µA reference. As a check of the interpolation, the 7.7 µA that it gave at tt_1v80_27C (schematic) was run as a level of its own and compressed by 1.004 dB.
 
 `admittance` subtracts the offset from both readings. |Y| is |load| / |calibration| / R_cal and the phase is the angle of the load less the angle of the calibration, wrapped to (-180°, 180°].
+
+## Two-resistor calibration
+
+The one-resistor calibration takes the channel as a gain alone, so an impedance Z_s in series with the load (the 50 Ω source, an electrode switch, the TIA's input impedance) stays in the result as (R_cal + Z_s) / (Z + Z_s). For example, 47 Ω + j113 Ω of input impedance behind the 50 Ω source leaves 33 kΩ reading 0.68 % high and 0.45° off after calibration on 10 kΩ. With a second known resistor, both the gain and Z_s can be removed. After the offset is subtracted, a reading V = V_X + jV_Y of a load Z follows
+
+    1/V = a·Z + b,
+
+with complex a (one over the gain) and b = a·Z_s. Two resistors R_1 and R_2 with readings V_1 and V_2 give
+
+    a = (1/V_1 − 1/V_2) / (R_1 − R_2),   b = 1/V_1 − a·R_1,
+
+and the load's own impedance is Z = (1/V − b) / a, with Y = 1/Z. `two_resistor_admittance` returns |Y|, its phase, Z and Z_s = b/a. With Z_s = 0 it gives exactly what `admittance` gives on the first resistor. It fails when the two resistors are equal, when the two calibration readings are equal, or when any reading equals the offset. The channel uses 10 kΩ and 100 kΩ on two electrode pins, so the switch of each pin is part of its own reading. The method leaves in whatever differs between the pins.
+
+`benches/post/two_resistor.tcl` reads the channel_resistors bench: readings `offset`, `cal_10k`, `cal_100k`, `load_33k`, `load_330k` and `load_1meg` (33 kΩ, 330 kΩ and 1 MΩ at 30 mV), each a wrdata file of `vx vy idd v(el)` as in `channel_admittance`. It prints, for each load, the |Y| error (%) and phase error (°) against 1/R with both calibrations, the worst magnitudes of the two-resistor errors for the rows, and the series impedance that the two resistors found.
+
+| Figure | Meaning | Row |
+|---|---|---|
+| two_ymag_err_pct_33k, _330k, _1meg | signed \|Y\| error with the two-resistor calibration | |
+| two_phase_err_deg_33k, _330k, _1meg | signed phase error with the two-resistor calibration | |
+| one_ymag_err_pct_33k, _330k, _1meg | signed \|Y\| error with the 10 kΩ calibration alone | |
+| one_phase_err_deg_33k, _330k, _1meg | signed phase error with the 10 kΩ calibration alone | |
+| two_ymag_err_pct | largest \|two_ymag_err_pct_*\| | two_resistor_magnitude, ≤ 0.5 % |
+| two_phase_err_deg | largest \|two_phase_err_deg_*\| | two_resistor_phase, ≤ 0.3° |
+| series_real_ohm, series_imag_ohm | Z_s = b/a | |
 
 ## Loop gain
 
@@ -109,7 +134,16 @@ calibration 0.565915572  -0.206512086
 load        0.469668822   0.131741956
 ```
 
-The readings are V_X and V_Y in volts, each averaged over whole LO cycles after settling. Every line must be present exactly once, and blank lines and `#` comments are allowed. The script prints `ymag_us`, `phase_deg` and `gain_v_per_a`. On a missing, repeated or garbled line it prints a message on stderr and exits with 1. Numbers are read as decimal even with a leading zero.
+The readings are V_X and V_Y in volts, each averaged over whole LO cycles after settling. Every line must be present exactly once, and blank lines and `#` comments are allowed. The script prints `ymag_us`, `phase_deg` and `gain_v_per_a`. On a missing, repeated or garbled line it prints a message on stderr and exits with 1. Numbers are read as decimal even with a leading zero, and `inf`, `nan` and numbers beyond the double range (1e999) are refused.
+
+For the two-resistor calibration, the file holds two more lines, the second resistor and its reading:
+
+```
+second_calibration_ohm 100000
+second_calibration     0.0580  -0.0220
+```
+
+Both must be given, or neither. The `calibration` line is then the first resistor, and the script prints `two_ymag_us`, `two_phase_deg`, `series_real_ohm` and `series_imag_ohm` after the three figures of the one-resistor calibration.
 
 Since the phase is taken against the calibration reading, exchanging V_X and V_Y in every reading negates the phase, the same as negating V_Y. Exchanging them in the load reading alone gives 90° − φ when the calibration reading lies on the X axis.
 

@@ -38,9 +38,12 @@ of v_x and v_y over the next 5 whole cycles.
 
 The model leaves out compression, the mixers' delay and the kickback of the
 mixers onto TIA_OUT. LO edges and dead time enter only through G, and
-calibration removes the delay. With all that left out, the model bench finds
-the model's |Y| of 10 kΩ + 22 pF within 0.13 % to 0.28 % of the transistors'
-at the three corners.
+calibration removes the delay. TIA_OUT reaches the mixers one sample late,
+which is 0.36° at 1000 samples a cycle and which calibration removes as well.
+With all that left out, the model bench at tt_1v80_27C finds the model's |Y|
+of 10 kΩ + 22 pF 0.11 % from the transistors' and its G 0.65 % from theirs
+(`signoff sim signoff/leaquad.toml model --corner tt_1v80_27C`, extracted TIA
+leaves).
 
 ## Parameters
 
@@ -50,7 +53,7 @@ parameter.
 
 | Name | Meaning | tt_1v80_27C |
 |---|---|---|
-| zt_ohm | transimpedance TIA_OUT − REF per ampere into EL, 10 kHz, with its sign | 70.5 kΩ |
+| zt_ohm | transimpedance TIA_OUT − REF per ampere into EL below the pole, with its sign, scaled so that the model's magnitude at f_LO is the TIA's | 68.7 kΩ |
 | pole_hz | −3 dB frequency of the transimpedance | 20.2 MHz |
 | zin_ohm | real part of Z_in at f_LO | 47.2 Ω |
 | zin_h | imaginary part of Z_in at f_LO, over ω | 18.1 µH |
@@ -59,9 +62,20 @@ parameter.
 | offset_x_v, offset_y_v | mixer outputs with no input, averaged | below 1 nV |
 | tau_s | output time constant, MIM filter with the ADC load | 1.97 µs |
 
-The tt_1v80_27C column is from `make sweep` with the extracted TIA leaves. The
-offsets are zero without mismatch, so at the three corners they are below
-1 nV.
+The tt_1v80_27C column is from the model bench at that corner with the
+extracted TIA leaves. The offsets are zero without mismatch, so at the three
+corners they are below 1 nV.
+
+The TIA is fitted at f_LO. |zt| of the drawn TIA falls by 2.7 % between 10 kHz
+and 1 MHz (70.5 kΩ to 68.7 kΩ at tt), most of it below 100 kHz where the
+reference filter acts, while its 20 MHz pole accounts for 0.1 %. The model has
+one pole, so we keep the pole at the table's −3 dB frequency and scale zt_ohm
+so that |zt_ohm / (1 + j f_LO / pole_hz)| is the table's |zt| at f_LO. The
+phase at f_LO is then 0.8° short of the table's (2.8° against 3.7° at tt),
+which calibration removes. Below f_LO the model's G reads up to 2.5 % low,
+which the sweep's calibration at each frequency takes out of |Y| and phase.
+With zt taken at 10 kHz, the model's G was 3.3 % above the transistors' at
+tt.
 
 ## Model bench
 
@@ -80,18 +94,54 @@ fails or its log shows an error or a transient operating point.
 | TIA, noise | `benches/tia_noise.sp` | inoise_a, from the spectrum at f_LO |
 | Mixers, LO held, AC | `benches/model/mixer_ac.sp` | tau_s |
 | Mixers, LO running | `benches/model/mixer_tran.sp` | gain_i, gain_q, offset_x_v, offset_y_v |
-| Model | `model/*.sv` | offset, calibration and 10 kΩ + 22 pF readings |
+| Model | `model/*.sv` | offset, calibration and 10 kΩ + 22 pF readings, in eight sets |
 | Channel | `benches/channel_admittance.sp` | the same three readings on transistors |
 
-Both sets of readings go through `scripts/ymag.tcl`, and the bench prints
-ymag_diff_pct, the difference of the two |Y| in percent, for the
-model_agreement row. The mixer decks drive TIA_OUT and REF through 1 kΩ at
+Both sets of readings go through `scripts/ymag.tcl`. Every model reading has
+a noise seed of its own, so the TIA's noise does not cancel between the
+offset, calibration and load readings. Reading i of a run gets the seed
+(1000·s + i) mod (2³¹ − 1) + 1, where s is `SIGNOFF_SEED` or, in a run
+without mismatch where signoff gives none, the seed of the header's
+`.option seed`. The first set of three readings gives the model's figures,
+and the sigma over all eight sets is printed beside them.
+
+| Figure | Meaning | tt_1v80_27C |
+|---|---|---|
+| model_ymag_us, model_ymag_sigma_us | \|Y\| of 10 kΩ + 22 pF read by the model, and its sigma over eight sets | 81.807 µS, 0.038 µS |
+| model_phase_deg, model_phase_sigma_deg | its phase and the phase's sigma | 35.798°, 0.036° |
+| model_gain_kohm | G from the model's calibration reading | 24.973 kV/A |
+| channel_ymag_us, channel_phase_deg, channel_gain_kohm | the same from the transistor channel | 81.895 µS, 35.834°, 24.812 kV/A |
+| ymag_diff_pct | \|Y\| of the model against the channel's, in percent | 0.108 % |
+| gain_diff_pct | G of the model against the channel's, in percent | 0.648 % |
+| phase_diff_deg | difference of the two phases | 0.036° |
+
+The tt_1v80_27C column is from `signoff sim signoff/leaquad.toml model
+--corner tt_1v80_27C` with the extracted TIA leaves. ymag_diff_pct is held to
+2 % by the model_agreement row, and gain_diff_pct to 2 % by the
+model_gain_agreement row, both at every corner. The mixer decks drive TIA_OUT and REF through 1 kΩ at
 the TIA's output level, and the transient one feeds both LO buffers from the
 I pair, so that one reading gives both conversion gains. The short bench
 `model_gain` (`tclsh model/bench.tcl --no-channel`) stops after the model's
 readings and prints the conversion gain for the conversion_gain row. The
 planted fault `tests/faults/half_mixer_load.patch` draws the mixer loads at
 half their length, and that row fails through the model's figure.
+
+## Tests
+
+`tests/model.tcl` runs the model on parameter files in `tests/cases/` and
+compares each raw reading with the equations above, written out again in
+Tcl, to 0.01 % in magnitude and 0.01° in phase after the one-sample delay.
+The cases are chosen so that each part of the model shows.
+
+| Parameter file | Load | What shows |
+|---|---|---|
+| `model_params_inductive.txt` (47 Ω + 18 µH) | 1 kΩ, and 10 kΩ + 22 pF calibrated | the sign of the input reactance (11.8° at 1 kΩ, 1.3 % of \|Y\|) |
+| `model_params_wiring.txt` (200 kΩ input) | 10 kΩ | the wiring's share of the current (0.37 of it) |
+| `model_params_slow_pole.txt` (pole at 1 MHz) | 10 kΩ | the pole (45° and 3 dB) |
+| `model_params_ideal.txt` | 10 kΩ + 22 pF | G = 25.001 kV/A from the calibration reading |
+
+Two further tests read the same noisy case with two seeds and check that the
+readings differ, and that the bench's seeds are distinct over a run.
 
 ## Sweep
 
