@@ -374,9 +374,10 @@ of this note put that on the mixer decks, which drive the mixers through
 falls by 2.7 % from 10 kHz to 1 MHz, mostly below 100 kHz where the reference
 filter acts, while the 20 MHz pole gives only 0.1 %. With the model's
 transimpedance fitted at f_LO, G is 24.97 kV/A against 24.81 kV/A (0.65 %)
-and |Y| of 10 kΩ + 22 pF is 0.11 % from the channel's at tt_1v80_27C
-(`signoff sim signoff/leaquad.toml model --corner tt_1v80_27C`, extracted TIA
-leaves). Calibration takes a gain difference out of |Y|, so the gain is held
+and |Y| of 10 kΩ + 22 pF is 0.11 % from the channel's at tt_1v80_27C. At
+ss_1v70_0C and ff_1v90_85C the G differences are 0.38 % and 1.01 %, and the
+|Y| differences 0.05 % and 0.17 % (`signoff sim signoff/leaquad.toml model`
+at each corner, extracted TIA leaves). Calibration takes a gain difference out of |Y|, so the gain is held
 by a row of its own.
 
 **gnuplot and an empty HOME.** gnuplot 6.0 crashes with a segmentation fault

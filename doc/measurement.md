@@ -63,7 +63,7 @@ with complex a (one over the gain) and b = a·Z_s. Two resistors R_1 and R_2 wit
 
     a = (1/V_1 − 1/V_2) / (R_1 − R_2),   b = 1/V_1 − a·R_1,
 
-and the load's own impedance is Z = (1/V − b) / a, with Y = 1/Z. `two_resistor_admittance` returns |Y|, its phase, Z and Z_s = b/a. With Z_s = 0 it gives exactly what `admittance` gives on the first resistor. It fails when the two resistors are equal, when the two calibration readings are equal, or when any reading equals the offset. The channel uses 10 kΩ and 100 kΩ on two electrode pins, so the switch of each pin is part of its own reading. The method leaves in whatever differs between the pins.
+and the load's own impedance is Z = (1/V − b) / a, with Y = 1/Z. `two_resistor_admittance` returns |Y|, its phase, Z and Z_s = b/a. With Z_s = 0 it gives exactly what `admittance` gives on the first resistor. It fails when the two resistors are equal, when the two calibration readings are equal, or when any reading equals the offset. The channel_resistors bench puts 10 kΩ and 100 kΩ on two electrode pins. The method assumes the same series impedance on every pin, so whatever differs between the pins stays in the result.
 
 `benches/post/two_resistor.tcl` reads the channel_resistors bench: readings `offset`, `cal_10k`, `cal_100k`, `load_33k`, `load_330k` and `load_1meg` (33 kΩ, 330 kΩ and 1 MΩ at 30 mV), each a wrdata file of `vx vy idd v(el)` as in `channel_admittance`. It prints, for each load, the |Y| error (%) and phase error (°) against 1/R with both calibrations, the worst magnitudes of the two-resistor errors for the rows, and the series impedance that the two resistors found.
 

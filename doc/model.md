@@ -40,10 +40,15 @@ The model leaves out compression, the mixers' delay and the kickback of the
 mixers onto TIA_OUT. LO edges and dead time enter only through G, and
 calibration removes the delay. TIA_OUT reaches the mixers one sample late,
 which is 0.36° at 1000 samples a cycle and which calibration removes as well.
-With all that left out, the model bench at tt_1v80_27C finds the model's |Y|
-of 10 kΩ + 22 pF 0.11 % from the transistors' and its G 0.65 % from theirs
-(`signoff sim signoff/leaquad.toml model --corner tt_1v80_27C`, extracted TIA
-leaves).
+With all that left out, the model bench finds the model against the
+transistor channel as below (`signoff sim signoff/leaquad.toml model --corner
+CORNER` at each corner, extracted TIA leaves).
+
+| Corner | \|Y\| of 10 kΩ + 22 pF | G, model against channel |
+|---|---|---|
+| tt_1v80_27C | 0.11 % | 24.97 against 24.81 kV/A, 0.65 % |
+| ss_1v70_0C | 0.05 % | 28.51 against 28.40 kV/A, 0.38 % |
+| ff_1v90_85C | 0.17 % | 21.27 against 21.06 kV/A, 1.01 % |
 
 ## Parameters
 
@@ -71,7 +76,7 @@ and 1 MHz (70.5 kΩ to 68.7 kΩ at tt), most of it below 100 kHz where the
 reference filter acts, while its 20 MHz pole accounts for 0.1 %. The model has
 one pole, so we keep the pole at the table's −3 dB frequency and scale zt_ohm
 so that |zt_ohm / (1 + j f_LO / pole_hz)| is the table's |zt| at f_LO. The
-phase at f_LO is then 0.8° short of the table's (2.8° against 3.7° at tt),
+lag at f_LO is then 0.8° short of the table's (2.8° against 3.7° at tt),
 which calibration removes. Below f_LO the model's G reads up to 2.5 % low,
 which the sweep's calibration at each frequency takes out of |Y| and phase.
 With zt taken at 10 kHz, the model's G was 3.3 % above the transistors' at
@@ -118,7 +123,9 @@ and the sigma over all eight sets is printed beside them.
 The tt_1v80_27C column is from `signoff sim signoff/leaquad.toml model
 --corner tt_1v80_27C` with the extracted TIA leaves. ymag_diff_pct is held to
 2 % by the model_agreement row, and gain_diff_pct to 2 % by the
-model_gain_agreement row, both at every corner. The mixer decks drive TIA_OUT and REF through 1 kΩ at
+model_gain_agreement row, both at every corner.
+
+The mixer decks drive TIA_OUT and REF through 1 kΩ at
 the TIA's output level, and the transient one feeds both LO buffers from the
 I pair, so that one reading gives both conversion gains. The short bench
 `model_gain` (`tclsh model/bench.tcl --no-channel`) stops after the model's
@@ -135,7 +142,7 @@ The cases are chosen so that each part of the model shows.
 
 | Parameter file | Load | What shows |
 |---|---|---|
-| `model_params_inductive.txt` (47 Ω + 18 µH) | 1 kΩ, and 10 kΩ + 22 pF calibrated | the sign of the input reactance (11.8° at 1 kΩ, 1.3 % of \|Y\|) |
+| `model_params_inductive.txt` (47 Ω + 18 µH) | 1 kΩ, and 10 kΩ + 22 pF calibrated | the sign of the input reactance (11.8° of phase at 1 kΩ and 1.1 % of calibrated \|Y\|, from the equations) |
 | `model_params_wiring.txt` (200 kΩ input) | 10 kΩ | the wiring's share of the current (0.37 of it) |
 | `model_params_slow_pole.txt` (pole at 1 MHz) | 10 kΩ | the pole (45° and 3 dB) |
 | `model_params_ideal.txt` | 10 kΩ + 22 pF | G = 25.001 kV/A from the calibration reading |
