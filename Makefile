@@ -5,12 +5,12 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1v80_27C
 
-.PHONY: run check test signoff pending clean layout layout-png plots
+.PHONY: run check test signoff pending clean layout layout-png plots logic-sim logic-flow logic-cosim
 
 run:
 	signoff sim signoff/leaquad.toml channel_admittance --corner $(TYPICAL)
 
-check: test pending layout signoff
+check: test pending layout logic-cosim signoff
 
 test:
 	tclsh tests/run.tcl
@@ -28,6 +28,32 @@ pending:
 
 clean:
 	rm -rf build
+
+# Control logic (logic/): the self-checking bench on the RTL and on the
+# sky130hd netlist from Yosys, and the OpenROAD flow with OpenSTA into
+# build/logic/orfs. signoff/leaquad.toml runs the same scripts as its benches
+# logic_bench and logic_flow.
+logic-sim:
+	tclsh logic/bench.tcl
+
+logic-flow:
+	tclsh logic/flow.tcl
+
+# d_cosim smoke deck: leaquad_ctrl in ngspice through Icarus, one frame
+# writing SEL = 5 (benches/blocks/ctrl_cosim.sp, run from the project's root)
+LOGIC_RTL := logic/leaquad_spi.sv logic/leaquad_seq.sv logic/leaquad_ctrl.sv
+COSIM_VVP := build/logic/ctrl_cosim.vvp
+
+$(COSIM_VVP): $(LOGIC_RTL) logic/leaquad_ctrl_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s leaquad_ctrl_cosim $^
+
+logic-cosim: $(COSIM_VVP)
+	@ngspice -b benches/blocks/ctrl_cosim.sp >build/logic/ctrl_cosim.log 2>&1 || \
+	    { tail -20 build/logic/ctrl_cosim.log >&2; echo "ctrl_cosim: ngspice failed, see build/logic/ctrl_cosim.log" >&2; exit 1; }
+	@grep -E '^[a-z0-9_]+ = ' build/logic/ctrl_cosim.log
+	@grep -q '^cosim_ok = 1$$' build/logic/ctrl_cosim.log || \
+	    { echo "ctrl_cosim: SW5 and TIE did not switch as they should, see build/logic/ctrl_cosim.log" >&2; exit 1; }
 
 # Drawn leaves: each script calls the kit's device generators in Magic and
 # writes build/gds/CELL.gds. Magic carries on past a Tcl error, so a missing

@@ -80,6 +80,20 @@ Stretch rows, which gate nothing:
 | V_Y offset, mean ± 3σ over 20 samples | channel_offset | ±10 mV | −2.05 mV to 2.30 mV |
 | Input noise | tia_noise | ≤ 2 pA/√Hz | 2.98 pA/√Hz at ff, 85 °C, unmet |
 
+The control logic, `leaquad_ctrl` in `logic/`, is an SPI register and the
+break-before-make sequencer of the eight electrodes (datasheet, Control
+logic). Its rows, from `make logic-sim` and `make logic-flow` on this branch,
+which run the scripts of the `logic_bench` and `logic_flow` benches:
+
+| Row | Bench | Limit | Figure |
+|---|---|---|---|
+| Bench failures on the RTL | logic_bench | 0 | 0 of 1539 checks |
+| Bench failures on the sky130hd netlist | logic_bench | 0 | 0 of 1539 checks |
+| Setup slack, ss_n40C_1v60, 5 % derate | logic_flow | ≥ 0 ns | 8.71 ns |
+| Hold slack, ff_n40C_1v95, 5 % derate | logic_flow | ≥ 0 ns | 0.108 ns |
+| Detailed-routing violations | logic_flow | 0 | 0 |
+| DRC violations (the platform's KLayout deck) | logic_flow | 0 | 0 |
+
 The drawn leaves pass DRC (KLayout's deck and Magic's full rules) and LVS in
 `signoff/tia_core.toml`, whose own row holds the input impedance of the drawn
 core at 180 Ω at worst (ss, 85 °C). Their areas are 2526 µm² (tia_cg) and
@@ -109,10 +123,13 @@ make blocks       # block benches (TIA operating point, OTA offset, mixer, LO cr
 make crossings    # each block's shortest bench at the eight crossings of supply, temperature and passives
 make sweep        # model sweep of both Randles states and the transistor channel at 10 kHz and 100 kHz, into build/sweep/
 make plots        # the datasheet plots in doc/plots/ from the sweep's folders (gnuplot)
+make logic-sim    # the control logic's bench on the RTL and on the sky130hd netlist (Yosys)
+make logic-flow   # the control logic through OpenROAD (build/logic/orfs), DRC, and OpenSTA at the slow and fast corners
+make logic-cosim  # the control logic in ngspice through d_cosim: one SPI frame, SW5 and TIE switching
 ```
 
 `make check` runs `tclsh tests/run.tcl`, prints `signoff/pending`, builds the
-layout, and runs `signoff run` whole on every configuration in `signoff/`:
+layout, runs the d_cosim smoke deck, and runs `signoff run` whole on every configuration in `signoff/`:
 `leaquad.toml` (every row of the channel, kind models) and `tia_core.toml`
 (DRC, LVS and one row on the drawn leaves, kind analog). `make blocks`,
 `make crossings`, `make sweep` and `make plots` stay outside CI. On this
@@ -130,7 +147,10 @@ wall time (19 min 56 s, 23 min 3 s and 24 min 23 s in three runs), most of it in
 | Magic, netgen | layout scripts, extraction and LVS (netgen through signoff) |
 | KLayout | DRC deck (through signoff) and the layout pictures (`$PYTHON_EXE` with the klayout module) |
 | Tcl 8.6 (`tclsh`) | post scripts, measurement library, \|Y\| script, the model bench, tests |
-| Icarus Verilog 13 (`iverilog`, `vvp`) | the real-number model |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the real-number model, the control logic's bench (RTL and netlist), and the logic in ngspice's d_cosim |
+| Yosys 0.69 (`read_slang` built in) | synthesis of the control logic for its bench (`logic/synth.tcl`) and inside the flow |
+| OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`, platform sky130hd) | the control logic from RTL to GDS, with the platform's KLayout DRC (`logic/flow.tcl`) |
+| OpenSTA (`sta`) | sign-off timing and the power estimate of the routed control logic, one corner a run (`logic/sta.tcl`) |
 | gnuplot (Debian gnuplot-nox) | the datasheet plots, drawn by `scripts/plots.tcl`; CI installs it for the plot script's tests |
 
 The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is
@@ -142,9 +162,10 @@ is printed as missed, and stretch rows gate nothing.
 
 | Path | Contents |
 |---|---|
+| `logic/` | the control logic (SPI slave, sequencer, top and its d_cosim wrapper), its bench in `logic/tb/`, the Yosys script, the ORFS configuration with its SDC in `logic/flow/`, and the bench, flow and OpenSTA scripts |
 | `ip/` | one subcircuit a block: tia_cg, boost_ota, tia_core, ref_filter, mixer, lo_buffer, bias, and the top level leaquad |
 | `benches/` | one ngspice deck a bench, the shared fixtures in `benches/fixtures/`, and the post scripts that turn waveforms into figures in `benches/post/` |
-| `benches/blocks/` | block benches for design work and the corner crossings, with their own configurations, run by `make blocks` and `make crossings` and not by CI |
+| `benches/blocks/` | block benches for design work and the corner crossings, with their own configurations, run by `make blocks` and `make crossings` and not by CI; and the control logic's d_cosim smoke deck `ctrl_cosim.sp` (`make logic-cosim`, which `make check` runs) |
 | `benches/model/` | the mixer block benches that the model bench runs for the model's parameters (the TIA's come from `tia_ac` and `tia_noise`) |
 | `benches/sweep/` | the transistor channel at 10 kHz and 100 kHz, run by `make sweep` and not by CI |
 | `model/` | the real-number SystemVerilog model, its bench script, the sweep and the comparison with transistor points |

@@ -243,6 +243,77 @@ The model leaves out compression, the mixers' delay (calibration removes it),
 the LO edges and the kickback of the mixers onto TIA_OUT. `doc/model.md`
 describes the model, its parameter file and its bench.
 
+## Control logic
+
+`leaquad_ctrl` (`logic/`, SystemVerilog on sky130hd standard cells) takes
+the reader's SPI and drives the multiplexer of eight electrodes WE0 to WE7 at
+1.8 V. Its supplies are VDDD and VSSD. SW and TIE come straight from
+flip-flops; SDO comes from the register through a bit selector and the CSB
+gate.
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | sequencer clock, up to 32 MHz |
+| RSTB | input | asynchronous reset, active low |
+| SCLK, CSB, SDI | input | SPI slave, mode 0, up to 10 MHz |
+| SDO | output | SPI readback; low while CSB is high |
+| SW[7:0] | output | SW[i] = 1 closes electrode i's force and sense switches and opens its shunt and park switches |
+| TIE | output | 1 ties the boost OTA's input to EL; high whenever no SW is high |
+| VDDD, VSSD | supply | 1.8 V logic supply and its ground |
+
+**SPI.** Mode 0: SDI is sampled as SCLK rises and SDO changes after SCLK
+falls, 16 bits a frame, MSB first. A frame is CSB low, exactly 16 SCLK
+rising edges and CSB high; as CSB rises, the 16 bits are written to the
+register. A frame of any other length, shorter, longer or with no edge,
+changes nothing. SDO sends the register as it was when CSB fell, the MSB from
+CSB falling on, so every frame reads back the register that it replaces.
+Frames must end at least three CLK cycles apart (CSB rising to CSB rising),
+which any frame at 10 MHz does at CLK = 32 MHz (a frame lasts 51 cycles);
+at 10 MHz back to back, CLK must be above 1.8 MHz.
+
+| Bits | Name | Reset | Function |
+|---|---|---|---|
+| 15:3 | reserved | 0 | stored and read back, no function yet; RANGE, PD, LO_SRC, EXC_EN, AMP and an LO divider will be placed here |
+| 2:0 | SEL | 0 | electrode to connect, WE0 to WE7 |
+
+**Reset.** RSTB low clears the register, opens every switch (SW = 0) and
+raises TIE at once, without CLK. After reset no electrode is connected until
+the first valid frame. The SPI must be idle while RSTB rises.
+
+**Channel change.** The write crosses to the CLK domain through a toggle and
+two flip-flops, and the sequencer takes SEL at the third CLK rising edge
+after CSB rises. A SEL other than the connected electrode's (or the first
+after reset) breaks before it makes:
+
+| Event | CLK rising edge after CSB rises | At 32 MHz, after CSB rises |
+|---|---|---|
+| Break: every SW low and TIE high, at the same edge | 3rd | 63 to 94 ns |
+| Make: SW[SEL] high and TIE low, at the same edge | 7th (4 cycles with every SW low) | 188 to 219 ns |
+
+A frame with the connected SEL changes no output. A frame whose write arrives
+during a gap restarts the gap with its SEL, so only the last electrode
+closes. In ngspice with the logic in d_cosim (`make logic-cosim`, 1 ns
+output edges), SW5 rose and TIE fell 221.25 ns after CSB rose.
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| Bench failures, RTL and netlist | 0 and 0, of 1539 checks each | 0 | `logic_bench` (`make logic-sim`) |
+| Setup slack, ss_n40C_1v60, 5 % derate | 8.71 ns (SDO against the master's SCLK edge); 22.3 ns in the CLK domain | ≥ 0 | `logic_flow` (`make logic-flow`) |
+| Hold slack, ff_n40C_1v95, 5 % derate | 0.108 ns | ≥ 0 | `logic_flow` |
+| Detailed-routing violations | 0 | 0 | `logic_flow`, ORFS 5_route_drc.rpt |
+| DRC violations, the platform's KLayout deck | 0 | 0 | `logic_flow`, ORFS make drc |
+| Cells | 258, of which 67 flip-flops, and 105 tap cells | | `logic_flow` |
+| Die | 99.8 µm × 99.8 µm | | `logic_flow` |
+| Power at CLK = 16 MHz, estimate | 28 µW with the SPI idle, 78 µW with SCLK at 10 MHz without end | | `logic_flow`, OpenSTA at tt_025C_1v80 |
+
+The figures come from `make logic-sim` and `make logic-flow` on this branch
+(8 cores, 2 min 53 s for the flow), which run the same scripts as the
+`logic_bench` and `logic_flow` benches of `signoff run`. The slow and fast
+Liberty lie beyond the channel's corners (1.6 V at −40 °C, 1.95 V at −40 °C).
+The setup figure includes the end-of-frame registers, which CSB clocks: the
+sign-off timing models CSB as a clock in step with SCLK, rising 25 ns after
+SCLK falls and falling 25 ns before it rises.
+
 ## Layout
 
 The TIA core's two leaves are drawn. tia_cg (M2, M1, R_L and the PMOS source)
