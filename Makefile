@@ -16,7 +16,7 @@ check: test pending layout logic-cosim signoff
 test:
 	tclsh tests/run.tcl
 
-signoff: layout
+signoff: layout $(SWITCH_VVP)
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
@@ -48,6 +48,13 @@ COSIM_VVP := build/logic/ctrl_cosim.vvp
 $(COSIM_VVP): $(LOGIC_RTL) logic/leaquad_ctrl_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s leaquad_ctrl_cosim $^
+
+# leaquad_ctrl with the reader's frames, for the channel-change bench (channel_switch)
+SWITCH_VVP := build/logic/reader_switch.vvp
+
+$(SWITCH_VVP): $(LOGIC_RTL) benches/stimulus/reader_switch.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ -s reader_switch $^
 
 logic-cosim: $(COSIM_VVP)
 	@ngspice -b benches/blocks/ctrl_cosim.sp >build/logic/ctrl_cosim.log 2>&1 || \

@@ -32,8 +32,8 @@ save x_dut.el vcm vdd x_dut.x_channel.tia_out x_dut.x_channel.x_core.el_r x_dut.
 
 * The logic in Icarus runs once: no reset, and no operating point of its own
 * ahead of the transient. Its first point is the operating point, in reset.
-* The second frame ends at 39.125 us, and 110 LO cycles follow it.
-tran $tran_step 150u 0 $tran_max
+* The second frame ends at 29.125 us, and 40 LO cycles follow it.
+tran $tran_step 70u 0 $tran_max
 let op_el_mv = 1000*(v(x_dut.el)[0] - v(vcm)[0])
 let op_replica_mv = 1000*(v(x_dut.x_channel.x_core.el_r)[0] - v(vcm)[0])
 let op_boost_main_v = v(x_dut.gate)[0]

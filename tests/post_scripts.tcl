@@ -944,3 +944,82 @@ test "two_resistor post rejects a transient operating point" {
     run_log $folder "op_el_mv = 0.1\nNote: Transient op started"
     post_rejects two_resistor.tcl $folder "*ngspice fell back to a transient operating point*"
 }
+
+# A channel change: V_X and V_Y hold the 10 kOhm reading until 29 us, then
+# approach the test load's reading (0.810 of it, rotated) with time constant tau.
+proc write_switch {folder before after tau {stop 70e-6}} {
+    lassign $before x0 y0
+    lassign $after x1 y1
+    set channel [open [file join $folder switch.txt] w]
+    puts $channel "time vx vy v(sw0) v(sw5) v(tie)"
+    set step 20e-9
+    set count [expr {int(round($stop / $step))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {$k * $step}]
+        set approach [expr {$t < 29e-6 ? 0.0 : 1.0 - exp(-($t - 29e-6) / $tau)}]
+        set ripple [expr {0.01 * sin(2.0 * $::pi * 2e6 * $t)}]
+        set x [expr {$x0 + ($x1 - $x0) * $approach + $ripple}]
+        set y [expr {$y0 + ($y1 - $y0) * $approach - $ripple}]
+        puts $channel [format "%.12e %.12e %.12e 0 0 0" $t $x $y]
+    }
+    close $channel
+}
+
+# Cycle index from 29 us at which the whole-cycle average of an exponential
+# with step d falls inside the band, plus the count's own one
+proc switch_cycles {d tau band} {
+    set period 1e-6
+    for {set k 0} {$k < 1000} {incr k} {
+        set average [expr {$d * $tau / $period * (exp(-$k * $period / $tau) - exp(-($k + 1) * $period / $tau))}]
+        if {abs($average) <= $band} {
+            return [expr {$k + 1}]
+        }
+    }
+    error "no settling in 1000 cycles"
+}
+
+set switch_before {0.100 0.000}
+set switch_after [list [expr {0.0810 * cos(0.6266)}] [expr {0.0810 * sin(0.6266)}]]
+
+test "channel_switch post counts the cycles of a known settling" {
+    set folder [scratch_folder]
+    write_switch $folder $switch_before $switch_after 2e-6
+    run_log $folder "op_el_mv = 0.1"
+    set figures [post_result channel_switch.tcl $folder]
+    set band [expr {0.005 * 0.0810}]
+    set dy [expr {[lindex $switch_after 1] - [lindex $switch_before 1]}]
+    set dx [expr {[lindex $switch_after 0] - [lindex $switch_before 0]}]
+    set expected [expr {max([switch_cycles $dx 2e-6 $band], [switch_cycles $dy 2e-6 $band])}]
+    same [dict get $figures switch_settle_cycles] $expected "switch_settle_cycles"
+    near [dict get $figures switch_ratio] 0.810 0.002 "switch_ratio"
+}
+
+test "channel_switch post counts twice the cycles at twice the time constant" {
+    set folder [scratch_folder]
+    write_switch $folder $switch_before $switch_after 4e-6
+    run_log $folder "op_el_mv = 0.1"
+    set figures [post_result channel_switch.tcl $folder]
+    set band [expr {0.005 * 0.0810}]
+    set dy [expr {[lindex $switch_after 1] - [lindex $switch_before 1]}]
+    same [dict get $figures switch_settle_cycles] [switch_cycles $dy 4e-6 $band] "switch_settle_cycles"
+}
+
+test "channel_switch post rejects a channel that did not move" {
+    set folder [scratch_folder]
+    write_switch $folder $switch_before $switch_before 2e-6
+    run_log $folder "op_el_mv = 0.1"
+    post_rejects channel_switch.tcl $folder "*the channel did not move to WE5*"
+}
+
+test "channel_switch post rejects a record that ends before the channel settles" {
+    set folder [scratch_folder]
+    write_switch $folder $switch_before $switch_after 4e-6 42e-6
+    run_log $folder "op_el_mv = 0.1"
+    post_rejects channel_switch.tcl $folder "*not settled before the final 5 cycles*"
+}
+
+test "channel_switch post rejects a missing record" {
+    set folder [scratch_folder]
+    run_log $folder "op_el_mv = 0.1"
+    post_rejects channel_switch.tcl $folder "*switch.txt*"
+}

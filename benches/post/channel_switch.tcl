@@ -2,8 +2,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # The second frame ends in the LO cycle that starts at 39 us, which the count includes
-set change 39e-6
-set change_cycle 39
+set change 29e-6
+set change_cycle 29
 
 post::check_log
 set table [post::table switch]

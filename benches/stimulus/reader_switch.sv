@@ -8,7 +8,7 @@ module reader_switch (
   output logic [9:0] outs   // {SDO, TIE, SW[7:0]}
 );
   logic clk = 1'b0;
-  logic rstb = 1'b0;
+  logic rstb = 1'b1;
   logic sclk = 1'b0;
   logic csb = 1'b1;
   logic sdi = 1'b0;
@@ -38,9 +38,11 @@ module reader_switch (
     sdi = 1'b0;
   endtask
 
+  // RSTB falls at time 0, because the asynchronous resets act on its edge
   initial begin
+    rstb = 1'b0;
     #500 rstb = 1'b1;
     #500 write_frame(16'h0000);
-    #(35000 - 1000 - 4125) write_frame(16'h0005);
+    #(25000 - 1000 - 4125) write_frame(16'h0005);
   end
 endmodule
