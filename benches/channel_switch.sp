@@ -30,15 +30,23 @@ set num_threads=1
 .include common/setup.ctl
 save x_dut.el vcm vdd x_dut.x_channel.tia_out x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r vxp vxn vyp vyn tie sw0 sw5
 
-* The logic in Icarus runs once: no reset, and no operating point of its own
-* ahead of the transient. Its first point is the operating point, in reset.
+* The logic in Icarus runs once: no reset, and no operating point of its own.
+* Icarus takes its first step after ngspice's operating point, where every
+* select line is still low, so the loop settles from the reset that follows a
+* nanosecond later. The proof is taken at 1 us, in reset, before the first frame.
 * The second frame ends at 29.125 us, and 40 LO cycles follow it.
 tran $tran_step 70u 0 $tran_max
-let op_el_mv = 1000*(v(x_dut.el)[0] - v(vcm)[0])
-let op_replica_mv = 1000*(v(x_dut.x_channel.x_core.el_r)[0] - v(vcm)[0])
-let op_boost_main_v = v(x_dut.gate)[0]
-let op_boost_replica_v = v(x_dut.gate_r)[0]
-let op_tie_v = v(tie)[0]
+meas tran proof_el find v(x_dut.el) at=1u
+meas tran proof_replica find v(x_dut.x_channel.x_core.el_r) at=1u
+meas tran proof_vcm find v(vcm) at=1u
+meas tran proof_boost_main find v(x_dut.gate) at=1u
+meas tran proof_boost_replica find v(x_dut.gate_r) at=1u
+meas tran proof_tie find v(tie) at=1u
+let op_el_mv = 1000*(proof_el - proof_vcm)
+let op_replica_mv = 1000*(proof_replica - proof_vcm)
+let op_boost_main_v = proof_boost_main
+let op_boost_replica_v = proof_boost_replica
+let op_tie_v = proof_tie
 echo "op_el_mv = $&op_el_mv"
 echo "op_replica_mv = $&op_replica_mv"
 echo "op_boost_main_v = $&op_boost_main_v"
@@ -51,7 +59,7 @@ if op_boost_main_v lt 0.15 or op_boost_main_v gt v(vdd)[0] - 0.15
   echo "Error: main boost output is within 0.15 V of a rail"
 end
 if op_tie_v lt v(vdd)[0] - 0.1
-  echo "Error: the logic is not in reset at the operating point, TIE is low"
+  echo "Error: the logic is not in reset before the first frame, TIE is low"
 end
 let vx = v(vxp) - v(vxn)
 let vy = v(vyp) - v(vyn)
