@@ -64,9 +64,9 @@ end
 let vx = v(vxp) - v(vxn)
 let vy = v(vyp) - v(vyn)
 
-* select edges of the change, at 0.9 V
+* select edges of the change, at 0.9 V (TIE first rises at the reset)
 meas tran sw0_open when v(sw0)=0.9 fall=1
-meas tran tie_on when v(tie)=0.9 rise=1
+meas tran tie_on when v(tie)=0.9 rise=2
 meas tran sw5_close when v(sw5)=0.9 rise=1
 meas tran tie_off when v(tie)=0.9 fall=2
 let sw0_open_us = 1e6*sw0_open
