@@ -1,35 +1,44 @@
 # Leaquad impedance readout channel
 
-Leaquad reads the admittance of one microelectrode of a disposable DNA-assay
-chip. The reader drives the electrode with a sine of up to 30 mV on a copy of
-VCM and sends two quadrature LO pairs at the excitation frequency. The channel
-holds the electrode node EL at a virtual ground, turns the electrode current
-into a voltage, and mixes it down to two differential DC outputs, V_X (in
-phase with the excitation) and V_Y (in quadrature). After an offset reading and
-a 10 kΩ calibration reading, the reader computes |Y| and its phase from V_X
-and V_Y. The channel is built on SKY130 1.8 V devices and runs from 1.7 V to
-1.9 V and from 0 °C to 85 °C.
+Leaquad reads the admittance of the microelectrodes of a disposable DNA-assay
+chip, one of eight at a time. The reader drives the chip's cells with a sine of
+up to 30 mV on a copy of VCM, sends two quadrature LO pairs at the excitation
+frequency, and picks an electrode over SPI. The multiplexer connects the chosen
+WE pin to the TIA and parks the other seven at a buffered copy of VCM. The
+channel holds the selected pin at a virtual ground, turns its current into a
+voltage, and mixes it down to two differential DC outputs, V_X (in phase with
+the excitation) and V_Y (in quadrature). After an offset reading and a 10 kΩ
+calibration reading, the reader computes |Y| and its phase from V_X and V_Y.
+The channel is built on SKY130 1.8 V devices and runs from 1.7 V to 1.9 V and
+from 0 °C to 85 °C.
 
 The input stage is a common-gate TIA whose input transconductance is
-multiplied by a gain-boost OTA, so the input impedance at EL stays near 120 Ω
-at 1 MHz (123 Ω at typical, `tia_ac`, extracted), where that of a
-resistive-feedback TIA would rise. A replica TIA with the
-same drawn cells gives the mixers their reference. Each source-degenerated
-Gilbert mixer is driven by its own LO buffer and filtered by MIM capacitors.
+multiplied by a gain-boost OTA, so the input impedance stays near 120 Ω at
+1 MHz (123 Ω at EL at typical, `tia_ac`, extracted), where that of a
+resistive-feedback TIA would rise. The boost OTA senses the WE pin itself
+through a switch that carries no current, so the force switch's resistance is
+divided by the loop gain. A replica TIA with the same drawn cells gives the
+mixers their reference. Each source-degenerated Gilbert mixer is driven by its
+own LO buffer and filtered by MIM capacitors. The control logic `leaquad_ctrl`
+holds the SPI register and changes electrodes break-before-make.
 
 ```
- excitation  50R    electrode (Randles + 2 pF)
- VCM + sine --/\/\--[ R_B --( C_DL || R_CT ) ]--+-- EL
-                                                |
-     +------------------ tia_core --------------+--------------------+
-     |  boost_ota --> M2 gate   tia_cg (M2, M1, R_L, PMOS source) ---+--> TIA_OUT
-     |  boost_ota --> replica tia_cg --------------------------------+--> REF_RAW
-     +---------------------------------------------------------------+
+ excitation  50R        cells on WE0..WE7 (each with 2 pF wiring and its pad)
+ VCM + sine --/\/\--+--[ cell ]-- WE0 --+
+                    +--[ cell ]-- WE1 --+-- emux: force to EL, sense to SENSE,
+                    ...                 |   park the others at VPARK (VCM copy)
+                    +--[ cell ]-- WE7 --+
+                                          EL, SENSE
+     +------------------ tia_core -------------+----------------------+
+     |  boost_ota (SENSE) --> M2 gate   tia_cg (M2, M1, R_L, PMOS src) +--> TIA_OUT
+     |  boost_ota --> replica tia_cg ------------------------------------+--> REF_RAW
+     +--------------------------------------------------------------------+
          TIA_OUT ---------------------------+-----------------+
          REF_RAW -- ref_filter -- REF ------+                 |
                          LOI -- lo_buffer -- mixer I --> VXP/VXN
                          LOQ -- lo_buffer -- mixer Q --> VYP/VYN
  IBIAS --> bias (mirrors, VCM, filtered gate lines) --> every block
+ CLK, RSTB, SCLK, CSB, SDI --> leaquad_ctrl --> SW0..SW7, TIE --> emux;  SDO <--
 ```
 
 ## Pins
@@ -38,13 +47,23 @@ Gilbert mixer is driven by its own LO buffer and filtered by MIM capacitors.
 |---|---|---|
 | VDD | supply | 1.7 V to 1.9 V |
 | VSS | supply | ground |
+| VDDD, VSSD | supply | control logic, 1.8 V and its ground |
 | IBIAS | input | 10 µA sourced into the pin by the reader's PMOS mirror |
-| EL | input | electrode, held at VCM |
+| WE0 to WE7 | input | working electrodes; the selected one is held at VCM, the others are parked at VPARK through 1 MΩ |
 | VCM | output | common-mode level for the reader's excitation buffer |
 | LOIP, LOIN | input | LO I pair, 0 to VDD |
 | LOQP, LOQN | input | LO Q pair, 0 to VDD, 90° ahead of LO I |
 | VXP, VXN | output | V_X = V(VXP) − V(VXN) |
 | VYP, VYN | output | V_Y = V(VYP) − V(VYN) |
+| CLK | input | sequencer clock of the control logic, up to 32 MHz |
+| RSTB | input | asynchronous reset, active low: every electrode parked |
+| SCLK, CSB, SDI | input | SPI slave, mode 0 |
+| SDO | output | SPI readback, low while CSB is high |
+
+The control logic drives the multiplexer's select lines SW0 to SW7 and TIE
+inside the IP. The analog block `leaquad` takes them as ports, and the benches
+that run it without the logic drive them from 1 kΩ, as the logic's output
+stage does.
 
 ## Operating conditions
 
@@ -57,8 +76,8 @@ Gilbert mixer is driven by its own LO buffer and filtered by MIM capacitors.
 | LO frequency, equal to the excitation frequency | 0.01 | 1 | 1 | MHz |
 | LO levels | 0 | | VDD | V |
 | LO edge, full swing | 5 | | 20 | ns |
-| Capacitance at EL (cartridge wiring) | | 2 | | pF |
-| Added pad and ESD capacitance at EL | | | 2 | pF |
+| Capacitance at each WE pin (cartridge wiring) | | 2 | | pF |
+| Pad and ESD capacitance at each WE pin | | | 2 | pF |
 | ADC load on each output pin | | 2 | | pF |
 
 LOI must be high while the excitation sine is positive, and LOQ while its
@@ -122,12 +141,14 @@ with the LO held. The 2 pA/√Hz stretch row is not met, and the design notes
 
 ## Input range
 
-The TIA compresses by 1 dB on the fundamental at 7.30 µA peak at tt_1v80_27C,
-7.65 µA at ss_1v70_0C and 6.78 µA at ff_1v90_85C (`tia_range` block bench,
-schematic, LO held). The input range is therefore 6.8 µA peak, which is 2.3
-times the 3 µA that a Randles cell draws at 30 mV. At 30 mV the smallest load
-is about 4.4 kΩ. Whole-channel compression was run at 3 µA only
-(`channel_compression`), so the mixers' share above 3 µA is not measured.
+The TIA compresses by 1 dB on the fundamental at 7.40 µA peak at tt_1v80_27C,
+7.79 µA at ss_1v70_0C and 6.86 µA at ff_1v90_85C (`make range`, the
+`tia_range` bench of `benches/sweep/sweep.toml` on the extracted TIA leaves,
+LO held). The schematic leaves gave 7.30, 7.65 and 6.78 µA. The input range is
+therefore 6.8 µA peak, which is 2.3 times the 3 µA that a Randles cell draws
+at 30 mV. At 30 mV the smallest load is about 4.4 kΩ. Whole-channel
+compression was run at 3 µA only (`channel_compression`), so the mixers' share
+above 3 µA is not measured.
 
 ## Calibration and readout
 
@@ -174,6 +195,49 @@ tt_1v80_27C, noise left out).
 
 ![Admittance error against load](plots/admittance_error.png)
 
+### Two-resistor calibration
+
+A resistor calibration removes the channel's gain and phase, but not an
+impedance in series with the load, such as the excitation source, the force
+switch and the input impedance. Calibration on two resistors removes that as
+well. With the offset subtracted, 1/(V_X + jV_Y) = a·Z + b for a load Z, where
+a and b are complex. The two resistors' readings give a and b, and any load
+then reads Z = (1/V − b)/a. The series impedance is b/a. The resistors go on
+two WE pins (10 kΩ and 100 kΩ), and the specification's one-resistor
+calibration stays as it is. `scripts/ymag.tcl` takes the second resistor as
+two more lines of its readings file:
+
+```
+excitation_v 30e-3
+calibration_ohm 10e3
+offset      8.527774942e-08 3.136243001e-07
+calibration 0.07430804598 -0.004910255766
+load        0.002290728728 -0.0001264082891
+second_calibration_ohm 100e3
+second_calibration     0.00755545695 -0.0004222520083
+```
+
+These are the transistor channel's readings of 330 kΩ on WE3, with 10 kΩ on
+WE0 and 100 kΩ on WE1, at tt_1v80_27C (`signoff sim signoff/leaquad.toml
+channel_resistors`, extracted TIA leaves, schematic multiplexer). The script
+prints:
+
+```
+ymag_us = 3.08063
+phase_deg = 0.614376
+gain_v_per_a = 24823.3
+two_ymag_us = 3.02793
+two_phase_deg = -0.010985
+series_real_ohm = 178.916
+series_imag_ohm = 114.634
+```
+
+The load's admittance is 3.0303 µS at 0°. The one-resistor calibration reads
+it 1.66 % high and 0.61° off, because 179 Ω + j115 Ω in series adds 1.8 % and
+0.65° to the 10 kΩ resistor's impedance and almost nothing to 330 kΩ. The two-resistor
+calibration reads −0.078 % and −0.011°.
+
+
 ## Power-up and settling
 
 The `startup` bench starts every node at zero, ramps VDD in 10 µs with IBIAS
@@ -209,7 +273,7 @@ noise of one reading is the standard deviation of V_X over 20 seeded readings
 with the excitation off, referred to the input as the current amplitude that
 reads the same. The model's noise is white at the TIA's .noise density at the
 LO frequency. The dynamic range is the input range (7.30 µA peak at
-tt_1v80_27C, `tia_range`) over that noise.
+tt_1v80_27C, `tia_range` on the schematic leaves, from the `make sweep` run that made this table) over that noise.
 
 Two points were checked on the transistor channel at tt_1v80_27C
 (`benches/sweep/sweep.toml`, extracted TIA leaves, `make sweep`):
@@ -242,6 +306,34 @@ with the transistor channel's:
 The model leaves out compression, the mixers' delay (calibration removes it),
 the LO edges and the kickback of the mixers onto TIA_OUT. `doc/model.md`
 describes the model, its parameter file and its bench.
+
+## Electrode multiplexer
+
+Each WE pin has a force path to the TIA's input EL, a sense path to the boost
+OTA's inverting input, and a 1 MΩ park path to VPARK, a copy of VCM from a
+unity-gain buffer of 1.7 µA. Both series paths are T-switches whose middle is
+shunted to a filtered VPARK while the pin is parked, so a parked cell that
+swings with the excitation reaches EL only through two off switches and a held
+node. The switch gates run from VDD behind 500 kΩ and 5 pF, which keeps supply
+ripple off EL through the gate-channel capacitance. While no electrode is
+selected (reset, and the gap of a channel change) TIE closes the sense input
+onto EL, so the boost loop never opens.
+
+| Figure | tt_1v80_27C | ss_1v70_0C | ff_1v90_85C | ss_1v70_85C |
+|---|---|---|---|---|
+| Force path R_on | 56.6 Ω | 75.6 Ω | 58.7 Ω | 89.3 Ω |
+| Sense path R_on | 591 Ω | 795 Ω | 565 Ω | 928 Ω |
+| Capacitance at EL and SENSE, none selected | 0.28 pF | 0.29 pF | 0.26 pF | 0.30 pF |
+| DC leakage into EL, SENSE | 7.3, 5.0 pA | 7.5, 5.2 pA | 79, 25 pA | 80, 26 pA |
+| VPARK − VCM | 2.7 mV | 2.7 mV | 4.6 mV | 2.2 mV |
+| VPARK buffer phase margin | 129° | 125° | 133° | 127° |
+
+These are block-bench figures of the schematic (`emux_ron`, `emux_cap`,
+`emux_leak`, `emux_park` and `vpark_loop` in `benches/blocks/blocks.toml`,
+`--schematic`); ss_1v70_85C is the slow corner's crossing with 85 °C, where
+R_on is highest. A parked electrode whose double layer blocks DC rests at
+VPARK, 2.2 to 4.6 mV above VCM, and is charged to VCM through R_B when it is
+selected (about 10 µs for 1 nF and 10 kΩ).
 
 ## Control logic
 

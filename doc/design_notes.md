@@ -277,6 +277,58 @@ channel, including the sense path's 0.93 kΩ ahead of the boost OTA's input at
 ss_1v70_85C, and the selected-pin capacitance, which is 0.53 pF for EL and
 SENSE together at ss.
 
+## Multiplexer in the channel
+
+The channel's top level, `leaquad`, has the eight WE pins and the select lines
+SW0 to SW7 and TIE in place of EL. EL is an inner node. `leaquad_el` is the same
+channel with EL brought out, which the TIA benches (`tia_ac`, `tia_noise`,
+`tia_compression`, `supply_ripple`, `core_zin`) drive with TIE high, as the
+specification's channel is driven at its electrode. Every other channel bench
+puts its loads on WE pins (10 kΩ on WE0, 10 kΩ + 22 pF on WE5, the Randles
+cell on WE2 and WE3), each pin with 2 pF of cartridge wiring and 2 pF of pad,
+and all loads stay on the excitation while parked.
+
+**Pad at EL behind the multiplexer.** The first harness kept a 2 pF pad on EL
+as well, as if EL were still bonded. The loop through WE0 with the cartridge
+removed then had 52.4° at ff_1v90_85C, 85 °C (`boost_loop`, project row
+`boost_phase_margin_we_pad`, 55°), because EL carried 2 pF directly and the
+pin's 4 pF through the force switch. EL is not a pin of the channel any more,
+so the pad went, and the same loop has 58.5° there (`signoff sim ... boost_loop
+--corner ff_1v90_85C`, extracted TIA leaves, schematic multiplexer).
+
+**Simulation time.** The multiplexer adds 130 transistors to the
+channel's 213 (the drawn leaves as extracted), and a 6 µs stretch of a channel reading took 33.7 s
+against 19.0 s before, with about the same 4000 time points (`rusage`). To hold CI's
+time, a reading's transient is now 20 µs instead of 30 µs. The average of the
+last five LO cycles then starts 15 µs, about 7.5 output time constants, after
+the fresh operating point. Channel compression at ff_1v90_85C read 0.09649 dB
+with 30 µs and 0.09563 dB with 20 µs (`channel_compression`, both runs on the
+same tree), against the 0.1 dB row.
+
+**Open pin and parked electrode.** WE0 selected with nothing on it but its
+wiring and pad is the `we_ac` bench (input impedance 136 Ω at ff_1v90_85C,
+85 °C) and the loop above, and the channel holds it at VCM (op_we_mv below
+0.4 mV at every point of `we_ac`). A parked pin sits at VPARK through 1 MΩ, so a
+parked electrode whose double layer blocks DC rests 2.2 to 4.6 mV above VCM
+(`emux_park`, VPARK − VCM). When it is selected, that step charges C_DL through
+R_B, which takes about 10 µs for 1 nF and 10 kΩ. A parked pin with a 10 kΩ cell
+to the excitation's DC level sits 0.05 mV above VCM (`we_ac`, op_parked_mv at
+ff_1v90_85C).
+
+**Logic in d_cosim.** Three things stopped the first `channel_switch` runs:
+- libvvp holds one design a process, so a second d_cosim instance for the
+  reader's frames came up with no ports. The reader's CLK, reset and SPI
+  frames are now a Verilog module around `leaquad_ctrl`
+  (`benches/stimulus/reader_switch.sv`), one instance.
+- The SPI flip-flops reset on RSTB's falling edge, and a RSTB that starts low
+  has none, so the register stayed unknown and no frame was taken. RSTB now
+  starts high and falls at time zero.
+- `reset` and `op` restart the circuit, and a VVP simulation cannot run twice.
+  The deck has one transient and no separate operating point. Icarus takes
+  its first step after ngspice's operating point, where every select line is
+  still low and the loop is open, so the operating-point proof is read at
+  1 µs, in reset, before the first frame.
+
 ## Layout of the TIA core leaves
 
 These were found by `signoff run signoff/tia_core.toml` (DRC of the drawn
