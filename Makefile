@@ -127,7 +127,7 @@ plots:
 	    --tia-label "$(PLOT_TIA_LABEL)" --sweep-label "$(PLOT_SWEEP_LABEL)"
 
 # Block benches at the three corners, for design work outside CI
-BLOCK_BENCHES := tia_op ota_offset mixer_op mixer_lin mixer_lo ref_filter_ac tia_range
+BLOCK_BENCHES := tia_op ota_offset mixer_op mixer_lin mixer_lo ref_filter_ac tia_range noise_breakdown lo_buffer_trip
 BLOCK_CORNERS := tt_1v80_27C ss_1v70_0C ff_1v90_85C
 BLOCK_JOBS := 2
 

@@ -3,9 +3,12 @@
 
 * input squaring, LOP side
 * The pins may come in with 20 ns edges, so the first inverter is long to keep
-* its shoot-through current small while the input crosses mid-supply.
+* its shoot-through current small while the input crosses its trip point. It
+* trips near 0.7 V, not at mid-supply (0.71 V at tt, 0.66 V at ss, 0.77 V at
+* ff), so the buffer's delay grows with the LO edge, and calibration must use
+* the same edges as the reading.
 XMIP1 LOP_B LOP VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=1 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52 ; long L limits the crossing current
-XMIN1 LOP_B LOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 ; threshold near mid-supply with the 2:1 PMOS
+XMIN1 LOP_B LOP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 ; trips 0.19 V below mid-supply with the 2:1 PMOS
 XMIP2 LOP_SQ LOP_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52 ; squares the first stage's slow edge
 XMIN2 LOP_SQ LOP_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 ; minimum finger
 

@@ -619,6 +619,33 @@ test "phase_margin rejects a loop without a crossing" {
     fails {measure::phase_margin [lreverse $freqs] [two_pole_gain $freqs 50.0 1e5 1e7]} "frequency is not increasing at *"
 }
 
+test "computed test inputs equal what generate.tcl writes" {
+    set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] generated_cases_[pid]]
+    file delete -force $work
+    set status [catch {
+        exec [info nameofexecutable] [file join $cases generate.tcl] $work > /dev/null 2>@1
+    } message]
+    set names [lsort [glob -nocomplain -tails -directory $work *.txt *.sp]]
+    set differ {}
+    foreach name $names {
+        set channel [open [file join $work $name] rb]
+        set generated [read $channel]
+        close $channel
+        set channel [open [file join $cases $name] rb]
+        set committed [read $channel]
+        close $channel
+        if {$generated ne $committed} {
+            lappend differ $name
+        }
+    }
+    file delete -force $work
+    if {$status} {
+        error "generate.tcl failed: $message"
+    }
+    same [llength $names] 12 "generated files"
+    same $differ {} "files that differ from tests/cases"
+}
+
 test "Tian probe in ngspice on a two-pole loop" {
     set ngspice [auto_execok ngspice]
     if {$ngspice eq ""} {

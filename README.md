@@ -34,7 +34,8 @@ The figures below come from the `signoff run` of CI on this commit
 (tia_cg and boost_ota, main and replica) are simulated from their extracted
 layout, capacitance only, while the bias block, reference filter, LO buffers
 and mixers stay schematic with estimated wire loads, as does the wiring
-between the leaves inside tia_core. The column "schematic" gives the worst
+between the leaves inside tia_core. For such runs signoff prints "met on the
+schematic", because not every block is drawn. The column "schematic" gives the worst
 figure of the same row with the schematic leaves (`signoff sim --schematic` at
 the three corners), so the difference is what the layout cost. A row with
 temperatures runs at 0, 27 and 85 °C at each corner, and the worst figure
@@ -94,9 +95,11 @@ which run the scripts of the `logic_bench` and `logic_flow` benches:
 | Detailed-routing violations | logic_flow | 0 | 0 |
 | DRC violations (the platform's KLayout deck) | logic_flow | 0 | 0 |
 
-The drawn leaves pass DRC (KLayout's deck and Magic's full rules) and LVS in
-`signoff/tia_core.toml`, whose own row holds the input impedance of the drawn
-core at 180 Ω at worst (ss, 85 °C). Their areas are 2526 µm² (tia_cg) and
+The drawn leaves pass DRC and LVS in `signoff/tia_core.toml`, whose own row
+holds the input impedance of the drawn core at 180 Ω at worst (ss, 85 °C).
+DRC runs the kit's KLayout deck and Magic's drc(full) style. It does not run
+antenna rules, nor density rules, which signoff checks only on cells marked
+`density = true` (neither leaf is). Their areas are 2526 µm² (tia_cg) and
 4170 µm² (boost_ota). The layout, the wiring capacitance of the nets that
 matter and the schematic against extracted figures are in `doc/layout.md`.
 The eight corner crossings of supply, temperature and passives (`make
@@ -119,7 +122,7 @@ make              # channel_admittance at typical: prints its figures (a list, n
 make check        # the test command: measurement tests, the layout, then signoff run on each configuration
 make layout       # the drawn leaves into build/gds/ (Magic)
 make layout-png   # doc/tia_cg_layout.png and doc/boost_ota_layout.png from the built GDS (KLayout)
-make blocks       # block benches (TIA operating point, OTA offset, mixer, LO crossings, reference filter, input range) at the three corners
+make blocks       # block benches (TIA operating point, OTA offset, mixer, LO crossings, reference filter, input range, noise by device, LO buffer trip point and delay) at the three corners
 make crossings    # each block's shortest bench at the eight crossings of supply, temperature and passives
 make sweep        # model sweep of both Randles states and the transistor channel at 10 kHz and 100 kHz, into build/sweep/
 make plots        # the datasheet plots in doc/plots/ from the sweep's folders (gnuplot)

@@ -76,15 +76,31 @@ point of the model bench's `mixer_ac` deck, schematic mixers, three corners).
 They need no DC load and must see none. The LO edges in the benches are
 linear ramps whose full swing takes the edge time.
 
+Calibration and reading must use the same LO edges. The first inverter of the
+LO buffer trips below mid-supply (0.71 V at tt_1v80_27C, 0.66 V at ss_1v70_0C
+and 0.77 V at ff_1v90_85C), so the buffer's delay depends on the edge.
+Calibration removes the delay only for the edges it was taken with.
+
+| Corner | Delay, 5 ns edges | Delay, 20 ns edges | Phase at 1 MHz |
+|---|---|---|---|
+| tt_1v80_27C | 2.49 ns | 4.89 ns | 0.87° |
+| ss_1v70_0C | 3.14 ns | 6.32 ns | 1.15° |
+| ff_1v90_85C | 2.04 ns | 3.99 ns | 0.70° |
+
+The delay runs from the LO pair's crossing to halfway between the rising and
+the falling quad gate, with the buffer driving a mixer (`lo_buffer_trip` block
+bench, schematic).
+
 ## Electrical characteristics
 
 VDD = 1.8 V, 27 °C and IBIAS = 10 µA for typical figures. The worst figure is
 over the three corners tt_1v80_27C, ss_1v70_0C (res and cap high) and
 ff_1v90_85C (res and cap low), and over 0, 27 and 85 °C at each corner where
-the row names temperatures. "Extracted" means that the drawn TIA leaves
-(tia_cg and boost_ota, main and replica) were simulated from their extracted
-layout, capacitance only, while the bias block, reference filter, LO buffers
-and mixers were schematic with estimated wire loads. Extracted and model
+the row names temperatures. "Extracted" means that the benches simulate the
+drawn leaves of the TIA core (tia_cg and boost_ota, main and replica) from
+their extracted layout, capacitance only, and the other blocks as schematics
+with estimated wire loads. For such runs signoff prints "met on the
+schematic", because not every block is drawn. Extracted and model
 figures come from the `signoff run` of CI (`.ci/run` on a fresh clone of the
 commit that carries this datasheet), schematic figures from `signoff sim --schematic` and
 `make blocks`, and sweep figures from `make sweep`.
@@ -208,7 +224,12 @@ The phase shift is the phase after hybridization less the phase before. The
 noise of one reading is the standard deviation of V_X over 20 seeded readings
 with the excitation off, referred to the input as the current amplitude that
 reads the same. The model's noise is white at the TIA's .noise density at the
-LO frequency. The dynamic range is the input range (7.30 µA peak at
+LO frequency. Two sources are left out of that figure. The mixer loads add
+about 1.1 pA/√Hz referred to the input at G = 25.6 kV/A, and the odd LO
+harmonics fold the TIA's noise from 3 f_LO, 5 f_LO and above into the
+reading, about 11 % more (both hand figures). At 1 MHz, with the TIA's
+2.65 pA/√Hz, together they would raise the noise of one reading by about 18 %
+and lower the dynamic range by about 1.5 dB (hand figures). The dynamic range is the input range (7.30 µA peak at
 tt_1v80_27C, `tia_range`) over that noise.
 
 Two points were checked on the transistor channel at tt_1v80_27C

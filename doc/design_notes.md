@@ -74,8 +74,8 @@ first-cut compensation (14.3 kΩ, 0.48 pF) kept only 56.4° at ff_1v90_85C and
 85 °C (`boost_loop`, schematic), too little to absorb the drawn core. The EL
 pole falls to about 17 MHz there, while the mirror and M2 gate poles already
 take 25° to 30° near the crossover. The OTA gain at 1 MHz sets Z_in, so the
-capacitor could only grow a little. We swept the zero (`boost_loop` at
-ff_1v90_85C, `tia_ac` at ss_1v70_0C, both schematic):
+capacitor could only grow a little. The zero was swept with `boost_loop` at
+ff_1v90_85C and `tia_ac` at ss_1v70_0C, both schematic:
 
 | RZ | CC | pad loop, ff at 85 °C | other loops, worst at ff | Z_in, ss at 85 °C |
 |---|---|---|---|---|
@@ -87,9 +87,9 @@ ff_1v90_85C, `tia_ac` at ss_1v70_0C, both schematic):
 | 14.3 kΩ | 0.72 pF | 66.4° | 76.9° (85 °C only) | 189 Ω |
 
 A shorter RZ lost phase at every capacitor, because it moves the zero above the
-EL pole. We took 16.9 kΩ with 0.6 pF (zero near 16 MHz), which balances the pad
-loop against the replica loop and costs about 20 Ω of Z_in. At the three
-corners the pad loop keeps at least 63.7° and the other loops 68.5°.
+EL pole. The design now has 16.9 kΩ with 0.6 pF (zero near 16 MHz), which
+balances the pad loop against the replica loop and costs about 20 Ω of Z_in.
+At the three corners the pad loop keeps at least 63.7° and the other loops 68.5°.
 
 **Supply ripple at f_LO.** With the reference filter's capacitor to VSS, REF
 stood still while TIA_OUT followed VDD through R_L and the PMOS source, and
@@ -128,8 +128,8 @@ only.
 was W = 8 µm (nf = 2, L = 0.15 µm). With INP at VCM + 0.33 V (INN 40 mV high
 plus the full 0.29 V difference) the input device kept only 34 mV of
 vds − vdsat. The conducting quad device sets DP one V_GS below VDD, about
-0.55 V with body effect, while INP comes within 0.11 V of VDD. We doubled the
-quad to W = 16 µm (nf = 4), which lowers its V_GS by about 30 mV in weak
+0.55 V with body effect, while INP comes within 0.11 V of VDD. The quad was
+doubled to W = 16 µm (nf = 4), which lowers its V_GS by about 30 mV in weak
 inversion and leaves 68 mV of margin at that corner (`mixer_op`, whose DC sweep holds
 LOP high).
 
@@ -405,10 +405,8 @@ limit.
 
 **Run time of the channel benches.** The LO buffers add fast edges to every
 LO cycle, and `trtol = 1` makes ngspice follow them, so a channel reading now
-takes about four times as long as in the first cut. The whole CI run went from
-52 s to 17 min 16 s on 8 cores (119 min of CPU, `.ci/run` on a fresh clone),
-which is inside the 30 minutes that CI aims at. On 2 cores it would take about
-an hour.
+takes about four times as long as in the first cut. Most of CI's wall time is
+spent in these transients.
 
 **ngspice `source` replaces the circuit.** Sharing the operating-point proof as
 a control file read by `source` loaded that file as a new, empty circuit, and
@@ -477,13 +475,18 @@ gnuplot.
 ## Input noise stretch
 
 The binding noise row asks for 4 pA/√Hz at 1 MHz and the stretch row for
-2 pA/√Hz. The design as it stands gives 2.88, 2.80 and 2.98 pA/√Hz at
-tt_1v80_27C, ss_1v70_0C and ff_1v90_85C (`tia_noise`, schematic). Every corner
-is worst at 85 °C, where kT is highest, and the figures below are taken there.
-To see where the noise comes from, we ran a copy of the `tia_noise` deck with
-ngspice's per-device noise output and referred each contribution to the input
-through the same transimpedance. The scratch deck is not in the
-repository.
+2 pA/√Hz. The design as it stands gives 2.89, 2.82 and 2.99 pA/√Hz at
+tt_1v80_27C, ss_1v70_0C and ff_1v90_85C (`tia_noise`, schematic, with the
+multiplexer in the channel). Every corner is worst at 85 °C, where kT is
+highest, and the figures below are taken there.
+The block bench `noise_breakdown` (`benches/blocks/noise_breakdown.sp`) shows
+where the noise comes from. It repeats the `tia_noise` analysis at 1 MHz with
+ngspice's per-device summary and refers each device's share of the output
+noise to the input through the transimpedance of the total. The Present column
+below is its run at ff_1v90_85C (`signoff sim benches/blocks/blocks.toml
+noise_breakdown --corner ff_1v90_85C --schematic`). The attempt columns come
+from the same per-device analysis on each attempt's netlist. Those netlists are
+not in the repository, because none of the attempts is in the design.
 
 | Contributor, ff_1v90_85C at 85 °C | Present | Attempt 1 | Attempt 2 | Attempt 3 |
 |---|---|---|---|---|
@@ -493,11 +496,17 @@ repository.
 | Boost mirror (MC, MD, RC, RD) | 1.24 | 1.26 | 0.88 | 0.87 |
 | Load R_L | 0.56 | 0.56 | 0.56 | 0.56 |
 | Gate-line filters (XRF_S, XRF_N) | 0.50 | 0.27 | 0.27 | 0.18 |
-| Total | 2.98 | 2.67 | 2.33 | 1.97 |
+| Total | 2.99 | 2.67 | 2.33 | 1.97 |
 
-All values are in pA/√Hz. The bias block itself adds little. Its own devices
-give less than 0.04 pA/√Hz each, and what reaches the input from it is the
-thermal noise of the two 1 MΩ gate-line filters.
+All values are in pA/√Hz. In the present design the sink splits into
+1.24 pA/√Hz from M1 and 0.96 pA/√Hz from XRS. The rows above leave
+0.31 pA/√Hz of the total, most of it from the multiplexer's TIE switch, which
+ties SENSE to EL while no electrode is selected (0.22 pA/√Hz), and from the
+replica stage through the reference filter (0.18 pA/√Hz). M2 gives
+0.03 pA/√Hz. The bias block's own devices give 0.08 pA/√Hz together, and what
+reaches the input from the bias block is mostly the thermal noise of the two
+1 MΩ gate-line filters. The same run's total equals the `tia_noise` figure at
+ff_1v90_85C and 85 °C on the schematic (2.99 pA/√Hz).
 
 **Attempt 1, quieter current sources.** The PMOS source got 11.4 kΩ of
 degeneration (res_high_po, 1.41 µm by 48 µm) and its own master in the bias
@@ -535,9 +544,9 @@ The PMOS source also has less room at the positive peak. Compression at
 
 | Run (schematic) | Present | Attempt 1 | Attempt 2 | Attempt 3 |
 |---|---|---|---|---|
-| Noise, tt_1v80_27C (pA/√Hz) | 2.88 | 2.54 | 2.20 | 1.87 |
-| Noise, ss_1v70_0C (pA/√Hz) | 2.80 | 2.44 | 2.10 | 1.80 |
-| Noise, ff_1v90_85C (pA/√Hz) | 2.98 | 2.67 | 2.33 | 1.97 |
+| Noise, tt_1v80_27C (pA/√Hz) | 2.89 | 2.54 | 2.20 | 1.87 |
+| Noise, ss_1v70_0C (pA/√Hz) | 2.82 | 2.44 | 2.10 | 1.80 |
+| Noise, ff_1v90_85C (pA/√Hz) | 2.99 | 2.67 | 2.33 | 1.97 |
 | Transimpedance, least (dBΩ) | 95.36 | 95.40 | 95.40 | 95.46 |
 | Bandwidth, least (MHz) | 18.1 | 16.4 | 15.8 | 18.5 |
 | Z_in at 1 MHz, most (Ω) | 166 | 167 | 150 | 197 |

@@ -90,9 +90,13 @@ Labels are on metal2 unless the table says otherwise.
 
 ## Results
 
-DRC (KLayout's deck and Magic's full rules) reports no errors on either leaf,
-and LVS matches, in `signoff run signoff/tia_core.toml`, which ends in
-SIGNOFF PASS. The planted fault `tests/faults/pair_finger_on_tail.patch` fails
+DRC reports no errors on either leaf, and LVS matches, in `signoff run
+signoff/tia_core.toml`, which ends in SIGNOFF PASS. DRC runs two decks on each
+leaf: the kit's KLayout deck (`sky130A_mr.drc` with its front-end, back-end and
+off-grid rules) and Magic's `drc(full)` style. Antenna rules are not run.
+Density rules run only on cells marked `density = true` in the configuration,
+and neither leaf is, so the leaves are not checked for density (`signoff run
+signoff/tia_core.toml --only drc` prints both notes). The planted fault `tests/faults/pair_finger_on_tail.patch` fails
 LVS of boost_ota.
 
 | Cell | Area | Width × height |

@@ -47,7 +47,7 @@ Samples need not be evenly spaced. The waveform procedures integrate by the trap
 
 `cycle_extremes` takes the interpolated values at both cycle edges as well as every sample inside the cycle, so a ramp gives its edge values. The benches use its last cycle, for example the least vds − vdsat of the mixer input pair (`mixer_lo`) and the peak-to-peak of EL with the excitation off (`el_pp_uv`).
 
-`settle_cycles` takes the final value of X and Y as the mean of their last `final_count` averages (5 by default) and the band as `tolerance` (0.005 by default) times the final magnitude sqrt(X² + Y²). It returns the number of cycles from the start of the list to the end of the first cycle after which every average of both outputs is inside the band, so a list that is settled from its first cycle gives 1. It fails when that cycle lies in the final window. Note that the final value follows the tail of the record, so a record that drifts by less than the band per cycle can look settled when it is too short. We run the transient for at least twice the expected settling time.
+`settle_cycles` takes the final value of X and Y as the mean of their last `final_count` averages (5 by default) and the band as `tolerance` (0.005 by default) times the final magnitude sqrt(X² + Y²). It returns the number of cycles from the start of the list to the end of the first cycle after which every average of both outputs is inside the band, so a list that is settled from its first cycle gives 1. It fails when that cycle lies in the final window. Note that the final value follows the tail of the record, so a record that drifts by less than the band per cycle can look settled when it is too short. The channel benches run the transient for at least twice the expected settling time.
 
 `compression_point` sorts the points by amplitude, so they can be given in any order, and interpolates linearly between the two neighbouring amplitudes whose compressions bracket the target. For example, 0.9 dB at 7.5 µA and 1.3 dB at 9 µA give a 1 dB point of 7.875 µA. It fails when the smallest amplitude is already at the target or the largest has not reached it, and when an amplitude is given twice. The input range bench (`tia_range` in the block benches) uses it on the fundamental of TIA_OUT − REF at six amplitudes from 3 µA to 12 µA against a 0.3 µA reference. As a check of the interpolation, the 7.7 µA that it gave at tt_1v80_27C (schematic) was run as a level of its own and compressed by 1.004 dB.
 
