@@ -4,7 +4,7 @@
 .control
 set num_threads=1
 .include common/setup.ctl
-set tran_stop = 40u
+set tran_stop = 30u
 
 alterparam excitation_v = 0
 alterparam load = 1
