@@ -5,6 +5,9 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1v80_27C
 
+# leaquad_ctrl with the reader's frames, for the channel-change bench (channel_switch)
+SWITCH_VVP := build/logic/reader_switch.vvp
+
 .PHONY: run check test signoff pending clean layout layout-png plots logic-sim logic-flow logic-cosim
 
 # The drawn leaves are simulated from their layout, so the main command builds it first
@@ -48,9 +51,6 @@ COSIM_VVP := build/logic/ctrl_cosim.vvp
 $(COSIM_VVP): $(LOGIC_RTL) logic/leaquad_ctrl_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s leaquad_ctrl_cosim $^
-
-# leaquad_ctrl with the reader's frames, for the channel-change bench (channel_switch)
-SWITCH_VVP := build/logic/reader_switch.vvp
 
 $(SWITCH_VVP): $(LOGIC_RTL) benches/stimulus/reader_switch.sv
 	@mkdir -p build/logic

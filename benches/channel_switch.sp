@@ -34,8 +34,8 @@ save x_dut.el vcm vdd x_dut.x_channel.tia_out x_dut.x_channel.x_core.el_r x_dut.
 * Icarus takes its first step after ngspice's operating point, where every
 * select line is still low, so the loop settles from the reset that follows a
 * nanosecond later. The proof is taken at 1 us, in reset, before the first frame.
-* The second frame ends at 29.125 us, and 40 LO cycles follow it.
-tran $tran_step 70u 0 $tran_max
+* The second frame ends at 29.125 us, and 30 LO cycles follow it.
+tran $tran_step 60u 0 $tran_max
 meas tran proof_el find v(x_dut.el) at=1u
 meas tran proof_replica find v(x_dut.x_channel.x_core.el_r) at=1u
 meas tran proof_vcm find v(vcm) at=1u

@@ -32,21 +32,21 @@ X_electrode DRIVE WE0 randles_before
 .control
 set num_threads=1
 save x_dut.el vcm vdd x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r
-tran 10n 80u 0 20n uic
+tran 10n 50u 0 20n uic
 
 * The loops are judged over the last 10 us, so that a loop still ringing or
 * slewing there fails where one instant could have caught it near VCM.
 let el_offset = v(x_dut.el) - v(vcm)
 let replica_offset = v(x_dut.x_channel.x_core.el_r) - v(vcm)
-meas tran el_offset_max max el_offset from=70u to=80u
-meas tran el_offset_min min el_offset from=70u to=80u
-meas tran replica_offset_max max replica_offset from=70u to=80u
-meas tran replica_offset_min min replica_offset from=70u to=80u
-meas tran boost_main_min min v(x_dut.gate) from=70u to=80u
-meas tran boost_main_max max v(x_dut.gate) from=70u to=80u
-meas tran boost_replica_min min v(x_dut.gate_r) from=70u to=80u
-meas tran boost_replica_max max v(x_dut.gate_r) from=70u to=80u
-meas tran supply_v min v(vdd) from=70u to=80u
+meas tran el_offset_max max el_offset from=40u to=50u
+meas tran el_offset_min min el_offset from=40u to=50u
+meas tran replica_offset_max max replica_offset from=40u to=50u
+meas tran replica_offset_min min replica_offset from=40u to=50u
+meas tran boost_main_min min v(x_dut.gate) from=40u to=50u
+meas tran boost_main_max max v(x_dut.gate) from=40u to=50u
+meas tran boost_replica_min min v(x_dut.gate_r) from=40u to=50u
+meas tran boost_replica_max max v(x_dut.gate_r) from=40u to=50u
+meas tran supply_v min v(vdd) from=40u to=50u
 let el_offset_mv = 1000*max(abs(el_offset_max), abs(el_offset_min))
 let replica_offset_mv = 1000*max(abs(replica_offset_max), abs(replica_offset_min))
 echo "el_offset_mv = $&el_offset_mv"

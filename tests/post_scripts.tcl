@@ -947,7 +947,7 @@ test "two_resistor post rejects a transient operating point" {
 
 # A channel change: V_X and V_Y hold the 10 kOhm reading until 29 us, then
 # approach the test load's reading (0.810 of it, rotated) with time constant tau.
-proc write_switch {folder before after tau {stop 70e-6}} {
+proc write_switch {folder before after tau {stop 60e-6}} {
     lassign $before x0 y0
     lassign $after x1 y1
     set channel [open [file join $folder switch.txt] w]

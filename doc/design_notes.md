@@ -299,7 +299,9 @@ so the pad went, and the same loop has 58.5° there (`signoff sim ... boost_loop
 **Simulation time.** The multiplexer adds 130 transistors to the
 channel's 213 (the drawn leaves as extracted), and a 6 µs stretch of a channel reading took 33.7 s
 against 19.0 s before, with about the same 4000 time points (`rusage`). To hold CI's
-time, a reading's transient is now 20 µs instead of 30 µs. The average of the
+time, a reading's transient is now 20 µs instead of 30 µs (30 µs in
+`channel_tt`, 40 µs before), and `startup` runs for 50 µs instead of 80 µs,
+with its window at 40 to 50 µs. The average of the
 last five LO cycles then starts 15 µs, about 7.5 output time constants, after
 the fresh operating point. Channel compression at ff_1v90_85C read 0.09649 dB
 with 30 µs and 0.09563 dB with 20 µs (`channel_compression`, both runs on the
