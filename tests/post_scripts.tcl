@@ -415,15 +415,21 @@ test "opguard rejects a missing log" {
     post_rejects opguard.tcl [scratch_folder] "*no ngspice log*"
 }
 
-# Tian's runs for five known two-pole loops. With V(A) = 0 in run 1 the
-# method reads T from I(Vtian) = T/(1 + T) in run 2.
-proc boost_folder {loops} {
+# Tian's runs for known two-pole loops, one a probe suffix, from LOW to 1 GHz.
+# With V(A) = 0 in run 1 the method reads T from I(Vtian) = T/(1 + T) in run 2.
+proc tian_folder {suffixes loops low proof} {
     set folder [scratch_folder]
-    set freqs [log_grid 1e3 1e9 40]
+    set freqs [log_grid $low 1e9 40]
+    set header1 frequency
+    set header2 frequency
+    foreach suffix $suffixes {
+        append header1 " v(a_$suffix) v(a_$suffix)"
+        append header2 " i(v_tian_$suffix) i(v_tian_$suffix)"
+    }
     set run1 [open [file join $folder tian_run1.txt] w]
     set run2 [open [file join $folder tian_run2.txt] w]
-    puts $run1 "frequency v(a_e) v(a_e) v(a_o) v(a_o) v(a_p) v(a_p) v(a_w) v(a_w) v(a_r) v(a_r)"
-    puts $run2 "frequency i(v_tian_e) i(v_tian_e) i(v_tian_o) i(v_tian_o) i(v_tian_p) i(v_tian_p) i(v_tian_w) i(v_tian_w) i(v_tian_r) i(v_tian_r)"
+    puts $run1 $header1
+    puts $run2 $header2
     set gains {}
     foreach loop $loops {
         lappend gains [two_pole_gain $freqs {*}$loop]
@@ -444,8 +450,13 @@ proc boost_folder {loops} {
     }
     close $run1
     close $run2
-    run_log $folder "op_el_mv = 0.1"
+    run_log $folder $proof
     return $folder
+}
+
+# The main loop with the electrode, open, with a pad, through WE0, and the replica
+proc boost_folder {loops} {
+    tian_folder {e o p w r} $loops 1e3 "op_el_mv = 0.1"
 }
 
 set boost_loops {{50.0 1e5 2e7} {50.0 1e5 1e7} {30.0 1e5 5e6} {40.0 1e5 4e6} {200.0 1e4 3e7}}
@@ -803,34 +814,7 @@ test "mixer_lo post rejects a log with no output level" {
 
 # Tian's runs of the VPARK buffer, with cells and with the cartridge removed
 proc vpark_folder {loops} {
-    set folder [scratch_folder]
-    set freqs [log_grid 10 1e9 40]
-    set run1 [open [file join $folder tian_run1.txt] w]
-    set run2 [open [file join $folder tian_run2.txt] w]
-    puts $run1 "frequency v(a_c) v(a_c) v(a_o) v(a_o)"
-    puts $run2 "frequency i(v_tian_c) i(v_tian_c) i(v_tian_o) i(v_tian_o)"
-    set gains {}
-    foreach loop $loops {
-        lappend gains [two_pole_gain $freqs {*}$loop]
-    }
-    set k 0
-    foreach f $freqs {
-        set row1 [list $f]
-        set row2 [list $f]
-        foreach gain $gains {
-            set t [lindex $gain $k]
-            set current [measure::cdiv $t [list [expr {1.0 + [lindex $t 0]}] [lindex $t 1]]]
-            lappend row1 0.0 0.0
-            lappend row2 {*}$current
-        }
-        puts $run1 [join $row1 " "]
-        puts $run2 [join $row2 " "]
-        incr k
-    }
-    close $run1
-    close $run2
-    run_log $folder "vpark_vcm_mv = 2.5"
-    return $folder
+    tian_folder {c o} $loops 10 "vpark_vcm_mv = 2.5"
 }
 
 test "vpark_loop post finds both known margins and the lower, in either order" {
@@ -981,16 +965,21 @@ proc switch_cycles {d tau band} {
 set switch_before {0.100 0.000}
 set switch_after [list [expr {0.0810 * cos(0.6266)}] [expr {0.0810 * sin(0.6266)}]]
 
+# The count of the slower of V_X and V_Y, with the band at 0.5 % of the final
+proc switch_expected {tau} {
+    global switch_before switch_after
+    set band [expr {0.005 * 0.0810}]
+    set dx [expr {[lindex $switch_after 0] - [lindex $switch_before 0]}]
+    set dy [expr {[lindex $switch_after 1] - [lindex $switch_before 1]}]
+    expr {max([switch_cycles $dx $tau $band], [switch_cycles $dy $tau $band])}
+}
+
 test "channel_switch post counts the cycles of a known settling" {
     set folder [scratch_folder]
     write_switch $folder $switch_before $switch_after 2e-6
     run_log $folder "op_el_mv = 0.1"
     set figures [post_result channel_switch.tcl $folder]
-    set band [expr {0.005 * 0.0810}]
-    set dy [expr {[lindex $switch_after 1] - [lindex $switch_before 1]}]
-    set dx [expr {[lindex $switch_after 0] - [lindex $switch_before 0]}]
-    set expected [expr {max([switch_cycles $dx 2e-6 $band], [switch_cycles $dy 2e-6 $band])}]
-    same [dict get $figures switch_settle_cycles] $expected "switch_settle_cycles"
+    same [dict get $figures switch_settle_cycles] [switch_expected 2e-6] "switch_settle_cycles"
     near [dict get $figures switch_ratio] 0.810 0.002 "switch_ratio"
 }
 
@@ -999,9 +988,11 @@ test "channel_switch post counts twice the cycles at twice the time constant" {
     write_switch $folder $switch_before $switch_after 4e-6
     run_log $folder "op_el_mv = 0.1"
     set figures [post_result channel_switch.tcl $folder]
-    set band [expr {0.005 * 0.0810}]
-    set dy [expr {[lindex $switch_after 1] - [lindex $switch_before 1]}]
-    same [dict get $figures switch_settle_cycles] [switch_cycles $dy 4e-6 $band] "switch_settle_cycles"
+    set expected [switch_expected 4e-6]
+    same [dict get $figures switch_settle_cycles] $expected "switch_settle_cycles"
+    if {$expected <= [switch_expected 2e-6] + 5} {
+        error "twice the time constant must take more cycles"
+    }
 }
 
 test "channel_switch post rejects a channel that did not move" {

@@ -24,8 +24,6 @@ module ctrl_tb;
   wire [7:0]  SW;
   wire        TIE;
 
-  integer checks = 0;
-  integer failures = 0;
   logic [15:0] expected_reg = '0;   // what the register should hold
   logic [31:0] readback;            // SDO, sampled on each SCLK rising edge of the last frame
   realtime     frame_end_ns;        // CSB rising of the last frame
@@ -40,14 +38,6 @@ module ctrl_tb;
   ctrl_monitor mon (.CLK (CLK), .CSB (CSB), .SDO (SDO), .SW (SW), .TIE (TIE));
 
   always #(clk_period_ns / 2.0) CLK = ~CLK;
-
-  task automatic check(input bit ok, input string what);
-    checks++;
-    if (!ok) begin
-      failures++;
-      $display("FAIL at %0.3f ns: %s", $realtime, what);
-    end
-  endtask
 
   // One SPI frame of nbits bits, MSB first: SDI changes after SCLK falls, and
   // SDO is sampled as SCLK rises, the way a mode 0 master does.
@@ -81,18 +71,18 @@ module ctrl_tb;
     int sent;
     sent = nbits < 16 ? nbits : 16;
     got = nbits < 16 ? readback[15:0] << (16 - nbits) : readback[nbits - 1 -: 16];
-    check((got >> (16 - sent)) === (expected_reg >> (16 - sent)),
+    mon.check((got >> (16 - sent)) === (expected_reg >> (16 - sent)),
           $sformatf("%s: SDO read back %h in its first %0d bits, register is %h",
                     what, got, sent, expected_reg));
   endtask
 
   task automatic check_connected(input logic [2:0] sel, input string what);
-    check(SW === (8'b1 << sel) && TIE === 1'b0,
+    mon.check(SW === (8'b1 << sel) && TIE === 1'b0,
           $sformatf("%s: SW=%b TIE=%b, expected SW[%0d] alone and TIE low", what, SW, TIE, sel));
   endtask
 
   task automatic check_parked(input string what);
-    check(SW === 8'b0 && TIE === 1'b1,
+    mon.check(SW === 8'b0 && TIE === 1'b1,
           $sformatf("%s: SW=%b TIE=%b, expected every SW low and TIE high", what, SW, TIE));
   endtask
 
@@ -107,10 +97,10 @@ module ctrl_tb;
     expected_reg = data;
     wait_cycles(SETTLE_CYCLES);
     check_connected(data[2:0], $sformatf("after writing SEL=%0d", data[2:0]));
-    check(mon.breaks - breaks0 == (from_parked ? 0 : 1),
+    mon.check(mon.breaks - breaks0 == (from_parked ? 0 : 1),
           $sformatf("SEL=%0d: %0d breaks, expected %0d", data[2:0], mon.breaks - breaks0,
                     from_parked ? 0 : 1));
-    check(mon.makes - makes0 == 1,
+    mon.check(mon.makes - makes0 == 1,
           $sformatf("SEL=%0d: %0d makes, expected 1", data[2:0], mon.makes - makes0));
   endtask
 
@@ -121,7 +111,7 @@ module ctrl_tb;
     frame(nbits, data);
     check_readback(nbits, what);
     wait_cycles(SETTLE_CYCLES);
-    check(mon.changes == changes0,
+    mon.check(mon.changes == changes0,
           $sformatf("%s: the outputs changed %0d times, expected none", what, mon.changes - changes0));
   endtask
 
@@ -134,28 +124,28 @@ module ctrl_tb;
       #1;
       n++;
     end
-    check(SW === 8'b0, $sformatf("no break within %0d CLK cycles after the frame: SW=%b", max_cycles, SW));
+    mon.check(SW === 8'b0, $sformatf("no break within %0d CLK cycles after the frame: SW=%b", max_cycles, SW));
   endtask
 
   task automatic reset_pulse(input real low_ns);
     RSTB = 1'b0;
     #1;
     check_parked("1 ns after RSTB fell");
-    check((^{SDO, SW, TIE}) !== 1'bx, "an output is X or Z in reset");
+    mon.check((^{SDO, SW, TIE}) !== 1'bx, "an output is X or Z in reset");
     #(low_ns - 1);
     RSTB = 1'b1;
     expected_reg = '0;
   endtask
 
   task automatic summary();
-    $display("checks = %0d", checks + mon.checks);
-    $display("failures = %0d", failures + mon.failures);
+    $display("checks = %0d", mon.checks);
+    $display("failures = %0d", mon.failures);
   endtask
 
   // A bench that hangs is a failure of the design, counted as one
   initial begin : watchdog
     #2ms;
-    check(0, "the bench did not finish in 2 ms");
+    mon.check(0, "the bench did not finish in 2 ms");
     summary();
     $finish;
   end
@@ -173,7 +163,7 @@ module ctrl_tb;
     #1;
     mon.arm();
     check_parked("in reset");
-    check((^{SDO, SW, TIE}) !== 1'bx, "an output is X or Z in reset");
+    mon.check((^{SDO, SW, TIE}) !== 1'bx, "an output is X or Z in reset");
     #(200 - 6 + 3.3);
     RSTB = 1'b1;
     wait_cycles(SETTLE_CYCLES);
@@ -240,16 +230,16 @@ module ctrl_tb;
     check_readback(16, "frame C (SEL=3), sent during B's gap");
     expected_reg = 16'h0003;
     gap_start_ns = frame_end_ns;
-    check(mon.breaks - breaks0 == 1 && mon.last_break_ns < frame_end_ns,
+    mon.check(mon.breaks - breaks0 == 1 && mon.last_break_ns < frame_end_ns,
           "B's break had not come when frame C ended: the scenario missed the gap");
     wait_cycles(SETTLE_CYCLES);
     check_connected(3'd3, "after frame C during B's gap");
-    check(mon.made_mask == 8'b0000_1000,
+    mon.check(mon.made_mask == 8'b0000_1000,
           $sformatf("SW that rose after frames B and C: %b, expected SW[3] alone (B's gap restarted)",
                     mon.made_mask));
-    check(mon.makes - makes0 == 1,
+    mon.check(mon.makes - makes0 == 1,
           $sformatf("%0d makes after frames B and C, expected 1", mon.makes - makes0));
-    check(mon.last_make_ns - gap_start_ns >= 2 * CLK_SLOW_NS,
+    mon.check(mon.last_make_ns - gap_start_ns >= 2 * CLK_SLOW_NS,
           $sformatf("SW[3] rose %0.1f ns after frame C ended, less than two CLK cycles",
                     mon.last_make_ns - gap_start_ns));
     clk_period_ns = CLK_FAST_NS;

@@ -1,30 +1,39 @@
 # Leaquad
 
-Leaquad is a label-free impedance readout channel for one microelectrode of a
+Leaquad is a label-free impedance readout channel for the microelectrodes of a
 disposable DNA-assay chip in a wearable reader, built on SKY130 1.8 V devices.
-The electrode current enters a common-gate transimpedance amplifier whose
-input transconductance is multiplied by a gain-boost OTA, so the electrode node
-stays at a virtual ground well past 1 MHz. The TIA output is compared with a
-filtered replica TIA, mixed down by two source-degenerated Gilbert cells driven
-by quadrature LO pairs, and low-pass filtered by MIM capacitors into the DC
+A multiplexer connects one of eight working electrodes (WE0 to WE7) to the
+channel and parks the other seven at a buffered copy of VCM. The electrode
+current enters a common-gate transimpedance amplifier whose input
+transconductance is multiplied by a gain-boost OTA, and the OTA senses the
+selected pin itself through a switch that carries no current, so the pin stays
+at a virtual ground well past 1 MHz. The TIA output is compared with a filtered
+replica TIA, mixed down by two source-degenerated Gilbert cells driven by
+quadrature LO pairs, and low-pass filtered by MIM capacitors into the DC
 outputs V_X and V_Y. Each mixer's quad is driven by its own LO buffer, whose
 gates overlap high so that the mixer input pair stays saturated through every
-LO transfer. After an offset and a 10 kΩ calibration reading, |Y| and the
-phase of the load follow from V_X and V_Y.
+LO transfer. The control logic `leaquad_ctrl` takes the reader's SPI frames and
+changes electrodes break-before-make. After an offset and a 10 kΩ calibration
+reading, |Y| and the phase of the load follow from V_X and V_Y, and a second
+calibration resistor also removes the impedance in series with the load.
 
 ```
- excitation  50R    electrode (Randles + 2 pF)
- VCM + sine --/\/\--[ R_B --( C_DL || R_CT ) ]--+-- EL
-                                                |
-     +------------------ tia_core --------------+--------------------+
-     |  boost_ota --> M2 gate   tia_cg (M2, M1, R_L, PMOS source) ---+--> TIA_OUT
-     |  boost_ota --> replica tia_cg --------------------------------+--> REF_RAW
-     +---------------------------------------------------------------+
+ excitation  50R        cells on WE0..WE7 (each with 2 pF wiring and its pad)
+ VCM + sine --/\/\--+--[ cell ]-- WE0 --+
+                    +--[ cell ]-- WE1 --+-- emux: force to EL, sense to SENSE,
+                    ...                 |   park the others at VPARK (VCM copy)
+                    +--[ cell ]-- WE7 --+
+                                          EL, SENSE
+     +------------------ tia_core -------------+----------------------+
+     |  boost_ota (SENSE) --> M2 gate   tia_cg (M2, M1, R_L, PMOS src) +--> TIA_OUT
+     |  boost_ota --> replica tia_cg ------------------------------------+--> REF_RAW
+     +--------------------------------------------------------------------+
          TIA_OUT ---------------------------+-----------------+
          REF_RAW -- ref_filter -- REF ------+                 |
                          LOI -- lo_buffer -- mixer I --> VXP/VXN
                          LOQ -- lo_buffer -- mixer Q --> VYP/VYN
  IBIAS --> bias (mirrors, VCM, filtered gate lines) --> every block
+ CLK, RSTB, SCLK, CSB, SDI --> leaquad_ctrl --> SW0..SW7, TIE --> emux;  SDO <--
 ```
 
 ## Results
@@ -125,6 +134,7 @@ make layout-png   # doc/tia_cg_layout.png and doc/boost_ota_layout.png from the 
 make blocks       # block benches (TIA operating point, OTA offset, mixer, LO crossings, reference filter, input range, noise by device, LO buffer trip point and delay) at the three corners
 make crossings    # each block's shortest bench at the eight crossings of supply, temperature and passives
 make sweep        # model sweep of both Randles states and the transistor channel at 10 kHz and 100 kHz, into build/sweep/
+make range        # the TIA's 1 dB input range on the drawn leaves at the three corners, into build/range/
 make plots        # the datasheet plots in doc/plots/ from the sweep's folders (gnuplot)
 make logic-sim    # the control logic's bench on the RTL and on the sky130hd netlist (Yosys)
 make logic-flow   # the control logic through OpenROAD (build/logic/orfs), DRC, and OpenSTA at the slow and fast corners
@@ -133,9 +143,11 @@ make logic-cosim  # the control logic in ngspice through d_cosim: one SPI frame,
 
 `make check` runs `tclsh tests/run.tcl`, prints `signoff/pending`, builds the
 layout, runs the d_cosim smoke deck, and runs `signoff run` whole on every configuration in `signoff/`:
-`leaquad.toml` (every row of the channel, kind models) and `tia_core.toml`
-(DRC, LVS and one row on the drawn leaves, kind analog). `make blocks`,
-`make crossings`, `make sweep` and `make plots` stay outside CI. On this
+`leaquad.toml` (every row of the channel and of the control logic, kind
+models) and `tia_core.toml` (DRC, LVS and one row on the drawn leaves, kind
+analog). `make blocks`, `make crossings`, `make sweep`, `make range` and
+`make plots` stay outside CI. CI (`.ci/run`) builds the layout, then runs
+`make` beside `make check`. On this
 8-core machine the whole `.ci/run` on a fresh clone takes 20 to 25 minutes of
 wall time (19 min 56 s, 23 min 3 s and 24 min 23 s in three runs), most of it in the channel transients of
 `signoff/leaquad.toml`, which the model bench runs at each corner as well.
@@ -166,13 +178,14 @@ is printed as missed, and stretch rows gate nothing.
 | Path | Contents |
 |---|---|
 | `logic/` | the control logic (SPI slave, sequencer, top and its d_cosim wrapper), its bench in `logic/tb/`, the Yosys script, the ORFS configuration with its SDC in `logic/flow/`, and the bench, flow and OpenSTA scripts |
-| `ip/` | one subcircuit a block: tia_cg, boost_ota, tia_core, ref_filter, mixer, lo_buffer, bias, and the top level leaquad |
+| `ip/` | one subcircuit a block: tia_cg, boost_ota, tia_core, ref_filter, mixer, lo_buffer, bias, emux (the electrode multiplexer), and the top level leaquad with its variant leaquad_el, whose EL the TIA benches drive |
 | `benches/` | one ngspice deck a bench, the shared fixtures in `benches/fixtures/`, and the post scripts that turn waveforms into figures in `benches/post/` |
 | `benches/blocks/` | block benches for design work and the corner crossings, with their own configurations, run by `make blocks` and `make crossings` and not by CI; and the control logic's d_cosim smoke deck `ctrl_cosim.sp` (`make logic-cosim`, which `make check` runs) |
 | `benches/model/` | the mixer block benches that the model bench runs for the model's parameters (the TIA's come from `tia_ac` and `tia_noise`) |
-| `benches/sweep/` | the transistor channel at 10 kHz and 100 kHz, run by `make sweep` and not by CI |
+| `benches/sweep/` | the transistor channel at 10 kHz and 100 kHz and the TIA's input range on the drawn leaves, run by `make sweep` and `make range` and not by CI |
+| `benches/stimulus/` | the reader's side of a channel change in SystemVerilog around `leaquad_ctrl`, which the `channel_switch` bench runs in ngspice through d_cosim |
 | `model/` | the real-number SystemVerilog model, its bench script, the sweep and the comparison with transistor points |
-| `lib/measure.tcl` | whole-cycle averages, tones, settling, calibrated admittance, loop gain and phase margin |
+| `lib/measure.tcl` | whole-cycle averages, tones, settling, calibrated admittance (one and two resistors), loop gain and phase margin |
 | `layout/` | one Magic Tcl script a drawn leaf (tia_cg, boost_ota) |
 | `scripts/ymag.tcl` | \|Y\| and phase from V_X and V_Y readings |
 | `scripts/layout_png.py` | the layout pictures in `doc/`, through KLayout |
@@ -183,10 +196,11 @@ is printed as missed, and stretch rows gate nothing.
 
 ## Calibration and measurement
 
-A reading averages V_X and V_Y over the last five whole LO cycles of a 30 µs
+A reading averages V_X and V_Y over the last five whole LO cycles of a 20 µs
 transient, as the reader's ADC does. The benches take one reading with the
-excitation off (offset), one on the 10 kΩ calibration resistor and one on the
-load, each from a fresh operating point. With the offset subtracted,
+excitation off (offset), one on the 10 kΩ calibration resistor on WE0 and one
+on the load on WE5, each from a fresh operating point, with every cell on the
+excitation and the unselected ones parked. With the offset subtracted,
 
 |Y| = |V_load| / |V_cal| / 10 kΩ and φ = arg(V_load) − arg(V_cal),
 
@@ -195,6 +209,11 @@ conversion gain G taken from the calibration reading. LOQ leads LOI by 90°,
 so V_Y follows +sin φ and a capacitive load reads a positive phase. The
 settling count uses whole-cycle averages from the start of the excitation,
 with the band at 0.5 % of the final sqrt(V_X² + V_Y²).
+
+The two-resistor calibration adds a reading of 100 kΩ on WE1 and solves
+1/(V_X + jV_Y) = a·Z + b for complex a and b, which removes the impedance in
+series with the load as well as the gain (datasheet, Two-resistor
+calibration).
 
 Every bench prints its operating point (EL − VCM and both boost outputs) and
 stops with an error when a loop is out of its window or when ngspice fell back

@@ -257,9 +257,11 @@ calibration reads −0.078 % and −0.011°.
 ## Power-up and settling
 
 The `startup` bench starts every node at zero, ramps VDD in 10 µs with IBIAS
-following it, and checks at 80 µs that EL and the replica input are within 5 mV of VCM and
-both boost outputs are more than 0.15 V from the rails. It passes at every
-corner (extracted). After a new load or excitation frequency the outputs
+and the logic's reset levels following it, and checks over 40 to 50 µs that EL
+and the replica input stay within 5 mV of VCM and both boost outputs stay more
+than 0.15 V from the rails. The logic holds every electrode parked and TIE
+high while in reset, so the loop starts closed at EL. It passes at every
+corner (extracted TIA leaves). After a new load or excitation frequency the outputs
 settle within 0.5 % in 11 LO cycles at 1 MHz for both Randles states
 (`channel_tt`, extracted), against the 100 cycles allowed. At 10 kHz and
 100 kHz the transistor channel settled in 2 and 3 cycles (`make sweep`).
