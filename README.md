@@ -38,71 +38,84 @@ calibration resistor also removes the impedance in series with the load.
 
 ## Results
 
-The figures below come from the `signoff run` of CI on this commit
-(`.ci/run` on a fresh clone). In every bench the drawn leaves of the TIA core
-(tia_cg and boost_ota, main and replica) are simulated from their extracted
-layout, capacitance only, while the bias block, reference filter, LO buffers
-and mixers stay schematic with estimated wire loads, as does the wiring
-between the leaves inside tia_core. For such runs signoff prints "met on the
-schematic", because not every block is drawn. The column "schematic" gives the worst
-figure of the same row with the schematic leaves (`signoff sim --schematic` at
-the three corners), so the difference is what the layout cost. A row with
+The figures below come from the `signoff run` of CI (`.ci/run` on a fresh
+clone of this tree). In every bench the drawn leaves of the TIA core (tia_cg
+and boost_ota, main and replica) are simulated from their extracted layout,
+capacitance only, while the bias block, multiplexer, reference filter, LO
+buffers and mixers stay schematic with estimated wire loads, as does the
+wiring between the leaves inside tia_core. signoff therefore reports each row
+as "met on the schematic", because not every block is drawn. A row with
 temperatures runs at 0, 27 and 85 °C at each corner, and the worst figure
 names where it was found. Corners are tt_1v80_27C, ss_1v70_0C (res and cap
-high) and ff_1v90_85C (res and cap low).
+high) and ff_1v90_85C (res and cap low). The channel benches read the
+calibration resistor on WE0 and the load on WE5 through the multiplexer, with
+every other cell on the excitation and parked. The TIA benches drive the TIA's
+input EL directly with no electrode selected.
 
-| Row | Bench | Limit | Typical | Worst, extracted | Where | Worst, schematic |
-|---|---|---|---|---|---|---|
-| Transimpedance at 1 MHz | tia_ac | ≥ 94 dBΩ | 96.7 dBΩ | 95.3 dBΩ | ff, 0 °C | 95.4 dBΩ |
-| −3 dB bandwidth | tia_ac | ≥ 5 MHz | 20.2 MHz | 16.1 MHz | ss, 85 °C | 18.1 MHz |
-| Input impedance at 1 MHz | tia_ac | ≤ 300 Ω | 123 Ω | 180 Ω | ss, 85 °C | 166 Ω |
-| Input noise at 1 MHz (.noise) | tia_noise | ≤ 4 pA/√Hz | 2.65 pA/√Hz | 2.98 pA/√Hz | ff, 85 °C | 2.98 pA/√Hz |
-| TIA compression at 3 µA | tia_compression | ≤ 1 dB | 0.051 dB | 0.090 dB | ff, 85 °C | 0.094 dB |
-| Boost-loop phase margin (worst of three loops) | boost_loop | ≥ 55° | 67.9° | 66.4° | tt, 0 °C | 68.8° |
-| Start-up | startup | start_ok = 1 | 1 | 1 | every point | 1 |
-| \|Y\| error, 10 kΩ + 22 pF | channel_admittance | ≤ 3 % | 1.08 % | 1.23 % | ff | 1.18 % |
-| Phase error, 10 kΩ + 22 pF | channel_admittance | ≤ 2° | 0.049° | 0.077° | ff | 0.089° |
-| \|Y\| error, 8 mismatch samples | channel_admittance | ≤ 3 % | | 1.28 % | sample 2 | 1.22 % |
-| Phase error, 8 mismatch samples | channel_admittance | ≤ 2° | | 0.34° | sample 7 | 0.34° |
-| Settling of V_X, V_Y (Randles cell) | channel_tt | ≤ 100 cycles | 11 cycles | | typical only | 11 cycles |
-| \|Y\| error, Randles cell | channel_tt | ≤ 3 % | 0.076 % | | typical only | 0.075 % |
-| Phase error, Randles cell | channel_tt | ≤ 2° | 0.021° | | typical only | 0.020° |
-| Supply current (VDD pin, with the reader's IBIAS) | channel_tt | ≤ 300 µA | 170 µA | | typical only | 170 µA |
-| \|Y\| of the model against the transistors | model | ≤ 2 % | 0.20 % | 0.28 % | ff | |
+| Row | Bench | Limit | Typical | Worst | Where |
+|---|---|---|---|---|---|
+| Transimpedance at 1 MHz | tia_ac | ≥ 94 dBΩ | 96.7 dBΩ | 95.3 dBΩ | ff, 0 °C |
+| −3 dB bandwidth | tia_ac | ≥ 5 MHz | 20.7 MHz | 16.4 MHz | ss, 85 °C |
+| Input impedance at 1 MHz, at EL | tia_ac | ≤ 300 Ω | 123 Ω | 180 Ω | ss, 85 °C |
+| Input noise at 1 MHz (.noise) | tia_noise | ≤ 4 pA/√Hz | 2.66 pA/√Hz | 2.99 pA/√Hz | ff, 85 °C |
+| TIA compression at 3 µA | tia_compression | ≤ 1 dB | 0.051 dB | 0.091 dB | ff, 85 °C |
+| Boost-loop phase margin (worst of three loops) | boost_loop | ≥ 55° | 67.9° | 66.4° | tt, 0 °C |
+| Start-up | startup | start_ok = 1 | 1 | 1 | every point |
+| \|Y\| error, 10 kΩ + 22 pF | channel_admittance | ≤ 3 % | 1.08 % | 1.23 % | ff |
+| Phase error, 10 kΩ + 22 pF | channel_admittance | ≤ 2° | 0.060° | 0.089° | ff |
+| \|Y\| error, 8 mismatch samples | channel_admittance | ≤ 3 % | | 1.16 % | sample 4 |
+| Phase error, 8 mismatch samples | channel_admittance | ≤ 2° | | 0.30° | sample 3 |
+| Settling of V_X, V_Y (Randles cell) | channel_tt | ≤ 100 cycles | 11 cycles | | typical only |
+| \|Y\| error, Randles cell | channel_tt | ≤ 3 % | 0.077 % | | typical only |
+| Phase error, Randles cell | channel_tt | ≤ 2° | 0.022° | | typical only |
+| Supply current (VDD pin, with the reader's IBIAS) | channel_tt | ≤ 300 µA | 171 µA | | typical only |
+| \|Y\| of the model against the transistors | model | ≤ 2 % | 0.11 % | 0.17 % | ff |
 
-Rows of the project's own, from the design review of the first cut:
+Rows of the project's own, from the design reviews:
 
-| Row | Bench | Limit | Typical | Worst, extracted | Where | Worst, schematic |
-|---|---|---|---|---|---|---|
-| Channel compression through the mixers | channel_compression | ≤ 0.1 dB | 0.060 dB | 0.096 dB | ff | 0.099 dB |
-| Boost-loop phase margin, 2 pF of pad and ESD at EL, cartridge removed | boost_loop | ≥ 55° | 66.6° | 61.3° | ff, 85 °C | 64.0° |
-| VDD ripple at f_LO, referred to the input | supply_ripple | ≤ 1 nA/mV | 0.67 nA/mV | 0.72 nA/mV | ss, 85 °C | 0.67 nA/mV |
-| VDD ripple at 3 f_LO, weighted by 1/3 | supply_ripple | ≤ 1 nA/mV | 0.64 nA/mV | 0.70 nA/mV | ss, 0 °C | 0.66 nA/mV |
-| \|Y\| error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 3 % | 1.08 % | 1.22 % | ff | 1.17 % |
-| Phase error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 2° | 0.043° | 0.072° | ff | 0.082° |
-| Conversion gain G, read by the model | model_gain | 18 to 36 kV/A | 25.6 kV/A | 21.8 and 29.3 kV/A | ff and ss | |
+| Row | Bench | Limit | Typical | Worst | Where |
+|---|---|---|---|---|---|
+| Channel compression through the mixers | channel_compression | ≤ 0.1 dB | 0.060 dB | 0.096 dB | ff |
+| Channel compression, 4 mismatch samples | channel_compression | ≤ 0.1 dB | | 0.059 dB | sample 3 |
+| Boost-loop phase margin, 2 pF of pad and ESD at EL, cartridge removed | boost_loop | ≥ 55° | 65.4° | 59.9° | ff, 85 °C |
+| VDD ripple at f_LO, referred to the input | supply_ripple | ≤ 1 nA/mV | 0.68 nA/mV | 0.73 nA/mV | ss, 85 °C |
+| VDD ripple at 3 f_LO, weighted by 1/3 | supply_ripple | ≤ 1 nA/mV | 0.65 nA/mV | 0.71 nA/mV | ss, 0 °C |
+| \|Y\| error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 3 % | 1.08 % | 1.23 % | ff |
+| Phase error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 2° | 0.053° | 0.082° | ff |
+| Conversion gain G, read by the model | model_gain | 18 to 36 kV/A | 25.0 kV/A | 21.3 and 28.5 kV/A | ff and ss |
+| G of the model against the transistors | model | ≤ 2 % | 0.59 % | 0.92 % | ff |
+
+Rows of the multiplexer and the control logic:
+
+| Row | Bench | Limit | Typical | Worst | Where |
+|---|---|---|---|---|---|
+| Input impedance at 1 MHz at the selected WE pin | we_ac | ≤ 300 Ω | 126 Ω | 185 Ω | ss, 85 °C |
+| Current into EL from seven parked 10 kΩ cells at 30 mV, 1 MHz | we_ac | ≤ 100 pA | 15.6 pA | 27.3 pA | ff, 85 °C |
+| \|Y\| and phase error, 10 kΩ + 22 pF on WE5, calibrated on WE0 | channel_admittance | ≤ 3 %, ≤ 2° | 1.08 %, 0.060° | 1.23 %, 0.089° | ff |
+| Boost-loop phase margin through WE0, wiring and 2 pF pad, cartridge removed | boost_loop | ≥ 55° | 64.2° | 58.5° | ff, 85 °C |
+| Supply current, every corner | channel_admittance | ≤ 300 µA | 171 µA | 173 µA | ff |
+| Settling after an SPI write from WE0 to WE5 (logic in d_cosim) | channel_switch | ≤ 100 cycles | 11 cycles | 13 cycles | ss |
+| 33 kΩ, 330 kΩ and 1 MΩ at 30 mV, two-resistor calibration, \|Y\| | channel_resistors | ≤ 0.5 % | 0.14 % | 0.32 % | ss, 1 MΩ |
+| The same, phase | channel_resistors | ≤ 0.3° | 0.029° | 0.14° | ss, 1 MΩ |
+| Logic bench failures, RTL and sky130hd netlist | logic_bench | 0 | 0 and 0 of 1539 checks | | one run |
+| Setup slack at 32 MHz, ss_n40C_1v60, 5 % derate | logic_flow | ≥ 0 ns | 8.71 ns | | one run |
+| Hold slack, ff_n40C_1v95, 5 % derate | logic_flow | ≥ 0 ns | 0.108 ns | | one run |
+| Routing and DRC violations | logic_flow | 0 | 0 and 0 | | one run |
 
 Stretch rows, which gate nothing:
 
 | Row | Bench | Limit | Figure |
 |---|---|---|---|
-| V_X offset, mean ± 3σ over 20 samples | channel_offset | ±10 mV | −1.68 mV to 1.71 mV |
-| V_Y offset, mean ± 3σ over 20 samples | channel_offset | ±10 mV | −2.05 mV to 2.30 mV |
-| Input noise | tia_noise | ≤ 2 pA/√Hz | 2.98 pA/√Hz at ff, 85 °C, unmet |
+| V_X offset, mean ± 3σ over 20 samples | channel_offset | ±10 mV | −1.71 mV to 1.26 mV |
+| V_Y offset, mean ± 3σ over 20 samples | channel_offset | ±10 mV | −1.73 mV to 1.52 mV |
+| Input noise | tia_noise | ≤ 2 pA/√Hz | 2.99 pA/√Hz at ff, 85 °C, unmet |
 
-The control logic, `leaquad_ctrl` in `logic/`, is an SPI register and the
-break-before-make sequencer of the eight electrodes (datasheet, Control
-logic). Its rows, from `make logic-sim` and `make logic-flow` on this branch,
-which run the scripts of the `logic_bench` and `logic_flow` benches:
-
-| Row | Bench | Limit | Figure |
-|---|---|---|---|
-| Bench failures on the RTL | logic_bench | 0 | 0 of 1539 checks |
-| Bench failures on the sky130hd netlist | logic_bench | 0 | 0 of 1539 checks |
-| Setup slack, ss_n40C_1v60, 5 % derate | logic_flow | ≥ 0 ns | 8.71 ns |
-| Hold slack, ff_n40C_1v95, 5 % derate | logic_flow | ≥ 0 ns | 0.108 ns |
-| Detailed-routing violations | logic_flow | 0 | 0 |
-| DRC violations (the platform's KLayout deck) | logic_flow | 0 | 0 |
+With the specification's one-resistor calibration the same resistive loads
+read 1.1 % to 2.2 % high and 0.48° to 0.70° off, because the 150 to 240 Ω
+in series with the calibration resistor (the source and the input impedance
+at the pin) is not removed (`channel_resistors`, every corner). The control
+logic, `leaquad_ctrl` in `logic/`, has 258 cells, 67 of them flip-flops, on a
+99.8 µm square die (`logic_flow`).
 
 The drawn leaves pass DRC and LVS in `signoff/tia_core.toml`, whose own row
 holds the input impedance of the drawn core at 180 Ω at worst (ss, 85 °C).
@@ -110,18 +123,20 @@ DRC runs the kit's KLayout deck and Magic's drc(full) style. It does not run
 antenna rules, nor density rules, which signoff checks only on cells marked
 `density = true` (neither leaf is). Their areas are 2526 µm² (tia_cg) and
 4170 µm² (boost_ota). The layout, the wiring capacitance of the nets that
-matter and the schematic against extracted figures are in `doc/layout.md`.
-The eight corner crossings of supply, temperature and passives (`make
-crossings`) are in `doc/design_notes.md`. The input range at 1 dB of TIA
-compression is 6.8 µA peak at ff_1v90_85C (`tia_range` block bench, schematic).
+matter and the schematic against extracted figures of the single-electrode
+channel are in `doc/layout.md`. The eight corner crossings of supply,
+temperature and passives (`make crossings`) are in `doc/design_notes.md`. The
+input range at 1 dB of TIA compression is 6.86 µA peak at ff_1v90_85C on the
+drawn leaves (`make range`).
 
 The datasheet, `doc/datasheet.md`, gives every figure with its conditions and
-source, the input range, calibration with a worked example, the sweep of both
-Randles states from 10 kHz to 1 MHz with its dynamic range, and the curves.
-The real-number model and its bench are described in `doc/model.md`.
+source, the pins and the SPI register, the input range, both calibrations with
+worked examples, the sweep of both Randles states from 10 kHz to 1 MHz with
+its dynamic range, and the curves. The real-number model and its bench are
+described in `doc/model.md`.
 
 `signoff/pending`, which CI prints, holds one row: the noise stretch row,
-unmet at 2.98 pA/√Hz. The design notes record three attempts at it and why
+unmet at 2.99 pA/√Hz. The design notes record three attempts at it and why
 the best one is not in the design.
 
 ## Using it
@@ -147,10 +162,12 @@ layout, runs the d_cosim smoke deck, and runs `signoff run` whole on every confi
 models) and `tia_core.toml` (DRC, LVS and one row on the drawn leaves, kind
 analog). `make blocks`, `make crossings`, `make sweep`, `make range` and
 `make plots` stay outside CI. CI (`.ci/run`) builds the layout, then runs
-`make` beside `make check`. On this
-8-core machine the whole `.ci/run` on a fresh clone takes 20 to 25 minutes of
-wall time (19 min 56 s, 23 min 3 s and 24 min 23 s in three runs), most of it in the channel transients of
-`signoff/leaquad.toml`, which the model bench runs at each corner as well.
+`make` beside `make check`. On this 8-core machine the two took 2456 s
+(40 min 56 s) of wall time on a fresh clone, of which `signoff run` of
+`signoff/leaquad.toml` took 2046 s for its rows and 318 s for its planted
+faults. Most of it is the channel transients: the multiplexer's 130
+transistors made each channel reading about 1.7 times slower, and a reading is
+20 µs long. The CI time limit is 45 minutes.
 
 ## Tools
 

@@ -127,23 +127,28 @@ commit that carries this datasheet), schematic figures from `signoff sim --schem
 | Parameter | Condition | Typ | Worst | Limit | Source |
 |---|---|---|---|---|---|
 | Transimpedance, TIA_OUT − REF | 1 MHz | 96.7 dBΩ | 95.3 dBΩ (ff, 0 °C) | ≥ 94 dBΩ | extracted, `tia_ac` |
-| −3 dB bandwidth of the TIA | | 20.2 MHz | 16.1 MHz (ss, 85 °C) | ≥ 5 MHz | extracted, `tia_ac` |
-| Input impedance | 1 MHz | 123 Ω | 180 Ω (ss, 85 °C) | ≤ 300 Ω | extracted, `tia_ac` |
-| Input current noise | 1 MHz, estimate from .noise | 2.65 pA/√Hz | 2.98 pA/√Hz (ff, 85 °C) | ≤ 4 pA/√Hz | extracted, `tia_noise` |
-| TIA compression | 3 µA against 0.3 µA peak | 0.051 dB | 0.090 dB (ff, 85 °C) | ≤ 1 dB | extracted, `tia_compression` |
-| Channel compression through the mixers | 3 µA against 0.3 µA peak | 0.060 dB | 0.096 dB (ff) | ≤ 0.1 dB | extracted, `channel_compression` |
+| −3 dB bandwidth of the TIA | | 20.7 MHz | 16.4 MHz (ss, 85 °C) | ≥ 5 MHz | extracted, `tia_ac` |
+| Input impedance at EL | 1 MHz | 123 Ω | 180 Ω (ss, 85 °C) | ≤ 300 Ω | extracted, `tia_ac` |
+| Input impedance at the selected WE pin | 1 MHz, with its wiring and pad | 126 Ω | 185 Ω (ss, 85 °C) | ≤ 300 Ω | extracted, `we_ac` |
+| Input current noise | 1 MHz, estimate from .noise | 2.66 pA/√Hz | 2.99 pA/√Hz (ff, 85 °C) | ≤ 4 pA/√Hz | extracted, `tia_noise` |
+| TIA compression | 3 µA against 0.3 µA peak | 0.051 dB | 0.091 dB (ff, 85 °C) | ≤ 1 dB | extracted, `tia_compression` |
+| Channel compression through the mixers | 3 µA against 0.3 µA peak | 0.060 dB | 0.096 dB (ff); 0.059 dB over 4 mismatch samples | ≤ 0.1 dB | extracted, `channel_compression` |
 | Boost-loop phase margin | electrode, cartridge removed, replica | 67.9° | 66.4° (tt, 0 °C) | ≥ 55° | extracted, `boost_loop` |
-| Boost-loop phase margin | 2 pF of pad and ESD added at EL | 66.6° | 61.3° (ff, 85 °C) | ≥ 55° | extracted, `boost_loop` |
-| \|Y\| error after calibration | 10 kΩ + 22 pF, 1 MHz | 1.08 % | 1.23 % (ff) | ≤ 3 % | extracted, `channel_admittance` |
-| Phase error after calibration | 10 kΩ + 22 pF, 1 MHz | 0.049° | 0.077° (ff) | ≤ 2° | extracted, `channel_admittance` |
-| \|Y\| and phase error, 8 mismatch samples | 10 kΩ + 22 pF, 1 MHz | | 1.28 %, 0.34° | ≤ 3 %, ≤ 2° | extracted, `channel_admittance` |
-| \|Y\| and phase error, 20 ns LO edges | 10 kΩ + 22 pF, 1 MHz | 1.08 %, 0.043° | 1.22 %, 0.072° (ff) | ≤ 3 %, ≤ 2° | extracted, `channel_slow_edges` |
-| \|Y\| and phase error, Randles cell | both states, 1 MHz, typical only | 0.076 %, 0.021° | | ≤ 3 %, ≤ 2° | extracted, `channel_tt` |
-| Conversion gain G | from calibration, 1 MHz | 25.6 kV/A | 21.8 to 29.3 kV/A | 18 to 36 kV/A | model, `model_gain` |
-| Model against transistors, \|Y\| | 10 kΩ + 22 pF, 1 MHz | 0.20 % | 0.28 % (ff) | ≤ 2 % | model and extracted, `model` |
-| Output offset, mean ± 3σ | 20 mismatch samples, typical | | −1.68 to 1.71 mV (V_X), −2.05 to 2.30 mV (V_Y) | ±10 mV, stretch | extracted, `channel_offset` |
-| VDD ripple referred to the input | at f_LO; at 3 f_LO weighted by 1/3 | 0.67, 0.64 nA/mV | 0.72, 0.70 nA/mV (ss) | ≤ 1 nA/mV | extracted, `supply_ripple` |
-| Supply current | VDD pin, typical only | 170 µA | | ≤ 300 µA | extracted, `channel_tt` |
+| Boost-loop phase margin | 2 pF of pad and ESD added at EL | 65.4° | 59.9° (ff, 85 °C) | ≥ 55° | extracted, `boost_loop` |
+| Boost-loop phase margin | through WE0 with its wiring and 2 pF pad, cartridge removed | 64.2° | 58.5° (ff, 85 °C) | ≥ 55° | extracted, `boost_loop` |
+| Current into EL from seven parked cells | 10 kΩ each, 30 mV, 1 MHz | 15.6 pA | 27.3 pA (ff, 85 °C) | ≤ 100 pA | extracted, `we_ac` |
+| \|Y\| error after calibration | 10 kΩ + 22 pF on WE5, 10 kΩ on WE0, 1 MHz | 1.08 % | 1.23 % (ff) | ≤ 3 % | extracted, `channel_admittance` |
+| Phase error after calibration | the same | 0.060° | 0.089° (ff) | ≤ 2° | extracted, `channel_admittance` |
+| \|Y\| and phase error, 8 mismatch samples | the same | | 1.16 %, 0.30° | ≤ 3 %, ≤ 2° | extracted, `channel_admittance` |
+| \|Y\| and phase error, 20 ns LO edges | the same | 1.08 %, 0.053° | 1.23 %, 0.082° (ff) | ≤ 3 %, ≤ 2° | extracted, `channel_slow_edges` |
+| \|Y\| and phase error, Randles cell | both states, 1 MHz, typical only | 0.077 %, 0.022° | | ≤ 3 %, ≤ 2° | extracted, `channel_tt` |
+| \|Y\| and phase error, two-resistor calibration | 33 kΩ, 330 kΩ, 1 MΩ at 30 mV, 1 MHz | 0.14 %, 0.029° | 0.32 %, 0.14° (ss, 1 MΩ) | ≤ 0.5 %, ≤ 0.3° | extracted, `channel_resistors` |
+| Settling after a channel change | SPI write, WE0 to WE5, 1 MHz | 11 cycles | 13 cycles (ss) | ≤ 100 cycles | extracted, logic in Icarus, `channel_switch` |
+| Conversion gain G | from calibration, 1 MHz | 25.0 kV/A | 21.3 to 28.5 kV/A | 18 to 36 kV/A | model, `model_gain` |
+| Model against transistors, \|Y\| and G | 10 kΩ + 22 pF, 1 MHz | 0.11 %, 0.59 % | 0.17 %, 0.92 % (ff) | ≤ 2 %, ≤ 2 % | model and extracted, `model` |
+| Output offset, mean ± 3σ | 20 mismatch samples, typical | | −1.71 to 1.26 mV (V_X), −1.73 to 1.52 mV (V_Y) | ±10 mV, stretch | extracted, `channel_offset` |
+| VDD ripple referred to the input | at f_LO; at 3 f_LO weighted by 1/3 | 0.68, 0.65 nA/mV | 0.73, 0.71 nA/mV (ss) | ≤ 1 nA/mV | extracted, `supply_ripple` |
+| Supply current | VDD pin | 171 µA | 173 µA (ff) | ≤ 300 µA | extracted, `channel_tt`, `channel_admittance` |
 | Output time constant | MIM filter with the ADC load | 1.97 µs | 1.55 µs (ff) to 2.46 µs (ss) | | model parameter, `model` |
 
 The input noise is an estimate. ngspice has no periodic noise analysis and its
@@ -183,28 +188,29 @@ angle of (load − offset) less that of (calibration − offset).
 `scripts/ymag.tcl` does this from a readings file.
 
 As a worked example, these are the transistor channel's readings at
-tt_1v80_27C for 10 kΩ + 22 pF at 1 MHz (the `model` bench of `make sweep`,
-extracted TIA leaves), written as `scripts/ymag.tcl` reads them:
+tt_1v80_27C for 10 kΩ + 22 pF on WE5 at 1 MHz, calibrated on WE0 (the
+`channel_admittance` bench of CI, extracted TIA leaves), written as
+`scripts/ymag.tcl` reads them:
 
 ```
 excitation_v 30e-3
 calibration_ohm 10e3
-offset      -1.5371785703e-09 9.84035842496e-09
-calibration 0.0742819955009 -0.00478030271219
-load        0.051610418922 0.0324404408973
+offset      7.70791002519e-08 3.1909047661e-07
+calibration 0.0743193153852 -0.00509039201262
+load        0.0517904547045 0.0322433241623
 ```
 
 `tclsh scripts/ymag.tcl readings.txt` prints:
 
 ```
-ymag_us = 81.8951
-phase_deg = 35.8341
-gain_v_per_a = 24811.9
+ymag_us = 81.8959
+phase_deg = 35.8236
+gain_v_per_a = 24831.1
 ```
 
 The load's own admittance is 81.02 µS at 35.87°. Calibration assumes that the
 10 kΩ resistor drew V_e / 10 kΩ, while it really drew V_e through the 50 Ω
-source and the channel's input impedance as well. That is most of the 1.08 %
+source and the channel's input impedance at the pin as well. That is most of the 1.08 %
 error, and it is the same for every load of the same size. The error against
 resistive loads, with calibration at 10 kΩ, is plotted below (model at
 tt_1v80_27C, noise left out).
@@ -214,8 +220,8 @@ tt_1v80_27C, noise left out).
 ### Two-resistor calibration
 
 A resistor calibration removes the channel's gain and phase, but not an
-impedance in series with the load, such as the excitation source, the force
-switch and the input impedance. Calibration on two resistors removes that as
+impedance in series with the load, such as the excitation source and the
+input impedance at the pin. Calibration on two resistors removes that as
 well. With the offset subtracted, 1/(V_X + jV_Y) = a·Z + b for a load Z, where
 a and b are complex. The two resistors' readings give a and b, and any load
 then reads Z = (1/V − b)/a. The series impedance is b/a. The resistors go on
@@ -320,11 +326,11 @@ passes the MIM low-pass. The `model` bench measures every parameter on the
 blocks at the corner and compares the model's calibrated |Y| of 10 kΩ + 22 pF
 with the transistor channel's:
 
-| Corner | Model \|Y\| | Transistors \|Y\| | Difference |
-|---|---|---|---|
-| tt_1v80_27C | 81.73 µS | 81.90 µS | 0.20 % |
-| ss_1v70_0C | 81.75 µS | 81.85 µS | 0.13 % |
-| ff_1v90_85C | 81.78 µS | 82.02 µS | 0.28 % |
+| Corner | Model \|Y\| | Transistors \|Y\| | Difference | Model G | Transistors G |
+|---|---|---|---|---|---|
+| tt_1v80_27C | 81.81 µS | 81.90 µS | 0.11 % | 24.98 kV/A | 24.83 kV/A |
+| ss_1v70_0C | 81.82 µS | 81.86 µS | 0.05 % | 28.52 kV/A | 28.40 kV/A |
+| ff_1v90_85C | 81.88 µS | 82.02 µS | 0.17 % | 21.27 kV/A | 21.08 kV/A |
 
 The model leaves out compression, the mixers' delay (calibration removes it),
 the LO edges and the kickback of the mixers onto TIA_OUT. `doc/model.md`
@@ -409,6 +415,16 @@ A frame with the connected SEL changes no output. A frame whose write arrives
 during a gap restarts the gap with its SEL, so only the last electrode
 closes. In ngspice with the logic in d_cosim (`make logic-cosim`, 1 ns
 output edges), SW5 rose and TIE fell 221.25 ns after CSB rose.
+
+The `channel_switch` bench runs the whole change on the transistor channel,
+with the logic and the reader's frames in Icarus through d_cosim, CLK at
+16 MHz and SPI at 4 MHz. The channel reads 10 kΩ on WE0, and a frame that
+ends at 29.125 µs selects WE5 with 10 kΩ + 22 pF. SW0 opened 158 ns after CSB
+rose and SW5 closed 250 ns later, four CLK cycles, at every corner. V_X and V_Y
+then settled to 0.5 % within 11 LO cycles at 1 MHz at tt_1v80_27C, 13 at
+ss_1v70_0C and 9 at ff_1v90_85C, counted from the LO cycle in which the frame
+ended (CI, extracted TIA leaves). The reader can therefore take its next
+reading 15 LO cycles after a write.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
