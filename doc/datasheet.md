@@ -278,7 +278,9 @@ The real-number model sweeps both Randles states from 10 kHz to 1 MHz with
 calibration at each frequency and the outputs averaged over 5 whole LO
 cycles. Its parameters come from the block benches at tt_1v80_27C with the
 extracted TIA leaves (`make sweep`). The points are the model, and the lines
-are the ideal cell.
+are the ideal cell. This section and its plots come from the last `make sweep`
+run, which was made on the single-electrode channel before the multiplexer
+was added, and has not been run again since.
 
 ![Randles sweep](plots/randles_sweep.png)
 
