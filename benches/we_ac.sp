@@ -4,7 +4,7 @@
 * WE0 is selected and carries only its wiring and pad. Seven 10 kOhm cells sit on
 * the parked pins, all on one 30 mV excitation at VCM through 50 Ohm. EL keeps the
 * TIA harness's 2 pF, which the channel behind the multiplexer does not have, so
-* the input impedance here is a little high at 1 MHz.
+* its figures can differ a little from those of the channel in use.
 E_buffer level 0 VCM 0 1
 V_drive level drive_source dc 0 ac 0
 R_source drive_source DRIVE 50
