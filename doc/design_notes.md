@@ -309,13 +309,13 @@ same tree), against the 0.1 dB row.
 
 **Open pin and parked electrode.** WE0 selected with nothing on it but its
 wiring and pad is the `we_ac` bench (input impedance 136 Ω at ff_1v90_85C,
-85 °C) and the loop above, and the channel holds it at VCM (op_we_mv below
-0.4 mV at every point of `we_ac`). A parked pin sits at VPARK through 1 MΩ, so a
+85 °C) and the loop above, and the channel holds it within 0.56 mV of VCM
+(op_we_mv at every point of `we_ac` in CI). A parked pin sits at VPARK through 1 MΩ, so a
 parked electrode whose double layer blocks DC rests 2.2 to 4.6 mV above VCM
 (`emux_park`, VPARK − VCM). When it is selected, that step charges C_DL through
 R_B, which takes about 10 µs for 1 nF and 10 kΩ. A parked pin with a 10 kΩ cell
-to the excitation's DC level sits 0.05 mV above VCM (`we_ac`, op_parked_mv at
-ff_1v90_85C).
+to the excitation's DC level sits 0.02 to 0.05 mV above VCM (`we_ac`,
+op_parked_mv in CI).
 
 **Logic in d_cosim.** Three things stopped the first `channel_switch` runs:
 - libvvp holds one design a process, so a second d_cosim instance for the
