@@ -162,12 +162,12 @@ layout, runs the d_cosim smoke deck, and runs `signoff run` whole on every confi
 models) and `tia_core.toml` (DRC, LVS and one row on the drawn leaves, kind
 analog). `make blocks`, `make crossings`, `make sweep`, `make range` and
 `make plots` stay outside CI. CI (`.ci/run`) builds the layout, then runs
-`make` beside `make check`. On this 8-core machine the two took 2456 s
-(40 min 56 s) of wall time on a fresh clone, of which `signoff run` of
-`signoff/leaquad.toml` took 2046 s for its rows and 318 s for its planted
-faults. Most of it is the channel transients: the multiplexer's 130
-transistors made each channel reading about 1.7 times slower, and a reading is
-20 µs long. The CI time limit is 45 minutes.
+`make` beside `make check`. On this 8-core machine the two took 2431 s
+(40 min 31 s) of wall time on a fresh clone, and 2456 s in the run before it.
+Of that, `signoff run` of `signoff/leaquad.toml` took 2000 s for its rows and
+335 s for its planted faults. Most of it is the channel transients: the
+multiplexer's 130 transistors made each channel reading about 1.7 times
+slower, and a reading is 20 µs long. The CI time limit is 45 minutes.
 
 ## Tools
 
