@@ -10,13 +10,13 @@
 * gate drive
 * PARK is NOR(SW, SWD), so the shunts close only after the series switches have
 * opened and open before they close.
-XIN1 SWB SW VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XIP1 SWB SW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIN1 SWB SW VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; drives only XIN2, XIP2
+XIP1 SWB SW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice XIN1, for the PMOS mobility
 XIN2 SWD SWB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.2 pF of series gates
 XIP2 SWD SWB VGATE VGATE sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; well on VGATE, not VDD
-XNP1 NORP SW VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNP1 NORP SW VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two in series, so twice XIP1
 XNP2 PARK SWD NORP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNN1 PARK SW VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNN1 PARK SW VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; PARK drives three small shunt gates
 XNN2 PARK SWD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * force path
@@ -28,8 +28,8 @@ XSH MID PARK VSHUNT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 * No current flows here, so the switches are small. Their R_on and the OTA's
 * input capacitance must stay far above the boost loop's crossover.
 XT1 SMID SWD WE VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 0.5 kOhm each at ss, 1.7 V, 85 C
-XT2 SENSE SWD SMID VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTH SMID PARK VSHUNT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2 SENSE SWD SMID VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches XT1
+XTH SMID PARK VSHUNT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as XSH
 
 * park path
 XRP WE PR VSS sky130_fd_pr__res_high_po w=0.35 l=1026 ; 1 MOhm, 160 Hz with 1 nF of C_DL
@@ -67,7 +67,7 @@ X_pin6 WE6 EL SENSE VPARK VSHUNT SW6 VGATE VDD VSS emux_pin
 X_pin7 WE7 EL SENSE VPARK VSHUNT SW7 VGATE VDD VSS emux_pin
 
 * tie from SENSE to EL
-XTIN1 TIEB TIE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTIN1 TIEB TIE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; the same buffer as a pin's, for one small gate
 XTIP1 TIEB TIE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTIN2 TIED TIEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XTIP2 TIED TIEB VGATE VGATE sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,10 +91,10 @@ XRV VCM VCMF VSS sky130_fd_pr__res_high_po w=0.35 l=1026 ; 1 MOhm, no DC current
 XCV VCMF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, 160 kHz
 * bottom plate of XCV on VSS, so it needs no line of its own
 XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 1.7 uA, a sixth of the bias master
-XMA MIR VCMF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMB VPARK FB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMC MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMD VPARK MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA MIR VCMF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.85 uA near weak inversion, for gain at little current
+XMB VPARK FB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches XMA
+XMC MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long, for output resistance and matching
+XMD VPARK MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches XMC
 
 * VPARK decoupling
 * The park resistors of seven parked pins put about 0.2 uA at 1 MHz into VPARK.
