@@ -17,9 +17,9 @@ V_lo_high lo_high 0 {vdd}
 * wiring. Otherwise it closes through WE<pin> with its wiring and pad.
 .subckt loop_channel EL WE0 VCM GATE BOOST GATE_R BOOST_R VDD lo_high pin=-1
 X_ibias VDD IBIAS ibias_source
-X_dut VDD 0 IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 TIE VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE BOOST GATE_R BOOST_R leaquad_loops
+X_dut VDD 0 IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE BOOST GATE_R BOOST_R leaquad_loops
 X_adc VXP VXN VYP VYN adc_load
-X_select SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 TIE electrode_select pin={pin} high={vdd}
+X_select SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 electrode_select pin={pin} high={vdd}
 X_pins WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 electrode_pins
 R_loip lo_high LOIP 50
 R_loin LOIN 0 50

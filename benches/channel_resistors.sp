@@ -2,7 +2,7 @@
 .include common/channel_base.sp
 
 .param excitation_v=0 pin=0
-X_select SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 TIE electrode_select pin={pin} high={vdd}
+X_select SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 electrode_select pin={pin} high={vdd}
 
 * calibration resistors and loads, one a pin
 R_cal_10k DRIVE WE0 10k

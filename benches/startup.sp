@@ -12,10 +12,9 @@
 V_supply VDD 0 pwl(0 0 10u {vdd})
 X_ibias VDD IBIAS ibias_source
 X_lo LOIP LOIN LOQP LOQN lo_pairs period=1u high={vdd}
-X_dut VDD 0 IBIAS WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 TIE VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN leaquad
-* The logic comes up in reset with the supply: every electrode parked, TIE high
-V_tie tie_level 0 pwl(0 0 10u {vdd})
-R_tie tie_level TIE 1k
+X_dut VDD 0 IBIAS WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN leaquad
+* RSTB is held low while VDD ramps, so the logic drives every select line low and
+* the multiplexer ties SENSE to EL.
 R_sw0 SW0 0 1k
 R_sw1 SW1 0 1k
 R_sw2 SW2 0 1k

@@ -13,7 +13,7 @@
 XIN1 SWB SW VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; drives only XIN2, XIP2
 XIP1 SWB SW VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; twice XIN1, for the PMOS mobility
 XIN2 SWD SWB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.2 pF of series gates
-XIP2 SWD SWB VGATE VGATE sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; well on VGATE, not VDD
+XIP2 SWD SWB VGATE VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; source on VGATE, well on VDD so it never floats
 XNP1 NORP SW VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two in series, so twice XIP1
 XNP2 PARK SWD NORP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNN1 PARK SW VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; PARK drives three small shunt gates
@@ -54,7 +54,7 @@ Cw_park PARK VSS 5f ; wire estimate, 50 um
 * The multiplexer with the VPARK buffer's feedback open between its output
 * (VPARK) and its inverting input (FB). emux below joins them, and the loop
 * bench puts its probe there.
-.subckt emux_loop WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 EL SENSE VCM SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 TIE PB VDD VSS VPARK FB
+.subckt emux_loop WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 EL SENSE VCM SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 PB VDD VSS VPARK FB
 
 * pins
 X_pin0 WE0 EL SENSE VPARK VSHUNT SW0 VGATE VDD VSS emux_pin
@@ -67,10 +67,31 @@ X_pin6 WE6 EL SENSE VPARK VSHUNT SW6 VGATE VDD VSS emux_pin
 X_pin7 WE7 EL SENSE VPARK VSHUNT SW7 VGATE VDD VSS emux_pin
 
 * tie from SENSE to EL
-XTIN1 TIEB TIE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; the same buffer as a pin's, for one small gate
-XTIP1 TIEB TIE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTIN2 TIED TIEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTIP2 TIED TIEB VGATE VGATE sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* TIE is NOR(SW0..SW7), made here rather than in the logic, so that SENSE is
+* tied to EL whenever no pin is selected, also while VDD ramps and the logic's
+* flip-flops hold anything. Two four-input NORs and a NAND give TIEB.
+XNA1 NOR_LO SW0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; one small gate load
+XNA2 NOR_LO SW1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNA3 NOR_LO SW2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNA4 NOR_LO SW3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPA1 NA1 SW0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four in series, a few ns against the 250 ns gap
+XPA2 NA2 SW1 NA1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPA3 NA3 SW2 NA2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPA4 NOR_LO SW3 NA3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB1 NOR_HI SW4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XNA1
+XNB2 NOR_HI SW5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNB3 NOR_HI SW6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNB4 NOR_HI SW7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPB1 NB1 SW4 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XPA1
+XPB2 NB2 SW5 NB1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB3 NB3 SW6 NB2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB4 NOR_HI SW7 NB3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTN1 TIEB NOR_LO NT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series, so twice XTIN2
+XTN2 NT NOR_HI VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTP1 TIEB NOR_LO VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTP2 TIEB NOR_HI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTIN2 TIED TIEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; drives one small gate
+XTIP2 TIED TIEB VGATE VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; source on VGATE, well on VDD
 XTIE SENSE TIED EL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 0.3 kOhm, carries no current
 Cds_tie SENSE EL 0.2f ; estimate
 
@@ -112,9 +133,19 @@ Cw_vpark VPARK VSS 20f ; wire estimate, 200 um
 Cw_vshunt VSHUNT VSS 20f ; wire estimate, 200 um
 Cw_vgate VGATE VSS 20f ; wire estimate, 200 um
 Cw_vcm VCM VSS 5f ; wire estimate, 50 um
+Cw_tie NOR_LO VSS 2f ; wire estimate, 20 um
+Cw_tie4 NOR_HI VSS 2f ; wire estimate, 20 um
+Cw_sel0 SW0 VSS 1f ; wire estimate, 10 um of each select line to the NOR
+Cw_sel1 SW1 VSS 1f
+Cw_sel2 SW2 VSS 1f
+Cw_sel3 SW3 VSS 1f
+Cw_sel4 SW4 VSS 1f
+Cw_sel5 SW5 VSS 1f
+Cw_sel6 SW6 VSS 1f
+Cw_sel7 SW7 VSS 1f
 Cw_pb PB VSS 5f ; wire estimate, 50 um
 .ends emux_loop
 
-.subckt emux WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 EL SENSE VCM SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 TIE PB VDD VSS
-X_mux WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 EL SENSE VCM SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 TIE PB VDD VSS VPARK VPARK emux_loop
+.subckt emux WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 EL SENSE VCM SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 PB VDD VSS
+X_mux WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 EL SENSE VCM SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 PB VDD VSS VPARK VPARK emux_loop
 .ends emux

@@ -6,9 +6,8 @@ XBIAS ibias vcm nb_sink pb_src pb_tail imix_i imix_q vdd vss pb bias
 VMI imix_i 0 0.7
 VMQ imix_q 0 0.7
 
-XDUT we0 we1 we2 we3 we4 we5 we6 we7 el sense vcm sel 0 0 0 0 0 0 0 tie pb vdd vss emux
+XDUT we0 we1 we2 we3 we4 we5 we6 we7 el sense vcm sel 0 0 0 0 0 0 0 pb vdd vss emux
 VSEL sel 0 {vdd}
-VTIE tie 0 0
 
 * EL and SENSE move together, as the boost loop holds both at the WE pin. The
 * selected pin floats, since its pad and wiring belong to the electrode, and the
@@ -44,9 +43,8 @@ echo "c_sense_selected_pf = $&c_sense_sel"
 
 * none selected, SENSE tied to EL
 alter @vsel[dc] = 0
-alter @vtie[dc] = $vdd_v
 op
-echo "tie_v = $&v(tie)"
+echo "tie_gate_v = $&v(xdut.x_mux.tied)"
 ac lin 1 1meg 1meg
 let c_el_none = 1e12*abs(imag(i(vel)))/w
 let c_sense_none = 1e12*abs(imag(i(vsn)))/w

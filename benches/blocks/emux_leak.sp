@@ -6,7 +6,7 @@ XBIAS ibias vcm nb_sink pb_src pb_tail imix_i imix_q vdd vss pb bias
 VMI imix_i 0 0.7
 VMQ imix_q 0 0.7
 
-XDUT we0 we1 we2 we3 we4 we5 we6 we7 el sense vcm sel 0 0 0 0 0 0 0 0 pb vdd vss emux
+XDUT we0 we1 we2 we3 we4 we5 we6 we7 el sense vcm sel 0 0 0 0 0 0 0 pb vdd vss emux
 VSEL sel 0 {vdd}
 
 * EL and SENSE at VCM, the selected pin between them, the parked pins offset

@@ -12,7 +12,7 @@ EBUF vcm_copy 0 vcm 0 1
 * buffer's inverting input (node B). Every pin is parked and SENSE is tied to EL.
 
 * parked pins on 10 kOhm cells, 2 pF wiring and 2 pF pad each
-X_c c0 c1 c2 c3 c4 c5 c6 c7 el_c sense_c vcm 0 0 0 0 0 0 0 0 vdd pb vdd 0 a_c fb_c emux_loop
+X_c c0 c1 c2 c3 c4 c5 c6 c7 el_c sense_c vcm 0 0 0 0 0 0 0 0 pb vdd 0 a_c fb_c emux_loop
 V_tian_c fb_c a_c dc 0 ac 1
 I_tian_c 0 a_c dc 0 ac 0
 R_el_c el_c vcm_copy 1k
@@ -35,7 +35,7 @@ C_c6 c6 0 4p
 C_c7 c7 0 4p
 
 * cartridge removed: pad and wiring alone
-X_o o0 o1 o2 o3 o4 o5 o6 o7 el_o sense_o vcm 0 0 0 0 0 0 0 0 vdd pb vdd 0 a_o fb_o emux_loop
+X_o o0 o1 o2 o3 o4 o5 o6 o7 el_o sense_o vcm 0 0 0 0 0 0 0 0 pb vdd 0 a_o fb_o emux_loop
 V_tian_o fb_o a_o dc 0 ac 1
 I_tian_o 0 a_o dc 0 ac 0
 R_el_o el_o vcm_copy 1k
@@ -55,7 +55,7 @@ X_ibias_s vdd_s ibias_s ibias_source
 XBIAS_S ibias_s vcm_s nb_sink_s pb_src_s pb_tail_s imix_i_s imix_q_s vdd_s 0 pb_s bias
 VMI_S imix_i_s 0 0
 VMQ_S imix_q_s 0 0
-X_s s0 s1 s2 s3 s4 s5 s6 s7 el_s el_s vcm_s 0 0 0 0 0 0 0 0 vdd_s pb_s vdd_s 0 emux
+X_s s0 s1 s2 s3 s4 s5 s6 s7 el_s el_s vcm_s 0 0 0 0 0 0 0 0 pb_s vdd_s 0 emux
 C_s0 s0 0 4p
 C_s1 s1 0 4p
 C_s2 s2 0 4p
