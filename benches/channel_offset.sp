@@ -7,7 +7,6 @@ set num_threads=1
 
 alterparam excitation_v = 0
 alterparam load = 1
-set reading = offset.txt
-.include common/reading.ctl
+.include common/offset_reading.ctl
 .endc
 .end

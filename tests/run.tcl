@@ -897,6 +897,7 @@ source [file join $root tests post_scripts.tcl]
 source [file join $root tests model.tcl]
 source [file join $root tests sweep_check.tcl]
 source [file join $root tests plots.tcl]
+source [file join $root tests cpu.tcl]
 
 puts "$passed passed, $failed failed"
 exit [expr {($failed > 0 || $passed == 0) ? 1 : 0}]
