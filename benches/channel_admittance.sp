@@ -16,5 +16,8 @@ set reading = calibration.txt
 alterparam load = 2
 set reading = test_load.txt
 .include common/reading.ctl
+
+* CPU seconds of this run, for CI's budget
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

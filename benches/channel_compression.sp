@@ -11,5 +11,8 @@ set num_threads=1
 set tran_max = 1n
 set tran_step = 0.5n
 .include common/compression_readings.ctl
+
+* CPU seconds of this run, for CI's budget
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

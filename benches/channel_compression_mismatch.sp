@@ -7,5 +7,8 @@
 set num_threads=1
 .include common/setup.ctl
 .include common/compression_readings.ctl
+
+* CPU seconds of this run, for CI's budget
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

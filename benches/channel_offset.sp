@@ -8,5 +8,8 @@ set num_threads=1
 alterparam excitation_v = 0
 alterparam load = 1
 .include common/offset_reading.ctl
+
+* CPU seconds of this run, for CI's budget
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

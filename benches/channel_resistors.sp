@@ -39,5 +39,8 @@ set reading = load_330k.txt
 alterparam pin = 4
 set reading = load_1meg.txt
 .include common/reading.ctl
+
+* CPU seconds of this run, for CI's budget
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

@@ -21,5 +21,8 @@ set reading = before.txt
 alterparam load = 4
 set reading = after.txt
 .include common/reading.ctl
+
+* CPU seconds of this run, for CI's budget
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

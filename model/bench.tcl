@@ -2,6 +2,7 @@
 # Model bench: block benches at the corner, the model, and the transistor channel
 
 source [file join [file dirname [file normalize [info script]]] extract.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib cpu.tcl]
 
 proc environment {name} {
     global env
@@ -88,6 +89,7 @@ figure model_phase_deg [dict get $model_result phase_deg]
 figure model_phase_sigma_deg [lindex [measure::mean_sigma $phases] 1]
 figure model_gain_kohm [expr {[dict get $model_result gain_v_per_a] / 1e3}]
 if {!$with_channel} {
+    figure cpu_s [cpu::seconds [pid] 1]
     exit 0
 }
 
@@ -115,3 +117,4 @@ figure gain_diff_pct [expr {100.0 * abs([dict get $model_result gain_v_per_a] / 
 figure reference_ymag_us [expr {[lindex $reference 0] * 1e6}]
 figure ymag_diff_pct [expr {100.0 * abs([dict get $model_result ymag_us] / [dict get $channel_result ymag_us] - 1.0)}]
 figure phase_diff_deg [expr {abs([dict get $model_result phase_deg] - [dict get $channel_result phase_deg])}]
+figure cpu_s [cpu::seconds [pid] 1]

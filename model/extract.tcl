@@ -62,6 +62,8 @@ proc model::cells_of {netlist} {
 proc model::deck {template header netlist {params {}}} {
     variable root
     set text [flatten [file join $root $template] [cells_of $netlist]]
+    # signoff puts the project's root in place of $ROOT, and so do we
+    set text [string map [list {$ROOT} $root] $text]
     foreach {name value} $params {
         set pattern "(?n)^(\\s*\\.param\\M.*\\m$name\\s*=\\s*)\\S+"
         if {![regsub $pattern $text "\\1$value" text]} {
