@@ -484,6 +484,54 @@ range of two equal values for each row. The `meas` lines alone print them now,
 and the test on the known-answer deck `tests/cases/tia_ac_known.sp` checks that every
 figure appears once.
 
+## Converged figures
+
+A transient figure counts only where halving the step limit and tightening
+reltol to 1e-4 moves it by less than a tenth of its margin. We showed this
+once for each channel row at the corner where its margin is least.
+
+**Channel compression.** At ff_1v90_85C `channel_compression` read 0.0956 dB
+against its 0.1 dB row with the channel's 4 ns step limit. The figure moved
+with the step at first order. The runs below are `signoff sim` of that bench
+on a scratch copy of the project as it stood before the multiplexer made TIE
+itself, with only the step settings changed (schematic blocks, extracted TIA
+leaves, no mismatch).
+
+| Step limit | reltol | Reading | Compression (dB) | CPU (s) |
+|---|---|---|---|---|
+| 4 ns | 1e-3 | 20 µs | 0.09564 | 111 |
+| 4 ns, LO edges cut into eight breakpoints | 1e-3 | 20 µs | 0.09563 | 123 |
+| 4 ns, Gear integration | 1e-3 | 20 µs | 0.09427 | 145 |
+| 2 ns | 1e-3 | 20 µs | 0.09295 | 184 |
+| 2 ns | 1e-4 | 20 µs | 0.09295 | 215 |
+| 1 ns | 1e-4 | 20 µs | 0.09164 | 319 |
+| 1 ns | 1e-3 | 12 µs | 0.09086 | 134 |
+| 0.5 ns | 1e-4 | 20 µs | 0.09099 | 409 |
+
+reltol has no effect, and breakpoints at the LO edges none either, so the
+error is not in the mixers' switching. `tia_compression` at ff_1v90_85C and
+85 °C, with the LO held, moves the same way (0.0925 dB at 4 ns, 0.0905 dB at
+2 ns, 0.0896 dB at 1 ns), so it sits in the TIA's own large-signal response.
+The TIA compresses because TIA_OUT rises towards VDD on the positive peaks and
+the PMOS source loses its headroom there (0.42 V at the operating point, about
+0.24 V at the peak against a vdsat of 0.145 V). That is also why more mixer
+headroom would not widen the margin, and we run the row at a converged step
+instead. From 1 ns to 0.5 ns the figure moves by 0.00065 dB against a tenth of
+the margin of 0.00084 dB, so `channel_compression` runs at a 1 ns step limit
+at its three corners. Readings of 12 µs moved it by 0.00078 dB, so its three
+readings stay at 20 µs, all of the same length so that the LO's start-up
+transient cancels between them.
+
+The mismatch samples at typical compress less, and they run at the usual
+4 ns in their own bench `channel_compression_mismatch`. Over the four samples
+the worst figure was 0.0655 dB at 4 ns and 0.0642 dB at 2 ns with reltol 1e-4
+(`signoff sim signoff/leaquad.toml channel_compression_mismatch --corner
+tt_1v80_27C --samples 4`, with the multiplexer's NOR), a move of 0.0013 dB
+against a tenth of the margin of 0.0035 dB.
+
+A lasting fix is more headroom for the PMOS source at ff, which the plan's
+servo on VDD − TIA_OUT for the quieter input stage would give.
+
 ## Real-number model
 
 **Package variables through ports.** The first model read its parameters
