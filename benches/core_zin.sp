@@ -5,13 +5,14 @@
 .include ../ip/ref_filter.spice
 .include ../ip/mixer.spice
 .include ../ip/lo_buffer.spice
-.include common/tia.sp
+.include common/tia_el.sp
 
 I_test 0 EL dc 0 ac 1
 
 .control
 set num_threads=1
 set el_node = el
+set input_node = el
 save el vcm vdd x_dut.x_channel.tia_out x_dut.x_channel.ref x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r
 op
 .include common/op_proof.ctl

@@ -23,7 +23,7 @@ R_sw4 SW4 0 1k
 R_sw5 SW5 0 1k
 R_sw6 SW6 0 1k
 R_sw7 SW7 0 1k
-X_pins WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 electrode_pins
+X_pins WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 VDD 0 electrode_pins
 X_adc VXP VXN VYP VYN adc_load
 X_excitation DRIVE VCM excitation amplitude=0 frequency=1meg
 X_electrode DRIVE WE0 randles_before

@@ -1,19 +1,20 @@
-* Leaquad TIA compression: 3 uA against 0.3 uA peak at 1 MHz into EL
+* Leaquad TIA compression: 3 uA against 0.3 uA peak at 1 MHz into the selected pin WE0
 .include common/tia.sp
 
 .param input_a=0.3u
-I_test 0 EL dc 0 sin(0 {input_a} 1meg)
+I_test 0 WE0 dc 0 sin(0 {input_a} 1meg)
 
 .control
 set num_threads=1
-set el_node = el
+set el_node = x_dut.el
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save el vcm vdd x_dut.x_channel.tia_out x_dut.x_channel.ref x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r
+save we0 vcm vdd x_dut.el x_dut.x_channel.tia_out x_dut.x_channel.ref x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r
 
 op
 .include common/op_proof.ctl
+.include common/pin_proof.ctl
 tran 1n 12u 0 2n
 let vout = v(x_dut.x_channel.tia_out) - v(x_dut.x_channel.ref)
 wrdata small.txt vout

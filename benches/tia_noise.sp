@@ -1,16 +1,17 @@
-* Leaquad TIA input-referred current noise at 1 MHz, 10 kOhm noiseless source
+* Leaquad TIA input-referred current noise at 1 MHz at the selected pin WE0, 10 kOhm noiseless source
 .include common/tia.sp
 
 * the cell's own noise is excluded, so the source resistor is noiseless
 E_buffer vcm_copy 0 VCM 0 1
-R_source EL vcm_copy 10k noisy=0
-I_test 0 EL dc 0 ac 1
+R_source WE0 vcm_copy 10k noisy=0
+I_test 0 WE0 dc 0 ac 1
 
 .control
 set num_threads=1
-set el_node = el
+set el_node = x_dut.el
 op
 .include common/op_proof.ctl
+.include common/pin_proof.ctl
 
 noise v(x_dut.x_channel.tia_out, x_dut.x_channel.ref) I_test lin 1 1meg 1meg
 setplot noise1

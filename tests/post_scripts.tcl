@@ -454,29 +454,41 @@ proc tian_folder {suffixes loops low proof} {
     return $folder
 }
 
-# The main loop with the electrode, open, with a pad, through WE0, and the replica
+# The main loop through WE0 on the electrode, through WE0 with the cartridge
+# removed, in the gap with TIE closed, and the replica
 proc boost_folder {loops} {
-    tian_folder {e o p w r} $loops 1e3 "op_el_mv = 0.1"
+    tian_folder {e w g r} $loops 1e3 "op_el_mv = 0.1"
 }
 
-set boost_loops {{50.0 1e5 2e7} {50.0 1e5 1e7} {30.0 1e5 5e6} {40.0 1e5 4e6} {200.0 1e4 3e7}}
+# Margins 64.2, 66.8, 53.7 and 77.5 deg: the gap is the worst loop and the
+# electrode the worse of the two pad states. The second set turns both round.
+set boost_loops {{30.0 1e5 5e6} {50.0 1e5 1e7} {40.0 1e5 4e6} {50.0 1e5 2e7}}
+set boost_loops_turned {{50.0 1e5 1e7} {30.0 1e5 5e6} {200.0 1e4 3e7} {40.0 1e5 4e6}}
+
+proc boost_margins {loops} {
+    set margins {}
+    foreach loop $loops {
+        lappend margins [lindex [two_pole_margin {*}$loop] 0]
+    }
+    return $margins
+}
 
 test "boost_loop post finds each loop's known phase margin" {
     set figures [post_result boost_loop.tcl [boost_folder $boost_loops]]
-    set margins {}
-    foreach loop $boost_loops name {electrode open pad we_pad replica} {
-        lassign [two_pole_margin {*}$loop] expected
+    foreach expected [boost_margins $boost_loops] name {electrode we_pad gap replica} {
         near [dict get $figures pm_${name}_deg] $expected 0.3 "pm_${name}_deg"
-        if {$name ni {pad we_pad}} {
-            lappend margins $expected
-        }
     }
+}
 
-    # pm_deg carries the three loops of the specification's row, not the pad cases
-    set printed [dict get $figures pm_deg]
-    same [llength $printed] 3 "pm_deg count"
-    foreach value $printed expected $margins {
-        near $value $expected 0.3 "pm_deg"
+test "boost_loop post takes the worst loop, and the worse pad state, in either order" {
+    foreach loops [list $boost_loops $boost_loops_turned] {
+        set figures [post_result boost_loop.tcl [boost_folder $loops]]
+        lassign [boost_margins $loops] electrode we_pad gap replica
+        foreach name {pm_deg pm_pad_deg} {
+            same [llength [dict get $figures $name]] 1 "number of values printed as $name"
+        }
+        near [dict get $figures pm_deg] [tcl::mathfunc::min $electrode $we_pad $gap $replica] 0.3 "pm_deg"
+        near [dict get $figures pm_pad_deg] [tcl::mathfunc::min $electrode $we_pad] 0.3 "pm_pad_deg"
     }
 }
 

@@ -1,15 +1,16 @@
-* TIA input noise at 1 MHz by device, as tia_noise with a 10 kOhm noiseless source
+* TIA input noise at 1 MHz by device, as tia_noise with a 10 kOhm noiseless source on WE0
 .include ../common/tia.sp
 
 E_buffer vcm_copy 0 VCM 0 1
-R_source EL vcm_copy 10k noisy=0
-I_test 0 EL dc 0 ac 1
+R_source WE0 vcm_copy 10k noisy=0
+I_test 0 WE0 dc 0 ac 1
 
 .control
 set num_threads=1
-set el_node = el
+set el_node = x_dut.el
 op
 .include ../common/op_proof.ctl
+.include ../common/pin_proof.ctl
 
 * one point with a summary, so noise1 holds each device's share of onoise
 noise v(x_dut.x_channel.tia_out, x_dut.x_channel.ref) I_test lin 1 1meg 1meg 1
@@ -42,8 +43,10 @@ let mt = onoise.m.{$boost}.xmt.msky130_fd_pr__pfet_01v8
 let rf_n = sqrt(onoise_r.{$bias}.xrf_n.rbody^2 + onoise_r.{$bias}.xrf_n.rhead^2)
 let rf_s = sqrt(onoise_r.{$bias}.xrf_s.rbody^2 + onoise_r.{$bias}.xrf_s.rhead^2)
 
-* TIE switch of the multiplexer, which ties SENSE to EL with no electrode selected
-let tie = onoise.m.x_dut.x_channel.x_emux.x_mux.xtie.msky130_fd_pr__nfet_01v8
+* WE0's force and sense switches, in series with the input and ahead of the OTA
+set pin = x_dut.x_channel.x_emux.x_mux.x_pin0
+let force = sqrt(onoise.m.{$pin}.xs1.msky130_fd_pr__nfet_01v8^2 + onoise.m.{$pin}.xs2.msky130_fd_pr__nfet_01v8^2)
+let sense = sqrt(onoise.m.{$pin}.xt1.msky130_fd_pr__nfet_01v8^2 + onoise.m.{$pin}.xt2.msky130_fd_pr__nfet_01v8^2)
 
 * replica stage, through the reference filter
 let replica = onoise.m.{$replica}.xm1.msky130_fd_pr__nfet_01v8^2 + onoise.m.{$replica}.xmp.msky130_fd_pr__pfet_01v8^2
@@ -72,7 +75,8 @@ let noise_filters_pa = refer*sqrt(rf_n^2 + rf_s^2)
 let noise_m2_pa = refer*m2
 let noise_tail_pa = refer*mt
 let noise_bias_own_pa = refer*sqrt(bias_own)
-let noise_tie_pa = refer*tie
+let noise_force_pa = refer*force
+let noise_sense_pa = refer*sense
 let noise_replica_pa = refer*sqrt(replica)
 let listed = noise_source_pa^2 + noise_sink_pa^2 + noise_pair_pa^2 + noise_mirror_pa^2
 let listed = listed + noise_load_pa^2 + noise_filters_pa^2
@@ -90,7 +94,8 @@ echo "noise_filters_pa = $&noise_filters_pa"
 echo "noise_m2_pa = $&noise_m2_pa"
 echo "noise_tail_pa = $&noise_tail_pa"
 echo "noise_bias_own_pa = $&noise_bias_own_pa"
-echo "noise_tie_pa = $&noise_tie_pa"
+echo "noise_force_pa = $&noise_force_pa"
+echo "noise_sense_pa = $&noise_sense_pa"
 echo "noise_replica_pa = $&noise_replica_pa"
 echo "noise_rest_pa = $&noise_rest_pa"
 .endc

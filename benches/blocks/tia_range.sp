@@ -1,24 +1,25 @@
-TIA input range, 1 MHz current into EL at growing amplitudes with the LO held
+TIA input range, 1 MHz current into the selected pin WE0 at growing amplitudes with the LO held
 .include ../common/tia.sp
 
 * V_sense carries the input current into the records
 .param input_a=0.3u
 I_test 0 drive dc 0 sin(0 {input_a} 1meg)
-V_sense drive EL 0
+V_sense drive WE0 0
 
 .control
 set num_threads=1
-set el_node = el
+set el_node = x_dut.el
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save el vcm vdd x_dut.x_channel.tia_out x_dut.x_channel.ref x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r v_sense#branch
+save we0 x_dut.el vcm vdd x_dut.x_channel.tia_out x_dut.x_channel.ref x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r v_sense#branch
 
 * the counter is made before the first analysis, so it lives in the const plot
 let level = 0
 
 op
 .include ../common/op_proof.ctl
+.include ../common/pin_proof.ctl
 
 * small-signal reference
 tran 1n 12u 0 2n

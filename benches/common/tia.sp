@@ -1,7 +1,7 @@
-* TIA harness: the whole channel with its LO held, so that both mixers load the TIA
-* No electrode is selected unless a deck says so (select = 0 to 7), so the
-* multiplexer ties the boost OTA's input to EL and the TIA is read at its own EL
-* pin with the eight WE pins parked.
+* TIA harness: the shipped channel with WE0 selected and its LO held, so that both mixers load the TIA
+* The deck's input goes into WE0, which carries its wiring and pad as every pin
+* does. The loop closes through WE0's sense switch, and EL (x_dut.el) is an inner
+* node with nothing of the bench on it.
 
 .include ../../ip/leaquad.spice
 .include ../fixtures/ibias.sp
@@ -10,15 +10,12 @@
 .include ../fixtures/select.sp
 .include ../fixtures/pins.sp
 
-.param select=-1
-
 V_supply VDD 0 {vdd}
 X_ibias VDD IBIAS ibias_source
-X_dut VDD 0 IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN leaquad_el
-X_select SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 electrode_select pin={select} high={vdd}
-X_pins WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 electrode_pins
+X_dut VDD 0 IBIAS WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN leaquad
+X_select SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 electrode_select pin=0 high={vdd}
+X_pins WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 VDD 0 electrode_pins
 X_adc VXP VXN VYP VYN adc_load
-X_wiring EL el_wiring
 
 * LO held in one state through the drivers' 50 Ohm
 V_lo_high lo_high 0 {vdd}

@@ -16,6 +16,7 @@ X_dut EL ideal_tia
 I_test 0 EL dc 0 ac 1
 
 .control
+set input_node = el
 ac dec 40 10k 100meg
 .include ../../benches/common/tia_ac_measure.ctl
 .endc
