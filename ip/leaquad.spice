@@ -8,9 +8,9 @@
 X_channel VDD VSS IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE GATE GATE_R GATE_R leaquad_loops
 .ends leaquad
 
-* The same channel with the TIA's input EL brought out, for the benches that drive
-* the TIA itself. With no pin selected the multiplexer ties SENSE to EL and the loop
-* holds EL. Only the drawn core's own bench reads the TIA there.
+* The same channel with the TIA's input EL brought out, for the drawn core's own
+* bench alone. With no pin selected the multiplexer ties SENSE to EL and the loop
+* holds EL. Every reading of the chip goes through a WE pin instead.
 .subckt leaquad_el VDD VSS IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN
 X_channel VDD VSS IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE GATE GATE_R GATE_R leaquad_loops
 .ends leaquad_el

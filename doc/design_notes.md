@@ -272,21 +272,21 @@ its 1 nA/mV row. The series gates are therefore driven from VGATE, whose
 drivers takes VGATE 86 mV below VDD at ff_1v90_85C, which costs nothing in
 R_on at that corner.
 
-Still open: `supply_ripple` and `boost_loop` with the multiplexer in the
-channel, including the sense path's 0.93 kΩ ahead of the boost OTA's input at
-ss_1v70_85C, and the selected-pin capacitance, which is 0.53 pF for EL and
-SENSE together at ss.
+`supply_ripple` and `boost_loop` now run with the multiplexer in the channel
+and WE0 selected, so the sense path's 0.93 kΩ ahead of the boost OTA's input
+and the selected pin's capacitance are inside both (see "Rows through the WE
+pin" below).
 
 ## Multiplexer in the channel
 
 The channel's top level, `leaquad`, has the eight WE pins and the select lines
-SW0 to SW7 and TIE in place of EL. EL is an inner node. `leaquad_el` is the same
-channel with EL brought out, which the TIA benches (`tia_ac`, `tia_noise`,
-`tia_compression`, `supply_ripple`, `core_zin`) drive with TIE high, as the
-specification's channel is driven at its electrode. Every other channel bench
-puts its loads on WE pins (10 kΩ on WE0, 10 kΩ + 22 pF on WE5, the Randles
-cell on WE2 and WE3), each pin with 2 pF of cartridge wiring and 2 pF of pad,
-and all loads stay on the excitation while parked.
+SW0 to SW7 in place of EL. EL is an inner node. `leaquad_el` is the same
+channel with EL brought out, which only the drawn core's own bench
+(`core_zin`) drives, with no pin selected so that TIE is closed. The TIA
+benches drive WE0 of `leaquad`, as described under "Rows through the WE pin".
+Every channel bench puts its loads on WE pins (10 kΩ on WE0, 10 kΩ + 22 pF on
+WE5, the Randles cell on WE2 and WE3), each pin with 2 pF of cartridge wiring
+and 2 pF of pad, and all loads stay on the excitation while parked.
 
 **Pad at EL behind the multiplexer.** The first harness kept a 2 pF pad on EL
 as well, as if EL were still bonded. The loop through WE0 with the cartridge
@@ -663,3 +663,107 @@ for 3 µA at ff_1v90_85C. Attempt 3 was also run on the schematic with
 `tia_compression`, `startup` at ss_1v70_0C, and the block benches `tia_op`,
 `ota_offset` and `tia_range`. It was not drawn, extracted, or run with
 mismatch or at the resistor crossings.
+
+## Rows through the WE pin
+
+In a reading TIE is open, the current enters a WE pin and passes its force
+switch, and the boost loop closes through the pin's sense switch. The TIA
+benches (`tia_ac`, `tia_noise`, `tia_compression`, `supply_ripple`, `we_ac`)
+therefore run on the shipped top `leaquad` with WE0 selected
+(`benches/common/tia.sp`). The test current, or the noiseless 10 kΩ source of
+the noise row, goes into WE0, which carries its 2 pF of cartridge wiring and
+its pad like every other pin, and EL has nothing of the bench on it. Each deck
+prints EL − VCM and WE0 − VCM (`op_el_mv`, `op_we_mv`) and the boost outputs
+from its operating point, and stops with an error when one is out of its
+window. The old harness at EL is kept as `benches/common/tia_el.sp` for
+`core_zin` alone, the row of the drawn core in `signoff/tia_core.toml`.
+
+**Pads.** Each WE pin has the kit's one-diode analog pad
+(`sky130_ef_io__analog_minesd_pad`), with its pd2nw diode on VDD and its
+pw2nd diode on VSS, so the channel needs no separate pad-ring rail. The
+diodes are typed at their drawn size (50 µm² and 102 µm) in
+`benches/fixtures/pins.sp`, and the part of the pad's 2 pF that they do not
+make sits to VSS as 1.92 pF. The block bench `pad_cap` reads them at 0.45 V
+and 1 MHz (`signoff sim benches/blocks/blocks.toml pad_cap --corner C
+--schematic`):
+
+| Corner | Upper diode | Lower diode | Whole pin | Leakage out of the pin | Upper diode's share of VDD ripple |
+|---|---|---|---|---|---|
+| tt_1v80_27C | 34.8 fF | 45.3 fF | 4.000 pF | 0.02 pA | 0.22 nA/mV |
+| ss_1v70_0C | 37.3 fF | 51.4 fF | 4.009 pF | 0.00 pA | 0.23 nA/mV |
+| ff_1v90_85C | 32.3 fF | 38.8 fF | 3.991 pF | 3.3 pA | 0.20 nA/mV |
+
+The whole pin includes the 2 pF of wiring. The leakage is read with gmin at
+1e-15 S, because ngspice's default puts a picoampere of its own across each
+junction. At 85 °C the lower diode leaks 4.7 pA and the upper 1.4 pA, which
+the loop supplies at WE0 and the park path at a parked pin.
+
+**The diodes' series resistance.** The first `tia_ac` run with the diodes in
+put TIA_OUT 38 mV low at tt_1v80_27C, 27 °C (1.286 V against 1.324 V with the
+diodes left out), as if 0.5 µA left EL that no device carried. At the drawn
+area the models' series resistance comes to about 1e-11 Ω. In a small deck
+the source that held a pin read zero current while the diode carried
+picoamperes, and a pin fed through 1 MΩ had no operating point at all (NaN).
+The instances now set `rs_int=0`, as the kit's own esd_v5 diodes do with the
+same models, and TIA_OUT then matches the run without the diodes to the last
+printed digit (1.32371 V).
+
+**Figures.** Worst figure of each row over 0, 27 and 85 °C at the three
+corners, before and after the change. Before, the TIA rows were read at EL
+with TIE closed, and `we_ac` and the WE0 loop had an ideal 2 pF for the pad.
+After, every row is read through WE0 with the kit's pad. Every run is
+`signoff sim signoff/leaquad.toml BENCH --corner C --samples 0` with the TIA
+leaves from their extracted layout and the rest schematic.
+
+| Row | Before | After, through WE0 | Worst point after |
+|---|---|---|---|
+| transimpedance | 95.27 dBΩ | 95.28 dBΩ | ff_1v90_85C, 0 °C |
+| bandwidth | 16.44 MHz | 17.16 MHz | ss_1v70_0C, 85 °C |
+| input_impedance | 180.4 Ω | 185.1 Ω | ss_1v70_0C, 85 °C |
+| input_noise | 2.99 pA/√Hz | 3.03 pA/√Hz | ff_1v90_85C, 85 °C |
+| compression | 0.0905 dB | 0.0910 dB | ff_1v90_85C, 85 °C |
+| supply_ripple_flo | 0.727 nA/mV | 0.549 nA/mV | ff_1v90_85C, 85 °C |
+| supply_ripple_3flo | 0.711 nA/mV | 0.534 nA/mV | ss_1v70_0C, 0 °C |
+| input_impedance_we | 185.4 Ω | 185.1 Ω | ss_1v70_0C, 85 °C |
+| parked_current | 27.3 pA | 18.3 pA | ff_1v90_85C, 85 °C |
+| boost_phase_margin | 66.4° | 58.6° | ff_1v90_85C, 85 °C |
+| boost_phase_margin_pad | 59.9° | 58.6° | ff_1v90_85C, 85 °C |
+| boost_phase_margin_we_pad | 58.6° | 58.6° | ff_1v90_85C, 85 °C |
+
+The noise now counts the sense switches ahead of the OTA instead of TIE. At
+ff_1v90_85C and 85 °C `noise_breakdown` gives them 0.32 pA/√Hz and the force
+switches 0.002 pA/√Hz (schematic core). Before, the phase-margin row held the
+electrode, the open EL and the replica loops, and the pad row 2 pF added at
+EL. EL is not a pin, so that state is gone, and both rows now include WE0 on
+its pad with the cartridge removed, which is the worst loop of all. `we_ac`
+no longer has 2 pF on EL, and its parked current fell from 27.3 to 18.3 pA.
+
+**Supply ripple with the pads.** The upper diode carries about 0.22 nA/mV of
+VDD ripple into the held pin, and at every corner it lands nearly in
+antiphase with the channel's own path through TIA_OUT, so the row reads
+lower with the pads than without. With the diodes replaced by 80 fF to VSS
+the same benches read 0.719, 0.769 and 0.707 nA/mV at f_LO (tt, ss, ff,
+worst temperature). Should TIA_OUT's own path ever be removed, the diode's
+share alone stays under 0.25 nA/mV. The five-diode pad would put about
+0.175 pF on its upper rail and 1.1 nA/mV by itself, which is why it was not
+taken.
+
+| Corner | f_LO | 3 f_LO, weighted by 1/3 |
+|---|---|---|
+| tt_1v80_27C | 0.523 nA/mV (85 °C) | 0.485 nA/mV (85 °C) |
+| ss_1v70_0C | 0.545 nA/mV (0 °C) | 0.534 nA/mV (0 °C) |
+| ff_1v90_85C | 0.549 nA/mV (85 °C) | 0.470 nA/mV (85 °C) |
+
+**Boost loop states.** `boost_loop` now breaks the main loop in three states
+of the chip: WE0 selected on the Randles cell before hybridization with the
+excitation at zero, WE0 selected with the cartridge removed, and the gap of a
+channel change (no pin selected, TIE closed). The replica loop runs with the
+main loop closed on the electrode through WE0. The gap state has the most
+margin (72.4° at least, ss_1v70_0C, 0 °C) and a crossover of 58 to 84 MHz,
+because EL then carries only the off switches.
+
+**we_ac measurement.** The measurement lines of `we_ac` are in
+`benches/common/we_ac_measure.ctl`, which `tests/we_ac.tcl` also runs on the
+linear stand-ins `tests/cases/we_ac_known.sp` and `we_ac_no_gain.sp`. The
+known answer (150.0 Ω and 63.85 pA) is checked to 1 %, and a halved parked
+current failed the test in a scratch copy.
