@@ -104,24 +104,24 @@ XCG VGATE VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF
 
 * VPARK buffer
 * A five-transistor OTA in unity gain, compensated by its load capacitor. The lvt
-* pair in its own well keeps the tail out of the triode region at VCM of 0.42 V.
-* The tail follows the millivolts of VPARK ripple at 1 MHz, and the pair's Cgs
-* would carry them onto VCM and so onto EL. VCM therefore reaches the pair through
-* its own RC.
+* pair keeps the tail out of the triode region at VCM of 0.42 V. The tail follows
+* the millivolts of VPARK ripple at 1 MHz, and the pair's gate capacitance would
+* carry them onto VCM and so onto EL. The pair's well is therefore on VDD rather
+* than on TAIL, and VCM reaches the pair through its own RC.
 XRV VCM VCMF VSS sky130_fd_pr__res_high_po w=0.35 l=1026 ; 1 MOhm, no DC current
 XCV VCMF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, 160 kHz
 * bottom plate of XCV on VSS, so it needs no line of its own
-XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 1.7 uA, a sixth of the bias master
-XMA MIR VCMF TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.85 uA near weak inversion, for gain at little current
-XMB VPARK FB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches XMA
-XMC MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long, for output resistance and matching
-XMD VPARK MIR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches XMC
+XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=4 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 5 uA, half of the bias master, so that VPARK keeps up with VCM at start-up
+XMA MIR VCMF TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; weak inversion, 72 um2 for a 3 sigma offset of about 6 mV
+XMB VPARK FB TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; matches XMA
+XMC MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; long for output resistance, 64 um2 for matching
+XMD VPARK MIR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches XMC
 
 * VPARK decoupling
 * The park resistors of seven parked pins put about 0.2 uA at 1 MHz into VPARK.
 * The shunts, whose ripple reaches EL, hang on VSHUNT behind a further RC, which
 * carries no DC current.
-XCP VPARK VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF
+XCP VPARK VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF, so that the ripple that the tail carries toward VCM is halved
 * bottom plate of XCP on VSS, so it needs no line of its own
 XRS VPARK VSHUNT VSS sky130_fd_pr__res_high_po w=0.35 l=1026 ; 1 MOhm
 XCS VSHUNT VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF, 32 kHz with XRS
