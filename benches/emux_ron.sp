@@ -44,13 +44,7 @@ end
 * 1 A at 1 kHz, where the pin and wiring capacitances draw nothing
 alter @i_test[acmag] = 1
 ac lin 1 1k 1k
-let ron_force = v(we0) - v(x_dut.el)
-let ron_force_ohm = real(ron_force)
-let ron_force_imag_ohm = imag(ron_force)
-echo "ron_force_ohm = $&ron_force_ohm"
-echo "ron_force_imag_ohm = $&ron_force_imag_ohm"
-if abs(ron_force_imag_ohm) gt 0.01*abs(ron_force_ohm)
-  echo "Error: the force path's drop is not resistive at 1 kHz"
-end
+set we_node = we0
+.include common/ron_measure.ctl
 .endc
 .end

@@ -30,7 +30,7 @@ X_electrode DRIVE WE0 randles_before
 
 .control
 set num_threads=1
-save x_dut.el vcm vdd x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r
+save x_dut.el vcm vdd x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r x_dut.x_channel.x_emux.vpark
 tran 10n 50u 0 20n uic
 
 * The loops are judged over the last 10 us, so that a loop still ringing or
@@ -66,5 +66,9 @@ if boost_replica_min lt 0.15 or boost_replica_max gt supply_v - 0.15
   let start_ok = 0
 end
 echo "start_ok = $&start_ok"
+
+* VPARK buffer
+set vpark_node = x_dut.x_channel.x_emux.vpark
+.include common/vpark_start.ctl
 .endc
 .end
