@@ -663,3 +663,81 @@ for 3 µA at ff_1v90_85C. Attempt 3 was also run on the schematic with
 `tia_compression`, `startup` at ss_1v70_0C, and the block benches `tia_op`,
 `ota_offset` and `tia_range`. It was not drawn, extracted, or run with
 mismatch or at the resistor crossings.
+
+## Multiplexer rows and the VPARK buffer
+
+Three project rows now hold the multiplexer's own parts at every corner and at
+0, 27 and 85 °C, so that a mis-sized switch or buffer cannot pass on the boost
+loop's gain alone. `emux_ron` reads the force path's R_on on the shipped
+channel with WE0 selected, from a 1 A test current at 1 kHz into WE0 and the
+drop from WE0 to EL. `vpark_loop` breaks the VPARK buffer's loop between VPARK
+and its inverting input by Tian's method, on a copy of the channel in which the
+multiplexer's loop is open, with cells on every parked pin and with the
+cartridge removed. `startup` judges VPARK over the same last 10 µs of its run
+as it judges EL. The planted fault `narrow_force_switch` draws both force
+switches ten times narrower, and the R_on row catches it (917 to 1101 Ω at
+ss_1v70_0C, schematic).
+
+**Start-up bound.** A parked electrode rests at VPARK and is pulled to VCM when
+it is selected, and the channel change is shown to settle from a C_DL that
+starts 10 mV away from its parked level. VPARK must therefore be within 10 mV
+of VCM at the end of the start-up run, and 0.15 V inside its rails. The
+buffer's own offset takes at most 1.8 mV of that on nominal devices and about
+6 mV at 3σ over mismatch, and the rest is left for the tail of the start-up.
+
+**Start-up failure.** With the buffer as it was (1.7 µA tail, lvt pair of
+8 µm × 1 µm, mirror of 4 µm × 4 µm), VPARK was still 10.4, 11.4 and 13.2 mV
+below VCM over 40 to 50 µs at ss_1v70_0C and 0, 27 and 85 °C (`startup`,
+schematic), while tt and ff were within 5.8 mV. VPARK lags VCM while VCM itself
+settles, because the buffer in unity gain has an output resistance of about
+1/gm (roughly 40 kΩ at 0.85 µA a side) and has to charge the eight parked pins
+and VSHUNT through their 1 MΩ resistors. At 40 µs they drew about 0.1 µA.
+Doubling the tail to 3.3 µA, with the larger pair and mirror below, brought
+ss_1v70_0C to 6.0 to 7.4 mV.
+
+**Mismatch.** `emux_park` over 20 mismatch samples at tt_1v80_27C gave VPARK −
+VCM a sigma of 4.38 mV (3σ of 13.1 mV) with the old buffer, which the 10 mV
+start of the channel change would not cover. Almost all of it is the pair:
+the mirror at four times its area moved sigma only to 4.19 mV, while the pair
+at 24 µm × 3 µm brought it to 1.93 mV.
+
+**Parked current.** The larger pair then raised `parked_current` at tt from
+15.6 to 150 pA against its 100 pA row (`we_ac`, schematic). The tail follows
+VPARK's millivolts of 1 MHz ripple, and the pair's gate capacitance, to the
+tail and to its well on TAIL, carries them onto VCMF and so onto VCM and EL.
+Four repairs were run. Each has the 24 µm × 3 µm pair, the 8 µm × 8 µm mirror
+and a 3.3 µA tail unless the table names another.
+
+| Change | Parked current, tt (pA) | 3σ of VPARK − VCM, tt (mV) | VPARK at 40 to 50 µs, ss_1v70_0C, 85 °C (mV) |
+|---|---|---|---|
+| pair 16 µm × 2 µm | 69 | 7.6 | not run |
+| pair's well on VDD | 57 | 5.4 | not run |
+| well on VDD, park resistors of 3 MΩ | 25 | 6.3 | 11.5 |
+| well on VDD, 20 pF at VPARK, 5 µA tail | 34 | 5.7 | 6.0 |
+
+The 3 MΩ park resistors cut the ripple current into VPARK, but each pin then
+follows VPARK with a time constant three times longer, and the start-up tail
+grew. The last row is the design: pair of 24 µm × 3 µm with its well on VDD,
+mirror of 8 µm × 8 µm, a 5 µA tail (half of the bias master, the budget that
+the plan gives VPARK) and 20 pF at VPARK, which halves the ripple.
+
+**Figures.** All are from the schematic of emux and bias with the extracted TIA
+leaves, and the worst temperature is given in parentheses.
+
+| Row | Limit | tt_1v80_27C | ss_1v70_0C | ff_1v90_85C |
+|---|---|---|---|---|
+| Force R_on (`emux_ron`) | ≤ 100 Ω | 66.8 Ω (85 °C) | 89.3 Ω (85 °C) | 58.1 Ω (85 °C) |
+| VPARK loop margin (`vpark_loop`) | ≥ 60° | 103.0° (0 °C) | 101.9° (0 °C) | 104.8° (0 °C) |
+| VPARK over 40 to 50 µs (`startup`) | ≤ 10 mV | 2.2 mV (85 °C) | 6.0 mV (85 °C) | 1.5 mV (0 °C) |
+| Parked current (`we_ac`) | ≤ 100 pA | 34.1 pA (85 °C) | 25.8 pA (85 °C) | 69.2 pA (85 °C) |
+
+At every point run the loop with the cartridge removed has the lower margin,
+by less than 0.4°.
+The buffer draws 4.7 µA. VPARK − VCM on nominal devices is 1.5 to 1.8 mV
+(`vpark_loop`), and 1.4 mV in `emux_park`. Over 20 mismatch samples at
+tt_1v80_27C (`emux_park`, seed fixed by signoff) VPARK − VCM has a mean of
+0.65 mV and a sigma of 1.89 mV, so 3σ is 5.7 mV and the samples lie between
+−3.3 and 4.5 mV. A C_DL started 10 mV from its parked level is therefore
+beyond the 3σ offset. `supply_ripple` at ss_1v70_0C read 0.726 and 0.710 nA/mV
+with the new buffer. The channel benches (`channel_admittance`,
+`channel_switch` and the others) were not rerun with it.

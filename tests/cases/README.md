@@ -16,6 +16,8 @@ folder unchanged. The rest are written by hand.
 | `tia_ac_known.sp`, `tia_ac_no_corner.sp` | ideal TIAs for the tia_ac measurement, with the pole at 5 MHz and beyond the sweep | written by hand |
 | `model_params_ideal.txt`, `_noisy`, `_inductive`, `_wiring`, `_slow_pole` | parameter files of the model's known answers: an ideal channel, the same with noise and fast poles, with the drawn TIA's 47 Ω + 18 µH input, with a 200 kΩ input that the wiring shunts, and with the pole at f_LO | written by hand, with round values |
 | `model_params_garbled.txt`, `_infinite`, `_negative_infinite`, `_repeated`, `_short`, `_unknown` | bad parameter files | written by hand |
+| `ron_known.sp`, `ron_reactive.sp` | the force-path R_on measurement on 57 Ω, and on 57 Ω in series with 10 nF | written by hand |
+| `vpark_start_*.sp` | the VPARK start-up judgment on PWL levels: settled 4 mV high, settled after an early excursion, 12 mV low and high, an 11 mV pulse in the window, 0.1 V from the lower rail, and a missing node | written by hand |
 | other `ymag_*.txt` | bad readings files: garbled, empty, infinite or missing fields, repeated or unknown lines, and the second calibration resistor's faults; most are `ymag_known.txt` with one line broken | written by hand |
 | other `table_*.txt` | bad tables: empty, without a header, one row, a ragged row, a garbled, nan or infinite number | written by hand |
 
