@@ -686,8 +686,8 @@ buffer's own offset takes at most 1.8 mV of that on nominal devices and about
 6 mV at 3σ over mismatch, and the rest is left for the tail of the start-up.
 
 **Start-up failure.** With the buffer as it was (1.7 µA tail, lvt pair of
-8 µm × 1 µm, mirror of 4 µm × 4 µm), VPARK was still 10.4, 11.4 and 13.2 mV
-below VCM over 40 to 50 µs at ss_1v70_0C and 0, 27 and 85 °C (`startup`,
+8 µm × 1 µm, mirror of 4 µm × 4 µm), VPARK was still up to 10.4, 11.4 and 13.2 mV
+off VCM over 40 to 50 µs at ss_1v70_0C and 0, 27 and 85 °C (`startup`,
 schematic), while tt and ff were within 5.8 mV. VPARK lags VCM while VCM itself
 settles, because the buffer in unity gain has an output resistance of about
 1/gm (roughly 40 kΩ at 0.85 µA a side) and has to charge the eight parked pins
