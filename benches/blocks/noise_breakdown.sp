@@ -44,7 +44,7 @@ let rf_n = sqrt(onoise_r.{$bias}.xrf_n.rbody^2 + onoise_r.{$bias}.xrf_n.rhead^2)
 let rf_s = sqrt(onoise_r.{$bias}.xrf_s.rbody^2 + onoise_r.{$bias}.xrf_s.rhead^2)
 
 * WE0's force and sense switches, in series with the input and ahead of the OTA
-set pin = x_dut.x_channel.x_emux.x_mux.x_pin0
+set pin = x_dut.x_channel.x_emux.x_pin0
 let force = sqrt(onoise.m.{$pin}.xs1.msky130_fd_pr__nfet_01v8^2 + onoise.m.{$pin}.xs2.msky130_fd_pr__nfet_01v8^2)
 let sense = sqrt(onoise.m.{$pin}.xt1.msky130_fd_pr__nfet_01v8^2 + onoise.m.{$pin}.xt2.msky130_fd_pr__nfet_01v8^2)
 
