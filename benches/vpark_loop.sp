@@ -57,7 +57,7 @@ set numdgt=12
 op
 let vpark_vcm_mv = 1000*(v(a_c) - v(vcm_c))
 let vpark_open_mv = 1000*(v(a_o) - v(vcm_o))
-let op_el_mv = 1000*(v(x_c.x_dut.el) - v(vcm_c))
+let op_el_mv = 1000*(v(x_c.el) - v(vcm_c))
 let op_vcm_v = v(vcm_c)
 let buffer_ua = 1e6*abs(@m.x_c.x_dut.x_emux.xmt.msky130_fd_pr__pfet_01v8[id])
 let tail_margin_v = v(vdd) - v(x_c.x_dut.x_emux.tail) - @m.x_c.x_dut.x_emux.xmt.msky130_fd_pr__pfet_01v8[vdsat]

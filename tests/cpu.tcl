@@ -2,7 +2,9 @@
 source [file join $root lib cpu.tcl]
 
 proc cpu_case {name files} {
-    set folder [file join [file dirname [file tempfile stub]] leaquad_cpu_[pid]_$name]
+    close [file tempfile stub]
+    file delete $stub
+    set folder [file join [file dirname $stub] leaquad_cpu_[pid]_$name]
     file delete -force $folder
     dict for {path text} $files {
         write_text [file join $folder spec $path] [list $text]
@@ -75,3 +77,7 @@ test "cpu seconds and ancestor read the stat lines" {
     write_text [file join $root 60 stat] [list "60 garbled"]
     fails {cpu::stat_fields 60 $root} "unreadable */60/stat"
 }
+
+close [file tempfile stub]
+file delete $stub
+file delete -force {*}[glob -nocomplain -directory [file dirname $stub] leaquad_cpu_[pid]_*]
