@@ -9,8 +9,11 @@ waveforms were read, and the revised plan was read once more (R10 to R15).
 Last, the channel with its drawn core and its model was read side by side by a
 designer, an audit of the model, tests and documents, and a new user of the
 README, and the plan for the multiplexer, the low range and the on-chip
-excitation was read once (R16 to R30). Rows R26, R28 and R30 concern parts that
-are not built yet, and their runs are listed in ``signoff/pending``.
+excitation was read once (R16 to R30). Then the landed multiplexer and logic
+were read by a designer, an audit that made slips in a scratch copy, and a
+profile of CI's CPU time, and the plan's revision was read once more (R31 to
+R45). Rows that concern parts not built yet say so, and those parts are listed
+under keys of their own in ``signoff/pending``.
 Each finding was shown with a concrete failing case. The table keeps the case,
 how serious it is, what the design does about it, and the run that shows it
 closed. A run named here is a bench in ``signoff/leaquad.toml`` or
@@ -297,3 +300,130 @@ as well.
      - EXC_EN switches the excitation to a VCM tap while the ring and the
        LO run.
      - Not built yet (``signoff/pending``).
+   * - R31
+     - The TIA's rows were measured at EL with TIE closed and 2 pF on EL, a
+       state in which the chip never reads. The noise row counted the tie
+       switch instead of the sense path.
+     - serious
+     - Every TIA row runs on the shipped top with WE0 selected, the test
+       current (or the noiseless 10 kΩ of the noise row) into WE0 with its
+       wiring and pad, and nothing on EL. ``boost_loop`` breaks the main
+       loop with the electrode, with the cartridge removed and in the gap
+       state. Figures at EL stay only as the drawn core's own row.
+     - ``tia_ac``, ``tia_noise``, ``tia_compression``, ``supply_ripple``,
+       ``we_ac`` and ``boost_loop`` at every corner and 0, 27 and 85 °C;
+       ``core_zin`` in ``signoff/tia_core.toml``.
+   * - R32
+     - The pads' ESD diodes were a capacitor to an ideal ground, so their
+       share of supply ripple was missing.
+     - serious
+     - The pin fixture holds the diodes of the kit's one-diode analog pad at
+       their drawn size on VDD and VSS, with the rest of the pin's 2 pF to
+       VSS.
+     - ``supply_ripple`` at every corner and 0, 27 and 85 °C; ``pad_cap``
+       (block bench) for the diodes' capacitance and leakage.
+   * - R33
+     - The channel-change count could not exceed 26 cycles, its change time
+       was a constant, and the change had no double-layer capacitance.
+     - serious
+     - The count is taken against a steady reading of the new load from its
+       own operating point, over at least 110 cycles after the write, from
+       the simulated select edges, and the post fails on a missing edge or a
+       gap under two CLK periods. The change lands on the Randles cell with
+       its C_DL started 10 mV off its parked level.
+     - ``channel_switch`` (project row ``channel_change_settling``) at every
+       corner; tests of its post in ``tests/``.
+   * - R34
+     - A force switch ten times narrower passed every row, and nothing held
+       the VPARK buffer's margin or start-up.
+     - serious
+     - Rows for the force path's R_on, the VPARK loop margin and VPARK's
+       start-up over a window. The buffer was resized when its start-up
+       missed at ss_1v70_0C.
+     - Project rows ``force_ron``, ``vpark_phase_margin`` and
+       ``vpark_startup``; the planted fault ``narrow_force_switch.patch``
+       on ``force_ron``.
+   * - R35
+     - ``we_ac``'s two figures had no known-answer test.
+     - serious
+     - Its measurement is shared by the bench and a linear stand-in of known
+       transimpedance and coupling.
+     - ``tests/we_ac.tcl``.
+   * - R36
+     - ``channel_compression`` at ff moved by more than its margin when the
+       step limit doubled.
+     - serious
+     - The figure converges at first order in the step, because the TIA's
+       own large-signal response does. The row runs at a 1 ns step limit at
+       its corners, and the mismatch samples at 4 ns in their own bench,
+       each shown converged. Each channel row's stability is tabled in the
+       design notes.
+     - ``channel_compression`` and ``channel_compression_mismatch``; the
+       design notes (Converged figures).
+   * - R37
+     - The logic flow turned OpenSTA errors into notes and did not check
+       unconstrained endpoints. The README misnamed the clock of a slack.
+     - minor
+     - The flow fails on any OpenSTA error and on an unconstrained endpoint,
+       and prints every count that a document cites, each slack named by its
+       clock.
+     - ``logic_flow``; tests of the flow's report reading in ``tests/``.
+   * - R38
+     - ``signoff/pending`` held less than the documents said it did.
+     - minor
+     - Every part of the plan that is not built stands there under a key of
+       its own.
+     - ``signoff/pending``, printed by CI.
+   * - R39
+     - CI had no CPU budget, and some readings were simulated twice.
+     - minor
+     - CI prints its CPU time and each bench's. Offset readings are as long
+       as their settling needs where the other readings are large. The
+       compression readings are not folded into the admittance bench,
+       because they need a finer step (R42).
+     - ``.ci/run`` with ``scripts/cpu_report.tcl``.
+   * - R40
+     - The gate drivers' wells sat on a filtered rail, and TIE came from the
+       logic's flip-flops, which hold anything while VDD ramps.
+     - minor
+     - The wells sit on VDD, and the multiplexer makes TIE as NOR(SW0..SW7).
+       RSTB must be low while VDD ramps, and the start-up bench holds the
+       select lines low.
+     - ``startup`` (rows ``startup`` and ``vpark_startup``); the datasheet
+       (Power-up and settling).
+   * - R41
+     - A pin of bare pad diodes would drop most of the pad-loop row's load,
+       and the five-diode pad alone would break the ripple row.
+     - serious (plan)
+     - The one-diode pad, at its drawn size, plus the rest of 2 pF to VSS.
+     - ``boost_loop`` (``boost_phase_margin_pad`` and
+       ``boost_phase_margin_we_pad``) and ``supply_ripple``.
+   * - R42
+     - Folding the compression readings into the admittance bench would put
+       the finer step on all its runs.
+     - serious (plan)
+     - Not folded.
+     - As R36.
+   * - R43
+     - A low range whose 1 dB point sits at its calibration current would
+       read 10 kΩ 2 to 3 % high (hand figure).
+     - serious (plan)
+     - The low range is read at 10 mV, with compression of at most 0.1 dB at
+       10 µA and a 1 dB point of 20 µA or more.
+     - The low range's rows, which are not built yet.
+   * - R44
+     - Mismatch applies only at the typical corner, and a quadrature row on
+       nominal devices cannot fail.
+     - serious (plan)
+     - The Randles cell's C_DL starts 10 mV off its parked level by an
+       initial condition, above VPARK's 3σ offset of 5.7 mV over mismatch.
+       The quadrature row is taken over mismatch samples of the LO path with
+       the routed skew added.
+     - ``channel_switch``; ``vpark_offset_mismatch`` in the block benches;
+       the quadrature row is not built yet.
+   * - R45
+     - The plan's CPU budget did not close over the three steps.
+     - serious (plan)
+     - 150 CPU-minutes for the repairs and 200 for the whole plan, printed
+       by CI with each bench's time.
+     - ``.ci/run``.
