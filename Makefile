@@ -61,7 +61,7 @@ logic-cosim: $(COSIM_VVP)
 	    { tail -20 build/logic/ctrl_cosim.log >&2; echo "ctrl_cosim: ngspice failed, see build/logic/ctrl_cosim.log" >&2; exit 1; }
 	@grep -E '^[a-z0-9_]+ = ' build/logic/ctrl_cosim.log
 	@grep -q '^cosim_ok = 1$$' build/logic/ctrl_cosim.log || \
-	    { echo "ctrl_cosim: SW5 and TIE did not switch as they should, see build/logic/ctrl_cosim.log" >&2; exit 1; }
+	    { echo "ctrl_cosim: SW5 did not switch as it should, see build/logic/ctrl_cosim.log" >&2; exit 1; }
 
 # Drawn leaves: each script calls the kit's device generators in Magic and
 # writes build/gds/CELL.gds. Magic carries on past a Tcl error, so a missing

@@ -3,8 +3,9 @@
 // Control logic of the Leaquad channel: an SPI register selects which of
 // eight electrodes the analog channel reads, and a break-before-make
 // sequencer drives the electrode multiplexer at 1.8 V. A new SEL opens every
-// switch and ties the boost OTA's input to EL (TIE) for GAP_CYCLES CLK cycles
-// before SW[SEL] closes. The supplies VDDD and VSSD come from the flow.
+// switch for GAP_CYCLES CLK cycles before SW[SEL] closes. The multiplexer ties
+// the boost OTA's input to EL by itself whenever no SW is high. The supplies
+// VDDD and VSSD come from the flow.
 //
 // Register (16 bits, reset 0, read back on SDO in every frame):
 //   [2:0]  SEL       electrode WE0 to WE7
@@ -17,8 +18,7 @@ module leaquad_ctrl (
   input  logic       CSB,
   input  logic       SDI,
   output logic       SDO,
-  output logic [7:0] SW,     // SW[i] = 1: electrode i's force and sense switches closed
-  output logic       TIE     // 1: boost OTA input tied to EL (whenever no SW is high)
+  output logic [7:0] SW      // SW[i] = 1: electrode i's force and sense switches closed
 );
   logic [15:0] regq;
   logic        wtog;
@@ -38,7 +38,6 @@ module leaquad_ctrl (
     .RSTB (RSTB),
     .wtog (wtog),
     .sel  (regq[2:0]),
-    .SW   (SW),
-    .TIE  (TIE)
+    .SW   (SW)
   );
 endmodule

@@ -3,8 +3,8 @@
 // Break-before-make sequencer of leaquad_ctrl, in the CLK domain. The SPI
 // write toggle passes a two-flop synchroniser, and SEL is taken when its flip
 // comes out. A SEL other than the connected electrode's (or any SEL after
-// reset or during a gap) opens every switch and raises TIE at once; GAP_CYCLES
-// CLK cycles later SW[SEL] closes and TIE falls at the same edge.
+// reset or during a gap) opens every switch at once, and GAP_CYCLES CLK
+// cycles later SW[SEL] closes.
 module leaquad_seq #(
   // CLK cycles with every SW low: at least 2, and more than the
   // synchroniser's 3, so that a write three cycles after the last one (the
@@ -15,8 +15,7 @@ module leaquad_seq #(
   input  logic       RSTB,    // asynchronous reset, active low
   input  logic       wtog,    // write toggle from the SPI domain
   input  logic [2:0] sel,     // SEL of the register, stable when wtog flips
-  output logic [7:0] SW,
-  output logic       TIE
+  output logic [7:0] SW
 );
   // Reset: asserted at once, released two CLK edges after RSTB rises
   logic [1:0] reset_sync;
@@ -54,24 +53,21 @@ module leaquad_seq #(
   always_ff @(posedge CLK or negedge rstn) begin
     if (!rstn) begin
       SW        <= '0;
-      TIE       <= 1'b1;
       connected <= 1'b0;
       in_gap    <= 1'b0;
       target    <= '0;
       gap_count <= '0;
     end else if (write && !(connected && sel == target)) begin
-      // break: every switch open, the OTA input tied to EL
+      // break: every switch open
       SW        <= '0;
-      TIE       <= 1'b1;
       connected <= 1'b0;
       in_gap    <= 1'b1;
       target    <= sel;
       gap_count <= '0;
     end else if (in_gap) begin
       if (gap_count == 3'(GAP_CYCLES - 1)) begin
-        // make: the new electrode closes as TIE opens
+        // make: the new electrode closes
         SW        <= 8'b1 << target;
-        TIE       <= 1'b0;
         connected <= 1'b1;
         in_gap    <= 1'b0;
       end else begin

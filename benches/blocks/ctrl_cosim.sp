@@ -4,12 +4,12 @@ leaquad_ctrl in ngspice through d_cosim: write SEL = 5 after reset
 * stimuli pass adc_bridge into the Verilog of leaquad_ctrl (Icarus, ivlng);
 * its outputs pass dac_bridge to 0 V and 1.8 V with 1 ns edges. After reset,
 * one SPI frame (mode 0, 10 MHz) writes 0x0005; the deck prints when SW5 rises
-* and TIE falls, and the levels of the other switches.
+* and the levels of the other switches.
 *
 * The co-simulated block, as the channel bench can use it (vector orders in
 * logic/leaquad_ctrl_cosim.sv):
 *   a_ctrl [d_clk d_rstb d_sclk d_csb d_sdi]
-*   + [d_sdo d_tie d_sw7 d_sw6 d_sw5 d_sw4 d_sw3 d_sw2 d_sw1 d_sw0] ctrl_model
+*   + [d_sdo d_sw7 d_sw6 d_sw5 d_sw4 d_sw3 d_sw2 d_sw1 d_sw0] ctrl_model
 *   .model ctrl_model d_cosim simulation="ivlng" sim_args=["build/logic/ctrl_cosim.vvp"]
 
 .param vdd=1.8
@@ -44,15 +44,14 @@ a_in [clk rstb sclk csb sdi] [d_clk d_rstb d_sclk d_csb d_sdi] to_digital
 
 * The control logic
 a_ctrl [d_clk d_rstb d_sclk d_csb d_sdi]
-+ [d_sdo d_tie d_sw7 d_sw6 d_sw5 d_sw4 d_sw3 d_sw2 d_sw1 d_sw0] ctrl_model
++ [d_sdo d_sw7 d_sw6 d_sw5 d_sw4 d_sw3 d_sw2 d_sw1 d_sw0] ctrl_model
 .model ctrl_model d_cosim simulation="ivlng" sim_args=["build/logic/ctrl_cosim.vvp"]
 
 * Digital to 1.8 V with 1 ns edges, into the switches' gate capacitance
-a_out [d_sdo d_tie d_sw7 d_sw6 d_sw5 d_sw4 d_sw3 d_sw2 d_sw1 d_sw0]
-+ [sdo tie sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0] to_analog
+a_out [d_sdo d_sw7 d_sw6 d_sw5 d_sw4 d_sw3 d_sw2 d_sw1 d_sw0]
++ [sdo sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0] to_analog
 .model to_analog dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=1n t_fall=1n)
 C_sdo sdo 0 20f
-C_tie tie 0 20f
 C_sw7 sw7 0 20f
 C_sw6 sw6 0 20f
 C_sw5 sw5 0 20f
@@ -66,22 +65,20 @@ C_sw0 sw0 0 20f
 set num_threads=1
 tran 0.2n 3u
 meas tran t_sw5_rise when v(sw5)=0.9 rise=1
-meas tran t_tie_fall when v(tie)=0.9 fall=1
 meas tran t_csb_rise when v(csb)=0.9 rise=1
-meas tran tie_after_reset_v find v(tie) at=300n
 let sw5_rise_ns = t_sw5_rise * 1e9
-let tie_fall_ns = t_tie_fall * 1e9
 let sw5_after_frame_ns = (t_sw5_rise - t_csb_rise) * 1e9
 let other_sw_max_v = vecmax(v(sw0) + v(sw1) + v(sw2) + v(sw3) + v(sw4) + v(sw6) + v(sw7))
+let sw_sum = v(sw0) + v(sw1) + v(sw2) + v(sw3) + v(sw4) + v(sw5) + v(sw6) + v(sw7)
+meas tran parked_sw_max_v max sw_sum from=0 to=2250n
 echo "sw5_rise_ns = $&sw5_rise_ns"
-echo "tie_fall_ns = $&tie_fall_ns"
 echo "sw5_after_frame_ns = $&sw5_after_frame_ns"
-echo "tie_after_reset_v = $&tie_after_reset_v"
 echo "other_sw_max_v = $&other_sw_max_v"
+echo "parked_sw_max_v = $&parked_sw_max_v"
 
-* SW5 alone after the gap, TIE falling with it, parked after reset
+* SW5 alone after the gap, every switch parked from reset to the frame's end
 let cosim_ok = 0
-if sw5_after_frame_ns gt 60 and abs(tie_fall_ns - sw5_rise_ns) lt 0.5 and other_sw_max_v lt 0.1 and tie_after_reset_v gt 1.7
+if sw5_after_frame_ns gt 60 and other_sw_max_v lt 0.1 and parked_sw_max_v lt 0.1
   let cosim_ok = 1
 end
 echo "cosim_ok = $&cosim_ok"

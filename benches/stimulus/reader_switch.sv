@@ -3,9 +3,9 @@
 // leaquad_ctrl with the reader's side of a channel change, for one d_cosim
 // instance (libvvp holds one design a run): a 16 MHz CLK, a reset, then SPI
 // mode 0 frames at 4 MHz selecting WE0 at 1 us and WE5 at 35 us. d_cosim takes
-// the output vector MSB first: [sdo tie sw7 ... sw0].
+// the output vector MSB first: [sdo sw7 ... sw0].
 module reader_switch (
-  output logic [9:0] outs   // {SDO, TIE, SW[7:0]}
+  output logic [8:0] outs   // {SDO, SW[7:0]}
 );
   logic clk = 1'b0;
   logic rstb = 1'b1;
@@ -19,8 +19,7 @@ module reader_switch (
     .SCLK (sclk),
     .CSB  (csb),
     .SDI  (sdi),
-    .SDO  (outs[9]),
-    .TIE  (outs[8]),
+    .SDO  (outs[8]),
     .SW   (outs[7:0])
   );
 

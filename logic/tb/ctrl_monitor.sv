@@ -1,17 +1,16 @@
 `timescale 1ns/1ps
 
 // Watches the outputs of leaquad_ctrl for the whole run once armed. After each
-// change of SW or TIE it checks the settled state: no X or Z, at most one SW
-// high, TIE high exactly when no SW is high, and an SW that rises only after
-// at least two CLK cycles with every SW low. It samples the same rules and SDO
-// (low while CSB is high) at each CLK falling edge, and counts the breaks
-// (SW going all low) and makes (an SW rising) for the bench.
+// change of SW it checks the settled state: no X or Z, at most one SW high,
+// and an SW that rises only after at least two CLK cycles with every SW low.
+// It samples the same rules and SDO (low while CSB is high) at each CLK
+// falling edge, and counts the breaks (SW going all low) and makes (an SW
+// rising) for the bench.
 module ctrl_monitor (
   input logic       CLK,
   input logic       CSB,
   input logic       SDO,
-  input logic [7:0] SW,
-  input logic       TIE
+  input logic [7:0] SW
 );
   localparam int MIN_GAP_CYCLES = 2;
 
@@ -21,14 +20,13 @@ module ctrl_monitor (
 
   integer breaks = 0;          // SW from some high to all low
   integer makes = 0;           // SW from all low to one high
-  integer changes = 0;         // any settled change of SW or TIE
+  integer changes = 0;         // any settled change of SW
   integer gap_cycles = 0;      // CLK rising edges since SW went all low
   integer last_gap = -1;       // gap_cycles at the last make
   realtime last_break_ns = 0;
   realtime last_make_ns = 0;
   logic [7:0] made_mask = '0;  // every SW that went high since the bench cleared it
   logic [7:0] last_sw;
-  logic       last_tie;
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -42,18 +40,15 @@ module ctrl_monitor (
   task automatic arm();
     armed = 1;
     last_sw = SW;
-    last_tie = TIE;
     gap_cycles = 0;
   endtask
 
   // What is wrong with the present outputs, or "" if nothing
   function automatic string state_problem();
-    if ((^{SDO, SW, TIE}) === 1'bx)
-      return $sformatf("X or Z on an output: SDO=%b SW=%b TIE=%b", SDO, SW, TIE);
+    if ((^{SDO, SW}) === 1'bx)
+      return $sformatf("X or Z on an output: SDO=%b SW=%b", SDO, SW);
     if ($countones(SW) > 1)
       return $sformatf("more than one SW high: SW=%b", SW);
-    if (TIE !== (SW == 8'b0))
-      return $sformatf("TIE=%b with SW=%b (TIE must be high exactly when no SW is high)", TIE, SW);
     return "";
   endfunction
 
@@ -67,10 +62,10 @@ module ctrl_monitor (
     if (armed)
       gap_cycles++;
 
-  always @(SW or TIE) begin
+  always @(SW) begin
     if (armed) begin
       #0.05;  // the step's other updates land first
-      if (SW !== last_sw || TIE !== last_tie) begin
+      if (SW !== last_sw) begin
         changes++;
         check_state("after an output change");
         if (last_sw != 0 && SW == 0) begin
@@ -91,7 +86,6 @@ module ctrl_monitor (
                              last_sw, SW));
         end
         last_sw = SW;
-        last_tie = TIE;
       end
     end
   end

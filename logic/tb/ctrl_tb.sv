@@ -22,7 +22,6 @@ module ctrl_tb;
   logic SDI = 1'b0;
   wire        SDO;
   wire [7:0]  SW;
-  wire        TIE;
 
   logic [15:0] expected_reg = '0;   // what the register should hold
   logic [31:0] readback;            // SDO, sampled on each SCLK rising edge of the last frame
@@ -32,10 +31,10 @@ module ctrl_tb;
 
   leaquad_ctrl dut (
     .CLK (CLK), .RSTB (RSTB), .SCLK (SCLK), .CSB (CSB), .SDI (SDI),
-    .SDO (SDO), .SW (SW), .TIE (TIE)
+    .SDO (SDO), .SW (SW)
   );
 
-  ctrl_monitor mon (.CLK (CLK), .CSB (CSB), .SDO (SDO), .SW (SW), .TIE (TIE));
+  ctrl_monitor mon (.CLK (CLK), .CSB (CSB), .SDO (SDO), .SW (SW));
 
   always #(clk_period_ns / 2.0) CLK = ~CLK;
 
@@ -77,13 +76,13 @@ module ctrl_tb;
   endtask
 
   task automatic check_connected(input logic [2:0] sel, input string what);
-    mon.check(SW === (8'b1 << sel) && TIE === 1'b0,
-          $sformatf("%s: SW=%b TIE=%b, expected SW[%0d] alone and TIE low", what, SW, TIE, sel));
+    mon.check(SW === (8'b1 << sel),
+          $sformatf("%s: SW=%b, expected SW[%0d] alone", what, SW, sel));
   endtask
 
   task automatic check_parked(input string what);
-    mon.check(SW === 8'b0 && TIE === 1'b1,
-          $sformatf("%s: SW=%b TIE=%b, expected every SW low and TIE high", what, SW, TIE));
+    mon.check(SW === 8'b0,
+          $sformatf("%s: SW=%b, expected every SW low", what, SW));
   endtask
 
   // A valid write of a new SEL: one break (none from the parked state), one
@@ -131,7 +130,7 @@ module ctrl_tb;
     RSTB = 1'b0;
     #1;
     check_parked("1 ns after RSTB fell");
-    mon.check((^{SDO, SW, TIE}) !== 1'bx, "an output is X or Z in reset");
+    mon.check((^{SDO, SW}) !== 1'bx, "an output is X or Z in reset");
     #(low_ns - 1);
     RSTB = 1'b1;
     expected_reg = '0;
@@ -163,7 +162,7 @@ module ctrl_tb;
     #1;
     mon.arm();
     check_parked("in reset");
-    mon.check((^{SDO, SW, TIE}) !== 1'bx, "an output is X or Z in reset");
+    mon.check((^{SDO, SW}) !== 1'bx, "an output is X or Z in reset");
     #(200 - 6 + 3.3);
     RSTB = 1'b1;
     wait_cycles(SETTLE_CYCLES);
