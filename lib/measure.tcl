@@ -4,9 +4,9 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export read_table complex_column cycle_averages tail_average tone settle_cycles \
-        admittance conversion_gain two_resistor_admittance impedance_series_rc impedance_randles \
-        admittance_of worst worst_abs loop_gain_tian phase_margin compression_db compression_point \
-        mean_sigma
+        settle_cycles_to select_change admittance conversion_gain two_resistor_admittance \
+        impedance_series_rc impedance_randles admittance_of worst worst_abs loop_gain_tian \
+        phase_margin compression_db compression_point mean_sigma
 
     variable pi [expr {acos(-1.0)}]
 }
@@ -413,6 +413,110 @@ proc measure::settle_cycles {xs ys {tolerance 0.005} {final_count 5}} {
         error "not settled before the final $final_count cycles, the record is too short"
     }
     return [expr {$settled + 1}]
+}
+
+# Settling against a final value read apart, such as a steady reading of the
+# same load: counted as settle_cycles counts, and the record must end inside
+# the band, because nothing after it shows where the outputs go.
+proc measure::settle_cycles_to {xs ys final {tolerance 0.005}} {
+    if {[llength $xs] != [llength $ys]} {
+        error "X has [llength $xs] averages, Y has [llength $ys]"
+    }
+    require_numbers "X average" $xs
+    require_numbers "Y average" $ys
+    require_pair "final value" $final
+    require_positive "tolerance" $tolerance
+    set count [llength $xs]
+    if {$count == 0} {
+        error "no averages to settle"
+    }
+    lassign $final x_final y_final
+    set band [expr {$tolerance * hypot($x_final, $y_final)}]
+    if {$band == 0} {
+        error "the final value is zero, so there is no band to settle into"
+    }
+
+    set settled 0
+    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+        if {abs([lindex $xs $k] - $x_final) > $band || abs([lindex $ys $k] - $y_final) > $band} {
+            set settled [expr {$k + 1}]
+            break
+        }
+    }
+    if {$settled == $count} {
+        error "still outside the band in the last of $count cycles, not settled"
+    }
+    return [expr {$settled + 1}]
+}
+
+# Select lines
+
+# Times at which v crosses level, each as {time +1} rising or {time -1} falling,
+# interpolated between samples
+proc measure::crossings {t v level} {
+    check_waveform $t $v
+    require_number "level" $level
+    set result {}
+    set above [expr {[lindex $v 0] > $level}]
+    for {set i 1} {$i < [llength $t]} {incr i} {
+        set now [expr {[lindex $v $i] > $level}]
+        if {$now != $above} {
+            set ta [lindex $t $i-1]
+            set va [lindex $v $i-1]
+            set tb [lindex $t $i]
+            set vb [lindex $v $i]
+            lappend result [list [expr {$ta + ($level - $va) * ($tb - $ta) / ($vb - $va)}] \
+                [expr {$now ? 1 : -1}]]
+            set above $now
+        }
+    }
+    return $result
+}
+
+# A change of electrode from the two select lines: the instant the old line
+# falls and the instant the new one rises, each at half its own swing. The old
+# line must fall exactly once and never rise after it, and the new one must
+# rise exactly once and never fall; a line that swings less than min_swing
+# never switched.
+proc measure::select_change {t old new {min_swing 1.0}} {
+    set edges {}
+    foreach name {old new} v [list $old $new] {
+        check_waveform $t $v
+        set low [tcl::mathfunc::min {*}$v]
+        set high [tcl::mathfunc::max {*}$v]
+        if {$high - $low < $min_swing} {
+            error "the $name select line never switches (it spans [format %.3g [expr {$high - $low}]] V)"
+        }
+        dict set edges $name [crossings $t $v [expr {0.5 * ($low + $high)}]]
+    }
+
+    set falls {}
+    set last_fall {}
+    foreach edge [dict get $edges old] {
+        lassign $edge time direction
+        if {$direction < 0} {
+            lappend falls $time
+            set last_fall $time
+        } elseif {$last_fall ne ""} {
+            error "the old switch closes again at $time s after opening"
+        }
+    }
+    if {[llength $falls] != 1} {
+        error "the old select line falls [llength $falls] times, expected once"
+    }
+
+    set rises {}
+    foreach edge [dict get $edges new] {
+        lassign $edge time direction
+        if {$direction < 0} {
+            error "the new switch opens at $time s"
+        }
+        lappend rises $time
+    }
+    if {[llength $rises] != 1} {
+        error "the new select line rises [llength $rises] times, expected once"
+    }
+    list [lindex $falls 0] [lindex $rises 0]
 }
 
 # Calibrated admittance

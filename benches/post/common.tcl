@@ -20,8 +20,8 @@ proc post::run_folder {} {
 # and filtered bias lines in an unknown state, so none of its figures count.
 # The proof is the name of a figure that the deck prints from its operating
 # point (EL - VCM for the TIA and channel benches).
-proc post::check_log {{proofs {op_el_mv start_ok el_offset_mv}}} {
-    set text [log_text]
+proc post::check_log {{proofs {op_el_mv start_ok el_offset_mv}} {log run.log}} {
+    set text [log_text $log]
     if {[string match -nocase "*transient op*" $text]} {
         error "ngspice fell back to a transient operating point"
     }
@@ -30,11 +30,11 @@ proc post::check_log {{proofs {op_el_mv start_ok el_offset_mv}}} {
             return
         }
     }
-    error "the log holds no operating-point proof ([join $proofs {, }])"
+    error "$log holds no operating-point proof ([join $proofs {, }])"
 }
 
-proc post::log_text {} {
-    set path [file join [run_folder] run.log]
+proc post::log_text {{log run.log}} {
+    set path [file join [run_folder] $log]
     if {![file isfile $path]} {
         error "no ngspice log at $path"
     }

@@ -1,9 +1,10 @@
 `timescale 1ns/1ps
 
 // leaquad_ctrl with the reader's side of a channel change, for one d_cosim
-// instance (libvvp holds one design a run): a 16 MHz CLK, a reset, then SPI
-// mode 0 frames at 4 MHz selecting WE0 at 1 us and WE5 at 35 us. d_cosim takes
-// the output vector MSB first: [sdo sw7 ... sw0].
+// instance (libvvp runs one design once a process): a 16 MHz CLK, a reset,
+// then SPI mode 0 frames at 4 MHz, one from 1 us selecting WE5 and one ending
+// at 20 us selecting WE2. d_cosim takes the output vector MSB first:
+// [sdo sw7 ... sw0].
 module reader_switch (
   output logic [8:0] outs   // {SDO, SW[7:0]}
 );
@@ -41,7 +42,7 @@ module reader_switch (
   initial begin
     rstb = 1'b0;
     #500 rstb = 1'b1;
-    #500 write_frame(16'h0000);
-    #(25000 - 1000 - 4125) write_frame(16'h0005);
+    #500 write_frame(16'h0005);
+    #(20000 - 1000 - 2 * 4125) write_frame(16'h0002);
   end
 endmodule

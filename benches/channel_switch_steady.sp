@@ -1,0 +1,30 @@
+* Leaquad channel change without the logic: C_DL parked, and a steady reading of the Randles cell on WE2
+.include common/channel_base.sp
+.include fixtures/test_load.sp
+
+.param excitation_v=30m pin=-1
+
+X_test DRIVE WE5 test_load
+X_randles DRIVE WE2 randles_before
+X_select SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 electrode_select pin={pin} high={vdd}
+
+.control
+set num_threads=1
+.include common/setup.ctl
+
+* Every pin parked, as the logic leaves them after reset
+save x_randles.interface we2
+op
+let parked_interface_v = v(x_randles.interface)
+let cdl_parked_mv = 1000*(v(x_randles.interface) - v(we2))
+echo "parked_interface_v = $&parked_interface_v"
+echo "cdl_parked_mv = $&cdl_parked_mv"
+destroy all
+
+* The Randles cell on WE2 from its own operating point
+alterparam pin = 2
+set reading = steady.txt
+.include common/reading.ctl
+rusage totaltime
+.endc
+.end
