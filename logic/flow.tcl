@@ -3,9 +3,9 @@
 # Runs ORFS ($FLOW_HOME, logic/flow/config.mk) from scratch with every output
 # under build/logic/orfs (WORK_HOME), then the platform's KLayout DRC (make
 # drc), then OpenSTA (logic/sta.tcl) at the slow, fast and typical corners one
-# at a time. Prints setup_slack_ns, hold_slack_ns, route_violations,
-# drc_violations, cell_count, die_area_um2 and power_uw; exits non-zero when a step fails or
-# a report is missing or unread. Run from the project's root.
+# at a time. Exits non-zero when a step fails, a report is missing or unread,
+# OpenSTA prints an error, or an endpoint is unconstrained. Run from the
+# project's root.
 
 set root [pwd]
 set work [file normalize build/logic/orfs]
@@ -15,6 +15,7 @@ set results [file join $work results sky130hd $design base]
 set reports [file join $work reports sky130hd $design base]
 set logs [file join $work logs sky130hd $design base]
 set sta_reports [file join $work sta]
+source [file join $root logic flow_reports.tcl]
 
 proc fail {message} {
     puts stderr "logic flow: $message"
@@ -22,13 +23,18 @@ proc fail {message} {
 }
 
 proc read_text {path} {
-    if {![file exists $path]} {
-        fail "missing report $path"
+    if {[catch {flow_reports::read_text $path} text]} {
+        fail $text
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     return $text
+}
+
+# A reader's error stops the flow
+proc parse {args} {
+    if {[catch {uplevel 1 $args} result]} {
+        fail $result
+    }
+    return $result
 }
 
 if {![info exists env(FLOW_HOME)] || ![file exists [file join $env(FLOW_HOME) Makefile]]} {
@@ -53,60 +59,69 @@ foreach {target threads log} [list cts 1 flow_place.log finish $cores flow.log d
 }
 cd $root
 
-# Detailed routing's DRC report: one 'violation type' entry a violation
-set route_report [read_text [file join $reports 5_route_drc.rpt]]
-set route_violations [regexp -all -line {^\s*violation type:} $route_report]
-set metrics [read_text [file join $logs 5_2_route.json]]
-if {![regexp {"detailedroute__route__drc_errors":\s*(\d+)} $metrics -> route_errors]} {
-    fail "no detailedroute__route__drc_errors in [file join $logs 5_2_route.json]"
+# Routing, die and DRC
+set route_violations [parse flow_reports::route_violations \
+    [read_text [file join $reports 5_route_drc.rpt]] [read_text [file join $logs 5_2_route.json]]]
+set die_area [parse flow_reports::json_number [read_text [file join $logs 6_report.json]] \
+    finish__design__die__area]
+set def [read_text [file join $results 6_final.def]]
+lassign [parse flow_reports::die_size $def] die_width die_height
+set cells [parse flow_reports::cell_counts [parse flow_reports::def_components $def]]
+if {abs($die_width * $die_height - $die_area) > 1e-3 * $die_area} {
+    fail "the DEF's die is $die_width um by $die_height um, the metrics give $die_area um2"
 }
-if {$route_errors != $route_violations} {
-    fail "5_route_drc.rpt lists $route_violations violations, the route metrics $route_errors"
-}
-
-# Die of the routed block, from the flow's final metrics
-set final_metrics [read_text [file join $logs 6_report.json]]
-if {![regexp {"finish__design__die__area":\s*([0-9.eE+-]+)} $final_metrics -> die_area]} {
-    fail "no finish__design__die__area in [file join $logs 6_report.json]"
-}
-
-# KLayout DRC of the final GDS with the platform's deck
-set drc_count [string trim [read_text [file join $reports 6_drc_count.rpt]]]
-if {![string is integer -strict $drc_count]} {
-    fail "6_drc_count.rpt holds '$drc_count', not a count"
-}
+set drc_count [parse flow_reports::drc_count [read_text [file join $reports 6_drc_count.rpt]]]
 
 # Sign-off timing, one corner a run
+set required {
+    slow    {setup_slack_ns setup_slack_clk_ns setup_slack_sclk_ns setup_slack_csb_ns
+             recovery_slack_ns unconstrained_endpoints_slow}
+    fast    {hold_slack_ns hold_slack_clk_ns hold_slack_sclk_ns hold_slack_csb_ns
+             removal_slack_ns unconstrained_endpoints_fast}
+    typical {cell_count flip_flop_count power_uw power_spi_busy_uw}
+}
 set figures {}
-foreach corner {slow fast typical} {
+file mkdir $sta_reports
+dict for {corner names} $required {
     set log [file join $sta_reports $corner.log]
-    file mkdir $sta_reports
     if {[catch {exec env LOGIC_CORNER=$corner LOGIC_RESULTS=$results LOGIC_REPORTS=$sta_reports \
                     sta -no_init -exit logic/sta.tcl >& $log} message]} {
         fail "OpenSTA at $corner failed, see $log"
     }
-    foreach line [split [read_text $log] \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                fail "unreadable figure in $log: $line"
-            }
-            dict set figures $name $value
-        } elseif {[string match "note: *" $line]} {
-            puts $line
-        } elseif {[regexp {^(Error|Warning)} $line] && ![string match "*set_input_delay*" $line]} {
-            puts "note: OpenSTA at $corner: $line"
+    lassign [parse flow_reports::sta_log [read_text $log] $corner] corner_figures notes
+    parse flow_reports::require $corner_figures $names "OpenSTA at $corner"
+    foreach note $notes {
+        puts $note
+    }
+    dict for {name value} $corner_figures {
+        if {[dict exists $figures $name]} {
+            fail "$name is printed at two corners"
         }
+        dict set figures $name $value
     }
 }
-foreach name {setup_slack_ns hold_slack_ns cell_count power_uw} {
-    if {![dict exists $figures $name]} {
-        fail "OpenSTA printed no $name (logs in $sta_reports)"
+
+# An unconstrained endpoint is timed by nothing, so its slack would be missing
+# from every figure above
+foreach corner {slow fast} {
+    set count [dict get $figures unconstrained_endpoints_$corner]
+    if {$count != 0} {
+        fail "$count unconstrained endpoints at $corner, listed in [file join $sta_reports ${corner}_unconstrained.rpt]"
     }
+}
+
+# The netlist that OpenSTA times leaves out the tap and fill cells
+if {[dict get $figures cell_count] != [dict get $cells standard]} {
+    fail "OpenSTA counts [dict get $figures cell_count] cells, the DEF [dict get $cells standard] besides taps and fill"
 }
 
 dict for {name value} $figures {
     puts "$name = $value"
 }
+puts "tap_cell_count = [dict get $cells tap]"
+puts "fill_cell_count = [dict get $cells fill]"
+puts "die_width_um = $die_width"
+puts "die_height_um = $die_height"
 puts "die_area_um2 = $die_area"
 puts "route_violations = $route_violations"
 puts "drc_violations = $drc_count"

@@ -2,10 +2,8 @@
 # (late paths 5% slower, early ones 5% faster). From the project's root:
 #   LOGIC_CORNER=slow LOGIC_RESULTS=build/logic/orfs/results/sky130hd/leaquad_ctrl/base \
 #   LOGIC_REPORTS=build/logic/orfs/sta sta -no_init -exit logic/sta.tcl
-# slow (ss_n40C_1v60): setup_slack_ns, and the slack of each clock's paths
-# fast (ff_n40C_1v95): hold_slack_ns, and the same for each clock
-# typical (tt_025C_1v80): cell_count, and power_uw at CLK 16 MHz (an estimate)
-# The constraints are the flow's (6_final.sdc) and the frame model of CSB.
+# The constraints are the flow's (6_final.sdc) and, at the slow and fast
+# corners, the frame model of CSB.
 
 set corner $::env(LOGIC_CORNER)
 set results $::env(LOGIC_RESULTS)
@@ -64,8 +62,24 @@ write_report checks {
     report_check_types -max_slew -max_capacitance -max_fanout -violators
 }
 
+# Endpoints that no clock or constraint reaches, each listed in the report
+proc unconstrained_endpoints {} {
+    global reports corner
+    set endpoints {}
+    foreach problem [sta::check_timing_cmd 0 0 0 0 1 0 0] {
+        lappend endpoints {*}[lrange $problem 1 end]
+    }
+    set channel [open [file join $reports ${corner}_unconstrained.rpt] w]
+    foreach endpoint $endpoints {
+        puts $channel $endpoint
+    }
+    close $channel
+    figure unconstrained_endpoints_$corner [llength $endpoints]
+}
+
 switch $corner {
     slow {
+        unconstrained_endpoints
         figure setup_slack_ns [worst_slack -max]
         figure setup_slack_clk_ns [group_slack max CLK]
         figure setup_slack_sclk_ns [group_slack max SCLK]
@@ -73,6 +87,7 @@ switch $corner {
         figure recovery_slack_ns [group_slack max asynchronous]
     }
     fast {
+        unconstrained_endpoints
         figure hold_slack_ns [worst_slack -min]
         figure hold_slack_clk_ns [group_slack min CLK]
         figure hold_slack_sclk_ns [group_slack min SCLK]
@@ -81,6 +96,7 @@ switch $corner {
     }
     typical {
         figure cell_count [llength [get_cells *]]
+        figure flip_flop_count [llength [all_registers -edge_triggered -cells]]
         # CLK at 16 MHz. Reading: the SPI clock stopped and every other input
         # still. Busy: the SPI clock at 10 MHz without end and OpenSTA's
         # default activity on the inputs.

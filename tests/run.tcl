@@ -895,6 +895,7 @@ test "cycle_extremes rejects bad input" {
 
 source [file join $root tests post_scripts.tcl]
 source [file join $root tests channel_switch.tcl]
+source [file join $root tests logic_flow.tcl]
 source [file join $root tests model.tcl]
 source [file join $root tests sweep_check.tcl]
 source [file join $root tests plots.tcl]

@@ -18,6 +18,12 @@ folder unchanged. The rest are written by hand.
 | `model_params_garbled.txt`, `_infinite`, `_negative_infinite`, `_repeated`, `_short`, `_unknown` | bad parameter files | written by hand |
 | other `ymag_*.txt` | bad readings files: garbled, empty, infinite or missing fields, repeated or unknown lines, and the second calibration resistor's faults; most are `ymag_known.txt` with one line broken | written by hand |
 | other `table_*.txt` | bad tables: empty, without a header, one row, a ragged row, a garbled, nan or infinite number | written by hand |
+| `sta_slow_known.log` | an OpenSTA log of the logic's slow corner with the figures that `logic/flow.tcl` needs, a warning and a note | written by hand |
+| `sta_slow_error.log`, `_bracket_error`, `_garbled`, `_missing`, `_empty` | the same with an error line in either of OpenSTA's two forms, a garbled figure, a missing figure, and no figure at all | written by hand |
+| `final_known.def` | the head of a routed DEF: units, a 98.595 µm by 60.72 µm die, and seven components (two standard cells, two taps, three fill and decap cells) | written by hand |
+| `final_no_components.def`, `_short_components`, `_no_diearea` | the same without its components, with one component fewer than declared, and without its die | written by hand |
+| `route_drc_known.rpt`, `route_metrics_known.json` | a detailed-routing report with two violations and the route metrics that agree | written by hand |
+| `route_metrics_zero.json`, `_missing` | route metrics with no violation, and without the count | written by hand |
 
 The readings of the two-resistor known answers are computed by the tests
 themselves into `build/tests/`.
