@@ -71,6 +71,5 @@ let vy = v(vyp) - v(vyn)
 let sw_old = v(sw5)
 let sw_new = v(sw2)
 wrdata switch.txt vx vy sw_old sw_new
-rusage totaltime
 .endc
 .end

@@ -15,6 +15,15 @@ set folder [environment SIGNOFF_DIR]
 set header [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]
 
+# CPU seconds of the children that have ended, from the kernel's count
+proc children_cpu_seconds {} {
+    set channel [open /proc/self/stat]
+    set stat [read $channel]
+    close $channel
+    set fields [split [string trim [string range $stat [string last ")" $stat]+1 end]]]
+    expr {double([lindex $fields 13] + [lindex $fields 14]) / [exec getconf CLK_TCK]}
+}
+
 # Runs one deck in the run's folder. Its log goes to stdout as well, where
 # signoff reads it for ngspice's errors as it does for a deck of its own.
 proc run_deck {name text} {
@@ -23,9 +32,11 @@ proc run_deck {name text} {
     puts $channel $text
     close $channel
     set log [file join $folder $name.log]
+    set start [children_cpu_seconds]
     set status [catch {exec sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder $name.sp >& $log}]
     set output [measure::read_text $log]
     puts $output
+    puts [format "cpu_%s_s = %.1f" $name [expr {[children_cpu_seconds] - $start}]]
     if {$status} {
         error "ngspice failed on $name.sp, see $log"
     }

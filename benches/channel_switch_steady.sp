@@ -25,6 +25,5 @@ destroy all
 alterparam pin = 2
 set reading = steady.txt
 .include common/reading.ctl
-rusage totaltime
 .endc
 .end

@@ -663,3 +663,46 @@ for 3 µA at ff_1v90_85C. Attempt 3 was also run on the schematic with
 `tia_compression`, `startup` at ss_1v70_0C, and the block benches `tia_op`,
 `ota_offset` and `tia_range`. It was not drawn, extracted, or run with
 mismatch or at the resistor crossings.
+
+## Channel change onto a parked cell
+
+`channel_switch` now moves the channel from 10 kΩ + 22 pF on WE5 to the
+Randles cell before hybridization on WE2. Parked, WE2 sits at VPARK through
+1 MΩ, so C_DL rests at VCM − VPARK (−4.04 mV at tt_1v80_27C, −3.92 mV at
+ss_1v70_0C, −7.46 mV at ff_1v90_85C). The change starts with C_DL 10 mV further
+from the 0 V that it takes once selected, and the settling is counted from the
+LO cycle in which SW5 falls, against a 20 µs steady reading of WE2 selected
+from its own operating point. The X output then carries C_DL's recharge through
+R_B, which decays with about 10 LO cycles, and at ff_1v90_85C it is the last
+part to enter the band.
+
+| Corner | Settled (LO cycles) | SW5 falls to SW2 rises | C_DL start − parked level |
+|---|---|---|---|
+| tt_1v80_27C | 17 | 250 ns | −10.00 mV |
+| ss_1v70_0C | 15 | 250 ns | −10.00 mV |
+| ff_1v90_85C | 25 | 250 ns | −10.00 mV |
+
+The figures come from `signoff sim signoff/leaquad.toml channel_switch` at each
+corner, extracted TIA leaves and the rest schematic.
+
+**One VVP run a process.** The first version of the deck took an operating
+point, set the `.ic` and ran the change, then the steady reading. libvvp runs
+its design once in a process, and every analysis starts d_cosim again, so the
+operating point used the logic up ("This VVP simulation has already run") and
+every later analysis had a d_cosim with no ports, which signoff counts as an
+error. A `reset` after the logic had run also hung ngspice in a futex (scratch
+run at tt_1v80_27C). The bench is now a command that runs two ngspice
+processes: the loads without the logic first (C_DL's parked level and the
+steady reading), then the change alone with the `.ic` from the first run.
+Both logs go to the command's output, so signoff reads them for errors as it
+reads its own decks' logs.
+
+**No `.if` in the benches.** Keeping the logic in one deck behind `.if` failed
+at once. With `.if` in a deck, ngspice keeps every `.model` card, and the kit's
+unused capacitor models then refer to parameters that it never defines
+(crdlp1, cp1f and others), which is fatal.
+
+**Tap cells in the flow's counts.** OpenSTA reads the routed netlist, which
+holds no tap or fill cells, so a tap count taken there read 0. The flow now
+counts tap and fill cells from the DEF's components and checks that the rest
+are the netlist's cells (239 at the last run of `make logic-flow`).
