@@ -64,7 +64,11 @@ proc cpu::bench_seconds {folder} {
     foreach bench_dir [lsort [glob -nocomplain -type d -directory $spec *]] {
         set bench [file tail $bench_dir]
         foreach run_dir [lsort [glob -nocomplain -type d -directory $bench_dir *]] {
+            # a deck's run writes run.log, a command bench's command.log
             set log [file join $run_dir run.log]
+            if {![file isfile $log]} {
+                set log [file join $run_dir command.log]
+            }
             set seconds ""
             if {[file isfile $log]} {
                 set channel [open $log]

@@ -30,12 +30,14 @@ test "cpu bench_seconds sums the runs of each bench" {
         channel/tt/run.log "op_el_mv = 0.1\ncpu_s = 40.5\n"
         channel/ss/run.log "cpu_s = 12.0\ncpu_s = 59.5\n"
         loop/tt/run.log "cpu_s = 3.25\n"
+        model/tt/command.log "cpu_s = 7.5\n"
     }]
     set benches [cpu::bench_seconds $folder]
-    same [dict keys $benches] {channel loop} "benches"
+    same [dict keys $benches] {channel loop model} "benches"
     same [lindex [dict get $benches channel] 0] 2 "runs of channel"
     near [lindex [dict get $benches channel] 1] 100.0 1e-9 "channel seconds (the last figure of a log)"
     near [lindex [dict get $benches loop] 1] 3.25 1e-9 "loop seconds"
+    near [lindex [dict get $benches model] 1] 7.5 1e-9 "a command bench's seconds"
 }
 
 test "cpu bench_seconds fails on a run without its figure" {
