@@ -105,5 +105,8 @@ alter @i_tian_g[acmag] = 1
 alter @i_tian_r[acmag] = 1
 ac dec 40 1k 1g
 wrdata tian_run2.txt i(v_tian_e) i(v_tian_w) i(v_tian_g) i(v_tian_r)
+
+* CPU seconds of this run, for CI's budget
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

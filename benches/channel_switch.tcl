@@ -2,6 +2,7 @@
 # channel_switch bench: C_DL's parked level and the steady reading, then the change through the logic
 
 source [file join [file dirname [file normalize [info script]]] .. model extract.tcl]
+source [file join [file dirname [file normalize [info script]]] .. lib cpu.tcl]
 
 proc environment {name} {
     global env
@@ -15,15 +16,6 @@ set folder [environment SIGNOFF_DIR]
 set header [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]
 
-# CPU seconds of the children that have ended, from the kernel's count
-proc children_cpu_seconds {} {
-    set channel [open /proc/self/stat]
-    set stat [read $channel]
-    close $channel
-    set fields [split [string trim [string range $stat [string last ")" $stat]+1 end]]]
-    expr {double([lindex $fields 13] + [lindex $fields 14]) / [exec getconf CLK_TCK]}
-}
-
 # Runs one deck in the run's folder. Its log goes to stdout as well, where
 # signoff reads it for ngspice's errors as it does for a deck of its own.
 proc run_deck {name text} {
@@ -32,11 +24,11 @@ proc run_deck {name text} {
     puts $channel $text
     close $channel
     set log [file join $folder $name.log]
-    set start [children_cpu_seconds]
+    set start [cpu::seconds [pid] 1]
     set status [catch {exec sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder $name.sp >& $log}]
     set output [measure::read_text $log]
     puts $output
-    puts [format "cpu_%s_s = %.1f" $name [expr {[children_cpu_seconds] - $start}]]
+    puts [format "cpu_%s_s = %.1f" $name [expr {[cpu::seconds [pid] 1] - $start}]]
     if {$status} {
         error "ngspice failed on $name.sp, see $log"
     }
@@ -69,3 +61,4 @@ puts $output
 if {$status} {
     error "the channel_switch post failed"
 }
+puts [format "cpu_s = %.2f" [cpu::seconds [pid] 1]]

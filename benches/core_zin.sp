@@ -19,5 +19,8 @@ op
 
 ac dec 40 10k 100meg
 .include common/tia_ac_measure.ctl
+
+* CPU seconds of this run, for CI's budget
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

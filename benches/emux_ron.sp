@@ -46,5 +46,8 @@ alter @i_test[acmag] = 1
 ac lin 1 1k 1k
 set we_node = we0
 .include common/ron_measure.ctl
+
+* CPU seconds of this run, for CI's budget
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

@@ -70,5 +70,8 @@ echo "start_ok = $&start_ok"
 * VPARK buffer
 set vpark_node = x_dut.vpark
 .include common/vpark_start.ctl
+
+* CPU seconds of this run, for CI's budget
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

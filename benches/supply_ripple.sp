@@ -31,5 +31,8 @@ alter @i_test[acmag] = 1
 ac lin 3 1meg 3meg
 let vout = v(x_dut.x_channel.tia_out) - v(x_dut.x_channel.ref)
 wrdata transimpedance.txt vout
+
+* CPU seconds of this run, for CI's budget
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

@@ -22,5 +22,8 @@ set numdgt=12
 let zt = v(x_dut.x_channel.tia_out) - v(x_dut.x_channel.ref)
 let zin = v(we0)
 wrdata tia_ac.txt zt zin
+
+* CPU seconds of this run, for CI's budget
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

@@ -24,5 +24,8 @@ reset
 tran 1n 12u 0 2n
 let vout = v(x_dut.x_channel.tia_out) - v(x_dut.x_channel.ref)
 wrdata large.txt vout
+
+* CPU seconds of this run, for CI's budget
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

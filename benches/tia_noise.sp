@@ -26,5 +26,8 @@ noise v(x_dut.x_channel.tia_out, x_dut.x_channel.ref) I_test dec 10 1k 10meg
 setplot noise2
 let inoise = inoise_spectrum
 wrdata tia_noise.txt inoise
+
+* CPU seconds of this run, for CI's budget
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

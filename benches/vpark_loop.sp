@@ -86,5 +86,8 @@ alter @i_tian_c[acmag] = 1
 alter @i_tian_o[acmag] = 1
 ac dec 40 10 1g
 wrdata tian_run2.txt i(v_tian_c) i(v_tian_o)
+
+* CPU seconds of this run, for CI's budget
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

@@ -26,5 +26,8 @@ let op_parked_mv = 1000*(v(we1) - v(vcm))
 echo "op_parked_mv = $&op_parked_mv"
 
 .include common/we_ac_measure.ctl
+
+* CPU seconds of this run, for CI's budget
+shell tclsh $ROOT/scripts/cpu_seconds.tcl
 .endc
 .end

@@ -79,3 +79,7 @@ if {![regexp -line {^\s+(\d+)\s+\S+\s+cells$} $stat -> cell_count]} {
     fail "no cell count in build/logic/synth_stat.txt"
 }
 puts "synth_cells = $cell_count"
+
+# CPU seconds of the bench and its tools, for CI's budget
+source [file join $root lib cpu.tcl]
+puts [format "cpu_s = %.2f" [cpu::seconds [pid] 1]]

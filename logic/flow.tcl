@@ -126,3 +126,7 @@ puts "die_area_um2 = $die_area"
 puts "route_violations = $route_violations"
 puts "drc_violations = $drc_count"
 puts "note: drc_violations is the platform's KLayout deck (sky130hd.lydrc, make drc) on 6_final.gds"
+
+# CPU seconds of the bench and its tools, for CI's budget
+source [file join $root lib cpu.tcl]
+puts [format "cpu_s = %.2f" [cpu::seconds [pid] 1]]
