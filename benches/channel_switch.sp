@@ -35,7 +35,7 @@ set switch_stop = 131u
 
 * libvvp runs its design once in a process, so this transient is the only
 * analysis of the deck. The proof is taken at 1 us, in reset, before the first frame.
-save x_dut.el vcm vdd x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r x_dut.x_channel.x_emux.x_mux.tied
+save x_dut.el vcm vdd x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r x_dut.x_channel.x_emux.tied
 save vxp vxn vyp vyn sw5 sw2 x_randles.interface we2
 tran $tran_step $switch_stop 0 $tran_max
 meas tran proof_el find v(x_dut.el) at=1u
@@ -43,7 +43,7 @@ meas tran proof_replica find v(x_dut.x_channel.x_core.el_r) at=1u
 meas tran proof_vcm find v(vcm) at=1u
 meas tran proof_boost_main find v(x_dut.gate) at=1u
 meas tran proof_boost_replica find v(x_dut.gate_r) at=1u
-meas tran proof_tie find v(x_dut.x_channel.x_emux.x_mux.tied) at=1u
+meas tran proof_tie find v(x_dut.x_channel.x_emux.tied) at=1u
 let op_el_mv = 1000*(proof_el - proof_vcm)
 let op_replica_mv = 1000*(proof_replica - proof_vcm)
 let op_boost_main_v = proof_boost_main
