@@ -33,7 +33,7 @@ calibration resistor also removes the impedance in series with the load.
                          LOI -- lo_buffer -- mixer I --> VXP/VXN
                          LOQ -- lo_buffer -- mixer Q --> VYP/VYN
  IBIAS --> bias (mirrors, VCM, filtered gate lines) --> every block
- CLK, RSTB, SCLK, CSB, SDI --> leaquad_ctrl --> SW0..SW7, TIE --> emux;  SDO <--
+ CLK, RSTB, SCLK, CSB, SDI --> leaquad_ctrl --> SW0..SW7 --> emux (TIE = NOR of SW);  SDO <--
 ```
 
 ## Results
@@ -153,7 +153,7 @@ make range        # the TIA's 1 dB input range on the drawn leaves at the three 
 make plots        # the datasheet plots in doc/plots/ from the sweep's folders (gnuplot)
 make logic-sim    # the control logic's bench on the RTL and on the sky130hd netlist (Yosys)
 make logic-flow   # the control logic through OpenROAD (build/logic/orfs), DRC, and OpenSTA at the slow and fast corners
-make logic-cosim  # the control logic in ngspice through d_cosim: one SPI frame, SW5 and TIE switching
+make logic-cosim  # the control logic in ngspice through d_cosim: one SPI frame, SW5 switching
 ```
 
 `make check` runs `tclsh tests/run.tcl`, prints `signoff/pending`, builds the

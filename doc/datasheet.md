@@ -38,7 +38,7 @@ holds the SPI register and changes electrodes break-before-make.
                          LOI -- lo_buffer -- mixer I --> VXP/VXN
                          LOQ -- lo_buffer -- mixer Q --> VYP/VYN
  IBIAS --> bias (mirrors, VCM, filtered gate lines) --> every block
- CLK, RSTB, SCLK, CSB, SDI --> leaquad_ctrl --> SW0..SW7, TIE --> emux;  SDO <--
+ CLK, RSTB, SCLK, CSB, SDI --> leaquad_ctrl --> SW0..SW7 --> emux (TIE = NOR of SW);  SDO <--
 ```
 
 ## Pins
@@ -49,21 +49,28 @@ holds the SPI register and changes electrodes break-before-make.
 | VSS | supply | ground |
 | VDDD, VSSD | supply | control logic, 1.8 V and its ground |
 | IBIAS | input | 10 µA sourced into the pin by the reader's PMOS mirror |
-| WE0 to WE7 | input | working electrodes; the selected one is held at VCM, the others are parked at VPARK through 1 MΩ |
+| WE0 to WE7 | input | working electrodes, each on the kit's one-diode analog pad (sky130_ef_io__analog_minesd_pad) on VDD and VSS; the selected one is held at VCM, the others are parked at VPARK through 1 MΩ |
 | VCM | output | common-mode level for the reader's excitation buffer |
 | LOIP, LOIN | input | LO I pair, 0 to VDD |
 | LOQP, LOQN | input | LO Q pair, 0 to VDD, 90° ahead of LO I |
 | VXP, VXN | output | V_X = V(VXP) − V(VXN) |
 | VYP, VYN | output | V_Y = V(VYP) − V(VYN) |
 | CLK | input | sequencer clock of the control logic, up to 32 MHz |
-| RSTB | input | asynchronous reset, active low: every electrode parked |
+| RSTB | input | asynchronous reset, active low: every electrode parked; must be low while VDD ramps |
 | SCLK, CSB, SDI | input | SPI slave, mode 0 |
 | SDO | output | SPI readback, low while CSB is high |
 
-The control logic drives the multiplexer's select lines SW0 to SW7 and TIE
-inside the IP. The analog block `leaquad` takes them as ports, and the benches
-that run it without the logic drive them from 1 kΩ, as the logic's output
-stage does.
+The control logic drives the multiplexer's select lines SW0 to SW7 inside the
+IP. The analog block `leaquad` takes them as ports, and the benches that run it
+without the logic drive them from 1 kΩ, as the logic's output stage does. The
+multiplexer makes its tie switch's gate itself, as NOR(SW0..SW7), so SENSE is
+tied to EL whenever no electrode is selected, whatever the logic holds.
+
+The WE pads have one ESD diode to each of the channel's rails, so there is no
+separate pad-ring supply. Their ESD rating is not measured here. The diodes
+add 32 to 37 fF to VDD and 39 to 51 fF to VSS at 0.45 V, and leak 3.3 pA at
+ff_1v90_85C and 85 °C (`pad_cap` block bench, kit diode models at their drawn
+size).
 
 ## Operating conditions
 
@@ -77,7 +84,7 @@ stage does.
 | LO levels | 0 | | VDD | V |
 | LO edge, full swing | 5 | | 20 | ns |
 | Capacitance at each WE pin (cartridge wiring) | | 2 | | pF |
-| Pad and ESD capacitance at each WE pin | | | 2 | pF |
+| Pad and ESD capacitance at each WE pin, diodes included | | | 2 | pF |
 | ADC load on each output pin | | 2 | | pF |
 
 LOI must be high while the excitation sine is positive, and LOQ while its
@@ -263,10 +270,13 @@ calibration reads −0.078 % and −0.011°.
 ## Power-up and settling
 
 The `startup` bench starts every node at zero, ramps VDD in 10 µs with IBIAS
-and the logic's reset levels following it, and checks over 40 to 50 µs that EL
-and the replica input stay within 5 mV of VCM and both boost outputs stay more
-than 0.15 V from the rails. The logic holds every electrode parked and TIE
-high while in reset, so the loop starts closed at EL. It passes at every
+and every select line held low, as the logic holds them with RSTB low, and
+checks over 40 to 50 µs that EL and the replica input stay within 5 mV of VCM,
+that both boost outputs stay more than 0.15 V from the rails, and that VPARK
+stays within 10 mV of VCM. RSTB must be low while VDD ramps, because the chip
+has no power-on reset and the logic's flip-flops may come up holding any
+state. With every select line low the multiplexer ties SENSE to EL, so the
+loop starts closed at EL. It passes at every
 corner (extracted TIA leaves). After a new load or excitation frequency the outputs
 settle within 0.5 % in 11 LO cycles at 1 MHz for both Randles states
 (`channel_tt`, extracted), against the 100 cycles allowed. At 10 kHz and
@@ -342,13 +352,15 @@ describes the model, its parameter file and its bench.
 
 Each WE pin has a force path to the TIA's input EL, a sense path to the boost
 OTA's inverting input, and a 1 MΩ park path to VPARK, a copy of VCM from a
-unity-gain buffer of 1.7 µA. Both series paths are T-switches whose middle is
+unity-gain buffer of 5 µA with 20 pF at VPARK and its input pair's well on
+VDD. Both series paths are T-switches whose middle is
 shunted to a filtered VPARK while the pin is parked, so a parked cell that
 swings with the excitation reaches EL only through two off switches and a held
 node. The switch gates run from VDD behind 500 kΩ and 5 pF, which keeps supply
 ripple off EL through the gate-channel capacitance. While no electrode is
-selected (reset, and the gap of a channel change) TIE closes the sense input
-onto EL, so the boost loop never opens.
+selected (reset, power-up, and the gap of a channel change) the tie switch,
+driven by NOR(SW0..SW7), closes the sense input onto EL, so the boost loop
+never opens. The gate drivers' n-wells sit on VDD.
 
 | Figure | tt_1v80_27C | ss_1v70_0C | ff_1v90_85C | ss_1v70_85C |
 |---|---|---|---|---|
@@ -370,8 +382,7 @@ selected (about 10 µs for 1 nF and 10 kΩ).
 
 `leaquad_ctrl` (`logic/`, SystemVerilog on sky130hd standard cells) takes
 the reader's SPI and drives the multiplexer of eight electrodes WE0 to WE7 at
-1.8 V. Its supplies are VDDD and VSSD. SW and TIE come straight from
-flip-flops; SDO comes from the register through a bit selector and the CSB
+1.8 V. Its supplies are VDDD and VSSD. SW comes straight from flip-flops; SDO comes from the register through a bit selector and the CSB
 gate.
 
 | Pin | Direction | Function |
@@ -381,7 +392,6 @@ gate.
 | SCLK, CSB, SDI | input | SPI slave, mode 0, up to 10 MHz |
 | SDO | output | SPI readback; low while CSB is high |
 | SW[7:0] | output | SW[i] = 1 closes electrode i's force and sense switches and opens its shunt and park switches |
-| TIE | output | 1 ties the boost OTA's input to EL; high whenever no SW is high |
 | VDDD, VSSD | supply | 1.8 V logic supply and its ground |
 
 **SPI.** Mode 0: SDI is sampled as SCLK rises and SDO changes after SCLK
@@ -399,8 +409,8 @@ at 10 MHz back to back, CLK must be above 1.8 MHz.
 | 15:3 | reserved | 0 | stored and read back, no function yet; RANGE, PD, LO_SRC, EXC_EN, AMP and an LO divider will be placed here |
 | 2:0 | SEL | 0 | electrode to connect, WE0 to WE7 |
 
-**Reset.** RSTB low clears the register, opens every switch (SW = 0) and
-raises TIE at once, without CLK. After reset no electrode is connected until
+**Reset.** RSTB low clears the register and opens every switch (SW = 0) at
+once, without CLK. After reset no electrode is connected until
 the first valid frame. The SPI must be idle while RSTB rises.
 
 **Channel change.** The write crosses to the CLK domain through a toggle and
@@ -410,13 +420,13 @@ after reset) breaks before it makes:
 
 | Event | CLK rising edge after CSB rises | At 32 MHz, after CSB rises |
 |---|---|---|
-| Break: every SW low and TIE high, at the same edge | 3rd | 63 to 94 ns |
-| Make: SW[SEL] high and TIE low, at the same edge | 7th (4 cycles with every SW low) | 188 to 219 ns |
+| Break: every SW low | 3rd | 63 to 94 ns |
+| Make: SW[SEL] high | 7th (4 cycles with every SW low) | 188 to 219 ns |
 
 A frame with the connected SEL changes no output. A frame whose write arrives
 during a gap restarts the gap with its SEL, so only the last electrode
 closes. In ngspice with the logic in d_cosim (`make logic-cosim`, 1 ns
-output edges), SW5 rose and TIE fell 221.25 ns after CSB rose.
+output edges), SW5 rose 221.25 ns after CSB rose.
 
 The `channel_switch` bench runs the whole change on the transistor channel,
 with the logic and the reader's frames in Icarus through d_cosim, CLK at

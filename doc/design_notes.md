@@ -197,7 +197,7 @@ shunt at the middle that closes while the pin is parked. The shunts sit on
 VSHUNT, which is VPARK behind 1 MΩ and 5 pF, and VPARK is VCM copied by a
 five-transistor OTA in unity gain that runs on one 1.7 µA copy of the bias
 block's PMOS master and is compensated by its 10 pF load. The series gates are
-driven from VGATE, VDD behind 500 kΩ and 5 pF, and each pin's shunts are driven
+driven from VGATE, VDD behind 500 kΩ and 5 pF (their n-wells on VDD), and each pin's shunts are driven
 by NOR(SW, gate), so they close only after the series switches have opened.
 
 | Port | Use |
@@ -206,8 +206,7 @@ by NOR(SW, gate), so they close only after the series switches have opened.
 | EL | TIA input, force paths |
 | SENSE | boost OTA inverting input, sense paths |
 | VCM | reference for VPARK, gate load only |
-| SW0 to SW7 | select of each pin, high closes its force and sense paths |
-| TIE | high closes SENSE to EL while no pin is selected |
+| SW0 to SW7 | select of each pin, high closes its force and sense paths; with all low the tie switch closes SENSE to EL |
 | PB | bias block's PMOS master gate |
 
 The figures below are from the schematic with estimated wire loads, block
