@@ -375,6 +375,21 @@ proc measure::tone {t v freq start cycles} {
 
 # Settling on whole-cycle averages
 
+# Averages up to and including the last one outside the band of TOLERANCE
+# times |final| around the final value, so 0 when every one is inside
+proc measure::cycles_outside {xs ys x_final y_final tolerance} {
+    set band [expr {$tolerance * hypot($x_final, $y_final)}]
+    if {$band == 0} {
+        error "the final value is zero, so there is no band to settle into"
+    }
+    for {set k [expr {[llength $xs] - 1}]} {$k >= 0} {incr k -1} {
+        if {abs([lindex $xs $k] - $x_final) > $band || abs([lindex $ys $k] - $y_final) > $band} {
+            return [expr {$k + 1}]
+        }
+    }
+    return 0
+}
+
 proc measure::settle_cycles {xs ys {tolerance 0.005} {final_count 5}} {
     if {[llength $xs] != [llength $ys]} {
         error "X has [llength $xs] averages, Y has [llength $ys]"
@@ -396,19 +411,7 @@ proc measure::settle_cycles {xs ys {tolerance 0.005} {final_count 5}} {
         set x_final [expr {$x_final + $x / $final_count}]
         set y_final [expr {$y_final + $y / $final_count}]
     }
-    set band [expr {$tolerance * hypot($x_final, $y_final)}]
-    if {$band == 0} {
-        error "the final value is zero, so there is no band to settle into"
-    }
-
-    # Walk back from the end to the last average outside the band
-    set settled 0
-    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
-        if {abs([lindex $xs $k] - $x_final) > $band || abs([lindex $ys $k] - $y_final) > $band} {
-            set settled [expr {$k + 1}]
-            break
-        }
-    }
+    set settled [cycles_outside $xs $ys $x_final $y_final $tolerance]
     if {$settled >= $count - $final_count} {
         error "not settled before the final $final_count cycles, the record is too short"
     }
@@ -431,18 +434,7 @@ proc measure::settle_cycles_to {xs ys final {tolerance 0.005}} {
         error "no averages to settle"
     }
     lassign $final x_final y_final
-    set band [expr {$tolerance * hypot($x_final, $y_final)}]
-    if {$band == 0} {
-        error "the final value is zero, so there is no band to settle into"
-    }
-
-    set settled 0
-    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
-        if {abs([lindex $xs $k] - $x_final) > $band || abs([lindex $ys $k] - $y_final) > $band} {
-            set settled [expr {$k + 1}]
-            break
-        }
-    }
+    set settled [cycles_outside $xs $ys $x_final $y_final $tolerance]
     if {$settled == $count} {
         error "still outside the band in the last of $count cycles, not settled"
     }

@@ -2,11 +2,11 @@
 # Sourced by tests/run.tcl after post_scripts.tcl, whose helpers it uses.
 
 proc case_figures {deck} {
-    lindex [tia_ac_figures $deck] 0
+    lindex [ngspice_figures $deck] 0
 }
 
 proc case_output {deck} {
-    lindex [tia_ac_figures $deck] 1
+    lindex [ngspice_figures $deck] 1
 }
 
 # Force R_on
@@ -55,7 +55,7 @@ test "vpark start-up fails a VPARK near a rail" {
 }
 
 test "vpark start-up fails without its node" {
-    lassign [tia_ac_figures vpark_start_no_node.sp] figures output
+    lassign [ngspice_figures vpark_start_no_node.sp] figures output
     if {![string match "*Error:*" $output]} {
         error "no ngspice error for a missing VPARK node"
     }

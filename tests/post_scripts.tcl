@@ -498,8 +498,8 @@ test "boost_loop post rejects a missing probe run" {
     post_rejects boost_loop.tcl $folder "*tian_run2.txt*"
 }
 
-# The tia_ac measurement lines run in ngspice on an ideal network
-proc tia_ac_figures {deck} {
+# Figures that a deck in tests/cases prints when ngspice runs it
+proc ngspice_figures {deck} {
     global cases
     set ngspice [auto_execok ngspice]
     if {$ngspice eq ""} {
@@ -521,14 +521,14 @@ proc tia_ac_figures {deck} {
 # 70 kOhm with a 5 MHz pole: 96.732 dBOhm at 1 MHz, and -3 dB at
 # 5 MHz * sqrt(10^0.3 - 1) = 4.988 MHz
 test "tia_ac measurement finds a known transimpedance, bandwidth and input impedance" {
-    lassign [tia_ac_figures tia_ac_known.sp] figures output
+    lassign [ngspice_figures tia_ac_known.sp] figures output
     near [dict get $figures zt_1meg_dbohm] 96.732 0.002 "zt_1meg_dbohm"
     near [dict get $figures bw_mhz] 4.988 0.005 "bw_mhz"
     near [dict get $figures zin_1meg_ohm] 100.0 0.01 "zin_1meg_ohm"
 }
 
 test "tia_ac measurement prints each figure once" {
-    lassign [tia_ac_figures tia_ac_known.sp] figures output
+    lassign [ngspice_figures tia_ac_known.sp] figures output
     foreach name {zt_1meg_dbohm bw_mhz zin_1meg_ohm} {
         if {![dict exists $figures $name]} {
             error "$name is not printed"
@@ -540,7 +540,7 @@ test "tia_ac measurement prints each figure once" {
 }
 
 test "tia_ac measurement errors out when the bandwidth is beyond the sweep" {
-    lassign [tia_ac_figures tia_ac_no_corner.sp] figures output
+    lassign [ngspice_figures tia_ac_no_corner.sp] figures output
     if {![string match "*Error:*" $output]} {
         error "no ngspice error for a missing -3 dB point"
     }

@@ -1,25 +1,6 @@
 # we_ac measurement lines in ngspice on linear stand-ins of the channel
 # Sourced by tests/run.tcl, which provides the harness.
 
-proc we_ac_figures {deck} {
-    global cases
-    set ngspice [auto_execok ngspice]
-    if {$ngspice eq ""} {
-        error "ngspice is not on the path"
-    }
-    set here [pwd]
-    cd $cases
-    catch {exec {*}$ngspice -b $deck 2>@1} output
-    cd $here
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            dict lappend figures $name $value
-        }
-    }
-    list $figures $output
-}
-
 proc cadd {a b} {
     list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
 }
@@ -54,7 +35,7 @@ proc we_ac_expected {} {
 }
 
 test "we_ac measurement finds a known input impedance and parked current" {
-    lassign [we_ac_figures we_ac_known.sp] figures output
+    lassign [ngspice_figures we_ac_known.sp] figures output
     set expected [we_ac_expected]
     foreach name {zin_we_1meg_ohm parked_el_pa} {
         if {![dict exists $figures $name]} {
@@ -68,7 +49,7 @@ test "we_ac measurement finds a known input impedance and parked current" {
 }
 
 test "we_ac measurement prints each figure once" {
-    lassign [we_ac_figures we_ac_known.sp] figures output
+    lassign [ngspice_figures we_ac_known.sp] figures output
     foreach name {zt_we_1meg_dbohm zin_we_1meg_ohm parked_el_pa} {
         if {![dict exists $figures $name]} {
             error "$name is not printed"
@@ -78,7 +59,7 @@ test "we_ac measurement prints each figure once" {
 }
 
 test "we_ac measurement errors out without a transimpedance" {
-    lassign [we_ac_figures we_ac_no_gain.sp] figures output
+    lassign [ngspice_figures we_ac_no_gain.sp] figures output
     if {![string match "*Error: less than 1 Ohm of transimpedance*" $output]} {
         error "no error for a stand-in without transimpedance: $output"
     }
