@@ -47,87 +47,103 @@ wiring between the leaves inside tia_core. signoff therefore reports each row
 as "met on the schematic", because not every block is drawn. A row with
 temperatures runs at 0, 27 and 85 °C at each corner, and the worst figure
 names where it was found. Corners are tt_1v80_27C, ss_1v70_0C (res and cap
-high) and ff_1v90_85C (res and cap low). The channel benches read the
-calibration resistor on WE0 and the load on WE5 through the multiplexer, with
-every other cell on the excitation and parked. The TIA benches drive the TIA's
-input EL directly with no electrode selected.
+high) and ff_1v90_85C (res and cap low).
+
+Every bench runs the shipped top `leaquad` as a reading uses it. Each WE pin
+carries 2 pF of cartridge wiring and the kit's one-diode analog pad, whose two
+ESD diodes sit on VDD and VSS at their drawn size. The TIA benches drive WE0
+with WE0 selected, so their figures include the force and sense switches and
+the pad, and nothing of the bench touches EL. The channel benches read the
+calibration resistor on WE0 and the load on WE5, with every other cell on the
+excitation and parked.
 
 | Row | Bench | Limit | Typical | Worst | Where |
 |---|---|---|---|---|---|
-| Transimpedance at 1 MHz | tia_ac | ≥ 94 dBΩ | 96.7 dBΩ | 95.3 dBΩ | ff, 0 °C |
-| −3 dB bandwidth | tia_ac | ≥ 5 MHz | 20.7 MHz | 16.4 MHz | ss, 85 °C |
-| Input impedance at 1 MHz, at EL | tia_ac | ≤ 300 Ω | 123 Ω | 180 Ω | ss, 85 °C |
-| Input noise at 1 MHz (.noise) | tia_noise | ≤ 4 pA/√Hz | 2.66 pA/√Hz | 2.99 pA/√Hz | ff, 85 °C |
+| Transimpedance at 1 MHz, into WE0 | tia_ac | ≥ 94 dBΩ | 96.8 dBΩ | 95.3 dBΩ | ff, 0 °C |
+| −3 dB bandwidth | tia_ac | ≥ 5 MHz | 21.4 MHz | 17.2 MHz | ss, 85 °C |
+| Input impedance at 1 MHz, at WE0 | tia_ac | ≤ 300 Ω | 126 Ω | 185 Ω | ss, 85 °C |
+| Input noise at 1 MHz (.noise), source on WE0 | tia_noise | ≤ 4 pA/√Hz | 2.69 pA/√Hz | 3.03 pA/√Hz | ff, 85 °C |
 | TIA compression at 3 µA | tia_compression | ≤ 1 dB | 0.051 dB | 0.091 dB | ff, 85 °C |
-| Boost-loop phase margin (worst of three loops) | boost_loop | ≥ 55° | 67.9° | 66.4° | tt, 0 °C |
+| Boost-loop phase margin, worst of WE0 with the electrode, WE0 with the cartridge removed, the gap state and the replica | boost_loop | ≥ 55° | 64.2° | 58.6° | ff, 85 °C |
 | Start-up | startup | start_ok = 1 | 1 | 1 | every point |
-| \|Y\| error, 10 kΩ + 22 pF | channel_admittance | ≤ 3 % | 1.08 % | 1.23 % | ff |
-| Phase error, 10 kΩ + 22 pF | channel_admittance | ≤ 2° | 0.060° | 0.089° | ff |
-| \|Y\| error, 8 mismatch samples | channel_admittance | ≤ 3 % | | 1.16 % | sample 4 |
-| Phase error, 8 mismatch samples | channel_admittance | ≤ 2° | | 0.30° | sample 3 |
+| \|Y\| error, 10 kΩ + 22 pF | channel_admittance | ≤ 3 % | 1.06 % | 1.23 % | ff |
+| Phase error, 10 kΩ + 22 pF | channel_admittance | ≤ 2° | 0.057° | 0.088° | ff |
+| \|Y\| error, 8 mismatch samples | channel_admittance | ≤ 3 % | | 1.37 % | sample 1 |
+| Phase error, 8 mismatch samples | channel_admittance | ≤ 2° | | 0.13° | sample 7 |
 | Settling of V_X, V_Y (Randles cell) | channel_tt | ≤ 100 cycles | 11 cycles | | typical only |
-| \|Y\| error, Randles cell | channel_tt | ≤ 3 % | 0.077 % | | typical only |
+| \|Y\| error, Randles cell | channel_tt | ≤ 3 % | 0.076 % | | typical only |
 | Phase error, Randles cell | channel_tt | ≤ 2° | 0.022° | | typical only |
-| Supply current (VDD pin, with the reader's IBIAS) | channel_tt | ≤ 300 µA | 171 µA | | typical only |
-| \|Y\| of the model against the transistors | model | ≤ 2 % | 0.11 % | 0.17 % | ff |
+| Supply current (VDD pin, with the reader's IBIAS) | channel_tt | ≤ 300 µA | 174 µA | | typical only |
+| \|Y\| of the model against the transistors | model | ≤ 2 % | 0.074 % | 0.16 % | ff |
 
 Rows of the project's own, from the design reviews:
 
 | Row | Bench | Limit | Typical | Worst | Where |
 |---|---|---|---|---|---|
-| Channel compression through the mixers | channel_compression | ≤ 0.1 dB | 0.060 dB | 0.096 dB | ff |
-| Channel compression, 4 mismatch samples | channel_compression | ≤ 0.1 dB | | 0.059 dB | sample 3 |
-| Boost-loop phase margin, 2 pF of pad and ESD at EL, cartridge removed | boost_loop | ≥ 55° | 65.4° | 59.9° | ff, 85 °C |
-| VDD ripple at f_LO, referred to the input | supply_ripple | ≤ 1 nA/mV | 0.68 nA/mV | 0.73 nA/mV | ss, 85 °C |
-| VDD ripple at 3 f_LO, weighted by 1/3 | supply_ripple | ≤ 1 nA/mV | 0.65 nA/mV | 0.71 nA/mV | ss, 0 °C |
-| \|Y\| error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 3 % | 1.08 % | 1.23 % | ff |
-| Phase error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 2° | 0.053° | 0.082° | ff |
-| Conversion gain G, read by the model | model_gain | 18 to 36 kV/A | 25.0 kV/A | 21.3 and 28.5 kV/A | ff and ss |
-| G of the model against the transistors | model | ≤ 2 % | 0.59 % | 0.92 % | ff |
+| Channel compression through the mixers (1 ns step limit) | channel_compression | ≤ 0.1 dB | 0.059 dB | 0.091 dB | ff |
+| Channel compression, 4 mismatch samples | channel_compression_mismatch | ≤ 0.1 dB | | 0.065 dB | sample 1 |
+| Boost-loop phase margin through WE0 on the kit's pad, with the electrode and with the cartridge removed | boost_loop | ≥ 55° | 64.2° | 58.6° | ff, 85 °C |
+| VDD ripple at f_LO, referred to the input, pad diodes in | supply_ripple | ≤ 1 nA/mV | 0.51 nA/mV | 0.54 nA/mV | ss, 0 °C |
+| VDD ripple at 3 f_LO, weighted by 1/3 | supply_ripple | ≤ 1 nA/mV | 0.47 nA/mV | 0.53 nA/mV | ss, 0 °C |
+| \|Y\| error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 3 % | 1.05 % | 1.22 % | ff |
+| Phase error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 2° | 0.053° | 0.081° | ff |
+| Conversion gain G, read by the model | model_gain | 18 to 36 kV/A | 25.0 kV/A | 21.3 and 28.6 kV/A | ff and ss |
+| G of the model against the transistors | model | ≤ 2 % | 0.76 % | 1.11 % | ff |
 
 Rows of the multiplexer and the control logic:
 
 | Row | Bench | Limit | Typical | Worst | Where |
 |---|---|---|---|---|---|
 | Input impedance at 1 MHz at the selected WE pin | we_ac | ≤ 300 Ω | 126 Ω | 185 Ω | ss, 85 °C |
-| Current into EL from seven parked 10 kΩ cells at 30 mV, 1 MHz | we_ac | ≤ 100 pA | 15.6 pA | 27.3 pA | ff, 85 °C |
-| \|Y\| and phase error, 10 kΩ + 22 pF on WE5, calibrated on WE0 | channel_admittance | ≤ 3 %, ≤ 2° | 1.08 %, 0.060° | 1.23 %, 0.089° | ff |
-| Boost-loop phase margin through WE0, wiring and 2 pF pad, cartridge removed | boost_loop | ≥ 55° | 64.2° | 58.5° | ff, 85 °C |
-| Supply current, every corner | channel_admittance | ≤ 300 µA | 171 µA | 173 µA | ff |
-| Settling after an SPI write from WE0 to WE5 (logic in d_cosim) | channel_switch | ≤ 100 cycles | 11 cycles | 13 cycles | ss |
-| 33 kΩ, 330 kΩ and 1 MΩ at 30 mV, two-resistor calibration, \|Y\| | channel_resistors | ≤ 0.5 % | 0.14 % | 0.32 % | ss, 1 MΩ |
-| The same, phase | channel_resistors | ≤ 0.3° | 0.029° | 0.14° | ss, 1 MΩ |
+| Current into EL from seven parked 10 kΩ cells at 30 mV, 1 MHz | we_ac | ≤ 100 pA | 27.5 pA | 49.5 pA | ff, 85 °C |
+| \|Y\| and phase error, 10 kΩ + 22 pF on WE5, calibrated on WE0 | channel_admittance | ≤ 3 %, ≤ 2° | 1.06 %, 0.057° | 1.23 %, 0.088° | ff |
+| Boost-loop phase margin through WE0 on the kit's pad, cartridge removed | boost_loop | ≥ 55° | 64.2° | 58.6° | ff, 85 °C |
+| Supply current, every corner | channel_admittance | ≤ 300 µA | 174 µA | 177 µA | ff |
+| Force-path R_on, WE0 to EL | emux_ron | ≤ 100 Ω | 56.5 Ω | 89.3 Ω | ss, 85 °C |
+| VPARK buffer phase margin | vpark_loop | ≥ 60° | 103.7° | 101.9° | ss, 0 °C |
+| VPARK within 10 mV of VCM over the last 10 µs after the supply ramp | startup | 1 | 1 | 1 | every point |
+| Settling after an SPI write from 10 kΩ + 22 pF on WE5 to the Randles cell on WE2, C_DL started 10 mV off its parked level (logic in d_cosim) | channel_switch | ≤ 100 cycles | 16 cycles | 21 cycles | ff |
+| 33 kΩ, 330 kΩ and 1 MΩ at 30 mV, two-resistor calibration, \|Y\| | channel_resistors | ≤ 0.5 % | 0.14 % | 0.34 % | ss, 1 MΩ |
+| The same, phase | channel_resistors | ≤ 0.3° | 0.028° | 0.15° | ss, 1 MΩ |
 | Logic bench failures, RTL and sky130hd netlist | logic_bench | 0 | 0 and 0 of 1539 checks | | one run |
-| Setup slack at 32 MHz, ss_n40C_1v60, 5 % derate | logic_flow | ≥ 0 ns | 8.71 ns | | one run |
-| Hold slack, ff_n40C_1v95, 5 % derate | logic_flow | ≥ 0 ns | 0.108 ns | | one run |
+| Setup slack, ss_n40C_1v60, 5 % derate: CLK group at 32 MHz, SCLK group at 10 MHz | logic_flow | ≥ 0 ns | 22.83 ns (CLK), 9.014 ns (SCLK) | | one run |
+| Hold slack, ff_n40C_1v95, 5 % derate, CLK group | logic_flow | ≥ 0 ns | 0.1106 ns | | one run |
 | Routing and DRC violations | logic_flow | 0 | 0 and 0 | | one run |
+
+The setup row of `signoff/leaquad.toml` holds the worst of the groups, which
+is the SCLK group (SDO against the master's SCLK edge).
 
 Stretch rows, which gate nothing:
 
 | Row | Bench | Limit | Figure |
 |---|---|---|---|
-| V_X offset, mean ± 3σ over 20 samples | channel_offset | ±10 mV | −1.71 mV to 1.26 mV |
-| V_Y offset, mean ± 3σ over 20 samples | channel_offset | ±10 mV | −1.73 mV to 1.52 mV |
-| Input noise | tia_noise | ≤ 2 pA/√Hz | 2.99 pA/√Hz at ff, 85 °C, unmet |
+| V_X offset, mean ± 3σ over 20 samples | channel_offset | ±10 mV | −1.50 mV to 1.10 mV |
+| V_Y offset, mean ± 3σ over 20 samples | channel_offset | ±10 mV | −1.83 mV to 1.48 mV |
+| Input noise | tia_noise | ≤ 2 pA/√Hz | 3.03 pA/√Hz at ff, 85 °C, unmet |
 
 With the specification's one-resistor calibration the same resistive loads
-read 1.1 % to 2.2 % high and 0.48° to 0.70° off, because the 150 to 240 Ω
+read 1.1 % to 2.2 % high and 0.48° to 0.72° off, because the 150 to 240 Ω
 in series with the calibration resistor (the source and the input impedance
 at the pin) is not removed (`channel_resistors`, every corner). The control
-logic, `leaquad_ctrl` in `logic/`, has 258 cells, 67 of them flip-flops, on a
-99.8 µm square die (`logic_flow`).
+logic, `leaquad_ctrl` in `logic/`, has 239 cells, 66 of them flip-flops, and
+102 tap cells on a 98.6 µm square die (`logic_flow`).
 
 The drawn leaves pass DRC and LVS in `signoff/tia_core.toml`, whose own row
-holds the input impedance of the drawn core at 180 Ω at worst (ss, 85 °C).
-DRC runs the kit's KLayout deck and Magic's drc(full) style. It does not run
-antenna rules, nor density rules, which signoff checks only on cells marked
-`density = true` (neither leaf is). Their areas are 2526 µm² (tia_cg) and
-4170 µm² (boost_ota). The layout, the wiring capacitance of the nets that
-matter and the schematic against extracted figures of the single-electrode
-channel are in `doc/layout.md`. The eight corner crossings of supply,
-temperature and passives (`make crossings`) are in `doc/design_notes.md`. The
-input range at 1 dB of TIA compression is 6.86 µA peak at ff_1v90_85C on the
-drawn leaves (`make range`).
+holds the input impedance of the drawn core at EL, with no pin selected, at
+180 Ω at worst (ss, 85 °C). DRC runs the kit's KLayout deck and Magic's
+drc(full) style. It does not run antenna rules, nor density rules, which
+signoff checks only on cells marked `density = true` (neither leaf is). Their
+areas are 2526 µm² (tia_cg) and 4170 µm² (boost_ota). The layout, the wiring
+capacitance of the nets that matter and the schematic against extracted
+figures of the single-electrode channel are in `doc/layout.md`. The eight
+corner crossings of supply, temperature and passives (`make crossings`) are in
+`doc/design_notes.md`; they were run before the multiplexer. The input range
+at 1 dB of TIA compression is 6.86 µA peak at ff_1v90_85C on the drawn leaves
+(`make range`, run before the pins moved to the kit's pad).
+
+Each channel row's figure was shown once to move by less than a tenth of its
+margin when the step limit is halved and reltol tightened to 1e-4, at the
+corner where its margin is least (design notes, Converged figures).
 
 The datasheet, `doc/datasheet.md`, gives every figure with its conditions and
 source, the pins and the SPI register, the input range, both calibrations with
@@ -135,9 +151,13 @@ worked examples, the sweep of both Randles states from 10 kHz to 1 MHz with
 its dynamic range, and the curves. The real-number model and its bench are
 described in `doc/model.md`.
 
-`signoff/pending`, which CI prints, holds one row: the noise stretch row,
-unmet at 2.99 pA/√Hz. The design notes record three attempts at it and why
-the best one is not in the design.
+`signoff/pending`, which CI prints, holds the noise stretch row, unmet at
+3.03 pA/√Hz (the design notes record three attempts at it and why the best one
+is not in the design), and one row under a key of its own for each part of the
+plan that is not built yet: the low gain range, the quieter input stage, the
+TIA core and the bias block drawn whole, the on-chip LO and excitation,
+power-down, the supply in the mode that draws most, and the rest of the
+channel drawn.
 
 ## Using it
 

@@ -14,7 +14,7 @@ from 0 °C to 85 °C.
 
 The input stage is a common-gate TIA whose input transconductance is
 multiplied by a gain-boost OTA, so the input impedance stays near 120 Ω at
-1 MHz (123 Ω at EL at typical, `tia_ac`, extracted), where that of a
+1 MHz (126 Ω at the selected WE pin at typical, `tia_ac`, extracted), where that of a
 resistive-feedback TIA would rise. The boost OTA senses the WE pin itself
 through a switch that carries no current, so the force switch's resistance is
 divided by the loop gain. A replica TIA with the same drawn cells gives the
@@ -133,29 +133,29 @@ commit that carries this datasheet), schematic figures from `signoff sim --schem
 
 | Parameter | Condition | Typ | Worst | Limit | Source |
 |---|---|---|---|---|---|
-| Transimpedance, TIA_OUT − REF | 1 MHz | 96.7 dBΩ | 95.3 dBΩ (ff, 0 °C) | ≥ 94 dBΩ | extracted, `tia_ac` |
-| −3 dB bandwidth of the TIA | | 20.7 MHz | 16.4 MHz (ss, 85 °C) | ≥ 5 MHz | extracted, `tia_ac` |
-| Input impedance at EL | 1 MHz | 123 Ω | 180 Ω (ss, 85 °C) | ≤ 300 Ω | extracted, `tia_ac` |
-| Input impedance at the selected WE pin | 1 MHz, with its wiring and pad | 126 Ω | 185 Ω (ss, 85 °C) | ≤ 300 Ω | extracted, `we_ac` |
-| Input current noise | 1 MHz, estimate from .noise | 2.66 pA/√Hz | 2.99 pA/√Hz (ff, 85 °C) | ≤ 4 pA/√Hz | extracted, `tia_noise` |
-| TIA compression | 3 µA against 0.3 µA peak | 0.051 dB | 0.091 dB (ff, 85 °C) | ≤ 1 dB | extracted, `tia_compression` |
-| Channel compression through the mixers | 3 µA against 0.3 µA peak | 0.060 dB | 0.096 dB (ff); 0.059 dB over 4 mismatch samples | ≤ 0.1 dB | extracted, `channel_compression` |
-| Boost-loop phase margin | electrode, cartridge removed, replica | 67.9° | 66.4° (tt, 0 °C) | ≥ 55° | extracted, `boost_loop` |
-| Boost-loop phase margin | 2 pF of pad and ESD added at EL | 65.4° | 59.9° (ff, 85 °C) | ≥ 55° | extracted, `boost_loop` |
-| Boost-loop phase margin | through WE0 with its wiring and 2 pF pad, cartridge removed | 64.2° | 58.5° (ff, 85 °C) | ≥ 55° | extracted, `boost_loop` |
-| Current into EL from seven parked cells | 10 kΩ each, 30 mV, 1 MHz | 15.6 pA | 27.3 pA (ff, 85 °C) | ≤ 100 pA | extracted, `we_ac` |
-| \|Y\| error after calibration | 10 kΩ + 22 pF on WE5, 10 kΩ on WE0, 1 MHz | 1.08 % | 1.23 % (ff) | ≤ 3 % | extracted, `channel_admittance` |
-| Phase error after calibration | the same | 0.060° | 0.089° (ff) | ≤ 2° | extracted, `channel_admittance` |
-| \|Y\| and phase error, 8 mismatch samples | the same | | 1.16 %, 0.30° | ≤ 3 %, ≤ 2° | extracted, `channel_admittance` |
-| \|Y\| and phase error, 20 ns LO edges | the same | 1.08 %, 0.053° | 1.23 %, 0.082° (ff) | ≤ 3 %, ≤ 2° | extracted, `channel_slow_edges` |
-| \|Y\| and phase error, Randles cell | both states, 1 MHz, typical only | 0.077 %, 0.022° | | ≤ 3 %, ≤ 2° | extracted, `channel_tt` |
-| \|Y\| and phase error, two-resistor calibration | 33 kΩ, 330 kΩ, 1 MΩ at 30 mV, 1 MHz | 0.14 %, 0.029° | 0.32 %, 0.14° (ss, 1 MΩ) | ≤ 0.5 %, ≤ 0.3° | extracted, `channel_resistors` |
-| Settling after a channel change | SPI write, WE0 to WE5, 1 MHz | 11 cycles | 13 cycles (ss) | ≤ 100 cycles | extracted, logic in Icarus, `channel_switch` |
-| Conversion gain G | from calibration, 1 MHz | 25.0 kV/A | 21.3 to 28.5 kV/A | 18 to 36 kV/A | model, `model_gain` |
-| Model against transistors, \|Y\| and G | 10 kΩ + 22 pF, 1 MHz | 0.11 %, 0.59 % | 0.17 %, 0.92 % (ff) | ≤ 2 %, ≤ 2 % | model and extracted, `model` |
-| Output offset, mean ± 3σ | 20 mismatch samples, typical | | −1.71 to 1.26 mV (V_X), −1.73 to 1.52 mV (V_Y) | ±10 mV, stretch | extracted, `channel_offset` |
-| VDD ripple referred to the input | at f_LO; at 3 f_LO weighted by 1/3 | 0.68, 0.65 nA/mV | 0.73, 0.71 nA/mV (ss) | ≤ 1 nA/mV | extracted, `supply_ripple` |
-| Supply current | VDD pin | 171 µA | 173 µA (ff) | ≤ 300 µA | extracted, `channel_tt`, `channel_admittance` |
+| Transimpedance, TIA_OUT − REF | 1 MHz, into WE0 | 96.8 dBΩ | 95.3 dBΩ (ff, 0 °C) | ≥ 94 dBΩ | extracted, `tia_ac` |
+| −3 dB bandwidth of the TIA | into WE0 | 21.4 MHz | 17.2 MHz (ss, 85 °C) | ≥ 5 MHz | extracted, `tia_ac` |
+| Input impedance at the selected WE pin | 1 MHz, with its wiring and pad | 126 Ω | 185 Ω (ss, 85 °C) | ≤ 300 Ω | extracted, `tia_ac`, `we_ac` |
+| Input impedance at EL of the drawn core alone | 1 MHz, no pin selected | 123 Ω | 180 Ω (ss, 85 °C) | ≤ 300 Ω | extracted, `core_zin` |
+| Input current noise | 1 MHz, source on WE0, estimate from .noise | 2.69 pA/√Hz | 3.03 pA/√Hz (ff, 85 °C) | ≤ 4 pA/√Hz | extracted, `tia_noise` |
+| TIA compression | 3 µA against 0.3 µA peak into WE0 | 0.051 dB | 0.091 dB (ff, 85 °C) | ≤ 1 dB | extracted, `tia_compression` |
+| Channel compression through the mixers | 3 µA against 0.3 µA peak | 0.059 dB | 0.091 dB (ff); 0.065 dB over 4 mismatch samples | ≤ 0.1 dB | extracted, `channel_compression`, `channel_compression_mismatch` |
+| Boost-loop phase margin | WE0 with the electrode, WE0 with the cartridge removed, the gap with no pin selected, replica | 64.2° | 58.6° (ff, 85 °C, cartridge removed) | ≥ 55° | extracted, `boost_loop` |
+| Current into EL from seven parked cells | 10 kΩ each, 30 mV, 1 MHz | 27.5 pA | 49.5 pA (ff, 85 °C) | ≤ 100 pA | extracted, `we_ac` |
+| Force-path R_on, WE0 to EL | at EL's operating point | 56.5 Ω | 89.3 Ω (ss, 85 °C) | ≤ 100 Ω | `emux_ron` |
+| VPARK buffer phase margin | cells parked, or cartridge removed | 103.7° | 101.9° (ss, 0 °C) | ≥ 60° | `vpark_loop` |
+| \|Y\| error after calibration | 10 kΩ + 22 pF on WE5, 10 kΩ on WE0, 1 MHz | 1.06 % | 1.23 % (ff) | ≤ 3 % | extracted, `channel_admittance` |
+| Phase error after calibration | the same | 0.057° | 0.088° (ff) | ≤ 2° | extracted, `channel_admittance` |
+| \|Y\| and phase error, 8 mismatch samples | the same | | 1.37 %, 0.13° | ≤ 3 %, ≤ 2° | extracted, `channel_admittance` |
+| \|Y\| and phase error, 20 ns LO edges | the same | 1.05 %, 0.053° | 1.22 %, 0.081° (ff) | ≤ 3 %, ≤ 2° | extracted, `channel_slow_edges` |
+| \|Y\| and phase error, Randles cell | both states, 1 MHz, typical only | 0.076 %, 0.022° | | ≤ 3 %, ≤ 2° | extracted, `channel_tt` |
+| \|Y\| and phase error, two-resistor calibration | 33 kΩ, 330 kΩ, 1 MΩ at 30 mV, 1 MHz | 0.14 %, 0.028° | 0.34 %, 0.15° (ss, 1 MΩ) | ≤ 0.5 %, ≤ 0.3° | extracted, `channel_resistors` |
+| Settling after a channel change | SPI write, WE5 to the Randles cell on WE2, 1 MHz | 16 cycles | 21 cycles (ff) | ≤ 100 cycles | extracted, logic in Icarus, `channel_switch` |
+| Conversion gain G | from calibration, 1 MHz | 25.0 kV/A | 21.3 to 28.6 kV/A | 18 to 36 kV/A | model, `model_gain` |
+| Model against transistors, \|Y\| and G | 10 kΩ + 22 pF, 1 MHz | 0.074 %, 0.76 % | 0.16 %, 1.11 % (ff) | ≤ 2 %, ≤ 2 % | model and extracted, `model` |
+| Output offset, mean ± 3σ | 20 mismatch samples, typical | | −1.50 to 1.10 mV (V_X), −1.83 to 1.48 mV (V_Y) | ±10 mV, stretch | extracted, `channel_offset` |
+| VDD ripple referred to the input | at f_LO; at 3 f_LO weighted by 1/3; pad diodes on VDD and VSS | 0.51, 0.47 nA/mV | 0.54, 0.53 nA/mV (ss, 0 °C) | ≤ 1 nA/mV | extracted, `supply_ripple` |
+| Supply current | VDD pin | 174 µA | 177 µA (ff) | ≤ 300 µA | extracted, `channel_tt`, `channel_admittance` |
 | Output time constant | MIM filter with the ADC load | 1.97 µs | 1.55 µs (ff) to 2.46 µs (ss) | | model parameter, `model` |
 
 The input noise is an estimate. ngspice has no periodic noise analysis and its
@@ -170,9 +170,12 @@ with the LO held. The 2 pA/√Hz stretch row is not met, and the design notes
 ## Input range
 
 The TIA compresses by 1 dB on the fundamental at 7.40 µA peak at tt_1v80_27C,
-7.79 µA at ss_1v70_0C and 6.86 µA at ff_1v90_85C (`make range`, the
+7.79 µA at ss_1v70_0C and 6.86 µA at ff_1v90_85C (`make range` with the
+current into EL, before the benches moved to WE0, the
 `tia_range` bench of `benches/sweep/sweep.toml` on the extracted TIA leaves,
-LO held). The schematic leaves gave 7.30, 7.65 and 6.78 µA. The input range is
+LO held). The schematic leaves gave 7.30, 7.65 and 6.78 µA. Through WE0 on the
+kit's pad the block bench `tia_range` reads 7.39 µA at tt_1v80_27C, and
+`make range` was not run again. The input range is
 therefore 6.8 µA peak, which is 2.3 times the 3 µA that a Randles cell draws
 at 30 mV. At 30 mV the smallest load is about 4.4 kΩ. Whole-channel
 compression was run at 3 µA only (`channel_compression`), so the mixers' share
@@ -371,12 +374,19 @@ never opens. The gate drivers' n-wells sit on VDD.
 | VPARK − VCM | 2.7 mV | 2.7 mV | 4.6 mV | 2.2 mV |
 | VPARK buffer phase margin | 129° | 125° | 133° | 127° |
 
+The table above was run with the first VPARK buffer (1.7 µA, 10 pF). With the
+present buffer VPARK − VCM is 1.4 to 1.8 mV on nominal devices, with a 3σ of
+5.7 mV over 20 mismatch samples at typical (`emux_park` with `--samples 20`,
+schematic), and its loop margin is at least 101.9° (`vpark_loop`, CI).
+
 These are block-bench figures of the schematic (`emux_ron`, `emux_cap`,
 `emux_leak`, `emux_park` and `vpark_loop` in `benches/blocks/blocks.toml`,
 `--schematic`); ss_1v70_85C is the slow corner's crossing with 85 °C, where
 R_on is highest. A parked electrode whose double layer blocks DC rests at
-VPARK, 2.2 to 4.6 mV above VCM, and is charged to VCM through R_B when it is
-selected (about 10 µs for 1 nF and 10 kΩ).
+VPARK and is charged to VCM through R_B when it is selected (about 10 µs for
+1 nF and 10 kΩ). The channel-change bench starts the double layer 10 mV off
+its parked level, beyond VPARK's 3σ offset, and the outputs still settle
+within 21 LO cycles.
 
 ## Control logic
 
@@ -430,28 +440,34 @@ output edges), SW5 rose 221.25 ns after CSB rose.
 
 The `channel_switch` bench runs the whole change on the transistor channel,
 with the logic and the reader's frames in Icarus through d_cosim, CLK at
-16 MHz and SPI at 4 MHz. The channel reads 10 kΩ on WE0, and a frame that
-ends at 29.125 µs selects WE5 with 10 kΩ + 22 pF. SW0 opened 158 ns after CSB
-rose and SW5 closed 250 ns later, four CLK cycles, at every corner. V_X and V_Y
-then settled to 0.5 % within 11 LO cycles at 1 MHz at tt_1v80_27C, 13 at
-ss_1v70_0C and 9 at ff_1v90_85C, counted from the LO cycle in which the frame
-ended (CI, extracted TIA leaves). The reader can therefore take its next
-reading 15 LO cycles after a write.
+16 MHz and SPI at 4 MHz. The channel reads 10 kΩ + 22 pF on WE5, and a frame
+that ends at 20.0 µs selects WE2, which carries the Randles cell before
+hybridization. Its double layer is started 10 mV further from VCM than the
+level at which it rests while parked. SW5 opened at 20.158 µs and SW2 closed
+250 ns later, four CLK cycles, at every corner. Counted from the LO cycle in
+which SW5 opened, against a steady reading of the cell from its own operating
+point, V_X and V_Y settled to 0.5 % within 16 LO cycles at 1 MHz at
+tt_1v80_27C, 15 at ss_1v70_0C and 21 at ff_1v90_85C (CI, extracted TIA
+leaves). The last part to settle is the double layer recharging through R_B.
+The reader can therefore take its next reading 25 LO cycles after a write.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| Bench failures, RTL and netlist | 0 and 0, of 1539 checks each | 0 | `logic_bench` (`make logic-sim`) |
-| Setup slack, ss_n40C_1v60, 5 % derate | 8.71 ns (SDO against the master's SCLK edge); 22.3 ns in the CLK domain | ≥ 0 | `logic_flow` (`make logic-flow`) |
-| Hold slack, ff_n40C_1v95, 5 % derate | 0.108 ns | ≥ 0 | `logic_flow` |
+| Bench failures, RTL and netlist | 0 and 0, of 1539 checks each | 0 | `logic_bench` |
+| Setup slack, ss_n40C_1v60, 5 % derate, CLK group at 32 MHz | 22.83 ns | ≥ 0 | `logic_flow` |
+| Setup slack, the same, SCLK group at 10 MHz (SDO against the master's SCLK edge) | 9.014 ns | ≥ 0 | `logic_flow` |
+| Setup slack, the same, CSB group | 71.45 ns | ≥ 0 | `logic_flow` |
+| Hold slack, ff_n40C_1v95, 5 % derate, CLK, SCLK and CSB groups | 0.1106, 0.2001 and 0.191 ns | ≥ 0 | `logic_flow` |
+| Unconstrained endpoints, slow and fast corners | 0 and 0 | 0 | `logic_flow` |
 | Detailed-routing violations | 0 | 0 | `logic_flow`, ORFS 5_route_drc.rpt |
 | DRC violations, the platform's KLayout deck | 0 | 0 | `logic_flow`, ORFS make drc |
-| Cells | 258, of which 67 flip-flops, and 105 tap cells | | `logic_flow` |
-| Die | 99.8 µm × 99.8 µm | | `logic_flow` |
-| Power at CLK = 16 MHz, estimate | 28 µW with the SPI idle, 78 µW with SCLK at 10 MHz without end | | `logic_flow`, OpenSTA at tt_025C_1v80 |
+| Cells | 239, of which 66 flip-flops, and 102 tap cells | | `logic_flow` |
+| Die | 98.6 µm × 98.6 µm | | `logic_flow` |
+| Power at CLK = 16 MHz, estimate | 27 µW with the SPI idle, 75 µW with SCLK at 10 MHz without end | | `logic_flow`, OpenSTA at tt_025C_1v80 |
 
-The figures come from `make logic-sim` and `make logic-flow` on this branch
-(8 cores, 2 min 53 s for the flow), which run the same scripts as the
-`logic_bench` and `logic_flow` benches of `signoff run`. The slow and fast
+The figures come from the `logic_bench` and `logic_flow` benches of CI's
+`signoff run` (`make logic-sim` and `make logic-flow` run the same scripts).
+The flow fails on any OpenSTA error and on an unconstrained endpoint. The slow and fast
 Liberty lie beyond the channel's corners (1.6 V at −40 °C, 1.95 V at −40 °C).
 The setup figure includes the end-of-frame registers, which CSB clocks: the
 sign-off timing models CSB as a clock in step with SCLK, rising 25 ns after
