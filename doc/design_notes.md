@@ -531,6 +531,46 @@ against a tenth of the margin of 0.0035 dB.
 A lasting fix is more headroom for the PMOS source at ff, which the plan's
 servo on VDD − TIA_OUT for the quieter input stage would give.
 
+**Every channel row.** Each row's figure at the corner where its margin is
+least, from CI's `signoff run` (a fresh clone with the multiplexer's NOR, the
+kit's pads and the present VPARK buffer, extracted TIA leaves, other blocks
+schematic), against `signoff sim` of the same bench on a copy of that commit
+whose channel decks have the step limit halved (2 ns, 0.5 ns for
+`channel_compression`) and reltol at 1e-4. The admittance's mismatch samples
+were run as samples 1 to 4, which hold the worst |Y| sample and the second
+worst phase sample of the eight.
+
+| Row | Corner | CI figure | Halved step, reltol 1e-4 | Move | Tenth of the margin |
+|---|---|---|---|---|---|
+| admittance_magnitude (and _we) | ff | 1.2276 % | 1.2092 % | 0.018 % | 0.177 % |
+| admittance_phase (and _we) | ff | 0.0880° | 0.0904° | 0.0024° | 0.19° |
+| admittance_magnitude_mismatch | tt, sample 1 | 1.3674 % | 1.3549 % | 0.013 % | 0.163 % |
+| admittance_phase_mismatch | tt, sample 1 | 0.1150° | 0.1127° | 0.0023° | 0.19° |
+| admittance_magnitude_slow_edges | ff | 1.2230 % | 1.2056 % | 0.017 % | 0.178 % |
+| admittance_phase_slow_edges | ff | 0.0808° | 0.0833° | 0.0025° | 0.19° |
+| randles_settling | tt | 11 cycles | 11 cycles | 0 | 8.9 cycles |
+| randles_magnitude | tt | 0.0762 % | 0.0749 % | 0.0013 % | 0.29 % |
+| randles_phase | tt | 0.0217° | 0.0218° | 0.0001° | 0.20° |
+| supply_current | tt | 174.32 µA | 174.31 µA | 0.01 µA | 12.6 µA |
+| supply_current_corners | ff | 176.62 µA | 176.60 µA | 0.02 µA | 12.3 µA |
+| channel_compression (1 ns, then 0.5 ns) | ff | 0.09143 dB | 0.09099 dB | 0.00044 dB | 0.00086 dB |
+| channel_compression_mismatch | tt, sample 1 | 0.06546 dB | 0.06419 dB | 0.0013 dB | 0.0035 dB |
+| channel_change_settling | ff | 21 cycles | 20 cycles | 1 cycle | 7.9 cycles |
+| two_resistor_magnitude | ss | 0.3350 % | 0.3219 % | 0.013 % | 0.0165 % |
+| two_resistor_phase | ss | 0.1539° | 0.1375° | 0.0165° | 0.0146° |
+
+The two-resistor phase at ss moved by more than a tenth of its margin. The
+step was not the cause: with reltol at 1e-4 and the usual 4 ns step limit it
+read 0.3224 % and 0.1379°, within 0.0005 % and 0.0004° of the halved-step
+run. The 1 MΩ reading is under 1 mV at outputs that sit near 1.6 V, where the
+default reltol of 1e-3 allows about 1.6 mV of Newton error, so
+`channel_resistors` now runs with reltol 1e-4, at about 1.35 times the CPU
+time.
+
+The shorter offset readings (12 µs in place of 20 µs, in `channel_admittance`,
+`channel_slow_edges`, `channel_tt` and `channel_offset`) moved the admittance
+at ff from 1.2293 % and 0.0885° with a 20 µs offset to 1.2276 % and 0.0880°.
+
 ## Real-number model
 
 **Package variables through ports.** The first model read its parameters
