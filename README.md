@@ -103,8 +103,8 @@ Rows of the multiplexer and the control logic:
 | VPARK buffer phase margin | vpark_loop | ≥ 60° | 103.7° | 101.9° | ss, 0 °C |
 | VPARK within 10 mV of VCM over the last 10 µs after the supply ramp | startup | 1 | 1 | 1 | every point |
 | Settling after an SPI write from 10 kΩ + 22 pF on WE5 to the Randles cell on WE2, C_DL started 10 mV off its parked level (logic in d_cosim) | channel_switch | ≤ 100 cycles | 16 cycles | 21 cycles | ff |
-| 33 kΩ, 330 kΩ and 1 MΩ at 30 mV, two-resistor calibration, \|Y\| | channel_resistors | ≤ 0.5 % | 0.14 % | 0.34 % | ss, 1 MΩ |
-| The same, phase | channel_resistors | ≤ 0.3° | 0.028° | 0.15° | ss, 1 MΩ |
+| 33 kΩ, 330 kΩ and 1 MΩ at 30 mV, two-resistor calibration, \|Y\| | channel_resistors | ≤ 0.5 % | 0.14 % | 0.32 % | ss, 1 MΩ |
+| The same, phase | channel_resistors | ≤ 0.3° | 0.028° | 0.14° | ss, 1 MΩ |
 | Logic bench failures, RTL and sky130hd netlist | logic_bench | 0 | 0 and 0 of 1539 checks | | one run |
 | Setup slack, ss_n40C_1v60, 5 % derate: CLK group at 32 MHz, SCLK group at 10 MHz | logic_flow | ≥ 0 ns | 22.83 ns (CLK), 9.014 ns (SCLK) | | one run |
 | Hold slack, ff_n40C_1v95, 5 % derate, CLK group | logic_flow | ≥ 0 ns | 0.1106 ns | | one run |
@@ -182,12 +182,34 @@ layout, runs the d_cosim smoke deck, and runs `signoff run` whole on every confi
 models) and `tia_core.toml` (DRC, LVS and one row on the drawn leaves, kind
 analog). `make blocks`, `make crossings`, `make sweep`, `make range` and
 `make plots` stay outside CI. CI (`.ci/run`) builds the layout, then runs
-`make` beside `make check`. On this 8-core machine the two took 2431 s
-(40 min 31 s) of wall time on a fresh clone, and 2456 s in the run before it.
-Of that, `signoff run` of `signoff/leaquad.toml` took 2000 s for its rows and
-335 s for its planted faults. Most of it is the channel transients: the
-multiplexer's 130 transistors made each channel reading about 1.7 times
-slower, and a reading is 20 µs long. The CI time limit is 45 minutes.
+`make` beside `make check`, and prints the CPU time of each bench and of the
+whole run. Every deck and command bench prints its own user and system time
+as `cpu_s`, `scripts/cpu_report.tcl` adds them up by bench, and the whole
+run's figure is the user and system time of all of CI's children. CI fails
+above 200 CPU-minutes, so that a 2-core machine lands it within two hours.
+
+On this 8-core machine, with nothing else running, the last CI run on a fresh
+clone took 1233 s (20 min 33 s) of wall time and 132 CPU-minutes, of which
+the benches' runs were 120.5 CPU-minutes. `signoff run` of
+`signoff/leaquad.toml` took 977 s for its rows and 191 s for its four planted
+faults. The channel transients are most of it:
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| channel_resistors (reltol 1e-4) | 3 | 20.9 |
+| channel_admittance | 11 | 18.9 |
+| channel_switch | 3 | 18.6 |
+| channel_compression (1 ns step limit) | 3 | 10.6 |
+| channel_offset | 20 | 8.5 |
+| channel_compression_mismatch | 4 | 8.0 |
+| model | 3 | 6.6 |
+| channel_slow_edges | 3 | 6.3 |
+| startup | 9 | 5.5 |
+| tia_compression | 9 | 3.9 |
+| channel_tt | 1 | 3.4 |
+| boost_loop | 9 | 2.8 |
+| logic_flow | 1 | 2.6 |
+| every other bench | 67 | 3.9 |
 
 ## Tools
 

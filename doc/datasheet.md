@@ -149,7 +149,7 @@ commit that carries this datasheet), schematic figures from `signoff sim --schem
 | \|Y\| and phase error, 8 mismatch samples | the same | | 1.37 %, 0.13° | ≤ 3 %, ≤ 2° | extracted, `channel_admittance` |
 | \|Y\| and phase error, 20 ns LO edges | the same | 1.05 %, 0.053° | 1.22 %, 0.081° (ff) | ≤ 3 %, ≤ 2° | extracted, `channel_slow_edges` |
 | \|Y\| and phase error, Randles cell | both states, 1 MHz, typical only | 0.076 %, 0.022° | | ≤ 3 %, ≤ 2° | extracted, `channel_tt` |
-| \|Y\| and phase error, two-resistor calibration | 33 kΩ, 330 kΩ, 1 MΩ at 30 mV, 1 MHz | 0.14 %, 0.028° | 0.34 %, 0.15° (ss, 1 MΩ) | ≤ 0.5 %, ≤ 0.3° | extracted, `channel_resistors` |
+| \|Y\| and phase error, two-resistor calibration | 33 kΩ, 330 kΩ, 1 MΩ at 30 mV, 1 MHz | 0.14 %, 0.028° | 0.32 %, 0.14° (ss, 1 MΩ) | ≤ 0.5 %, ≤ 0.3° | extracted, `channel_resistors` |
 | Settling after a channel change | SPI write, WE5 to the Randles cell on WE2, 1 MHz | 16 cycles | 21 cycles (ff) | ≤ 100 cycles | extracted, logic in Icarus, `channel_switch` |
 | Conversion gain G | from calibration, 1 MHz | 25.0 kV/A | 21.3 to 28.6 kV/A | 18 to 36 kV/A | model, `model_gain` |
 | Model against transistors, \|Y\| and G | 10 kΩ + 22 pF, 1 MHz | 0.074 %, 0.76 % | 0.16 %, 1.11 % (ff) | ≤ 2 %, ≤ 2 % | model and extracted, `model` |

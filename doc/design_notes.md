@@ -564,8 +564,9 @@ step was not the cause: with reltol at 1e-4 and the usual 4 ns step limit it
 read 0.3224 % and 0.1379°, within 0.0005 % and 0.0004° of the halved-step
 run. The 1 MΩ reading is under 1 mV at outputs that sit near 1.6 V, where the
 default reltol of 1e-3 allows about 1.6 mV of Newton error, so
-`channel_resistors` now runs with reltol 1e-4, at about 1.35 times the CPU
-time.
+`channel_resistors` now runs with reltol 1e-4, at about 1.8 times the CPU
+time (1252 s for its three runs in CI). In CI it then reads 0.3224 % and
+0.1379° at ss.
 
 The shorter offset readings (12 µs in place of 20 µs, in `channel_admittance`,
 `channel_slow_edges`, `channel_tt` and `channel_offset`) moved the admittance
