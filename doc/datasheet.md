@@ -142,8 +142,8 @@ commit that carries this datasheet), schematic figures from `signoff sim --schem
 | Channel compression through the mixers | 3 µA against 0.3 µA peak | 0.059 dB | 0.091 dB (ff); 0.065 dB over 4 mismatch samples | ≤ 0.1 dB | extracted, `channel_compression`, `channel_compression_mismatch` |
 | Boost-loop phase margin | WE0 with the electrode, WE0 with the cartridge removed, the gap with no pin selected, replica | 64.2° | 58.6° (ff, 85 °C, cartridge removed) | ≥ 55° | extracted, `boost_loop` |
 | Current into EL from seven parked cells | 10 kΩ each, 30 mV, 1 MHz | 27.5 pA | 49.5 pA (ff, 85 °C) | ≤ 100 pA | extracted, `we_ac` |
-| Force-path R_on, WE0 to EL | at EL's operating point | 56.5 Ω | 89.3 Ω (ss, 85 °C) | ≤ 100 Ω | `emux_ron` |
-| VPARK buffer phase margin | cells parked, or cartridge removed | 103.7° | 101.9° (ss, 0 °C) | ≥ 60° | `vpark_loop` |
+| Force-path R_on, WE0 to EL | at EL's operating point | 56.5 Ω | 89.3 Ω (ss, 85 °C) | ≤ 100 Ω | extracted, `emux_ron` |
+| VPARK buffer phase margin | cells parked, or cartridge removed | 103.7° | 101.9° (ss, 0 °C) | ≥ 60° | extracted, `vpark_loop` |
 | \|Y\| error after calibration | 10 kΩ + 22 pF on WE5, 10 kΩ on WE0, 1 MHz | 1.06 % | 1.23 % (ff) | ≤ 3 % | extracted, `channel_admittance` |
 | Phase error after calibration | the same | 0.057° | 0.088° (ff) | ≤ 2° | extracted, `channel_admittance` |
 | \|Y\| and phase error, 8 mismatch samples | the same | | 1.37 %, 0.13° | ≤ 3 %, ≤ 2° | extracted, `channel_admittance` |
@@ -251,7 +251,9 @@ second_calibration     0.00755545695 -0.0004222520083
 
 These are the transistor channel's readings of 330 kΩ on WE3, with 10 kΩ on
 WE0 and 100 kΩ on WE1, at tt_1v80_27C (`signoff sim signoff/leaquad.toml
-channel_resistors`, extracted TIA leaves, schematic multiplexer). The script
+channel_resistors`, extracted TIA leaves, schematic multiplexer, run before the
+pins carried the kit's pad diodes; CI's run of the present channel reads
+−0.077 % and −0.009° for this load). The script
 prints:
 
 ```
