@@ -3,9 +3,9 @@
 
 * The 1 MOhm reading is under 1 mV at the outputs, which sit near 1.6 V, so the
 * default reltol of 1e-3 let the phase error at ss move by 0.017 deg with the
-* step limit against a tenth of the margin of 0.015 deg. At 1e-4 it moves by
-* 0.0004 deg.
-.options reltol=1e-4
+* step limit against a tenth of the margin of 0.015 deg. At 3e-4 it moves by
+* 0.0002 deg.
+.options reltol=3e-4
 
 .param excitation_v=0 pin=0
 X_select SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 electrode_select pin={pin} high={vdd}

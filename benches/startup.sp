@@ -28,6 +28,10 @@ X_adc VXP VXN VYP VYN adc_load
 X_excitation DRIVE VCM excitation amplitude=0 frequency=1meg
 X_electrode DRIVE WE0 randles_before
 
+
+* KLU moved no figure of this bench by more than 6 uV at the three corners and
+* temperatures, for two thirds of the CPU time.
+.options klu
 .control
 set num_threads=1
 save x_dut.el vcm vdd x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r x_dut.vpark

@@ -564,9 +564,19 @@ step was not the cause: with reltol at 1e-4 and the usual 4 ns step limit it
 read 0.3224 % and 0.1379°, within 0.0005 % and 0.0004° of the halved-step
 run. The 1 MΩ reading is under 1 mV at outputs that sit near 1.6 V, where the
 default reltol of 1e-3 allows about 1.6 mV of Newton error, so
-`channel_resistors` now runs with reltol 1e-4, at about 1.8 times the CPU
-time (1252 s for its three runs in CI). In CI it then reads 0.3224 % and
-0.1379° at ss.
+`channel_resistors` first ran with reltol 1e-4, at about 1.8 times the CPU
+time (1252 s for its three runs in CI), and read 0.3224 % and 0.1379° at ss.
+At reltol 3e-4 it reads 0.3178 % and 0.1374° at ss, within 0.0041 % and
+0.0001° of the halved-step run, for 322 s at that corner against 428 s, so the
+bench now runs at 3e-4.
+
+**KLU.** `boost_loop` and `startup` run with `.options klu`. Against the
+Sparse solver of a CI run of the same commit, every printed figure of
+`boost_loop` agreed to the last digit at the three corners and temperatures
+(111 s of CPU against 243 s), and `startup` moved by at most 5.5 µV in EL's
+offset, against its 5 mV window (266 s against 394 s). The channel decks keep
+Sparse, because device evaluation is most of their time, and KLU broke an
+operating point of `channel_resistors` at ss when it was tried there.
 
 The shorter offset readings (12 µs in place of 20 µs, in `channel_admittance`,
 `channel_slow_edges`, `channel_tt` and `channel_offset`) moved the admittance
