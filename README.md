@@ -189,26 +189,29 @@ run's figure is the user and system time of all of CI's children. CI fails
 above 200 CPU-minutes, so that a 2-core machine lands it within two hours.
 
 On this 8-core machine, with nothing else running, the last CI run on a fresh
-clone took 1233 s (20 min 33 s) of wall time and 132 CPU-minutes, of which
-the benches' runs were 120.5 CPU-minutes. `signoff run` of
-`signoff/leaquad.toml` took 977 s for its rows and 191 s for its four planted
-faults. The channel transients are most of it:
+clone took 1133 s (18 min 53 s) of wall time and 125 CPU-minutes, of which
+the benches' runs were 114.5 CPU-minutes. `signoff run` of
+`signoff/leaquad.toml` took 899 s for its rows and 164 s for its four planted
+faults. The same commit's figures repeat exactly from run to run, but its CPU
+time does not: two runs of one earlier commit took 132 and 153 CPU-minutes,
+with every bench slower by about the same factor in the second. The channel
+transients are most of it:
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| channel_resistors (reltol 1e-4) | 3 | 20.9 |
-| channel_admittance | 11 | 18.9 |
-| channel_switch | 3 | 18.6 |
-| channel_compression (1 ns step limit) | 3 | 10.6 |
-| channel_offset | 20 | 8.5 |
-| channel_compression_mismatch | 4 | 8.0 |
-| model | 3 | 6.6 |
+| channel_admittance | 11 | 19.3 |
+| channel_switch | 3 | 19.0 |
+| channel_resistors (reltol 3e-4) | 3 | 16.0 |
+| channel_compression (1 ns step limit) | 3 | 10.8 |
+| channel_offset | 20 | 8.7 |
+| channel_compression_mismatch | 4 | 8.2 |
+| model | 3 | 6.8 |
 | channel_slow_edges | 3 | 6.3 |
-| startup | 9 | 5.5 |
-| tia_compression | 9 | 3.9 |
+| startup (KLU) | 9 | 4.2 |
+| tia_compression | 9 | 3.8 |
 | channel_tt | 1 | 3.4 |
-| boost_loop | 9 | 2.8 |
-| logic_flow | 1 | 2.6 |
+| logic_flow | 1 | 2.4 |
+| boost_loop (KLU) | 9 | 1.7 |
 | every other bench | 67 | 3.9 |
 
 ## Tools
