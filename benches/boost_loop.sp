@@ -15,7 +15,8 @@ V_lo_high lo_high 0 {vdd}
 * pin < 0. Every pin carries its wiring and pad, and EL carries nothing of the bench.
 .subckt loop_channel EL WE0 VCM GATE BOOST GATE_R BOOST_R VDD lo_high pin=0
 X_ibias VDD IBIAS ibias_source
-X_dut VDD 0 IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE BOOST GATE_R BOOST_R VPARK VPARK leaquad_loops
+X_dut VDD 0 IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 RANGE VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE BOOST GATE_R BOOST_R VPARK VPARK leaquad_loops
+X_range RANGE range_select range=0 high={vdd}
 X_adc VXP VXN VYP VYN adc_load
 X_select SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 electrode_select pin={pin} high={vdd}
 X_pins WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 VDD 0 electrode_pins

@@ -8,7 +8,8 @@
 
 V_supply VDD 0 {vdd}
 X_ibias VDD IBIAS ibias_source
-X_dut VDD 0 IBIAS WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN leaquad
+X_dut VDD 0 IBIAS WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 RANGE VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN leaquad
+X_range RANGE range_select range=0 high={vdd}
 X_select SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 electrode_select pin=0 high={vdd}
 X_pins WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 VDD 0 electrode_pins
 X_adc VXP VXN VYP VYN adc_load

@@ -12,7 +12,7 @@
 V_supply VDD 0 pwl(0 0 10u {vdd})
 X_ibias VDD IBIAS ibias_source
 X_lo LOIP LOIN LOQP LOQN lo_pairs period=1u high={vdd}
-X_dut VDD 0 IBIAS WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN leaquad
+X_dut VDD 0 IBIAS WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 RANGE VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN leaquad
 * RSTB is held low while VDD ramps, so the logic drives every select line low and
 * the multiplexer ties SENSE to EL.
 R_sw0 SW0 0 1k
@@ -23,6 +23,7 @@ R_sw4 SW4 0 1k
 R_sw5 SW5 0 1k
 R_sw6 SW6 0 1k
 R_sw7 SW7 0 1k
+R_range RANGE 0 1k
 X_pins WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 VDD 0 electrode_pins
 X_adc VXP VXN VYP VYN adc_load
 X_excitation DRIVE VCM excitation amplitude=0 frequency=1meg

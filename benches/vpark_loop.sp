@@ -22,7 +22,8 @@ R_loip lo_high LOIP 50
 R_loin LOIN 0 50
 R_loqp lo_high LOQP 50
 R_loqn LOQN 0 50
-X_dut VDD 0 IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE GATE GATE_R GATE_R VPARK FB leaquad_loops
+X_dut VDD 0 IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 RANGE VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE GATE GATE_R GATE_R VPARK FB leaquad_loops
+X_range RANGE range_select range=0 high={vdd}
 .ends park_channel
 
 * Tian's probe sits between VPARK, where the signal comes back (node A), and

@@ -4,25 +4,25 @@
 
 * The electrodes reach the TIA through the multiplexer, whose select lines SW0 to
 * SW7 come from leaquad_ctrl.
-.subckt leaquad VDD VSS IBIAS WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN
-X_channel VDD VSS IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE GATE GATE_R GATE_R VPARK VPARK leaquad_loops
+.subckt leaquad VDD VSS IBIAS WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 RANGE VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN
+X_channel VDD VSS IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 RANGE VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE GATE GATE_R GATE_R VPARK VPARK leaquad_loops
 .ends leaquad
 
 * The same channel with the TIA's input EL brought out, for the drawn core's own
 * bench alone. With no pin selected the multiplexer ties SENSE to EL and the loop
 * holds EL. Every reading of the chip goes through a WE pin instead.
-.subckt leaquad_el VDD VSS IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN
-X_channel VDD VSS IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE GATE GATE_R GATE_R VPARK VPARK leaquad_loops
+.subckt leaquad_el VDD VSS IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 RANGE VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN
+X_channel VDD VSS IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 RANGE VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE GATE GATE_R GATE_R VPARK VPARK leaquad_loops
 .ends leaquad_el
 
 * The channel with both boost loops open at the M2 gates and the VPARK buffer's
 * loop open between its output and its inverting input, so that the loop benches
 * can break them. leaquad above joins each pair.
-.subckt leaquad_loops VDD VSS IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE BOOST GATE_R BOOST_R VPARK VPARK_FB
+.subckt leaquad_loops VDD VSS IBIAS EL WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 RANGE VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN GATE BOOST GATE_R BOOST_R VPARK VPARK_FB
 
 X_bias IBIAS VCM NB_SINK PB_SRC PB_TAIL IMIX_I IMIX_Q VDD VSS PB bias
 X_emux WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 EL SENSE VCM SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 PB VDD VSS VPARK VPARK_FB emux_loop
-X_core EL SENSE VCM TIA_OUT REF_RAW VDD VSS NB_SINK PB_SRC PB_TAIL GATE BOOST GATE_R BOOST_R tia_core
+X_core EL SENSE VCM TIA_OUT REF_RAW VDD VSS NB_SINK PB_SRC PB_TAIL GATE BOOST GATE_R BOOST_R RANGE tia_core
 X_ref REF_RAW REF VDD VSS ref_filter
 X_lo_i LOIP LOIN GATE_IP GATE_IN VDD VSS lo_buffer
 X_lo_q LOQP LOQN GATE_QP GATE_QN VDD VSS lo_buffer

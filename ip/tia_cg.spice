@@ -1,6 +1,6 @@
 * common-gate TIA stage
 
-.subckt tia_cg EL GATE OUT VDD VSS NB_SINK PB_SRC
+.subckt tia_cg EL GATE OUT VDD VSS NB_SINK PB_SRC RANGE RANGE_B
 
 * common-gate device
 * lvt keeps the gate about 0.55 V above EL, inside the boost output range. W is kept
@@ -15,5 +15,17 @@ XRS SINK VSS VSS sky130_fd_pr__res_high_po w=1.41 l=32 ; 7.6 kOhm, 0.15 V drop, 
 
 * load and PMOS source
 XRL VDD OUT VSS sky130_fd_pr__res_high_po w=1.41 l=309.3 ; 71.5 kOhm, sets the transimpedance
-XMP OUT PB_SRC VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; 8 units of the master's 10 um finger, 13.3 uA
+XMP SRC_D PB_SRC VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; 8 units of the master's 10 um finger, 13.3 uA
+
+* low range (RANGE high)
+* The PMOS source is switched off in its drain, not at its gate, because a switch in the
+* gate line would put its own thermal noise on the source in the high range. R_L in
+* parallel with XRX then carries all of M2's current, which the extra sink raises to
+* 35 uA, so TIA_OUT sits about 0.25 V under VDD and 20 uA peak leaves M2 conducting.
+XMPS SRC_D RANGE OUT VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; about 5 mV at 13.3 uA, little capacitance at TIA_OUT
+XMPX RX_TOP RANGE_B VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; a few mV at 35 uA
+XRX RX_TOP OUT VSS sky130_fd_pr__res_high_po w=1.41 l=33.2 ; 7.9 kOhm, with R_L 7.1 kOhm, 20 dB under the high range
+XMNX EL RANGE SINK_X_D VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; under 2 mV at 15 uA
+XM1X SINK_X_D NB_SINK SINK_X VSS sky130_fd_pr__nfet_01v8 w=27 l=8 nf=3 ad=4.35 as=4.35 pd=29.9 ps=29.9 ; 3 units of the bias diode's finger, 15 uA
+XRSX SINK_X VSS VSS sky130_fd_pr__res_high_po w=1.41 l=42.9 ; 10.1 kOhm, the same 0.15 V as XRS
 .ends tia_cg

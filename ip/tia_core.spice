@@ -5,7 +5,7 @@
 * Each boost loop leaves tia_core open between the OTA output (BOOST) and the
 * M2 gate (GATE), both ports of the drawn leaves. The channel joins them, and
 * the loop bench puts its probe there.
-.subckt tia_core EL SENSE VCM TIA_OUT REF_RAW VDD VSS NB_SINK PB_SRC PB_TAIL GATE BOOST GATE_R BOOST_R
+.subckt tia_core EL SENSE VCM TIA_OUT REF_RAW VDD VSS NB_SINK PB_SRC PB_TAIL GATE BOOST GATE_R BOOST_R RANGE
 
 * main stage
 * SENSE drives the inverting input, so the electrode going up pulls the M2 gate down
@@ -13,12 +13,17 @@
 * SENSE is the selected electrode pin, reached through the multiplexer's sense switch,
 * which carries no current, so the loop holds the pin itself and the force switch's
 * resistance is divided by the loop gain. With no electrode selected SENSE is tied to EL.
-XSTAGE EL GATE TIA_OUT VDD VSS NB_SINK PB_SRC tia_cg
+XSTAGE EL GATE TIA_OUT VDD VSS NB_SINK PB_SRC RANGE RANGE_B tia_cg
 XBOOST VCM SENSE BOOST VDD VSS PB_TAIL boost_ota
 
 * replica stage
-XSTAGE_R EL_R GATE_R REF_RAW VDD VSS NB_SINK PB_SRC tia_cg
+XSTAGE_R EL_R GATE_R REF_RAW VDD VSS NB_SINK PB_SRC RANGE RANGE_B tia_cg
 XBOOST_R VCM EL_R BOOST_R VDD VSS PB_TAIL boost_ota
+
+* range inverter
+* Both stages switch together, so that REF_RAW follows TIA_OUT in either range.
+XMRP RANGE_B RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ; drives six switch gates
+XMRN RANGE_B RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 
 * replica EL load
 * The replica EL gets the 2 pF of the electrode wiring and no resistor. Its loop is then

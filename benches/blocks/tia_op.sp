@@ -4,7 +4,8 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 IBIAS vdd ibias 10u
 XBIAS ibias vcm nb_sink pb_src pb_tail imix_i imix_q vdd vss pb bias
-XCORE el el vcm tia_out ref_raw vdd vss nb_sink pb_src pb_tail gate gate gate_r gate_r tia_core
+XCORE el el vcm tia_out ref_raw vdd vss nb_sink pb_src pb_tail gate gate gate_r gate_r range tia_core
+Vrange range 0 0
 VMI imix_i 0 0.7
 VMQ imix_q 0 0.7
 
