@@ -28,4 +28,13 @@ XRX RX_TOP OUT VSS sky130_fd_pr__res_high_po w=1.41 l=33.2 ; 7.9 kOhm, with R_L 
 XMNX EL RANGE SINK_X_D VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; under 2 mV at 15 uA
 XM1X SINK_X_D NB_SINK SINK_X VSS sky130_fd_pr__nfet_01v8 w=27 l=8 nf=3 ad=4.35 as=4.35 pd=29.9 ps=29.9 ; 3 units of the bias diode's finger, 15 uA
 XRSX SINK_X VSS VSS sky130_fd_pr__res_high_po w=1.41 l=42.9 ; 10.1 kOhm, the same 0.15 V as XRS
+
+* low-range compensation
+* With R_L at a tenth, M2's Miller capacitance at GATE falls by about 0.2 pF and
+* the boost loops cross higher, so the low range switches that much back in, with
+* the OTA's own zero. The switch sits at GATE, so that the high range sees only
+* its junction and not the resistor's capacitance.
+XMNC GATE RANGE RZX_TOP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; a few kOhm beside XRZX
+XRZX RZX_TOP CZX VSS sky130_fd_pr__res_high_po w=1.41 l=218 ; 50.5 kOhm, the OTA's RZ CC time constant
+XCCX CZX VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF
 .ends tia_cg

@@ -4,7 +4,8 @@
 // write toggle passes a two-flop synchroniser, and SEL is taken when its flip
 // comes out. A SEL other than the connected electrode's (or any SEL after
 // reset or during a gap) opens every switch at once, and GAP_CYCLES CLK
-// cycles later SW[SEL] closes.
+// cycles later SW[SEL] closes. RANGE is taken at the same write and needs no
+// gap, since both gain ranges keep the boost loop closed.
 module leaquad_seq #(
   // CLK cycles with every SW low: at least 2, and more than the
   // synchroniser's 3, so that a write three cycles after the last one (the
@@ -15,7 +16,9 @@ module leaquad_seq #(
   input  logic       RSTB,    // asynchronous reset, active low
   input  logic       wtog,    // write toggle from the SPI domain
   input  logic [2:0] sel,     // SEL of the register, stable when wtog flips
-  output logic [7:0] SW
+  input  logic       range_bit, // RANGE of the register, stable when wtog flips
+  output logic [7:0] SW,
+  output logic       RANGE
 );
   // Reset: asserted at once, released two CLK edges after RSTB rises
   logic [1:0] reset_sync;
@@ -43,6 +46,13 @@ module leaquad_seq #(
       wtog_sync <= {wtog_sync[1:0], wtog};
   end
   assign write = wtog_sync[2] ^ wtog_sync[1];
+
+  always_ff @(posedge CLK or negedge rstn) begin
+    if (!rstn)
+      RANGE <= 1'b0;
+    else if (write)
+      RANGE <= range_bit;
+  end
 
   // connected: SW[target] is high; in_gap: no SW is high and target waits
   logic       connected;

@@ -9,7 +9,7 @@ leaquad_ctrl in ngspice through d_cosim: write SEL = 5 after reset
 * The co-simulated block, as the channel bench can use it (vector orders in
 * logic/leaquad_ctrl_cosim.sv):
 *   a_ctrl [d_clk d_rstb d_sclk d_csb d_sdi]
-*   + [d_sdo d_sw7 d_sw6 d_sw5 d_sw4 d_sw3 d_sw2 d_sw1 d_sw0] ctrl_model
+*   + [d_sdo d_range d_sw7 d_sw6 d_sw5 d_sw4 d_sw3 d_sw2 d_sw1 d_sw0] ctrl_model
 *   .model ctrl_model d_cosim simulation="ivlng" sim_args=["build/logic/ctrl_cosim.vvp"]
 
 .param vdd=1.8
@@ -44,14 +44,15 @@ a_in [clk rstb sclk csb sdi] [d_clk d_rstb d_sclk d_csb d_sdi] to_digital
 
 * The control logic
 a_ctrl [d_clk d_rstb d_sclk d_csb d_sdi]
-+ [d_sdo d_sw7 d_sw6 d_sw5 d_sw4 d_sw3 d_sw2 d_sw1 d_sw0] ctrl_model
++ [d_sdo d_range d_sw7 d_sw6 d_sw5 d_sw4 d_sw3 d_sw2 d_sw1 d_sw0] ctrl_model
 .model ctrl_model d_cosim simulation="ivlng" sim_args=["build/logic/ctrl_cosim.vvp"]
 
 * Digital to 1.8 V with 1 ns edges, into the switches' gate capacitance
-a_out [d_sdo d_sw7 d_sw6 d_sw5 d_sw4 d_sw3 d_sw2 d_sw1 d_sw0]
-+ [sdo sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0] to_analog
+a_out [d_sdo d_range d_sw7 d_sw6 d_sw5 d_sw4 d_sw3 d_sw2 d_sw1 d_sw0]
++ [sdo range sw7 sw6 sw5 sw4 sw3 sw2 sw1 sw0] to_analog
 .model to_analog dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=1n t_fall=1n)
 C_sdo sdo 0 20f
+C_range range 0 20f
 C_sw7 sw7 0 20f
 C_sw6 sw6 0 20f
 C_sw5 sw5 0 20f

@@ -1,8 +1,11 @@
 # TIA input range: input current at which TIA_OUT - REF compresses by 1 dB at 1 MHz
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# levels that tia_range.sp writes after its small-signal run
-set levels 6
+# levels that the deck writes after its small-signal run (tia_range.sp: 6)
+set levels [expr {$argc ? [lindex $argv 0] : 6}]
+if {![string is integer -strict $levels] || $levels < 2} {
+    error "the level count must be a whole number of at least 2, not '$levels'"
+}
 
 # input amplitude and transimpedance of one run, over 10 LO cycles after the start-up
 proc run_tones {name} {
@@ -28,4 +31,5 @@ for {set level 1} {$level <= $levels} {incr level} {
     lappend amplitudes $current
     lappend compressions $compression
 }
+post::figure first_level_db [lindex $compressions 0]
 post::figure range_1db_ua [expr {1e6 * [measure::compression_point $amplitudes $compressions]}]

@@ -32,8 +32,8 @@ set_input_delay -clock SCLK -clock_fall 10 [get_ports SDI]
 set_input_delay -clock SCLK -clock_fall 25 [get_ports CSB]
 set_output_delay -clock SCLK 10 [get_ports SDO]
 
-# SW drives the electrode multiplexer's switches.
-set_output_delay -clock CLK [expr {0.2 * $clk_period}] [get_ports {SW[*]}]
+# SW drives the electrode multiplexer's switches and RANGE the TIA's range switches.
+set_output_delay -clock CLK [expr {0.2 * $clk_period}] [get_ports {SW[*] RANGE}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [get_ports {SDI CSB RSTB}]
 set_load 0.02 [all_outputs]

@@ -10,7 +10,8 @@ module ctrl_monitor (
   input logic       CLK,
   input logic       CSB,
   input logic       SDO,
-  input logic [7:0] SW
+  input logic [7:0] SW,
+  input logic       RANGE
 );
   localparam int MIN_GAP_CYCLES = 2;
 
@@ -45,8 +46,8 @@ module ctrl_monitor (
 
   // What is wrong with the present outputs, or "" if nothing
   function automatic string state_problem();
-    if ((^{SDO, SW}) === 1'bx)
-      return $sformatf("X or Z on an output: SDO=%b SW=%b", SDO, SW);
+    if ((^{SDO, SW, RANGE}) === 1'bx)
+      return $sformatf("X or Z on an output: SDO=%b SW=%b RANGE=%b", SDO, SW, RANGE);
     if ($countones(SW) > 1)
       return $sformatf("more than one SW high: SW=%b", SW);
     return "";

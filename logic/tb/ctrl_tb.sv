@@ -4,8 +4,9 @@
 // netlist (the same ports). An SPI master in mode 0 at 10 MHz writes and reads
 // the register while ctrl_monitor watches the outputs; the scenarios are reset,
 // a write of every SEL, readback, frames of 15 and 17 bits, a rewrite of the
-// same SEL, a reset in the middle of a gap, a frame that lands in a gap, and a
-// reset while connected. It prints each failure, then checks and failures.
+// same SEL, a range change alone, a reset in the middle of a gap, a frame that
+// lands in a gap, and a reset while connected. RANGE is checked against the
+// register after every frame. It prints each failure, then checks and failures.
 module ctrl_tb;
   localparam real CLK_FAST_NS = 31.25;   // 32 MHz
   localparam real CLK_SLOW_NS = 500.0;   // 2 MHz, for the frame that lands in a gap
@@ -22,6 +23,7 @@ module ctrl_tb;
   logic SDI = 1'b0;
   wire        SDO;
   wire [7:0]  SW;
+  wire        RANGE;
 
   logic [15:0] expected_reg = '0;   // what the register should hold
   logic [31:0] readback;            // SDO, sampled on each SCLK rising edge of the last frame
@@ -31,10 +33,10 @@ module ctrl_tb;
 
   leaquad_ctrl dut (
     .CLK (CLK), .RSTB (RSTB), .SCLK (SCLK), .CSB (CSB), .SDI (SDI),
-    .SDO (SDO), .SW (SW)
+    .SDO (SDO), .SW (SW), .RANGE (RANGE)
   );
 
-  ctrl_monitor mon (.CLK (CLK), .CSB (CSB), .SDO (SDO), .SW (SW));
+  ctrl_monitor mon (.CLK (CLK), .CSB (CSB), .SDO (SDO), .SW (SW), .RANGE (RANGE));
 
   always #(clk_period_ns / 2.0) CLK = ~CLK;
 
@@ -80,6 +82,11 @@ module ctrl_tb;
           $sformatf("%s: SW=%b, expected SW[%0d] alone", what, SW, sel));
   endtask
 
+  task automatic check_range(input string what);
+    mon.check(RANGE === expected_reg[3],
+          $sformatf("%s: RANGE=%b, the register's bit 3 is %b", what, RANGE, expected_reg[3]));
+  endtask
+
   task automatic check_parked(input string what);
     mon.check(SW === 8'b0,
           $sformatf("%s: SW=%b, expected every SW low", what, SW));
@@ -96,6 +103,7 @@ module ctrl_tb;
     expected_reg = data;
     wait_cycles(SETTLE_CYCLES);
     check_connected(data[2:0], $sformatf("after writing SEL=%0d", data[2:0]));
+    check_range($sformatf("after writing %h", data));
     mon.check(mon.breaks - breaks0 == (from_parked ? 0 : 1),
           $sformatf("SEL=%0d: %0d breaks, expected %0d", data[2:0], mon.breaks - breaks0,
                     from_parked ? 0 : 1));
@@ -103,7 +111,7 @@ module ctrl_tb;
           $sformatf("SEL=%0d: %0d makes, expected 1", data[2:0], mon.makes - makes0));
   endtask
 
-  // A frame that must leave the outputs alone
+  // A frame that must leave SW alone; a 16-bit one writes the register
   task automatic quiet_frame(input int nbits, input logic [31:0] data, input string what);
     int changes0;
     changes0 = mon.changes;
@@ -112,6 +120,9 @@ module ctrl_tb;
     wait_cycles(SETTLE_CYCLES);
     mon.check(mon.changes == changes0,
           $sformatf("%s: the outputs changed %0d times, expected none", what, mon.changes - changes0));
+    if (nbits == 16)
+      expected_reg = data[15:0];
+    check_range(what);
   endtask
 
   // Waits for every SW to go low, at most max_cycles CLK cycles
@@ -130,6 +141,7 @@ module ctrl_tb;
     RSTB = 1'b0;
     #1;
     check_parked("1 ns after RSTB fell");
+    mon.check(RANGE === 1'b0, $sformatf("1 ns after RSTB fell: RANGE=%b, expected 0", RANGE));
     mon.check((^{SDO, SW}) !== 1'bx, "an output is X or Z in reset");
     #(low_ns - 1);
     RSTB = 1'b1;
@@ -162,7 +174,7 @@ module ctrl_tb;
     #1;
     mon.arm();
     check_parked("in reset");
-    mon.check((^{SDO, SW}) !== 1'bx, "an output is X or Z in reset");
+    mon.check((^{SDO, SW, RANGE}) !== 1'bx, "an output is X or Z in reset");
     #(200 - 6 + 3.3);
     RSTB = 1'b1;
     wait_cycles(SETTLE_CYCLES);
@@ -191,6 +203,13 @@ module ctrl_tb;
     quiet_frame(16, data, "rewrite of the same SEL");
     expected_reg = data;
     quiet_frame(17, 32'h0, "17-bit readback after the rewrite");
+
+    // RANGE alone, both ways, with the electrode left connected
+    $display("scenario: range change");
+    data = expected_reg & ~16'h0008;
+    quiet_frame(16, data, "write of RANGE=0 with the same SEL");
+    data = expected_reg | 16'h0008;
+    quiet_frame(16, data, "write of RANGE=1 with the same SEL");
 
     // Reset in the middle of a gap: parked at once and after, register cleared
     $display("scenario: reset in a gap");
