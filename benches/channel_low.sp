@@ -1,8 +1,9 @@
 * Leaquad low range at 10 mV: two-resistor calibration on 1 kOhm and 3.3 kOhm, loads, compression and supply
 .include common/channel_base.sp
 
-.param excitation_v=0 pin=0
+.param excitation_v=0 pin=0 range=1
 X_select SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 electrode_select pin={pin} high={vdd}
+X_range RANGE range_select range={range} high={vdd}
 
 * calibration resistors and loads, one a pin
 R_cal_1k DRIVE WE0 1k
@@ -16,7 +17,6 @@ C_cell cell_middle WE5 220p
 .control
 set num_threads=1
 .include common/setup.ctl
-alterparam range = 1
 
 * The readings here are a tenth of the high range's, so the offset keeps the
 * full reading length.

@@ -7,8 +7,9 @@
 * 0.0002 deg.
 .options reltol=3e-4
 
-.param excitation_v=0 pin=0
+.param excitation_v=0 pin=0 range=0
 X_select SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 electrode_select pin={pin} high={vdd}
+X_range RANGE range_select range={range} high={vdd}
 
 * calibration resistors and loads, one a pin
 R_cal_10k DRIVE WE0 10k

@@ -1,4 +1,4 @@
-* Leaquad channel change through leaquad_ctrl: SPI write from 10 kOhm + 22 pF on WE5 to the Randles cell on WE2
+* Leaquad channel and range change through leaquad_ctrl: 10 kOhm + 22 pF on WE5, the Randles cell on WE2, then the low range
 .include common/channel_base.sp
 .include fixtures/test_load.sp
 
@@ -10,11 +10,11 @@ X_test DRIVE WE5 test_load
 X_randles DRIVE WE2 randles_before
 
 * leaquad_ctrl and the reader's CLK, reset and SPI frames in Icarus
-a_ctrl null [sdo sw7_d sw6_d sw5_d sw4_d sw3_d sw2_d sw1_d sw0_d] ctrl_model
+a_ctrl null [sdo range_d sw7_d sw6_d sw5_d sw4_d sw3_d sw2_d sw1_d sw0_d] ctrl_model
 .model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/reader_switch.vvp"]
 
-* select lines at the logic's 1.8 V levels, 1 ns edges, through the output stage's 1 kOhm
-a_out [sw0_d sw1_d sw2_d sw3_d sw4_d sw5_d sw6_d sw7_d] [sw0_l sw1_l sw2_l sw3_l sw4_l sw5_l sw6_l sw7_l] logic_out
+* select and range lines at the logic's 1.8 V levels, 1 ns edges, through the output stage's 1 kOhm
+a_out [sw0_d sw1_d sw2_d sw3_d sw4_d sw5_d sw6_d sw7_d range_d] [sw0_l sw1_l sw2_l sw3_l sw4_l sw5_l sw6_l sw7_l range_l] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
 R_sw0 sw0_l SW0 1k
 R_sw1 sw1_l SW1 1k
@@ -24,6 +24,7 @@ R_sw4 sw4_l SW4 1k
 R_sw5 sw5_l SW5 1k
 R_sw6 sw6_l SW6 1k
 R_sw7 sw7_l SW7 1k
+R_range range_l RANGE 1k
 
 * C_DL starts away from its parked level
 .ic v(x_randles.interface)={randles_ic}
@@ -31,12 +32,12 @@ R_sw7 sw7_l SW7 1k
 .control
 set num_threads=1
 .include common/setup.ctl
-set switch_stop = 131u
+set switch_stop = 244u
 
 * libvvp runs its design once in a process, so this transient is the only
 * analysis of the deck. The proof is taken at 1 us, in reset, before the first frame.
 save x_dut.el vcm vdd x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r x_dut.x_channel.x_emux.tied
-save vxp vxn vyp vyn sw5 sw2 x_randles.interface we2
+save vxp vxn vyp vyn sw5 sw2 range x_randles.interface we2
 tran $tran_step $switch_stop 0 $tran_max
 meas tran proof_el find v(x_dut.el) at=1u
 meas tran proof_replica find v(x_dut.x_channel.x_core.el_r) at=1u
@@ -70,6 +71,7 @@ let vx = v(vxp) - v(vxn)
 let vy = v(vyp) - v(vyn)
 let sw_old = v(sw5)
 let sw_new = v(sw2)
-wrdata switch.txt vx vy sw_old sw_new
+let range_line = v(range)
+wrdata switch.txt vx vy sw_old sw_new range_line
 .endc
 .end

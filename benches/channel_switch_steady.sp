@@ -1,12 +1,13 @@
-* Leaquad channel change without the logic: C_DL parked, and a steady reading of the Randles cell on WE2
+* Leaquad channel and range change without the logic: C_DL parked, and steady readings of the Randles cell on WE2 in both ranges
 .include common/channel_base.sp
 .include fixtures/test_load.sp
 
-.param excitation_v=30m pin=-1
+.param excitation_v=30m pin=-1 range=0
 
 X_test DRIVE WE5 test_load
 X_randles DRIVE WE2 randles_before
 X_select SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 electrode_select pin={pin} high={vdd}
+X_range RANGE range_select range={range} high={vdd}
 
 .control
 set num_threads=1
@@ -24,6 +25,10 @@ destroy all
 * The Randles cell on WE2 from its own operating point
 alterparam pin = 2
 set reading = steady.txt
+.include common/reading.ctl
+
+alterparam range = 1
+set reading = steady_low.txt
 .include common/reading.ctl
 .endc
 .end

@@ -6,10 +6,11 @@
 .include ../fixtures/cal_resistor.sp
 .include ../fixtures/test_load.sp
 
-.param excitation_v=0 load=1
+.param excitation_v=0 load=1 range=0
 .param pin={load == 1 ? 0 : load == 2 ? 5 : load == 3 ? 2 : 3}
 
 X_select SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 electrode_select pin={pin} high={vdd}
+X_range RANGE range_select range={range} high={vdd}
 X_cal DRIVE WE0 cal_resistor
 X_test DRIVE WE5 test_load
 X_before DRIVE WE2 randles_before

@@ -18,13 +18,10 @@
 * ngspice stepped across those edges and |Y| moved by 0.3 % with 20 ns edges.
 .options trtol=1
 
-.param range=0
-
 V_supply VDD 0 {vdd}
 X_ibias VDD IBIAS ibias_source
 X_lo LOIP LOIN LOQP LOQN lo_pairs period={lo_period} high={vdd} edge={lo_edge}
 X_dut VDD 0 IBIAS WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 RANGE VCM LOIP LOIN LOQP LOQN VXP VXN VYP VYN leaquad
-X_range RANGE range_select range={range} high={vdd}
 X_adc VXP VXN VYP VYN adc_load
 X_pins WE0 WE1 WE2 WE3 WE4 WE5 WE6 WE7 VDD 0 electrode_pins
 

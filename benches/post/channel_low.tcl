@@ -26,8 +26,12 @@ post::figure resistor_phase_err_deg [measure::worst_abs {*}$phase_errors]
 set cell [post::pair [post::reading cell]]
 set result [measure::two_resistor_admittance $offset $low 1e3 $high 3.3e3 $cell]
 lassign [measure::admittance_of [measure::impedance_series_rc 1e3 220e-12 1e6]] reference_ymag reference_phase
-post::figure cell_ymag_err_pct [expr {100.0 * ([dict get $result ymag] / $reference_ymag - 1.0)}]
-post::figure cell_phase_err_deg [measure::wrap_deg [expr {[dict get $result phase_deg] - $reference_phase}]]
+set cell_ymag_err [expr {100.0 * ([dict get $result ymag] / $reference_ymag - 1.0)}]
+set cell_phase_err [measure::wrap_deg [expr {[dict get $result phase_deg] - $reference_phase}]]
+post::figure cell_ymag_signed_pct $cell_ymag_err
+post::figure cell_phase_signed_deg $cell_phase_err
+post::figure cell_ymag_err_pct [expr {abs($cell_ymag_err)}]
+post::figure cell_phase_err_deg [expr {abs($cell_phase_err)}]
 lassign [dict get $result series] series_real series_imag
 post::figure series_real_ohm $series_real
 post::figure series_imag_ohm $series_imag
