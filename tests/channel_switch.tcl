@@ -1,5 +1,5 @@
-# Tests of the channel change: select edges, settling against a steady
-# reading, and the channel_switch post script on synthetic run folders.
+# Tests of the channel and range changes: select edges, settling against a
+# steady reading, and the channel_switch post script on synthetic run folders.
 # Sourced by tests/run.tcl after tests/post_scripts.tcl, whose helpers it uses.
 
 # Select edges
@@ -110,40 +110,53 @@ set switch_before [reading_value $switch_offset 25e3 \
     [measure::admittance_of [measure::impedance_series_rc 10e3 22e-12 1e6]] 12]
 set switch_after [reading_value $switch_offset 25e3 \
     [measure::admittance_of [measure::impedance_randles 10e3 1000e-12 10e9 1e6]] 12]
+# the same cell in the low range, at a tenth of the gain and 3 deg more phase
+set switch_low [reading_value $switch_offset 2.5e3 \
+    [measure::admittance_of [measure::impedance_randles 10e3 1000e-12 10e9 1e6]] 15]
 
 # V_X and V_Y of a change: the old reading until the old switch opens, then an
 # exponential to the new one with time constant tau, and a slower tail
 # {amplitude tau_tail} as a share of the new reading; the 2 f_LO ripple on top.
-# The select lines switch at old_open and new_close.
-proc switch_value {t before after old_open tau tail} {
+# The select lines switch at old_open and new_close. From the range line's
+# edge the outputs move the same way to the low range's reading with range_tau.
+proc switch_value {t before after old_open tau tail low range_edge range_tau} {
     lassign $tail share tau_tail
     if {$t < $old_open} {
         return $before
     }
     set decay [expr {exp(-($t - $old_open) / $tau)}]
     set slow [expr {$share * exp(-($t - $old_open) / $tau_tail)}]
-    lmap b $before a $after {expr {$a + ($b - $a) * $decay + $a * $slow}}
+    set value [lmap b $before a $after {expr {$a + ($b - $a) * $decay + $a * $slow}}]
+    if {$t < $range_edge} {
+        return $value
+    }
+    set decay [expr {exp(-($t - $range_edge) / $range_tau)}]
+    lmap v $value l $low {expr {$l + ($v - $l) * $decay}}
 }
 
 proc write_switch_run {folder args} {
-    global switch_before switch_after
+    global switch_before switch_after switch_low
     set options [dict merge [dict create before $switch_before after $switch_after steady $switch_after \
-        open 20.17e-6 close 20.42e-6 tau 3e-6 tail {0 1e-6} stop 131e-6] $args]
+        open 20.17e-6 close 20.42e-6 tau 3e-6 tail {0 1e-6} low $switch_low steady_low $switch_low \
+        range 131.2e-6 range_tau 4e-6 range_fall 0 stop 243e-6] $args]
     dict with options {}
     set channel [open [file join $folder switch.txt] w]
-    puts $channel "time vx vy sw_old sw_new"
+    puts $channel "time vx vy sw_old sw_new range_line"
     set step 20e-9
     set count [expr {int(round($stop / $step))}]
     for {set k 0} {$k <= $count} {incr k} {
         set t [expr {$k * $step}]
-        lassign [switch_value $t $before $after $open $tau $tail] x y
+        lassign [switch_value $t $before $after $open $tau $tail $low $range $range_tau] x y
         set ripple [expr {0.01 * sin(2.0 * $::pi * 2e6 * $t)}]
         set old [expr {$t > 5.4e-6 && $t < $open ? 1.8 : 0.0}]
         set new [expr {$t > $close ? 1.8 : 0.0}]
-        puts $channel [format "%.12e %.12e %.12e %g %g" $t [expr {$x + $ripple}] [expr {$y - $ripple}] $old $new]
+        set range_line [expr {$t > $range && ($range_fall == 0 || $t < $range * $range_fall) ? 1.8 : 0.0}]
+        puts $channel [format "%.12e %.12e %.12e %g %g %g" $t [expr {$x + $ripple}] [expr {$y - $ripple}] \
+            $old $new $range_line]
     }
     close $channel
     write_reading $folder steady.txt $steady $steady 0 172e-6
+    write_reading $folder steady_low.txt $steady_low $steady_low 0 204e-6
     foreach log {steady.log switch.log} {
         set channel [open [file join $folder $log] w]
         puts $channel "op_el_mv = 0.1"
@@ -229,9 +242,9 @@ test "channel_switch post rejects a tail that has not settled by the record's en
 }
 
 test "channel_switch post rejects a missing edge" {
-    set folder [write_switch_run [scratch_folder] close 200e-6]
+    set folder [write_switch_run [scratch_folder] close 300e-6]
     post_rejects channel_switch.tcl $folder "*the new select line never switches*"
-    set folder [write_switch_run [scratch_folder] open 200e-6]
+    set folder [write_switch_run [scratch_folder] open 300e-6]
     post_rejects channel_switch.tcl $folder "*the old select line falls 0 times, expected once*"
 }
 
@@ -245,8 +258,8 @@ test "channel_switch post rejects a short gap" {
 }
 
 test "channel_switch post rejects a record shorter than 110 cycles after the change" {
-    set folder [write_switch_run [scratch_folder] stop 129e-6]
-    post_rejects channel_switch.tcl $folder "*109 whole LO cycles after the change, fewer than 110*"
+    set folder [write_switch_run [scratch_folder] range 129.5e-6]
+    post_rejects channel_switch.tcl $folder "*109 whole LO cycles between the channel change and the range change, fewer than 110*"
 }
 
 test "channel_switch post rejects a channel that did not move" {
@@ -259,11 +272,14 @@ test "channel_switch post rejects a missing or garbled record" {
     file delete [file join $folder steady.txt]
     post_rejects channel_switch.tcl $folder "*steady.txt*"
     set folder [write_switch_run [scratch_folder]]
+    file delete [file join $folder steady_low.txt]
+    post_rejects channel_switch.tcl $folder "*steady_low.txt*"
+    set folder [write_switch_run [scratch_folder]]
     file delete [file join $folder switch.txt]
     post_rejects channel_switch.tcl $folder "*switch.txt*"
     set folder [write_switch_run [scratch_folder]]
     set channel [open [file join $folder switch.txt] a]
-    puts $channel "1.31e-4 0.05 x 0 1.8"
+    puts $channel "2.431e-4 0.05 x 0 1.8 1.8"
     close $channel
     post_rejects channel_switch.tcl $folder "*switch.txt line * 'x' is not a number*"
     foreach log {steady.log switch.log} {
@@ -281,4 +297,62 @@ test "channel_switch post rejects a missing or garbled record" {
         close $channel
         post_rejects channel_switch.tcl $folder "*$log holds no operating-point proof*"
     }
+}
+
+# The range change
+
+# Whole-cycle averages from the LO cycle holding the range edge, of an
+# exponential from the high range's reading to the low range's, and the count
+proc range_expected {edge tau {cycles 112}} {
+    global switch_after switch_low
+    set start [expr {floor($edge / 1e-6) * 1e-6}]
+    set band [expr {0.005 * [measure::cabs $switch_low]}]
+    set settled 0
+    for {set k 0} {$k < $cycles} {incr k} {
+        set a [expr {max($start + $k * 1e-6, $edge)}]
+        set b [expr {$start + ($k + 1) * 1e-6}]
+        set fast [expr {$tau * (exp(-($a - $edge) / $tau) - exp(-($b - $edge) / $tau)) / 1e-6}]
+        set held [expr {($a - $start - $k * 1e-6) / 1e-6}]
+        foreach before $switch_after low $switch_low {
+            set average [expr {$held * $before + (1.0 - $held) * $low + ($before - $low) * $fast}]
+            if {abs($average - $low) > $band} {
+                set settled [expr {$k + 1}]
+            }
+        }
+    }
+    expr {$settled + 1}
+}
+
+test "channel_switch post counts a known range settling from the range edge" {
+    set figures [post_result channel_switch.tcl [write_switch_run [scratch_folder]]]
+    same [dict get $figures range_settle_cycles] [range_expected 131.2e-6 4e-6] "range_settle_cycles"
+    near [dict get $figures range_change_us] 131.2 0.02 "range_change_us"
+    same [dict get $figures range_cycles_recorded] 112 "range_cycles_recorded"
+    near [dict get $figures range_ratio] [expr {[measure::cabs $switch_low] / [measure::cabs $switch_after]}] \
+        2e-3 "range_ratio"
+
+    # twice the time constant takes about twice the cycles, wherever the edge is
+    set figures [post_result channel_switch.tcl [write_switch_run [scratch_folder] range 133.6e-6 range_tau 8e-6 \
+        stop 246e-6]]
+    set expected [range_expected 133.6e-6 8e-6]
+    same [dict get $figures range_settle_cycles] $expected "range_settle_cycles at 8 us"
+    if {$expected < 2 * [range_expected 131.2e-6 4e-6] - 3} {
+        error "twice the time constant must take about twice the cycles"
+    }
+}
+
+test "channel_switch post rejects a range line that never rose, fell again or came too late" {
+    set folder [write_switch_run [scratch_folder] range 300e-6]
+    post_rejects channel_switch.tcl $folder "*the range line never rose*"
+    set folder [write_switch_run [scratch_folder] range_fall 1.5]
+    post_rejects channel_switch.tcl $folder "*the range line must rise once and never fall*"
+    set folder [write_switch_run [scratch_folder] stop 240e-6]
+    post_rejects channel_switch.tcl $folder "*109 whole LO cycles after the range change, fewer than 110*"
+    set folder [write_switch_run [scratch_folder] range 20.3e-6]
+    post_rejects channel_switch.tcl $folder "*the range changed before the new switch closed*"
+}
+
+test "channel_switch post rejects a range that did not change" {
+    set folder [write_switch_run [scratch_folder] low $switch_after steady_low $switch_after]
+    post_rejects channel_switch.tcl $folder "*the range did not change*"
 }

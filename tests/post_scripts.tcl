@@ -411,6 +411,28 @@ test "tia_range post rejects a missing level or column" {
     post_rejects tia_range.tcl $folder "*level_2.txt has no column iin*"
 }
 
+test "tia_range post takes the level count of the low range's deck" {
+    # five levels as tia_range_low.sp writes them; the first is the compression row's
+    set folder [range_folder {10e-6 0.03 20e-6 0.4 40e-6 0.8 60e-6 1.4 80e-6 2.8}]
+    lassign [run_post_args tia_range.tcl $folder 5] code figures output
+    if {$code != 0} {
+        error "tia_range.tcl 5 failed: $output"
+    }
+    near [dict get $figures first_level_db] 0.03 1e-4 "first_level_db"
+    near [dict get $figures range_1db_ua] [expr {40.0 + 0.2 / 0.6 * 20.0}] 1e-3 "range_1db_ua"
+    # six levels asked of a folder with five
+    lassign [run_post_args tia_range.tcl $folder] code figures output
+    if {$code == 0 || ![string match "*level_6.txt*" $output]} {
+        error "tia_range.tcl read six levels from a folder with five: $output"
+    }
+    foreach count {x 1 2.5} {
+        lassign [run_post_args tia_range.tcl $folder $count] code figures output
+        if {$code == 0 || ![string match "*whole number of at least 2, not '$count'*" $output]} {
+            error "tia_range.tcl took the level count '$count': $output"
+        }
+    }
+}
+
 test "opguard rejects a missing log" {
     post_rejects opguard.tcl [scratch_folder] "*no ngspice log*"
 }
@@ -939,4 +961,95 @@ test "two_resistor post rejects a transient operating point" {
     set folder [resistors_folder {{0 0} {0 0} {0 0}}]
     run_log $folder "op_el_mv = 0.1\nNote: Transient op started"
     post_rejects two_resistor.tcl $folder "*ngspice fell back to a transient operating point*"
+}
+
+# Low range: two-resistor calibration on 1 kOhm and 3.3 kOhm, compression, supply
+
+# Readings with the gain and series impedance of series_value; the small
+# reading is a tenth of the 1 kOhm one, shrunk by the given compression
+proc low_folder {errors {cell_error {0 0}} {compression_db 0.0} {currents {}}} {
+    set folder [scratch_folder]
+    set offset {0.0004 -0.0002}
+    set names {offset cal_1k cal_3k3 load_1k5 load_4k7 load_10k cell small_1k}
+    if {$currents eq ""} {
+        set currents [lrepeat [llength $names] 205e-6]
+    }
+    foreach name $names current $currents {
+        dict set idd $name $current
+    }
+    write_reading $folder offset.txt $offset $offset 0 [dict get $idd offset]
+    set low [series_value $offset {1e3 0}]
+    write_reading $folder cal_1k.txt $offset $low 2e-6 [dict get $idd cal_1k]
+    write_reading $folder cal_3k3.txt $offset [series_value $offset {3.3e3 0}] 2e-6 [dict get $idd cal_3k3]
+    foreach {label ohm} {1k5 1.5e3 4k7 4.7e3 10k 10e3} error $errors {
+        write_reading $folder load_$label.txt $offset [series_value $offset [error_impedance [list $ohm 0] $error]] \
+            2e-6 [dict get $idd load_$label]
+    }
+    write_reading $folder cell.txt $offset \
+        [series_value $offset [error_impedance [measure::impedance_series_rc 1e3 220e-12 1e6] $cell_error]] \
+        2e-6 [dict get $idd cell]
+    set scale [expr {0.1 * pow(10.0, $compression_db / 20.0)}]
+    set small [lmap o $offset v $low {expr {$o + $scale * ($v - $o)}}]
+    write_reading $folder small_1k.txt $offset $small 2e-6 [dict get $idd small_1k]
+    run_log $folder "op_el_mv = 0.1"
+    return $folder
+}
+
+# The impedance that reads ymag_pct high and phase_deg more than z
+proc error_impedance {z error} {
+    lassign $error ymag_pct phase_deg
+    set angle [expr {-$phase_deg * $::pi / 180.0}]
+    measure::cmul $z [list [expr {cos($angle) / (1.0 + $ymag_pct / 100.0)}] \
+        [expr {sin($angle) / (1.0 + $ymag_pct / 100.0)}]]
+}
+
+test "channel_low post finds known errors, compression and supply" {
+    set figures [post_result channel_low.tcl [low_folder {{0.1 -0.05} {-0.3 0.2} {0.2 -0.1}} {1.2 -0.8} 0.05 \
+        {201e-6 206e-6 204e-6 203e-6 202e-6 201e-6 207.5e-6 205e-6}]]
+    foreach {label ymag_pct phase_deg} {1k5 0.1 -0.05 4k7 -0.3 0.2 10k 0.2 -0.1} {
+        near [dict get $figures ymag_err_pct_$label] $ymag_pct 1e-4 "ymag_err_pct_$label"
+        near [dict get $figures phase_err_deg_$label] $phase_deg 1e-4 "phase_err_deg_$label"
+    }
+    near [dict get $figures resistor_ymag_err_pct] 0.3 1e-4 "resistor_ymag_err_pct"
+    near [dict get $figures resistor_phase_err_deg] 0.2 1e-4 "resistor_phase_err_deg"
+    near [dict get $figures cell_ymag_signed_pct] 1.2 1e-4 "cell_ymag_signed_pct"
+    near [dict get $figures cell_phase_signed_deg] -0.8 1e-4 "cell_phase_signed_deg"
+    near [dict get $figures cell_ymag_err_pct] 1.2 1e-4 "cell_ymag_err_pct"
+    near [dict get $figures cell_phase_err_deg] 0.8 1e-4 "cell_phase_err_deg"
+    near [dict get $figures series_real_ohm] 97.0 0.01 "series_real_ohm"
+    near [dict get $figures compression_db] 0.05 1e-6 "compression_db"
+    near [dict get $figures idd_ua] 207.5 1e-3 "idd_ua, the most of the readings"
+}
+
+test "channel_low post picks the worst resistor error in either order" {
+    set figures [post_result channel_low.tcl [low_folder {{-0.4 0.05} {0.1 0.1} {0.2 -0.25}}]]
+    near [dict get $figures resistor_ymag_err_pct] 0.4 1e-4 "resistor_ymag_err_pct, worst first"
+    near [dict get $figures resistor_phase_err_deg] 0.25 1e-4 "resistor_phase_err_deg, worst last"
+    set figures [post_result channel_low.tcl [low_folder {{0.2 -0.25} {0.1 0.1} {-0.4 0.05}}]]
+    near [dict get $figures resistor_ymag_err_pct] 0.4 1e-4 "resistor_ymag_err_pct, worst last"
+    near [dict get $figures resistor_phase_err_deg] 0.25 1e-4 "resistor_phase_err_deg, worst first"
+    # a gain that grows with the signal reads as negative compression
+    set figures [post_result channel_low.tcl [low_folder {{0 0} {0 0} {0 0}} {0 0} -0.02]]
+    near [dict get $figures compression_db] -0.02 1e-6 "compression_db of an expanding gain"
+}
+
+test "channel_low post rejects swapped calibrators and bad input" {
+    # 3.3 kOhm read as the 1 kOhm calibrator: the loads read far off
+    set folder [low_folder {{0 0} {0 0} {0 0}}]
+    file rename [file join $folder cal_1k.txt] [file join $folder swap.txt]
+    file rename [file join $folder cal_3k3.txt] [file join $folder cal_1k.txt]
+    file rename [file join $folder swap.txt] [file join $folder cal_3k3.txt]
+    set figures [post_result channel_low.tcl $folder]
+    if {[dict get $figures resistor_ymag_err_pct] < 10} {
+        error "swapped calibrators read within [dict get $figures resistor_ymag_err_pct] %"
+    }
+    set folder [low_folder {{0 0} {0 0} {0 0}}]
+    file delete [file join $folder small_1k.txt]
+    post_rejects channel_low.tcl $folder "*no such file: *small_1k.txt*"
+    set folder [low_folder {{0 0} {0 0} {0 0}}]
+    file copy -force [file join $::cases table_text.txt] [file join $folder cell.txt]
+    post_rejects channel_low.tcl $folder "*cell.txt line 3: '9.0002513e-0l' is not a number*"
+    set folder [low_folder {{0 0} {0 0} {0 0}}]
+    run_log $folder "op_el_mv = 0.1\nNote: Transient op started"
+    post_rejects channel_low.tcl $folder "*ngspice fell back to a transient operating point*"
 }
