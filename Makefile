@@ -66,7 +66,7 @@ logic-cosim: $(COSIM_VVP)
 # Drawn leaves: each script calls the kit's device generators in Magic and
 # writes build/gds/CELL.gds. Magic carries on past a Tcl error, so a missing
 # GDS is what tells a failed script.
-LEAVES := tia_cg boost_ota
+LEAVES := tia_cg boost_ota bias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LEAVES:%=build/gds/%.gds)

@@ -20,12 +20,15 @@ XMP0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74
 * follows VDD at f_LO and the PMOS source adds no supply ripple to TIA_OUT. Each MIM's
 * metal3 bottom plate (its second terminal) is on VDD or VSS, never on a gate line,
 * because the plate's capacitance to the substrate would pull the line off VDD.
+* The MIMs are drawn as columns of units no larger than the kit's 30 um, and the
+* extraction carries the plates' capacitance to the substrate (about 48 fF for each
+* 5 pF column on VDD).
 XRF_N IBIAS NB_SINK VSS sky130_fd_pr__res_high_po w=0.35 l=1026 ; 1 MOhm
-XCF_N NB_SINK VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF
+XCF_N NB_SINK VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 m=3 ; 5 pF
 XRF_S PB PB_SRC VDD sky130_fd_pr__res_high_po w=0.35 l=1026 ; 1 MOhm
-XCF_S PB_SRC VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF
+XCF_S PB_SRC VDD sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 m=3 ; 5 pF
 XRF_T PB PB_TAIL VDD sky130_fd_pr__res_high_po w=0.35 l=307 ; 300 kOhm
-XCF_T PB_TAIL VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 ; 5 pF
+XCF_T PB_TAIL VDD sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 m=3 ; 5 pF
 
 * mixer reference currents
 XMPI IMIX_I PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 ; 10 uA
@@ -43,21 +46,6 @@ XRSVB SVB VSS VSS sky130_fd_pr__res_high_po w=1.41 l=32
 XRV_TOP VGS_REF VCM_RAW VSS sky130_fd_pr__res_high_po w=0.35 l=192.6 ; 188 kOhm
 XRV_BOT VCM_RAW VSS VSS sky130_fd_pr__res_high_po w=0.35 l=217.3 ; 212 kOhm, 2.2 uA through the divider
 XRF_V VCM_RAW VCM VSS sky130_fd_pr__res_high_po w=0.35 l=410 ; 400 kOhm
-XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF, keeps VCM noise off EL at 1 MHz
+XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5 m=6 ; 10 pF, keeps VCM noise off EL at 1 MHz
 
-* MIM bottom plates to the substrate
-* The kit's model has no bottom-plate element. Kit metal3 rules: 12.37 aF/um^2 over
-* the plate, (w + 0.28) x (l + 0.28) um, and 40.99 aF/um of its edge. The plates of
-* XCF_N and XCV are on VSS and need no line.
-Cb_cf_s VDD VSS 39.5f ; XCF_S, 50 x 50 um
-Cb_cf_t VDD VSS 39.5f ; XCF_T, 50 x 50 um
-
-Cw_ibias IBIAS VSS 10f ; wire estimate, 100 um
-Cw_pb PB VSS 30f ; wire estimate, 300 um to the filters beside the TIA core
-Cw_nsink NB_SINK VSS 20f ; wire estimate, 200 um
-Cw_psrc PB_SRC VSS 3f ; wire estimate, 30 um from its filter
-Cw_ptail PB_TAIL VSS 20f ; wire estimate, 200 um
-Cw_vcm VCM VSS 20f ; wire estimate, 200 um
-Cw_imixi IMIX_I VSS 30f ; wire estimate, 300 um
-Cw_imixq IMIX_Q VSS 30f ; wire estimate, 300 um
 .ends bias

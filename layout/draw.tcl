@@ -1,18 +1,26 @@
 # Drawing steps shared by the layout scripts (sourced, run from the project root)
 
-# Magic reads a w = 1.41 snake as nx*l + 1.2 - 0.93*(nx - 1) um, so each
+# Magic reads a w = 1.41 snake as nx*l + 1.2 - 0.93*(nx - 1) um and a
+# w = 0.35 snake (nx of 2 or more) as nx*l - 4.16 + 0.13*(nx - 1) um, so each
 # stripe is drawn to make the extracted length equal the schematic's.
-proc snake_stripe {total nx} {
-    return [expr {round(($total - 1.2 + 0.93 * ($nx - 1)) / $nx * 100) / 100.0}]
+proc snake_stripe {total nx {width 1.41}} {
+    if {$width == 0.35} {
+        set ends -4.16
+        set bend 0.13
+    } else {
+        set ends 1.2
+        set bend -0.93
+    }
+    return [expr {round(($total - $ends - $bend * ($nx - 1)) / $nx * 100) / 100.0}]
 }
 
-# Contact centres of a w = 1.41 snake placed at x y: the first stripe ends at
-# the bottom, and the last at the bottom for even nx or at the top for odd nx
-proc snake_ends {x y half_width half_height nx} {
+# Contact centres of a snake placed at x y: the first stripe ends at the
+# bottom, and the last at the bottom for even nx or at the top for odd nx
+proc snake_ends {x y half_width half_height nx {width 1.41}} {
     set bottom [expr {$y - $half_height + 1.08}]
     set top [expr {$y + $half_height - 1.08}]
-    return [list [expr {$x - $half_width + 0.705}] $bottom \
-        [expr {$x + $half_width - 0.705}] [expr {$nx % 2 ? $top : $bottom}]]
+    return [list [expr {$x - $half_width + $width / 2.0}] $bottom \
+        [expr {$x + $half_width - $width / 2.0}] [expr {$nx % 2 ? $top : $bottom}]]
 }
 
 proc um {value} {
@@ -71,9 +79,9 @@ proc device {cell kind parameters} {
     return [list [expr {max(-$x1, $x2) / 200.0}] [expr {max(-$y1, $y2) / 200.0}]]
 }
 
-proc place {cell x y} {
+proc place {cell x y {orientation ""}} {
     box values [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0
+    getcell $cell {*}$orientation child 0 0
 }
 
 proc ring {kind x1 y1 x2 y2} {
