@@ -21,7 +21,7 @@ XMP0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=4 nf=6 ad=8.7 as=11.6 pd=61.74
 * metal3 bottom plate (its second terminal) is on VDD or VSS, never on a gate line,
 * because the plate's capacitance to the substrate would pull the line off VDD.
 * The MIMs are drawn as columns of units no larger than the kit's 30 um, and the
-* extraction carries the plates' capacitance to the substrate (about 48 fF for each
+* extraction carries the plates' capacitance to the substrate (about 40 fF for each
 * 5 pF column on VDD).
 XRF_N IBIAS NB_SINK VSS sky130_fd_pr__res_high_po w=0.35 l=1026 ; 1 MOhm
 XCF_N NB_SINK VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 m=3 ; 5 pF

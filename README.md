@@ -49,6 +49,12 @@ temperatures runs at 0, 27 and 85 °C at each corner, and the worst figure
 names where it was found. Corners are tt_1v80_27C, ss_1v70_0C (res and cap
 high) and ff_1v90_85C (res and cap low).
 
+The bias block has been drawn since that CI run and is now simulated from its
+extracted layout as well. At tt_1v80_27C the drawn bias moves the VDD ripple
+at f_LO from 0.506 to 0.491 nA/mV and leaves the tia_ac rows within 0.01 dB,
+0.01 MHz and 0.1 Ω (`signoff sim`, one corner, 27 °C). The other corners have
+not been run with it.
+
 Every bench runs the shipped top `leaquad` as a reading uses it. Each WE pin
 carries 2 pF of cartridge wiring and the kit's one-diode analog pad, whose two
 ESD diodes sit on VDD and VSS at their drawn size. The TIA benches drive WE0
@@ -128,12 +134,13 @@ at the pin) is not removed (`channel_resistors`, every corner). The control
 logic, `leaquad_ctrl` in `logic/`, has 239 cells, 66 of them flip-flops, and
 102 tap cells on a 98.6 µm square die (`logic_flow`).
 
-The drawn leaves pass DRC and LVS in `signoff/tia_core.toml`, whose own row
+The drawn leaves, bias among them, pass DRC and LVS in `signoff/tia_core.toml`, whose own row
 holds the input impedance of the drawn core at EL, with no pin selected, at
 180 Ω at worst (ss, 85 °C). DRC runs the kit's KLayout deck and Magic's
 drc(full) style. It does not run antenna rules, nor density rules, which
-signoff checks only on cells marked `density = true` (neither leaf is). Their
-areas are 2526 µm² (tia_cg) and 4170 µm² (boost_ota). The layout, the wiring
+signoff checks only on cells marked `density = true` (no leaf is). Their
+areas are 2526 µm² (tia_cg), 4170 µm² (boost_ota) and 27394 µm² (bias, most
+of it the 25 pF of MIMs). The layout, the wiring
 capacitance of the nets that matter and the schematic against extracted
 figures of the single-electrode channel are in `doc/layout.md`. The eight
 corner crossings of supply, temperature and passives (`make crossings`) are in

@@ -355,6 +355,17 @@ boost_ota, clear of the room kept for XCC, and the trial passes DRC.
 left a 0.2 µm step at the outer corner (met3.1). Bent routes in boost_ota are
 now drawn as paths whose segments overlap by half a width at each corner.
 
+## Layout of the bias block
+
+This was found by `signoff run signoff/tia_core.toml` (DRC) on the first
+drawing of bias.
+
+**Metal3 pads in the stacks to metal4.** The four via stacks that take the
+filter outputs from the resistor ends up to the metal4 lines under the MIMs
+left a metal3 pad of about 0.13 µm² between via2 and via3, under the
+0.24 µm² of met3.6 (Magic and KLayout). Each stack now has a 0.4 µm × 0.8 µm
+metal3 pad.
+
 ## Corner crossings
 
 Each block's shortest bench was run once at the crossings of supply,
