@@ -151,6 +151,8 @@ for {set i 1} {$i < [llength $channel_nets]} {incr i} {
     set bus_y([lindex $channel_nets $i]) [expr {$bus_y(VSS) + $i * $bus_pitch}]
 }
 set nmos_y [expr {$bus_y(SV) + 0.75 + $unit_hh}]
+
+# The generator draws the diffusion 0.155 um below the cell centre
 set pad_y [expr {$nmos_y + $nmos_w / 2.0 - 0.155 + 0.275}]
 set vgs_y [expr {$pad_y + 1.0}]
 set nmos_top [expr {$vgs_y + $bus_width / 2.0 + $ring_margin}]
@@ -187,7 +189,7 @@ for {set i 0} {$i < $unit_count} {incr i} {
         stack $ring_x $nmos_y li m1
         continue
     }
-    # left half: source on the left; right half mirrored
+    # sources outside, so the right half mirrors the left
     set outer [expr {$i < $unit_count / 2 ? -1 : 1}]
     set source_x [expr {$unit_x($i) + $outer * $stripe_offset}]
     set drain_x [expr {$unit_x($i) - $outer * $stripe_offset}]
@@ -328,8 +330,9 @@ stack $well_right $well_tap_y li m3
 path m3 0.4 [list $vdd_lane $vdd_top $vdd_lane $well_tap_y $well_right $well_tap_y]
 
 # MIMs right of the lanes, left to right XCF_S, XCF_T, XCF_N, XCV. The top
-# plates take their lines under the block, the plates' bottom strips (metal4)
-# go to VDD above it, and the VSS bottom plates drop on metal3 below it.
+# plates take their lines under the block, the VDD bottom plates join the VDD
+# line above it by their metal4 strips, and the VSS bottom plates drop on
+# metal3 below it. Stub and strip offsets are those of the kit's generator.
 set mim_left [expr {$vdd_lane + 2.0}]
 set mim_y [expr {$vdd_top - 0.75 - $cf_hh}]
 set mim_x(XCF_S) [expr {$mim_left + $cf_hw}]
