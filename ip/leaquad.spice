@@ -32,10 +32,14 @@ X_mixer_q TIA_OUT REF GATE_QP GATE_QN VYP VYN VDD VSS IMIX_Q mixer
 * wire estimates between blocks
 Cw_tia_out TIA_OUT VSS 20f ; wire estimate, 200 um to both mixers
 Cw_ref REF VSS 20f ; wire estimate, 200 um to both mixers
-Cw_imix_i IMIX_I VSS 15f ; wire estimate, 150 um
-Cw_imix_q IMIX_Q VSS 15f ; wire estimate, 150 um
-Cw_bias_lines NB_SINK VSS 10f ; wire estimate, 100 um
-Cw_pb PB VSS 20f ; wire estimate, 200 um to the multiplexer
+Cw_imix_i IMIX_I VSS 45f ; wire estimate, 450 um from the bias block
+Cw_imix_q IMIX_Q VSS 45f ; wire estimate, 450 um from the bias block
+Cw_bias_lines NB_SINK VSS 30f ; wire estimate, 300 um from the bias block
+Cw_pb PB VSS 50f ; wire estimate, 500 um to the filters and the multiplexer
+Cw_psrc PB_SRC VSS 3f ; wire estimate, 30 um from its filter
+Cw_ptail PB_TAIL VSS 20f ; wire estimate, 200 um from the bias block
+Cw_vcm VCM VSS 20f ; wire estimate, 200 um from the bias block
+Cw_ibias IBIAS VSS 10f ; wire estimate, 100 um from the pad
 Cw_sense SENSE VSS 10f ; wire estimate, 100 um from the multiplexer
 Cw_lo_i LOIP VSS 10f ; wire estimate, 100 um from the pads
 Cw_lo_ib LOIN VSS 10f ; wire estimate, 100 um from the pads

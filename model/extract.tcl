@@ -5,7 +5,8 @@ source [file join [file dirname [file normalize [info script]]] .. lib measure.t
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable pi [expr {acos(-1.0)}]
-    variable names {zt_ohm pole_hz zin_ohm zin_h inoise_a gain_i gain_q offset_x_v offset_y_v tau_s}
+    variable names {zt_ohm pole_hz zin_ohm zin_h inoise_a gain_i gain_q offset_x_v offset_y_v tau_s
+        zt_low_ohm pole_low_hz zin_low_ohm zin_low_h inoise_low_a}
 }
 
 # Deck text with every .include inlined, leaving out the subcircuits that

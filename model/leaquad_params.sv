@@ -21,7 +21,14 @@ package leaquad_params;
   // output low-pass with the ADC load
   real tau_s;
 
-  localparam int COUNT = 10;
+  // the same TIA figures in the low gain range (RANGE = 1)
+  real zt_low_ohm;
+  real pole_low_hz;
+  real zin_low_ohm;
+  real zin_low_h;
+  real inoise_low_a;
+
+  localparam int COUNT = 15;
   localparam real LARGEST = 1.7976931348623157e308;
 
   // false for NaN as well, since every comparison with NaN is false
@@ -42,6 +49,11 @@ package leaquad_params;
       7: return "offset_x_v";
       8: return "offset_y_v";
       9: return "tau_s";
+      10: return "zt_low_ohm";
+      11: return "pole_low_hz";
+      12: return "zin_low_ohm";
+      13: return "zin_low_h";
+      14: return "inoise_low_a";
       default: return "";
     endcase
   endfunction
@@ -58,6 +70,11 @@ package leaquad_params;
       7: offset_x_v = value;
       8: offset_y_v = value;
       9: tau_s = value;
+      10: zt_low_ohm = value;
+      11: pole_low_hz = value;
+      12: zin_low_ohm = value;
+      13: zin_low_h = value;
+      14: inoise_low_a = value;
     endcase
   endtask
 
@@ -108,8 +125,23 @@ package leaquad_params;
     for (int i = 0; i < COUNT; i++)
       if (!seen[i])
         $fatal(1, "%s has no %s", path, name_of(i));
-    if (pole_hz <= 0 || tau_s <= 0 || zin_ohm < 0 || zin_h < 0 || inoise_a < 0)
+    if (pole_hz <= 0 || tau_s <= 0 || zin_ohm < 0 || zin_h < 0 || inoise_a < 0
+        || pole_low_hz <= 0 || zin_low_ohm < 0 || zin_low_h < 0 || inoise_low_a < 0)
       $fatal(1, "%s: pole, time constant, input impedance and noise must not be negative", path);
+  endtask
+
+  // The mixers and the output filter are the same in both ranges; the TIA's
+  // figures of the range take the place of the high range's.
+  task automatic use_range(input int gain_range);
+    if (gain_range == 1) begin
+      zt_ohm = zt_low_ohm;
+      pole_hz = pole_low_hz;
+      zin_ohm = zin_low_ohm;
+      zin_h = zin_low_h;
+      inoise_a = inoise_low_a;
+    end else if (gain_range != 0) begin
+      $fatal(1, "range must be 0 or 1, not %0d", gain_range);
+    end
   endtask
 
 endpackage

@@ -15,6 +15,7 @@ module reading_tb;
   integer settle_cycles = 20;
   integer reading_cycles = 5;
   integer steps_per_cycle = 1000;
+  integer gain_range = 0;       // RANGE of the register
   bit swap_q = 0;
 
   // channel
@@ -55,6 +56,7 @@ module reading_tb;
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("settle_cycles=%d", settle_cycles));
     void'($value$plusargs("reading_cycles=%d", reading_cycles));
+    void'($value$plusargs("range=%d", gain_range));
     swap_q = $test$plusargs("swap_q");
     if (frequency <= 0 || reading_cycles < 1 || settle_cycles < 0)
       $fatal(1, "frequency and cycle counts must be positive");
@@ -63,6 +65,7 @@ module reading_tb;
       $fatal(1, "frequency, excitation and load must be finite numbers");
 
     read_file(params_path);
+    use_range(gain_range);
     dt = 1.0 / (frequency * steps_per_cycle);
 
     for (step = 0; step < (settle_cycles + reading_cycles) * steps_per_cycle; step++) begin

@@ -558,3 +558,19 @@ test "sweep fails on a missing parameter file, range log or seed count" {
         error "one seed gave $code: $output"
     }
 }
+
+test "model takes the low range's TIA with +range=1" {
+    # ideal parameters: 6.8 kOhm at 80 MHz in the low range against 68 kOhm at 20 MHz
+    set path [file join $cases model_params_ideal.txt]
+    set high [model::ymag $model_folder range_high 0.03 10e3 [model::reading $model_vvp $path +excitation=0] \
+        [model::reading $model_vvp $path] [model::reading $model_vvp $path +c_parallel=22e-12]]
+    set low [model::ymag $model_folder range_low 0.03 10e3 [model::reading $model_vvp $path +excitation=0 +range=1] \
+        [model::reading $model_vvp $path +range=1] [model::reading $model_vvp $path +c_parallel=22e-12 +range=1]]
+    set expected [expr {0.37 * 6.8e3 / hypot(1.0, 1e6 / 80e6) * 10e3 / 10051.0}]
+    near [dict get $low gain_v_per_a] $expected [expr {1e-4 * $expected}] "G in the low range"
+    near [expr {[dict get $high gain_v_per_a] / [dict get $low gain_v_per_a]}] \
+        [expr {10.0 * hypot(1.0, 1e6 / 80e6) / hypot(1.0, 1e6 / 20e6)}] 1e-3 "high over low range G"
+    near [dict get $low ymag_us] [dict get $high ymag_us] [expr {1e-3 * [dict get $high ymag_us]}] "|Y| in both ranges"
+    same [model::reading $model_vvp $path +range=0] [model::reading $model_vvp $path] "+range=0 is the default"
+    fails {model::reading $model_vvp $path +range=2} "*range must be 0 or 1, not 2*"
+}
