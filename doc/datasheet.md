@@ -404,6 +404,7 @@ gate.
 | SCLK, CSB, SDI | input | SPI slave, mode 0, up to 10 MHz |
 | SDO | output | SPI readback; low while CSB is high |
 | SW[7:0] | output | SW[i] = 1 closes electrode i's force and sense switches and opens its shunt and park switches |
+| RANGE | output | 1 switches both TIA stages to the low gain range |
 | VDDD, VSSD | supply | 1.8 V logic supply and its ground |
 
 **SPI.** Mode 0: SDI is sampled as SCLK rises and SDO changes after SCLK
@@ -418,7 +419,8 @@ at 10 MHz back to back, CLK must be above 1.8 MHz.
 
 | Bits | Name | Reset | Function |
 |---|---|---|---|
-| 15:3 | reserved | 0 | stored and read back, no function yet; RANGE, PD, LO_SRC, EXC_EN, AMP and an LO divider will be placed here |
+| 15:4 | reserved | 0 | stored and read back, no function yet; PD, LO_SRC, EXC_EN, AMP and an LO divider will be placed here |
+| 3 | RANGE | 0 | gain range: 0 the high range (the specification's), 1 the low range, 20 dB less (Gain ranges) |
 | 2:0 | SEL | 0 | electrode to connect, WE0 to WE7 |
 
 **Reset.** RSTB low clears the register and opens every switch (SW = 0) at
@@ -435,7 +437,9 @@ after reset) breaks before it makes:
 | Break: every SW low | 3rd | 63 to 94 ns |
 | Make: SW[SEL] high | 7th (4 cycles with every SW low) | 188 to 219 ns |
 
-A frame with the connected SEL changes no output. A frame whose write arrives
+RANGE is taken at the same CLK edge as SEL, with no gap, because the boost
+loop stays closed in both ranges. A frame with the connected SEL changes no
+select line, and only RANGE if its bit 3 differs. A frame whose write arrives
 during a gap restarts the gap with its SEL, so only the last electrode
 closes. In ngspice with the logic in d_cosim (`make logic-cosim`, 1 ns
 output edges), SW5 rose 221.25 ns after CSB rose.

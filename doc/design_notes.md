@@ -997,3 +997,71 @@ unused capacitor models then refer to parameters that it never defines
 holds no tap or fill cells, so a tap count taken there read 0. The flow now
 counts tap and fill cells from the DEF's components and checks that the rest
 are the netlist's cells (239 at the last run of `make logic-flow`).
+
+## Low gain range
+
+RANGE = 1 lowers the transimpedance by 20 dB for loads from 1 kΩ to 10 kΩ
+read at 10 mV. Each tia_cg stage, main and replica alike, then does three
+things at once. A PMOS switch (XMPX) puts XRX, 7.9 kΩ, from VDD in parallel
+with R_L, which gives 7.1 kΩ. A PMOS switch in the drain of the PMOS source
+(XMPS) takes the source out, so that R_L and XRX carry all of M2's current.
+An NMOS switch (XMNX) adds three more sink units at EL (XM1X over XRSX),
+15 µA, so that M2 carries 35 µA. TIA_OUT then sits 0.22 V to 0.27 V under VDD,
+and 20 µA peak still leaves M2 15 µA at the trough. The replica switches with
+the main stage, so REF_RAW keeps its DC level beside TIA_OUT in both ranges.
+
+The PMOS source is switched in its drain and not at its gate, because a
+switch in series with the gate line would put its own thermal noise on the
+gate in the high range. A switch of a few kΩ into 1 pF of gate has its pole
+near 30 MHz, so its 9 nV/√Hz would reach the input as about 1.4 pA/√Hz
+(hand figure). In the drain the switch sits in series with a current source
+and its noise does not count.
+
+The mixers take the higher TIA_OUT level without trouble. With the input pair
+at 1.68 V at ff_1v90_85C and 0 °C the low-range readings were within
+0.012 % and 0.06° at every corner (`channel_low`, schematic).
+
+**Phase margin in the low range.** The first cut lost 7° to 15° of phase
+margin in the low range. At ff_1v90_85C and 0 °C the replica loop read 54.1°,
+the gap state 55.3° and the pad loop 57.4° (`boost_loop_low`, schematic),
+against 70.0°, 67.9° and 64.4° in the high range. With R_L at a tenth, the
+swing at TIA_OUT for a given gate voltage falls by ten, and M2's Miller
+capacitance at the gate falls with it, by about 0.2 pF against the OTA's
+0.6 pF. The loops then cross at a higher frequency. With the extra sink
+switched off as a trial, the replica read 59.1° and the pad loop 57.4°, so
+the load did most of it and the extra gm2 the rest. The fix puts that
+capacitance back in the low range: 0.2 pF (XCCX) with 50.5 kΩ (XRZX), the
+OTA's own zero time constant, switched onto GATE by XMNC. The least margin in
+the low range is then 68.7° at ff_1v90_85C (`boost_loop_low`, schematic).
+
+The first try put the switch between the capacitor and VSS. In the high range
+the resistor then hung on GATE with its own substrate capacitance, and the
+pad loop lost 1.2° at ff_1v90_85C (62.3° to 61.1° at 85 °C). With the switch
+at GATE the high range sees only its junction and loses 0.04°.
+
+**Schematic figures of the first cut**, each worst over the corner's three
+temperatures where the bench runs them (`signoff sim ... --schematic`):
+
+| Figure | tt_1v80_27C | ss_1v70_0C | ff_1v90_85C | Bench |
+|---|---|---|---|---|
+| Transimpedance at 1 MHz (dBΩ) | 77.40 | 78.37 to 78.75 | 75.97 to 76.36 | `tia_ac_low` |
+| Input impedance at WE0 (Ω) | 47.6 | 90.2 | 55.5 | `tia_ac_low` |
+| TIA compression at 10 µA (dB) | −0.0002 | | −0.0002 | `tia_range_low` |
+| 1 dB point (µA) | | | 53.8 | `tia_range_low` |
+| Channel compression at 10 µA (dB) | 0.0048 | 0.0053 | 0.0046 | `channel_low` |
+| 1 kΩ + 220 pF, \|Y\| and phase error | 0.077 %, 0.052° | 0.074 %, 0.056° | 0.077 %, 0.042° | `channel_low` |
+| 1.5, 4.7, 10 kΩ, worst error | 0.010 %, 0.027° | 0.012 %, 0.058° | 0.009 %, 0.021° | `channel_low` |
+| Supply (µA) | 204.8 | 203.3 | 206.8 | `channel_low` |
+| Range change (LO cycles) | 16 | | | `channel_switch` |
+
+The 1 dB point is well beyond the 20 µA that the low range needs, because a
+common-gate stage passes the input current whole until M2 cuts off, and only
+then clips. At 40 µA peak the compression is still 0.066 dB at ff_1v90_85C.
+
+**Range change.** The channel change deck goes on after the change to WE2: a
+third SPI frame at 132 µs keeps SEL and sets RANGE, and the count runs from
+the LO cycle in which the range line rises against a steady reading of the
+Randles cell in the low range, over the 112 cycles that follow. The range
+line's edge comes from the logic in Icarus. PB_SRC and NB_SINK see the
+switched devices' gate charge change when the PMOS source and the extra sink
+go in or out, and recover with the 1 MΩ filters in a few µs.
