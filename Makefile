@@ -66,8 +66,11 @@ logic-cosim: $(COSIM_VVP)
 # Drawn leaves: each script calls the kit's device generators in Magic and
 # writes build/gds/CELL.gds. Magic carries on past a Tcl error, so a missing
 # GDS is what tells a failed script.
-LEAVES := tia_cg boost_ota
+LEAVES := tia_cg boost_ota tia_core
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# tia_core places the leaves from their GDS and their port places
+build/gds/tia_core.gds: build/gds/tia_cg.gds build/gds/boost_ota.gds
 
 layout: $(LEAVES:%=build/gds/%.gds)
 
@@ -75,8 +78,8 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/gds
 	@rm -f $@
 	@magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/$*.log 2>&1 || true
-	@if [ ! -s $@ ] || grep -q "^Error" build/gds/$*.log; then \
-	    grep -i "error" build/gds/$*.log >&2; \
+	@if [ ! -s $@ ] || grep -q -e "^Error" -e "must be at least" build/gds/$*.log; then \
+	    grep -i -e "error" -e "must be at least" build/gds/$*.log >&2; \
 	    echo "$<: no layout written, see build/gds/$*.log" >&2; \
 	    rm -f $@; exit 1; \
 	fi

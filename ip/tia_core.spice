@@ -29,17 +29,8 @@ XMRN RANGE_B RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
 * The replica EL gets the 2 pF of the electrode wiring and no resistor. Its loop is then
 * the main loop with the cartridge removed, which is already checked for phase margin,
 * and no DC current can flow that would shift REF_RAW away from TIA_OUT.
-XCEL_R EL_R VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
+XCEL_R EL_R VSS sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 m=4 ; 2.0 pF in four drawn units
 
 * VCM decoupling at the OTA inputs
-XCVCM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
-
-* wire estimates between the leaves
-Cw_el EL VSS 10f ; 100 um to the pad
-Cw_vcm VCM VSS 10f ; 100 um
-Cw_out TIA_OUT VSS 10f ; 100 um
-Cw_ref REF_RAW VSS 10f ; 100 um
-Cw_gate BOOST VSS 3f ; 30 um
-Cw_gate_r BOOST_R VSS 3f ; 30 um
-Cw_el_r EL_R VSS 3f ; 30 um
+XCVCM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 m=4 ; 2.0 pF in four drawn units
 .ends tia_core

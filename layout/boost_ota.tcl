@@ -259,7 +259,7 @@ set mt_tail_y [expr {$mt_y - 2.5}]
 bus $vdd_y -0.3 [expr {$mt_right + 0.3}] $vdd_taps
 stack 0 $vdd_y li m2
 stack $mt_right $vdd_y li m2
-label_at VDD m2 [expr {$mt_x + 1.0}] $vdd_y
+label_at VDD m2 $mt_right $vdd_y
 bus $mt_tail_y [expr {[lindex $mt_tail_taps 0] - 0.2}] [expr {[lindex $mt_tail_taps end] + 0.2}] $mt_tail_taps
 set link_x [expr {$pair_x + 0.4}]
 stack $link_x $mt_tail_y m2 m3
@@ -285,7 +285,6 @@ stack $out_x $bus_y(OUT) m2 m3
 vwire m3 $out_x $bus_y(OUT) $pair_out_y 0.4
 set out_lane [expr {$column_left - $ring_gap / 2.0 - 0.3}]
 bus $pair_out_y [lindex $tail_taps 0] [expr {$out_lane + 0.3}] $out_taps
-label_at OUT m2 [expr {$pair_x + 0.4}] $pair_out_y
 
 # Mirror buses, with SC and SD down to the tops of XRC and XRD
 set bus_left [expr {min($mirror_x0, $rc_top_x) - 0.5}]
@@ -305,6 +304,7 @@ lassign [snake_ends $rz_x $rz_y $rz_hw $rz_hh [dict get $XRZ nx]] rz_out_x rz_ou
 stack $rz_out_x $rz_out_y li m3
 stack $out_lane $pair_out_y m2 m3
 path m3 0.4 [list $rz_out_x $rz_out_y $out_lane $rz_out_y $out_lane $pair_out_y]
+label_at OUT m3 $out_lane [expr {$rz_out_y + 1.0}]
 set cc_plate_bottom [expr {$cc_y - [dict get $XCC l] / 2.0}]
 set via_y [expr {$cc_y - $cc_hh - 1.8}]
 stack $rz_cz_x $rz_cz_y li m3
@@ -317,6 +317,7 @@ set vss_x [expr {$cc_x + [dict get $XCC w] / 2.0 - 1.0}]
 stack $vss_x $rz_top li m3
 vwire m3 $vss_x $rz_top [expr {$cc_y - $cc_hh + 0.5}] 0.6
 
+write_ports boost_ota
 file mkdir build/gds
 gds write build/gds/boost_ota.gds
 quit -noprompt

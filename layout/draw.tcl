@@ -43,21 +43,34 @@ proc path {layer width points} {
     }
 }
 
-# A via stack from layer $from up to layer $to, centred on x y
+# A via stack from layer $from up to layer $to, centred on x y. The cut is
+# sized in internal units, because rounding each edge can leave it under the
+# kit's minimum, and the kit's via procedures then draw nothing.
 proc stack {x y from to} {
     set levels {li m1 m2 m3 m4}
     set cuts {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
     for {set level [lsearch $levels $from]} {$level < [lsearch $levels $to]} {incr level} {
         set cut [lindex $cuts [expr {2 * $level}]]
-        set half [expr {[lindex $cuts [expr {2 * $level + 1}]] / 2.0}]
-        box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+        set half [um [expr {[lindex $cuts [expr {2 * $level + 1}]] / 2.0}]]
+        box values [expr {[um $x] - $half}] [expr {[um $y] - $half}] [expr {[um $x] + $half}] [expr {[um $y] + $half}]
         sky130::${cut}_draw
     }
 }
 
 proc label_at {name layer x y} {
+    global port_places
     box values [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
+    dict set port_places $name [list $layer $x $y]
+}
+
+# The labelled ports of a leaf, for the cell that places it
+proc write_ports {cell} {
+    global port_places
+    file mkdir build/gds
+    set channel [open build/gds/$cell.ports w]
+    puts $channel [list set ports($cell) $port_places]
+    close $channel
 }
 
 # One device in a cell of its own, drawn by the kit's generator. Returns its

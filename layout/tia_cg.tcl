@@ -197,6 +197,10 @@ place tia_cg_rl $rl_x $rl_y
 set rl_right [expr {$rl_x + $rl_hw + $ring_margin}]
 ring ptap $rl_left 0 $rl_right [expr {2 * max($rl_y, $rx_y)}]
 
+# EL, GATE and RANGE are labelled where tia_core taps them, in the free
+# column between the XRZX ring and the XMP well
+set tap_x [expr {($compensation_used + $mp_left) / 2.0}]
+
 # Bus heights in the bottom row
 set el_y [expr {$y1 + 2.0}]
 set sink_x_d_y [expr {$y1 + 0.9}]
@@ -232,14 +236,14 @@ hwire m2 [expr {$mnx_x - 0.2}] [stripe_x $XM2 $m2_x [dict get $XM2 nf]] $el_y $b
 foreach k [stripes $XM2 source] {
     stack [stripe_x $XM2 $m2_x $k] $el_y m1 m2
 }
-label_at EL m2 $m1_x $el_y
+label_at EL m2 [expr {$tap_x - 2.5}] $el_y
 set gate_y [gate_bar $XM2 $m2_x $y1 1 0.275]
 gate_bar $XM2 $m2_x $y1 -1 0.275
 set gate_x [gate_x $XM2 $m2_x [expr {[dict get $XM2 nf] - 1}]]
 vwire m1 $gate_x $gate_y $gate_track_y 0.3
 stack $gate_x $gate_track_y m1 m2
 hwire m2 [expr {$gate_x - 3.0}] $gate_x $gate_track_y $bus_width
-label_at GATE m2 [expr {$gate_x - 2.5}] $gate_track_y
+label_at GATE m2 $tap_x $gate_track_y
 
 # XMP: sources on VDD, drains on SRC_D, gate bar above
 set mp_nf [dict get $XMP nf]
@@ -248,7 +252,7 @@ stripe_bus $XMP $mp_x $vdd_y [stripes $XMP source] [expr {[stripe_x $XMP $mp_x 0
     [expr {$rl_last + 0.5 - [stripe_x $XMP $mp_x $mp_nf]}]
 stack $mp_left $vdd_y li m2
 stack $row1_right $vdd_y li m2
-label_at VDD m2 [expr {$mp_x + 1.0}] $vdd_y
+label_at VDD m2 $rl_last $vdd_y
 stripe_bus $XMP $mp_x $out_y [stripes $XMP drain] 0 \
     [expr {$switch_x - [stripe_x $XMP $mp_x [expr {$mp_nf - 1}]]}]
 set pb_y [gate_bar $XMP $mp_x $y2 1 0.32]
@@ -262,12 +266,12 @@ stack $switch_x $out_y m1 m2
 set out_bus_y [expr {$out_y - 0.9}]
 stripe_bus $XMPS $switch_x $out_bus_y [stripes $XMPS source] 0 \
     [expr {$rl_first - [stripe_x $XMPS $switch_x 2]}]
-label_at OUT m2 [expr {$switch_x + 1.5}] $out_bus_y
+label_at OUT m2 [expr {$row1_right + ($ring_gap + 0.6) / 2.0}] $out_bus_y
 lassign [switch_gate $XMPS $switch_x $mps_y 0.32 1] - - range_x range_gate_y
 vwire m1 $range_x $range_y $range_gate_y 0.3
 stack $range_x $range_y m1 m2
 hwire m2 -0.5 $range_x $range_y $bus_width
-label_at RANGE m2 0 $range_y
+label_at RANGE m2 [expr {$tap_x + 2.5}] $range_y
 
 # XMPX: sources on VDD, drain (middle stripe) on RX_TOP, gate bar above on RANGE_B
 foreach k [stripes $XMPX source] {
@@ -341,6 +345,7 @@ path m4 1.0 [list $rzx_first $rzx_end_y $rzx_first $range_y $ccx_x $range_y \
 stack $rs_last 0 m1 m3
 vwire m3 $rs_last 0 [expr {$y1 - $ccx_hh + 0.6}] 0.6
 
+write_ports tia_cg
 file mkdir build/gds
 gds write build/gds/tia_cg.gds
 quit -noprompt
