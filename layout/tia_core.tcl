@@ -54,13 +54,13 @@ set channel_bottom $cg_y2
 set ota_y [expr {$channel_bottom + $channel_height - $ota_y1}]
 
 # Channel between the stages and the OTAs, bottom up
+set vss_channel_y [expr {$channel_bottom + 0.4}]
 set label_y [expr {$channel_bottom + 1.0}]
 set jog_y [expr {$channel_bottom + 1.5}]
-set vcm_y [expr {$channel_bottom + 3.0}]
-set range_b_y [expr {$channel_bottom + 4.5}]
-set range_y [expr {$channel_bottom + 6.0}]
-set pb_src_y [expr {$channel_bottom + 7.5}]
-set vss_channel_y [expr {$channel_bottom + 9.0}]
+set vcm_y [expr {$channel_bottom + 2.5}]
+set range_b_y [expr {$channel_bottom + 3.5}]
+set range_y [expr {$channel_bottom + 4.5}]
+set pb_src_y [expr {$channel_bottom + 9.0}]
 
 # Below the stages
 set nb_sink_y [lindex [dict get $ports(tia_cg) NB_SINK] 2]
@@ -241,6 +241,17 @@ foreach {name y layer} [list VCM $vcm_y m3 RANGE $range_y m3 PB_SRC $pb_src_y m3
     label_at $name $layer [expr {$axis - 2.0}] $y
 }
 label_at VSS m1 $axis $vss_bottom_y
+
+# PB_SRC follows VDD through its filter capacitor, and every femtofarad it
+# sees to VSS or to a quiet line turns VDD ripple into current in the PMOS
+# sources. Its line therefore runs apart from the others, over a VDD strip.
+set strip_x [expr {$line_x(PB_SRC) < $axis ? $line_x(PB_SRC) : 2 * $axis - $line_x(PB_SRC)}]
+set strip_left [expr {$strip_x + 1.0}]
+set strip_right [expr {2 * $axis - $strip_x - 1.0}]
+hwire m2 $strip_left $strip_right $pb_src_y 2.4
+vwire m2 $axis [expr {$pb_src_y - 1.2}] $pb_src_y 0.5
+stack $axis [expr {$pb_src_y - 1.2}] m2 m4
+vwire m3 $axis [expr {$pb_src_y - 1.5}] [expr {$pb_src_y - 0.9}] $wide
 
 # VDD up the centre
 vwire m4 $axis $cg_vdd_y $ota_vdd_y $wide
