@@ -22,6 +22,9 @@ set ring_gap 2.4
 if {[dict get $XCEL_R m] % $mim_columns != 0 || [dict get $XCVCM m] % $mim_columns != 0} {
     error "the MIM arrays are drawn in $mim_columns columns"
 }
+if {[dict remove $XCEL_R m] ne [dict remove $XCVCM m]} {
+    error "XCEL_R and XCVCM are drawn from one unit"
+}
 
 # Leaves, with their port places from their own scripts
 snap internal
@@ -201,13 +204,11 @@ foreach half {main replica} {
     set pitch_y [expr {2 * $mim_hh + $mim_gap}]
     set array_right [expr {$ota_x + $ota_x1 - 4.5}]
     set array_bottom [expr {$ota_y + 1.0}]
-    set centres {}
     for {set column 0} {$column < $mim_columns} {incr column} {
         for {set row 0} {$row < $rows} {incr row} {
             set x [expr {$array_right - $mim_hw - $column * $pitch_x}]
             set y [expr {$array_bottom + $mim_hh + $row * $pitch_y}]
             place_half tia_core_mim $x $y
-            lappend centres $x $y
         }
     }
     set array_left [expr {$array_right - $mim_columns * $pitch_x + $mim_gap}]
@@ -215,7 +216,7 @@ foreach half {main replica} {
     rect m3 [mx [expr {$array_left - 1.5}]] [expr {$array_bottom - 1.5}] [mx $array_right] $array_top
     stack [mx [expr {$array_left - 0.8}]] [expr {$array_bottom - 0.8}] m1 m3
     vwire m1 [mx [expr {$array_left - 0.8}]] $vss_channel_y [expr {$array_bottom - 0.8}] 0.3
-    # top plate m4 of a unit, from the generator's drawing
+    # top plate metal4 of one unit, as the generator draws it
     set plate_left [expr {-$mim_hw + 0.395}]
     set plate_right [expr {$mim_hw - 1.855}]
     for {set column 0} {$column < $mim_columns} {incr column} {
@@ -228,7 +229,6 @@ foreach half {main replica} {
         hwire m4 [mx [expr {$array_left + 1.0}]] $outer_x $y 1.0
     }
 }
-set mirrored 0
 
 # Lines across the channel and below the stages
 path m3 $wire [list $vcm_x(main) $vcm_y $vcm_x(replica) $vcm_y]

@@ -128,12 +128,16 @@ at the pin) is not removed (`channel_resistors`, every corner). The control
 logic, `leaquad_ctrl` in `logic/`, has 239 cells, 66 of them flip-flops, and
 102 tap cells on a 98.6 µm square die (`logic_flow`).
 
-The drawn leaves pass DRC and LVS in `signoff/tia_core.toml`, whose own row
-holds the input impedance of the drawn core at EL, with no pin selected, at
-180 Ω at worst (ss, 85 °C). DRC runs the kit's KLayout deck and Magic's
-drc(full) style. It does not run antenna rules, nor density rules, which
-signoff checks only on cells marked `density = true` (neither leaf is). Their
-areas are 2526 µm² (tia_cg) and 4170 µm² (boost_ota). The layout, the wiring
+The TIA core is now drawn as one cell, tia_core, with its leaves tia_cg and
+boost_ota inside, and it passes DRC and LVS in `signoff/tia_core.toml`, whose
+own row holds the input impedance of the drawn core at EL, with no pin
+selected, at 182 Ω at worst (ss, 85 °C, `signoff run` of that configuration
+on this tree). DRC runs the kit's KLayout deck and Magic's drc(full) style.
+It does not run antenna rules, nor density rules, which signoff checks only
+on cells marked `density = true` (tia_core is not). Its area is 31729 µm², and
+the leaves' are 4122 µm² (tia_cg, with the low range) and 4170 µm²
+(boost_ota). The figures in the tables above come from the CI run before
+tia_core was drawn. The layout, the wiring
 capacitance of the nets that matter and the schematic against extracted
 figures of the single-electrode channel are in `doc/layout.md`. The eight
 corner crossings of supply, temperature and passives (`make crossings`) are in
@@ -155,7 +159,7 @@ described in `doc/model.md`.
 3.03 pA/√Hz (the design notes record three attempts at it and why the best one
 is not in the design), and one row under a key of its own for each part of the
 plan that is not built yet: the low gain range, the quieter input stage, the
-TIA core and the bias block drawn whole, the on-chip LO and excitation,
+bias block drawn whole, the on-chip LO and excitation,
 power-down, the supply in the mode that draws most, and the rest of the
 channel drawn.
 
@@ -164,8 +168,8 @@ channel drawn.
 ```
 make              # channel_admittance at typical: prints its figures (a list, not a verdict)
 make check        # the test command: measurement tests, the layout, then signoff run on each configuration
-make layout       # the drawn leaves into build/gds/ (Magic)
-make layout-png   # doc/tia_cg_layout.png and doc/boost_ota_layout.png from the built GDS (KLayout)
+make layout       # the drawn TIA core and its leaves into build/gds/ (Magic)
+make layout-png   # doc/tia_cg_layout.png, doc/boost_ota_layout.png and doc/tia_core_layout.png from the built GDS (KLayout)
 make blocks       # block benches (TIA operating point, OTA offset, mixer, LO crossings, reference filter, input range, noise by device, LO buffer trip point and delay) at the three corners
 make crossings    # each block's shortest bench at the eight crossings of supply, temperature and passives
 make sweep        # model sweep of both Randles states and the transistor channel at 10 kHz and 100 kHz, into build/sweep/
@@ -179,7 +183,7 @@ make logic-cosim  # the control logic in ngspice through d_cosim: one SPI frame,
 `make check` runs `tclsh tests/run.tcl`, prints `signoff/pending`, builds the
 layout, runs the d_cosim smoke deck, and runs `signoff run` whole on every configuration in `signoff/`:
 `leaquad.toml` (every row of the channel and of the control logic, kind
-models) and `tia_core.toml` (DRC, LVS and one row on the drawn leaves, kind
+models) and `tia_core.toml` (DRC, LVS and one row on the drawn TIA core, kind
 analog). `make blocks`, `make crossings`, `make sweep`, `make range` and
 `make plots` stay outside CI. CI (`.ci/run`) builds the layout, then runs
 `make` beside `make check`, and prints the CPU time of each bench and of the
@@ -218,7 +222,7 @@ transients are most of it:
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off: runs every bench at every corner and mismatch sample, checks DRC and LVS of the drawn leaves, and holds each figure to its row |
+| signoff | the project's sign-off: runs every bench at every corner and mismatch sample, checks DRC and LVS of the drawn TIA core, and holds each figure to its row |
 | ngspice 45 | all simulation |
 | SKY130 PDK (sky130A under `$PDK_ROOT`) | device models, Magic's device generators and DRC rules |
 | Magic, netgen | layout scripts, extraction and LVS (netgen through signoff) |
@@ -248,11 +252,11 @@ is printed as missed, and stretch rows gate nothing.
 | `benches/stimulus/` | the reader's side of a channel change in SystemVerilog around `leaquad_ctrl`, which the `channel_switch` bench runs in ngspice through d_cosim |
 | `model/` | the real-number SystemVerilog model, its bench script, the sweep and the comparison with transistor points |
 | `lib/measure.tcl` | whole-cycle averages, tones, settling, calibrated admittance (one and two resistors), loop gain and phase margin |
-| `layout/` | one Magic Tcl script a drawn leaf (tia_cg, boost_ota) |
+| `layout/` | one Magic Tcl script a drawn cell (tia_cg, boost_ota, and tia_core, which places them) and the drawing steps they share |
 | `scripts/ymag.tcl` | \|Y\| and phase from V_X and V_Y readings |
 | `scripts/layout_png.py` | the layout pictures in `doc/`, through KLayout |
 | `scripts/plots.tcl` | the datasheet plots in `doc/plots/`, through gnuplot |
-| `signoff/` | the locked limits, the channel's configuration, the drawn leaves' configuration and the pending list |
+| `signoff/` | the locked limits, the channel's configuration, the drawn TIA core's configuration and the pending list |
 | `tests/` | known-answer tests (`tests/run.tcl`), their inputs and the planted faults |
 | `doc/` | the datasheet with its plots, the model's guide, design notes, the design review table, the layout guide with its pictures, and the measurement library's guide |
 

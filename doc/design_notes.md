@@ -355,6 +355,42 @@ boost_ota, clear of the room kept for XCC, and the trial passes DRC.
 left a 0.2 µm step at the outer corner (met3.1). Bent routes in boost_ota are
 now drawn as paths whose segments overlap by half a width at each corner.
 
+The next three were met while adding the low range to tia_cg and drawing
+tia_core as one cell.
+
+**Switch gates joined on one finger only.** At l = 0.15 µm the kit's
+generator staggers the gate contacts of a two-finger device, finger 0 below
+and finger 1 above, so the gate bar used for the other devices caught only
+one finger of XMPS, XMPX and XMNX, and LVS of tia_cg found three devices with
+floating gates. Each switch now has a metal1 loop round one side that joins
+its two contacts.
+
+**Vias that were not drawn.** The first tia_core failed LVS with EL_R, GATE_R
+and RANGE open on the replica side. The via stacks rounded the two edges of
+each cut to the 5 nm grid separately, so at some centres a cut came out 5 nm
+under the kit's minimum, and the kit's via procedure then printed a warning
+and drew nothing. The stacks now size the cut in grid units around a rounded
+centre, and `make layout` fails on that warning.
+
+**Supply ripple with the drawn core.** With tia_core extracted whole, VDD
+ripple at f_LO read 0.76 nA/mV at tt_1v80_27C (`supply_ripple`), against
+0.44 nA/mV on the schematic and 0.51 nA/mV in the last CI run on the drawn
+leaves. We removed groups of capacitors from the extracted netlist and
+simulated the rest in place of the schematic. PB_SRC's capacitance to VSS
+(about 14 fF) alone brought the figure to 0.55 nA/mV, and with every PB_SRC
+capacitor removed it was 0.52 nA/mV. PB_SRC follows VDD only through the 5 pF
+of its filter, so each femtofarad to VSS or to a quiet line lets VDD ripple
+reach the gate-source voltage of the PMOS sources. About 6 fF of it is inside
+the two tia_cg, and the rest is the 113 µm run that joins the mirrored stages
+and its two risers. The PB_SRC line now runs alone at the top of the channel,
+over a VDD strip and 4.5 µm from the next line, which took its coupling to
+RANGE from 6.9 fF to 3.2 fF and the ripple to 0.71 nA/mV at tt_1v80_27C and
+0.73 nA/mV at worst (ff_1v90_85C, 0 °C). Magic does not credit the strip
+against the line's fringe to the substrate, so PB_SRC still reads 13.4 fF to
+VSS. The run's length is set by the mirror floorplan, so the rest is to be
+recovered in the bias block, with a larger PB_SRC filter capacitor or the
+filter placed at the centre of tia_core.
+
 ## Corner crossings
 
 Each block's shortest bench was run once at the crossings of supply,

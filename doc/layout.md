@@ -1,25 +1,27 @@
-# Layout of the TIA core leaves
+# Layout of the TIA core
 
-tia_cg and boost_ota are the two drawn leaves of the TIA core. Each one has a
-short Magic Tcl script in `layout/` that calls the kit's device generators
-(`sky130::..._draw` merged over the matching `..._defaults`), places the
-devices, draws the well and substrate rings with the kit's ring procedures,
-routes by explicit rectangles and via stacks, and labels every port on metal
-in the top cell. tia_core stays a netlist above them, with the main and
-replica instances, the replica's 2 pF, the VCM decoupling and the estimated
-wires between the leaves. The main and replica stages are instances of the
-same drawn cells, so they match by construction.
+The TIA core is drawn as one cell, tia_core, which places two drawn leaves,
+tia_cg and boost_ota, twice each. Every cell has a short Magic Tcl script in
+`layout/` that calls the kit's device generators (`sky130::..._draw` merged
+over the matching `..._defaults`), places the devices, draws the well and
+substrate rings with the kit's ring procedures, routes by explicit rectangles
+and via stacks, and labels every port on metal in the top cell. The main and
+replica stages are instances of the same drawn leaves, so they match by
+construction. Each leaf script also writes the places of its port labels to
+`build/gds/CELL.ports`, and the tia_core script reads the leaves' GDS and those
+places, so a leaf can change size without a new tia_core script.
 
 ```
-make layout       # build/gds/tia_cg.gds and build/gds/boost_ota.gds
-make layout-png   # doc/tia_cg_layout.png and doc/boost_ota_layout.png from the built GDS
-signoff extract signoff/tia_core.toml tia_cg boost_ota   # quick LVS and build/extracted/CELL.spice
-signoff run signoff/tia_core.toml                       # DRC, LVS, the input impedance row and the planted fault
+make layout       # build/gds/tia_cg.gds, build/gds/boost_ota.gds and build/gds/tia_core.gds
+make layout-png   # doc/tia_cg_layout.png, doc/boost_ota_layout.png and doc/tia_core_layout.png
+signoff extract signoff/tia_core.toml tia_core   # quick LVS and build/extracted/tia_core.spice
+signoff run signoff/tia_core.toml                # DRC, LVS, the input impedance row and the planted fault
 ```
 
-Nothing under `build/` is committed. The two PNG files in `doc/` are made by
+Nothing under `build/` is committed. The PNG files in `doc/` are made by
 `scripts/layout_png.py` (KLayout, through `$PYTHON_EXE`) and are committed
-with it.
+with it. Both configurations list tia_core and not its leaves, because a
+listed parent hides its children's layout. The leaves are checked inside it.
 
 ## Sizes and units
 
@@ -33,16 +35,23 @@ block's unit fingers:
 | XMP (tia_cg) | 8 fingers of 10 µm, l = 4 µm | PMOS master finger |
 | XMT (boost_ota) | 12 fingers of 10 µm, l = 4 µm | PMOS master finger |
 | XM1 (tia_cg) | 4 fingers of 9 µm, l = 8 µm | bias diode finger |
+| XM1X (tia_cg) | 3 fingers of 9 µm, l = 8 µm | bias diode finger |
 
 Resistors are res_high_po at the kit's 1.41 µm width, drawn as one snake
 each. Magic extracts a 1.41 µm snake as nx·l + 1.2 − 0.93·(nx − 1) µm, so the
 scripts draw each stripe to make the extracted length equal the schematic's
-(XRL reads 309.33 µm against 309.3 µm). The schematics keep one resistor each.
+(XRL reads 309.33 µm against 309.3 µm, XRZX 217.93 µm against 218 µm). The
+schematics keep one resistor each.
 
 The floorplan keeps a 27.5 µm square for XCC (about 1.5 pF), so the
 compensation can change without a new floorplan, and the script stops with an
 error for a larger one. XCC is drawn at 17.1 µm (0.6 pF) and XRZ at 72 µm. A
 trial with XCC at 27.4 µm and XRZ at 95 µm passed Magic's and KLayout's DRC.
+
+The two 2 pF capacitors of tia_core are arrays of four 15.6 µm MIM units
+(0.499 pF each, 1.99 pF together), written in the schematic as one device
+with m = 4. The kit's MIM generator stops at 30 µm a side, so the earlier
+single 31 µm square could not be drawn.
 
 ## boost_ota
 
@@ -67,77 +76,156 @@ ring. MIR also takes the four gates, which are joined by one bar.
 The patterns follow the nf of the named sizes: the pair takes nf in fours and
 the mirror nf in twos.
 
+OUT is labelled on the metal3 lane between the columns, where tia_core takes
+it up to metal4, and VDD at the right-hand end of its bus.
+
 ## tia_cg
 
 ![tia_cg](tia_cg_layout.png)
 
-The bottom row holds XRS, then XM1 and XM2 side by side on one centre line,
-so the EL bus runs straight from XM1's drains to XM2's sources. XMP is above
-them in its VDD well, and XRL is on the right. Every NMOS and resistor sits in
-a substrate ring, which is VSS.
+The bottom row holds XRS and XRSX in one substrate ring, then XMNX, XM1X, XM1
+and XM2 side by side on one centre line. XM1X sits against XM1, so the seven
+sink fingers share one gradient, and the EL bus runs from XMNX's drain over
+XM1X to XM1's drains and XM2's sources. XCCX, the 0.2 pF of the low-range
+compensation, lies over XRS and XRSX, where there is no other metal3. XMP is
+above, in a VDD well, with the two PMOS switches on its right: XMPS takes
+XMP's drains (SRC_D) to OUT, and XMPX above it connects VDD to XRX. XRX and
+XRL share the ring on the right, and XRX's OUT end joins XRL's at the bottom.
+
+XRZX and XMNC have a ring of their own on the top left. XMNC's drain sits on
+the GATE track, so the high range sees only its junction at GATE and the
+resistor stays on the switched side. Between that ring and XMP's well a free
+column is left, where tia_core taps EL, GATE and RANGE.
+
+At l = 0.15 µm the generator staggers the gate contacts of a two-finger
+device, one above finger 1 and one below finger 0, so each of the three
+switches has a metal1 loop round one side that joins the two.
+
+## tia_core
+
+![tia_core](tia_core_layout.png)
+
+The main half is on the left and the replica half is its mirror image about
+the centre line. Each half has tia_cg at the bottom, boost_ota above the
+right part of it and a MIM array above the left part, beside the OTA's
+inputs: XCVCM on the main side and XCEL_R on the replica side. XM2, XRL and
+the OTA outputs of both halves face each other across the centre. The mirror
+gives both stages the same wiring and cancels any gradient that is symmetric
+about the centre line, such as heat from a block placed on it. A linear
+gradient across the line is not cancelled, and it shows as an offset between
+TIA_OUT and REF_RAW.
+
+A channel 11 µm high between the stages and the OTAs carries the lines that
+join the halves. Heights are above the top of the stages:
+
+| Line | Layer | Height |
+|---|---|---|
+| VSS | metal1 | 0.4 µm |
+| ends of GATE, GATE_R (metal3), BOOST, BOOST_R, SENSE and the EL_R jog (metal4) | | 1.0 to 1.5 µm |
+| VCM | metal3 | 2.5 µm |
+| RANGE_B | metal3 | 3.5 µm |
+| RANGE | metal3 | 4.5 µm |
+| PB_SRC, over a 2.4 µm VDD strip on metal2 | metal3 | 9.0 µm |
+
+The stages reach the channel lines on metal2 (PB_SRC, RANGE_B, RANGE) and
+metal3 (GATE, EL_R). The OTA inputs leave on metal3 and turn down on metal4
+just outside the OTA, the outer riser being VCM on the main side and EL_R on
+the replica side, which takes the MIM array. EL_R runs from the replica
+stage's EL bus up the free column, then on metal4 to that riser. PB_TAIL
+joins the two OTAs above them, and NB_SINK (metal2) and VSS (metal1) run below
+the stages. VDD joins both stages' and both OTAs' VDD buses on metal4 and
+runs up the centre. The VSS lines below the stages and in the channel are
+joined at both outer edges. Each leaf's VSS tie is on one of them, and the
+leaves' other substrate rings reach VSS through the substrate, as they do in
+the leaves themselves.
+
+The range inverter (XMRP over XMRN) sits in the 10 µm gap between the stages
+at the centre, under VDD's metal4, with RANGE and RANGE_B going up to the
+channel on metal2.
+
+Each MIM array is two columns of two units. The bottom plates share one
+metal3 sheet, which is on VSS through a metal1 drop to the channel's VSS
+line. The top plates are joined by a metal4 column over each column of top
+plates and one metal4 bar between the rows, which is clear of the units' own
+bottom-plate contacts along their right edge.
 
 ## Ports
 
-Labels are on metal2 unless the table says otherwise.
-
-| Cell | Port | Layer |
-|---|---|---|
-| tia_cg | EL, GATE, OUT, VDD, NB_SINK, PB_SRC | metal2 |
-| tia_cg | VSS | metal1 |
-| boost_ota | OUT, VDD, PB_TAIL | metal2 |
-| boost_ota | INP, INN | metal3 |
-| boost_ota | VSS | metal1 |
+| Cell | Port | Layer | Place |
+|---|---|---|---|
+| tia_cg | EL, GATE, OUT, VDD, NB_SINK, PB_SRC, RANGE, RANGE_B | metal2 | |
+| tia_cg | VSS | metal1 | |
+| boost_ota | VDD, PB_TAIL | metal2 | |
+| boost_ota | OUT, INP, INN | metal3 | |
+| boost_ota | VSS | metal1 | |
+| tia_core | EL, TIA_OUT, REF_RAW | metal3 | bottom edge |
+| tia_core | NB_SINK | metal2 | below the stages |
+| tia_core | VSS | metal1 | below the stages |
+| tia_core | GATE, GATE_R | metal3 | foot of the channel |
+| tia_core | SENSE, BOOST, BOOST_R | metal4 | foot of the channel |
+| tia_core | VCM, RANGE, PB_SRC | metal3 | channel |
+| tia_core | PB_TAIL | metal3 | above the OTAs |
+| tia_core | VDD | metal4 | centre |
 
 ## Results
 
-DRC reports no errors on either leaf, and LVS matches, in `signoff run
-signoff/tia_core.toml`, which ends in SIGNOFF PASS. DRC runs two decks on each
-leaf: the kit's KLayout deck (`sky130A_mr.drc` with its front-end, back-end and
-off-grid rules) and Magic's `drc(full)` style. Antenna rules are not run.
-Density rules run only on cells marked `density = true` in the configuration,
-and neither leaf is, so the leaves are not checked for density (`signoff run
-signoff/tia_core.toml --only drc` prints both notes). The planted fault `tests/faults/pair_finger_on_tail.patch` fails
-LVS of boost_ota.
+DRC reports no errors and LVS matches (50 devices, 15 ports) on tia_core in
+`signoff run signoff/tia_core.toml`, which ends in SIGNOFF PASS. DRC runs two
+decks: the kit's KLayout deck (`sky130A_mr.drc` with its front-end, back-end
+and off-grid rules) and Magic's `drc(full)` style. Antenna rules are not run,
+and density rules run only on cells marked `density = true`, which tia_core is
+not. The planted fault `tests/faults/pair_finger_on_tail.patch` still fails
+LVS, now of tia_core.
 
 | Cell | Area | Width × height |
 |---|---|---|
-| tia_cg | 2526 µm² | 77.8 µm × 32.5 µm |
+| tia_core | 31729 µm² | 260.8 µm × 121.7 µm |
+| tia_cg | 4122 µm² | 123.6 µm × 33.3 µm |
 | boost_ota | 4170 µm² | 57.5 µm × 72.5 µm |
 
-Wiring capacitance of the nets that matter, from `signoff extract` (Magic,
-capacitance only, one instance of each leaf):
+The areas are signoff's `CELL.area_um2`, the box of each cell. The leaves'
+figures were read from the same LVS check while they were still listed.
 
-| Net | Leaf net | Total | To VSS | Largest other parts |
+Wiring capacitance of the nets that matter, from `signoff extract
+signoff/tia_core.toml tia_core` (Magic, capacitance only):
+
+| Net | Total | To VSS | Largest other parts |
+|---|---|---|---|
+| EL | 19.9 fF | 2.9 fF | 7.1 fF to NB_SINK, 3.7 fF to TIA_OUT |
+| SENSE | 21.1 fF | 3.4 fF | 7.3 fF to the OTA tail, 4.9 fF to VCM |
+| TIA_OUT | 13.2 fF | 4.3 fF | 3.7 fF to EL, 1.3 fF to GATE |
+| REF_RAW | 13.2 fF | 4.3 fF | 3.7 fF to EL_R, 1.3 fF to GATE_R |
+| GATE | 12.7 fF | 4.8 fF | 4.1 fF to RANGE, 1.4 fF to EL |
+| BOOST | 29.6 fF | 5.9 fF | 11.9 fF to the OTA tail, 4.6 fF to SENSE |
+| EL_R | 147 fF | 112 fF | beside XCEL_R's 1.99 pF |
+| VCM | 163 fF | 119 fF | beside XCVCM's 1.99 pF |
+| PB_SRC | 91 fF | 13.4 fF | 55.5 fF to VDD, 8.6 fF to each SRC_D |
+
+Most of the 112 fF and 119 fF is the metal4 over the MIM top plates, which
+Magic counts against the bottom plate (about 0.12 fF/µm² of unit area), and
+the simulations keep it. TIA_OUT and REF_RAW now see less than the leaf's
+22 fF of the first layout, because XMPS puts XMP's drains on SRC_D. PB_SRC's
+13.4 fF to VSS is what sets the supply ripple row (design notes, Supply ripple
+with the drawn core).
+
+Schematic against extracted tia_core, from `signoff sim` on this tree with
+`--samples 0` at the corner shown. The schematic column adds `--schematic`,
+which takes ip/tia_core.spice with no wire loads. The worst core_zin figure
+is from `signoff run signoff/tia_core.toml`.
+
+| Figure | Bench | Corner | Schematic | Extracted |
 |---|---|---|---|---|
-| EL | tia_cg EL | 12.5 fF | 1.9 fF | 4.8 fF to NB_SINK, 3.7 fF to OUT |
-| EL | boost_ota INN | 15.5 fF | 1.0 fF | 7.2 fF to TAIL, 4.6 fF to OUT |
-| TIA_OUT | tia_cg OUT | 22.2 fF | 3.2 fF | 8.9 fF to PB_SRC, 5.0 fF to VDD |
-| boost output | boost_ota OUT | 28.1 fF | 5.1 fF | 11.9 fF to TAIL, 4.6 fF to INN |
-| boost output | tia_cg GATE | 3.7 fF | 1.3 fF | 1.3 fF to OUT |
-| CZ | boost_ota CZ | 30.1 fF | 30.1 fF | beside XCC's 0.6 pF |
+| Transimpedance at 1 MHz, 27 °C | tia_ac | tt_1v80_27C | 96.85 dBΩ | 96.75 dBΩ |
+| −3 dB bandwidth, 27 °C | tia_ac | tt_1v80_27C | 22.0 MHz | 19.7 MHz |
+| Input impedance at 1 MHz, 27 °C | tia_ac | tt_1v80_27C | 115 Ω | 127 Ω |
+| Input impedance at EL, no pin selected, 85 °C | core_zin | tt_1v80_27C | 142 Ω | 157 Ω |
+| The same, worst of the three corners | core_zin | ss_1v70_0C, 85 °C | | 182 Ω |
+| Boost-loop phase margin, worst loop (WE0 on the pad), 85 °C | boost_loop | ff_1v90_85C | 61.8° | 59.1° |
+| VDD ripple at f_LO, worst of 0, 27 and 85 °C | supply_ripple | tt_1v80_27C | 0.44 nA/mV | 0.71 nA/mV |
+| VDD ripple at 3 f_LO, weighted by 1/3 | supply_ripple | tt_1v80_27C | 0.42 nA/mV | 0.55 nA/mV |
+| Low-range transimpedance at 1 MHz | tia_ac_low | tt_1v80_27C | 77.40 dBΩ | 77.41 dBΩ |
+| Low-range input impedance at 1 MHz | tia_ac_low | tt_1v80_27C | 61.0 Ω | 66.4 Ω |
+| Low-range bandwidth | tia_ac_low | tt_1v80_27C | 79.2 MHz | 67.2 MHz |
 
-The 28 fF at EL is small against the 2 pF of wiring, and TIA_OUT's 3.2 fF to
-VSS is a small part of its 160 fF budget for supply rejection. The boost
-output, GATE and CZ add about 60 fF to the compensation, which lowers the OTA
-gain at 1 MHz and raises the input impedance by about 10 Ω at typical. Most of
-the boost output's share is the coupling between the pair's drain and source
-stripes (OUT to TAIL), which the common-centroid row needs.
-
-Schematic leaves against extracted leaves, the worst figure at the three
-corners and 0, 27 and 85 °C (`signoff sim --schematic` against CI's `signoff
-run`):
-
-| Figure | Bench | Schematic | Extracted | Where |
-|---|---|---|---|---|
-| Transimpedance at 1 MHz | tia_ac | 95.4 dBΩ | 95.3 dBΩ | ff, 0 °C |
-| −3 dB bandwidth | tia_ac | 18.1 MHz | 16.1 MHz | ss, 85 °C |
-| Input impedance at 1 MHz | tia_ac | 166 Ω | 180 Ω | ss, 85 °C |
-| Input noise at 1 MHz | tia_noise | 2.98 pA/√Hz | 2.98 pA/√Hz | ff, 85 °C |
-| Boost-loop phase margin, three loops | boost_loop | 68.8° | 66.4° | tt, 0 °C |
-| Boost-loop phase margin, 2 pF pad at EL | boost_loop | 64.0° | 61.3° | ff, 85 °C |
-| VDD ripple at f_LO | supply_ripple | 0.67 nA/mV | 0.72 nA/mV | ss, 85 °C |
-
-The schematic runs have no wire estimates inside the leaves, which were
-removed when the leaves were drawn. On the extracted leaves, the input
-impedance row of `signoff/tia_core.toml` (bench core_zin, every corner at 0,
-27 and 85 °C) is at most 180 Ω, at ss_1v70_0C and 85 °C.
+The extracted supply ripple at all three corners is at most 0.73 nA/mV, at
+ff_1v90_85C and 0 °C, against the limit of 1 nA/mV.
