@@ -140,8 +140,8 @@ leaves' other substrate rings reach VSS through the substrate, as they do in
 the leaves themselves.
 
 The range inverter (XMRP over XMRN) sits in the 10 µm gap between the stages
-at the centre, under VDD's metal4, with RANGE and RANGE_B going up to the
-channel on metal2.
+at the centre, below the stages' VDD line, with RANGE and RANGE_B going up to
+the channel on metal2.
 
 Each MIM array is two columns of two units. The bottom plates share one
 metal3 sheet, which is on VSS through a metal1 drop to the channel's VSS
