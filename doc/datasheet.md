@@ -477,12 +477,15 @@ SCLK falls and falling 25 ns before it rises.
 
 ## Layout
 
-The TIA core's two leaves are drawn. tia_cg (M2, M1, R_L and the PMOS source)
-is 2526 µm² and boost_ota is 4170 µm² (`signoff run` of `signoff/tia_core.toml`
-in CI). Each is used twice, for the main TIA
-and the replica. The bias block, reference filter, LO buffers and mixers are
-not drawn yet, so the channel has no total area. The layout guide gives the
-placement and the extracted wiring.
+The TIA core is drawn as one cell, tia_core, of 31729 µm², with the main TIA
+and its replica as mirror images. Each uses the two drawn leaves: tia_cg (M2,
+M1, R_L, the PMOS source and the low-range switches) of 4122 µm² and
+boost_ota of 4170 µm² (`signoff run` of `signoff/tia_core.toml`). The bias
+block, reference filter, LO buffers and mixers are not drawn yet, so the
+channel has no total area. The layout guide gives the placement and the
+extracted wiring.
+
+![tia_core](tia_core_layout.png)
 
 ![tia_cg](tia_cg_layout.png)
 
