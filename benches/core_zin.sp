@@ -1,5 +1,5 @@
 * Drawn TIA core: input impedance at 1 MHz in the channel, LO held
-* The configuration lists only the drawn leaves, so the blocks around them
+* The configuration lists only the drawn core, so the blocks around it
 * come in as schematics here.
 .include ../ip/bias.spice
 .include ../ip/ref_filter.spice
