@@ -66,9 +66,18 @@ parameter.
 | gain_i, gain_q | mixer output averaged over whole LO cycles, per volt of in-phase input | 0.367 |
 | offset_x_v, offset_y_v | mixer outputs with no input, averaged | below 1 nV |
 | tau_s | output time constant, MIM filter with the ADC load | 1.97 µs |
+| zt_low_ohm, pole_low_hz, zin_low_ohm, zin_low_h, inoise_low_a | the same five TIA figures in the low gain range | 7.42 kΩ, 78.1 MHz, 24.8 Ω, 8.9 µH, 2.95 pA/√Hz |
 
 The tt_1v80_27C column is from the model bench at that corner with the
-extracted TIA leaves. The offsets are zero without mismatch, so at the three
+extracted TIA leaves, except the low-range row, which is from the same bench
+on the schematic core before tia_core was drawn.
+
+The gain range is a plusarg of the reading testbench, `+range=0` (the
+default) or `+range=1`. With `+range=1` the five low-range figures take the
+place of the TIA's, and the mixers and the output filter stay as they are,
+because the mixers are characterised once, at the high range's TIA_OUT
+level. In the low range TIA_OUT sits about 0.2 V higher, which the model
+leaves out. The offsets are zero without mismatch, so at the three
 corners they are below 1 nV.
 
 The TIA is fitted at f_LO. |zt| of the drawn TIA falls by 2.7 % between 10 kHz
@@ -101,6 +110,8 @@ fails or its log shows an error or a transient operating point.
 | Mixers, LO running | `benches/model/mixer_tran.sp` | gain_i, gain_q, offset_x_v, offset_y_v |
 | Model | `model/*.sv` | offset, calibration and 10 kΩ + 22 pF readings, in eight sets |
 | Channel | `benches/channel_admittance.sp` | the same three readings on transistors |
+| TIA, low range | `tia_ac.sp` and `tia_noise.sp` with `range` set to 1 | the five low-range figures |
+| Model and channel, low range | the model with `+range=1`, `channel_admittance.sp` with `range` set to 1 | the same three readings in the low range, two model sets |
 
 Both sets of readings go through `scripts/ymag.tcl`. Every model reading has
 a noise seed of its own, so the TIA's noise does not cancel between the
@@ -124,6 +135,13 @@ The tt_1v80_27C column is from `signoff sim signoff/leaquad.toml model
 --corner tt_1v80_27C` with the extracted TIA leaves. ymag_diff_pct is held to
 2 % by the model_agreement row, and gain_diff_pct to 2 % by the
 model_gain_agreement row, both at every corner.
+
+The low range runs the same comparison, on the same 30 mV readings of 10 kΩ
+and 10 kΩ + 22 pF (3 µA, well inside the low range), and prints it as
+model_low_ymag_us, channel_low_ymag_us, low_ymag_diff_pct, low_gain_diff_pct
+and low_phase_diff_deg. No row holds them. On the schematic core at
+tt_1v80_27C they read 0.085 % for |Y|, 0.27 % for G and 0.008° (`signoff sim
+... model --corner tt_1v80_27C --schematic`).
 
 The mixer decks drive TIA_OUT and REF through 1 kΩ at
 the TIA's output level, and the transient one feeds both LO buffers from the
