@@ -4,6 +4,9 @@
 .param input_a=0.3u
 I_test 0 WE0 dc 0 sin(0 {input_a} 1meg)
 
+* KLU gave the same figures as Sparse to five digits at tt_1v80_27C (tia_compression)
+* and ff_1v90_85C (tia_range_low), at about 0.8 of the CPU time.
+.options klu
 .control
 set num_threads=1
 set el_node = x_dut.el

@@ -14,7 +14,7 @@ XM1 EL NB_SINK SINK VSS sky130_fd_pr__nfet_01v8 w=36 l=8 nf=4 ad=5.22 as=7.83 pd
 XRS SINK VSS VSS sky130_fd_pr__res_high_po w=1.41 l=32 ; 7.6 kOhm, 0.15 V drop, the bias block's degeneration unit
 
 * load and PMOS source
-XRL VDD OUT VSS sky130_fd_pr__res_high_po w=1.41 l=309.3 ; 71.5 kOhm, sets the transimpedance
+XRL VDD OUT VSS sky130_fd_pr__res_high_po w=1.41 l=323 ; 74.5 kOhm, sets the transimpedance, and 0.52 V of drop keeps the PMOS source out of triode at ff with XMPS in its drain
 XMP SRC_D PB_SRC VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 ; 8 units of the master's 10 um finger, 13.3 uA
 
 * low range (RANGE high)

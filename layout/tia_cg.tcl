@@ -7,7 +7,7 @@ set XM2 {w 7 l 0.35 nf 4}
 set XM1 {w 9 l 8 nf 4}
 set XMP {w 10 l 4 nf 8}
 set XRS {l 32 nx 4}
-set XRL {l 309.3 nx 12}
+set XRL {l 323 nx 12}
 
 # Low range
 set XMPS {w 2.5 l 0.15 nf 2}

@@ -6,6 +6,12 @@
 .include ../fixtures/cal_resistor.sp
 .include ../fixtures/test_load.sp
 
+* KLU gave channel_admittance at tt_1v80_27C and channel_compression at
+* ff_1v90_85C within a tenth of their margins of Sparse, at about 0.8 of the
+* CPU time. channel_resistors, channel_low and channel_switch keep Sparse,
+* since KLU fell back to a transient operating point in channel_resistors at ss.
+.options klu
+
 .param excitation_v=0 load=1 range=0
 .param pin={load == 1 ? 0 : load == 2 ? 5 : load == 3 ? 2 : 3}
 

@@ -629,6 +629,39 @@ The shorter offset readings (12 µs in place of 20 µs, in `channel_admittance`,
 `channel_slow_edges`, `channel_tt` and `channel_offset`) moved the admittance
 at ff from 1.2293 % and 0.0885° with a 20 µs offset to 1.2276 % and 0.0880°.
 
+**Compression lost to the range switch.** With XMPS (5 µm) in the PMOS
+source's drain and the core drawn, the TIA compressed by 0.1003 dB at 3 µA at
+ff_1v90_85C and 85 °C (`tia_compression`, extracted), and the channel by
+0.1003 dB (`channel_compression`, extracted), against 0.091 dB before the low
+range and the 0.1 dB project row. The switch's few millivolts come straight
+off the PMOS source's headroom, which is what limits compression at ff. A
+wider XMPS helps slowly (0.1065, 0.0996, 0.0966 and 0.0949 dB for 5, 10, 20
+and 40 µm, schematic) and does not fit beside XMPX in the drawn cell. R_L went
+from 71.5 kΩ to 74.5 kΩ instead, which puts 0.52 V across it and lowers
+TIA_OUT by about 20 mV at ff. The TIA then compresses by 0.0886 dB at
+ff_1v90_85C (extracted), the transimpedance rises by 0.36 dB, and the low
+range, where XRX sets the load, moves by 0.03 dB.
+
+**KLU against Sparse on the drawn core.** Every transient bench took 1.4 to
+1.8 times the CPU time on the drawn tia_core and bias than on the drawn leaves
+(`tia_compression` at tt_1v80_27C: 36 s a run against 19 s on the schematic),
+which would have taken CI past its 200 CPU-minutes. KLU was tried where the
+figures have the least margin:
+
+| Bench, corner | Sparse | KLU | CPU, Sparse against KLU |
+|---|---|---|---|
+| channel_admittance, tt_1v80_27C | 1.0797 %, 0.0725° | 1.0797 %, 0.0733° | 151 s, 123 s |
+| channel_compression, ff_1v90_85C | 0.10034 dB | 0.10021 dB | 259 s, 235 s |
+| tia_compression, tt_1v80_27C, three temperatures | 0.05333, 0.05626, 0.06224 dB | the same | 36 s, 28 s a run |
+| tia_range_low, ff_1v90_85C | 54.09 µA, −0.00027 dB | the same | 96 s, 86 s |
+| channel_resistors, ss_1v70_0C | 0.077 %, 0.130° | transient operating point | |
+
+The compression runs were made before R_L changed. The decks built on
+`benches/common/channel.sp` (admittance, compression, slow edges, offset,
+Randles) and the two TIA transients now use KLU. channel_resistors keeps
+Sparse, and so do channel_low and channel_switch, which were not compared.
+The other corners were not compared, and CI's run is the first of them on KLU.
+
 ## Real-number model
 
 **Package variables through ports.** The first model read its parameters
@@ -808,6 +841,190 @@ for 3 µA at ff_1v90_85C. Attempt 3 was also run on the schematic with
 `tia_compression`, `startup` at ss_1v70_0C, and the block benches `tia_op`,
 `ota_offset` and `tia_range`. It was not drawn, extracted, or run with
 mismatch or at the resistor crossings.
+
+**Attempt 4, a resistor sink and a headroom servo.** Attempt 4 takes the
+three steps of the plan together and keeps the supply within 40 µA of the
+present design. It was designed on the design before the low range and the
+drawn tia_core and bias, and every figure of this attempt is from the
+schematic (`signoff sim ... --schematic --samples 0`, TIA leaves schematic as
+well). Its netlists are not in `ip/`, which holds the design as drawn.
+
+| Part | Present | Attempt 4 |
+|---|---|---|
+| Sink at EL | M1, 4 units (36 µm, L = 8 µm) over 7.6 kΩ, 20 µA | XRS, 33 kΩ (res_high_po, 1.41 µm by 142 µm), 13.5 µA at typical |
+| PMOS source | 8 units (80 µm, L = 4 µm) from the master, 13.3 µA | 6 units (60 µm) over 32 kΩ (1.41 µm by 138 µm), 4.7 µA at typical |
+| PMOS gate line | PB through 1 MΩ and 5 pF in the bias block | headroom servo on REF_RAW, through 1 MΩ and 5 pF |
+| Main boost OTA | one boost_ota, 20 µA tail | three boost_ota in parallel on BOOST, 60 µA of tail |
+| Replica boost OTA | one boost_ota | unchanged |
+
+The sink resistor drops the whole of VCM, so its current follows VCM and the
+resistor corner, from 12.0 µA at ss_1v70_0C and 85 °C to 15.3 µA at
+ff_1v90_85C and 0 °C (`tia_op`). The servo takes up that spread. It compares
+REF_RAW with 0.65 of VDD from a 2 MΩ divider and drives the gate line of both
+PMOS sources, so TIA_OUT keeps its distance from VDD at every corner without
+any high-pass on the signal, since REF_RAW carries none. It is a symmetrical
+OTA with an NMOS pair on split tails from NB_SINK (about 1.8 µA each) and
+250 kΩ between the sources, lvt PMOS mirror loads, and output branches at a
+quarter of the pair current, which puts its transconductance near 1.7 µS. Its
+output node has 2 pF, and the 1 MΩ and 5 pF of the old gate-line filter
+follow it, with their pole near 110 kHz. A scratch AC run at ff_1v90_85C with
+the loop broken at the servo's input by a 1 GH inductor (not a bench of the
+project) gave a loop gain of 78 at DC, a crossover at 36 kHz with 74° of
+margin, and 0.005 at 1 MHz (69, 43 kHz, 72° and 0.006 at 0 °C). The servo
+and its divider draw about 5 µA. The three main OTAs are copies of the drawn
+cell, so the gain at 1 MHz and the mirror pole stay as they were, and the
+pair and mirror noise falls by √3.
+
+| Node (`tia_op`, schematic) | Present | Attempt 4 |
+|---|---|---|
+| VDD − TIA_OUT, tt_1v80_27C | 0.47 V | 0.63 V |
+| VDD − TIA_OUT, ss_1v70_0C at 0 °C | 0.53 V | 0.60 V |
+| VDD − TIA_OUT, ff_1v90_85C at 85 °C | 0.42 V | 0.66 V |
+| TIA_OUT, tt / ss / ff | 1.33 / 1.17 / 1.48 V | 1.17 / 1.10 / 1.24 V |
+| σ of TIA_OUT over 8 mismatch samples, tt / ss / ff | | 17 / 19 / 13 mV |
+| Branch current, tt / ss at 85 °C / ff at 85 °C | 19.8 µA | 13.5 / 12.0 / 14.3 µA |
+| gm of M2, ss at 85 °C | | 0.24 mS |
+
+At the 3 µA peak of the compression row TIA_OUT moves by 0.19 V to 0.25 V,
+so the lower TIA_OUT at ss takes the mixers' input down to about 0.86 V
+there, close to the 0.82 V at which their tails were sized. The servo holds
+its target to within 5 mV at ss and 12 mV at ff. The attempt's mixer block
+benches took their TIA_OUT levels from these figures.
+
+**Servo noise on the gate line.** In the first cut the servo's output was the
+gate line itself, with 5 pF and output branches at half the pair current.
+`noise_breakdown` at ff_1v90_85C gave the servo 0.93 pA/√Hz and a total of
+2.25 pA/√Hz. The output branches' noise current lands on the line's 5 pF,
+about 32 kΩ at 1 MHz, and the PMOS sources turn that voltage into current at
+TIA_OUT. The branches now carry a quarter of the pair current into 2 pF of
+their own, and the 1 MΩ and 5 pF follow, which took the servo to
+0.07 pA/√Hz.
+
+**Servo offset.** That servo had 1 MΩ between its tails and mirror devices of
+4 µm² to 16 µm². `tia_op` with 8 mismatch samples at tt_1v80_27C spread
+TIA_OUT from 1.068 V to 1.314 V (σ of 77 mV), which would have taken the PMOS
+source into triode at ss in a 3σ sample. The mirrors' current mismatch is
+divided by the servo's transconductance, which was only 0.5 µS. With 250 kΩ
+between the tails and mirror devices of four times the area, the same run
+gives 1.152 V to 1.208 V (σ of 17 mV), and the noise did not move.
+
+**The sink resistor and the OTA's noise voltage.** With 26 kΩ (17 µA) in
+place of M1, the three OTAs' pair and mirror gave 1.08 and 1.02 pA/√Hz where
+0.79 and 0.74 pA/√Hz were expected, and the sense switches rose from 0.32 to
+0.44 pA/√Hz. The loop holds WE0 at the OTA's own input noise voltage, and a
+resistor at EL turns that voltage into current alongside the 10 kΩ source.
+At ff_1v90_85C the admittance at EL grew from about 1.03·10⁻⁴ S to
+1.46·10⁻⁴ S, so every voltage noise ahead of the OTA counted 1.4 times. A
+resistor sink therefore costs more than its own 4kT/R, which the hand figure
+of 1.8 pA/√Hz left out. At 26 kΩ a degenerated M1 would have done about as
+well. The resistor went to 33 kΩ, which lowers both its own noise and the
+admittance, and the total at ff_1v90_85C fell from 2.05 to 1.90 pA/√Hz.
+
+**Compression at ss.** With 24 kΩ of degeneration and 17 µA in the branch,
+ss became the binding corner at 0.076 dB (`tia_compression`, ss_1v70_0C at
+85 °C, schematic), against 0.006 dB at ff. The divider gives the least
+headroom at 1.7 V, while the drop across the source resistor and the signal
+swing grow with the resistor corner, and the PMOS source kept only 14 mV
+beyond vdsat at the peak. With 33 kΩ in the sink the source carries 4.8 µA
+at ss and 85 °C, and 32 kΩ of degeneration drops 0.18 V there, which leaves
+the device 0.31 V beyond vdsat at the operating point. The ss compression is
+now 0.025 dB.
+
+The per-device split at ff_1v90_85C and 85 °C (`signoff sim
+benches/blocks/blocks.toml noise_breakdown --corner ff_1v90_85C --schematic`)
+is below, in pA/√Hz. The Present column is the same bench on the present
+design today, through WE0.
+
+| Contributor | Present | Attempt 4 |
+|---|---|---|
+| PMOS source (MP, with XRP in attempt 4) | 1.58 | 0.63 |
+| Sink (M1 and XRS, XRS alone in attempt 4) | 1.57 | 0.82 |
+| Boost pair (all main OTAs) | 1.37 | 1.02 |
+| Boost mirror (all main OTAs) | 1.28 | 0.95 |
+| Load R_L | 0.56 | 0.56 |
+| Gate-line filters (XRF_S and XRF_N), servo with its filter | 0.50 | 0.09 |
+| Sense switches of WE0 | 0.32 | 0.41 |
+| Total | 3.03 | 1.88 |
+
+The rows below are the worst figure over 0, 27 and 85 °C at each corner,
+each from `signoff sim signoff/leaquad.toml BENCH --corner C --schematic
+--samples 0 -j 2`. The Present column is CI's figure of the present design
+with extracted TIA leaves, from the project's results, at the corner named.
+
+| Row (bench) | tt_1v80_27C | ss_1v70_0C | ff_1v90_85C | Present, extracted |
+|---|---|---|---|---|
+| Noise at 0, 27, 85 °C (`tia_noise`), pA/√Hz | 1.50, 1.60, 1.78 | 1.45, 1.54, 1.71 | 1.59, 1.70, 1.88 | 3.03 (ff, 85 °C) |
+| Transimpedance, least (`tia_ac`) | 96.97 dBΩ | 98.03 dBΩ | 95.64 dBΩ | 95.3 dBΩ (ff) |
+| Bandwidth, least (`tia_ac`) | 20.2 MHz | 17.3 MHz | 23.6 MHz | 17.2 MHz (ss) |
+| Z_in at 1 MHz, most (`tia_ac`) | 173 Ω | 210 Ω | 140 Ω | 185 Ω (ss) |
+| TIA compression at 3 µA (`tia_compression`) | 0.005 dB | 0.025 dB | 0.001 dB | 0.091 dB (ff) |
+| Boost-loop phase margin, least (`boost_loop`) | 67.9° | 69.2° | 63.3° | 58.6° (ff) |
+| Pad-loop phase margin, least (`boost_loop`) | 67.9° | 71.5° | 63.3° | 58.6° (ff) |
+| VDD ripple at f_LO (`supply_ripple`) | 0.38 nA/mV | 0.44 nA/mV | 0.36 nA/mV | 0.54 nA/mV (ss) |
+| VDD ripple at 3 f_LO, weighted (`supply_ripple`) | 0.41 nA/mV | 0.43 nA/mV | 0.39 nA/mV | 0.53 nA/mV (ss) |
+| Start-up (`startup`) | 1 | 1 | 1 | 1 |
+| Current into EL from seven parked cells (`we_ac`) | 39.4 pA | 23.7 pA | 74.5 pA | 49.5 pA (ff) |
+| Channel compression, 4 mismatch samples (`channel_compression_mismatch`) | 0.017 dB | | | 0.065 dB (tt) |
+| Channel compression (`channel_compression`) | | 0.013 dB | 0.016 dB | 0.091 dB (ff) |
+| \|Y\| and phase error, 10 kΩ + 22 pF (`channel_admittance`) | | 0.883 %, 0.087° | 0.997 %, 0.117° | 1.23 %, 0.088° (ff) |
+| Supply current (`channel_tt`) | 206.0 µA | | | 174.3 µA |
+
+`channel_tt` at typical also gave 11 cycles of settling and 0.032 % and
+0.020° of error on the Randles cell. The parked current rose by half at ff
+for the same reason as the OTA's noise. The parked cells reach SENSE through
+the off switches, the loop moves EL with it, and the sink resistor turns that
+voltage into current. It still has a quarter of its row in hand.
+
+**Range change.** While RANGE = 1 turns the PMOS sources off, REF_RAW falls
+far below its target and the servo drives its output and the gate line to
+VSS. When the sources come back on they start at the current that 32 kΩ
+allows, TIA_OUT sits near VDD, and the servo must first recharge 7 pF from an
+output branch of a few hundred nanoamperes. A block bench of the attempt, `servo_recovery` (not in the
+repository, like the attempt's netlists), starts from that state (servo output and gate line at VSS) and reads the time
+until TIA_OUT and REF_RAW stay within 1 mV of their final level: 26 µs at
+tt_1v80_27C and ss_1v70_0C, and 24 µs at ff_1v90_85C (`signoff sim
+benches/blocks/blocks.toml servo_recovery --corner C --schematic`). With the
+first servo of 1 MΩ between the tails it took 74 µs to 89 µs. That leaves
+about 75 LO cycles for the rest of a range change, which the low range's own
+settling must fit into. If it does not, the gate line can be held while
+RANGE = 1, for example by a switch in series with XRF that opens with RANGE
+so that XCS keeps PB_SRC at its level. Neither the low range nor such a
+switch was built or simulated here.
+
+The block benches gave the rest. The 1 dB input range (`tia_range`) is
+10.5 µA at tt_1v80_27C and 8.08 µA at ss_1v70_0C, against 7.30 and 7.65 µA
+before. At ff_1v90_85C the TIA compresses by only 0.67 dB at 12 µA, the
+bench's largest level, so it reports no 1 dB point there (6.78 µA before).
+`ota_offset` puts EL within 0.39 mV of VCM at all three corners. On the
+channel benches, `model_gain` reads the conversion gain as 25.9, 29.6 and
+22.0 kV/A at tt, ss and ff (18 to 36 kV/A), `model` at ff_1v90_85C agrees
+with the transistors to 0.06 % in |Y| and 0.20 % in G, and
+`channel_slow_edges` at ff_1v90_85C gives 0.996 % and 0.116°.
+`channel_resistors` at ss_1v70_0C gives 0.201 % and 0.108° for the
+two-resistor rows (0.5 % and 0.3°), and `channel_switch` at ff_1v90_85C
+settles a channel change in 8 cycles (21 before). Over 8 mismatch samples at
+tt_1v80_27C, `channel_admittance` gives at most 1.12 % and 0.108° (1.37 %
+and 0.13° before).
+
+**Outcome.** Attempt 4 meets the 2 pA/√Hz stretch row on the schematic at
+every corner and temperature, at 1.88 pA/√Hz at ff_1v90_85C and 85 °C, and
+every row that was run still holds. Against the present design's extracted
+figures it has more margin in compression, phase margin, supply ripple and
+input range, and less in Z_in at ss and 85 °C and in the parked current at
+ff. It draws 31.7 µA more at typical. The next knob would be the pins' sense
+switches (0.41 pA/√Hz), which we left alone. Nothing of attempt 4 is
+extracted, because tia_cg was not redrawn, and it was not run at the
+resistor crossings or with `channel_offset`.
+
+**Why attempt 4 is not in the design yet.** It changes every drawn cell of
+the TIA: tia_cg loses M1 and gains two resistors, tia_core takes three main
+OTAs and the servo, and the bias block loses the PMOS gate line's master. The
+low range also needs its extra sink rebuilt, because a switched M1-type sink
+on NB_SINK no longer has a line to copy, and its phase margin, compression and
+settling must be run again with a resistor at EL. The stretch row is judged on
+the extracted core, so until those cells are redrawn and the low range is
+rebuilt on attempt 4, the row stays unmet at the drawn core's figure, and the
+design keeps the circuit whose layout is signed off.
 
 ## Rows through the WE pin
 
