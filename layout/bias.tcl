@@ -48,23 +48,6 @@ foreach {name values} $filters {
     }
 }
 
-proc stripe_x {l nf x k} {
-    return [expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}]
-}
-
-proc gate_x {l nf x j} {
-    return [expr {$x + ($j - ($nf - 1) / 2.0) * ($l + 0.29)}]
-}
-
-# A metal2 bus at y from x1 to x2, with a via down to metal1 at each x in $taps
-proc bus {y x1 x2 taps} {
-    global bus_width
-    hwire m2 $x1 $x2 $y $bus_width
-    foreach x $taps {
-        stack $x $y m1 m2
-    }
-}
-
 proc span {taps {margin 0.3}} {
     set sorted [lsort -real $taps]
     return [list [expr {[lindex $sorted 0] - $margin}] [expr {[lindex $sorted end] + $margin}]]

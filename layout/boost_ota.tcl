@@ -33,24 +33,6 @@ if {[dict get $XRC nx] % 2 != 1 || [dict get $XRZ nx] % 2 != 1} {
     error "XRC, XRD and XRZ are routed for an odd number of stripes, one end at each side"
 }
 
-# Source and drain stripes, and gates, of a device of nf fingers centred on x
-proc stripe_x {l nf x k} {
-    return [expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}]
-}
-
-proc gate_x {l nf x j} {
-    return [expr {$x + ($j - ($nf - 1) / 2.0) * ($l + 0.29)}]
-}
-
-# A metal2 bus at y from x1 to x2, with a via down to metal1 at each x in $taps
-proc bus {y x1 x2 taps} {
-    global bus_width
-    hwire m2 $x1 $x2 $y $bus_width
-    foreach x $taps {
-        stack $x $y m1 m2
-    }
-}
-
 # Devices
 snap internal
 drc off

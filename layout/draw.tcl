@@ -105,3 +105,21 @@ proc ring {kind x1 y1 x2 y2} {
         sky130::nwell_draw
     }
 }
+
+# Source and drain stripes, and gates, of a device of nf fingers centred on x
+proc stripe_x {l nf x k} {
+    return [expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}]
+}
+
+proc gate_x {l nf x j} {
+    return [expr {$x + ($j - ($nf - 1) / 2.0) * ($l + 0.29)}]
+}
+
+# A metal2 bus at y from x1 to x2, with a via down to metal1 at each x in $taps
+proc bus {y x1 x2 taps} {
+    global bus_width
+    hwire m2 $x1 $x2 $y $bus_width
+    foreach x $taps {
+        stack $x $y m1 m2
+    }
+}

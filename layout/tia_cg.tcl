@@ -45,7 +45,8 @@ proc finger_pitch {l} {
     return [expr {max($l + 0.29, 0.48)}]
 }
 
-# Source and drain stripes, and gates, of a device centred on x
+# Source and drain stripes, and gates, of a device centred on x, from its
+# size dict (draw.tcl's stripe_x and gate_x take l and nf)
 proc stripe_x {parameters x k} {
     dict with parameters {}
     return [expr {$x + ($k - $nf / 2.0) * [finger_pitch $l]}]
