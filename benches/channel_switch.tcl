@@ -15,6 +15,12 @@ proc environment {name} {
 set folder [environment SIGNOFF_DIR]
 set header [environment SIGNOFF_HEADER]
 set netlist [environment SIGNOFF_NETLIST]
+set corner [environment SIGNOFF_CORNER]
+
+# The range change doubles the deck's length, so CI's CPU budget allows it at
+# the typical corner only; elsewhere the record stops before the third frame
+# has any effect.
+set range_change [expr {$corner eq "tt_1v80_27C"}]
 
 # Runs one deck in the run's folder. Its log goes to stdout as well, where
 # signoff reads it for ngspice's errors as it does for a deck of its own.
@@ -47,6 +53,12 @@ set cdl_parked_mv [measure::printed_value $log cdl_parked_mv]
 set step [expr {$cdl_parked_mv < 0 ? -0.01 : 0.01}]
 set text [model::deck benches/channel_switch.sp $header $netlist \
     [list randles_ic [format %.9g [expr {$parked_v + $step}]]]]
+if {!$range_change} {
+    if {![string match "*set switch_stop = 244u*" $text]} {
+        error "benches/channel_switch.sp no longer sets switch_stop = 244u"
+    }
+    set text [string map {"set switch_stop = 244u" "set switch_stop = 131u"} $text]
+}
 set log [run_deck switch [string map [list {$ROOT} $model::root] $text]]
 set offset_mv [expr {[measure::printed_value $log cdl_start_mv] - $cdl_parked_mv}]
 puts [format "cdl_start_offset_mv = %.6g" $offset_mv]
@@ -56,7 +68,8 @@ if {abs(abs($offset_mv) - 10.0) > 0.1} {
 
 # Figures
 set status [catch {exec env SIGNOFF_DIR=$folder [info nameofexecutable] \
-    [file join $model::root benches post channel_switch.tcl] 2>@1} output]
+    [file join $model::root benches post channel_switch.tcl] {*}[expr {$range_change ? {} : {--no-range}}] \
+    2>@1} output]
 puts $output
 if {$status} {
     error "the channel_switch post failed"

@@ -141,10 +141,18 @@ set channel_folder [file join $folder channel]
 model::ngspice $channel_folder [model::deck benches/channel_admittance.sp $header $netlist]
 set channel_result [model::ymag $folder channel_readings $excitation_v $calibration_ohm \
     {*}[channel_readings $channel_folder]]
-set channel_low_folder [file join $folder channel_low]
-model::ngspice $channel_low_folder [model::deck benches/channel_admittance.sp $header $netlist {range 1}]
-set channel_low_result [model::ymag $folder channel_low_readings $excitation_v $calibration_ohm \
-    {*}[channel_readings $channel_low_folder]]
+# The low range's transistor readings cost as much again, so they run at the
+# typical corner only; the model's low-range figures above are printed at
+# every corner.
+set low_channel [expr {$corner eq "tt_1v80_27C"}]
+if {$low_channel} {
+    set channel_low_folder [file join $folder channel_low]
+    model::ngspice $channel_low_folder [model::deck benches/channel_admittance.sp $header $netlist {range 1}]
+    set channel_low_result [model::ymag $folder channel_low_readings $excitation_v $calibration_ohm \
+        {*}[channel_readings $channel_low_folder]]
+} else {
+    puts "note: the low range's transistor comparison runs at tt_1v80_27C only"
+}
 
 # Agreement
 set reference [measure::admittance_of [measure::impedance_series_rc 10e3 22e-12 $f_lo]]
@@ -155,9 +163,11 @@ figure gain_diff_pct [expr {100.0 * abs([dict get $model_result gain_v_per_a] / 
 figure reference_ymag_us [expr {[lindex $reference 0] * 1e6}]
 figure ymag_diff_pct [expr {100.0 * abs([dict get $model_result ymag_us] / [dict get $channel_result ymag_us] - 1.0)}]
 figure phase_diff_deg [expr {abs([dict get $model_result phase_deg] - [dict get $channel_result phase_deg])}]
-figure channel_low_ymag_us [dict get $channel_low_result ymag_us]
-figure channel_low_gain_kohm [expr {[dict get $channel_low_result gain_v_per_a] / 1e3}]
-figure low_gain_diff_pct [expr {100.0 * abs([dict get $model_low_result gain_v_per_a] / [dict get $channel_low_result gain_v_per_a] - 1.0)}]
-figure low_ymag_diff_pct [expr {100.0 * abs([dict get $model_low_result ymag_us] / [dict get $channel_low_result ymag_us] - 1.0)}]
-figure low_phase_diff_deg [expr {abs([dict get $model_low_result phase_deg] - [dict get $channel_low_result phase_deg])}]
+if {$low_channel} {
+    figure channel_low_ymag_us [dict get $channel_low_result ymag_us]
+    figure channel_low_gain_kohm [expr {[dict get $channel_low_result gain_v_per_a] / 1e3}]
+    figure low_gain_diff_pct [expr {100.0 * abs([dict get $model_low_result gain_v_per_a] / [dict get $channel_low_result gain_v_per_a] - 1.0)}]
+    figure low_ymag_diff_pct [expr {100.0 * abs([dict get $model_low_result ymag_us] / [dict get $channel_low_result ymag_us] - 1.0)}]
+    figure low_phase_diff_deg [expr {abs([dict get $model_low_result phase_deg] - [dict get $channel_low_result phase_deg])}]
+}
 figure cpu_s [cpu::seconds [pid] 1]

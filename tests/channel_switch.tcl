@@ -356,3 +356,27 @@ test "channel_switch post rejects a range that did not change" {
     set folder [write_switch_run [scratch_folder] low $switch_after steady_low $switch_after]
     post_rejects channel_switch.tcl $folder "*the range did not change*"
 }
+
+test "channel_switch post without the range change counts the channel change alone" {
+    set folder [write_switch_run [scratch_folder] range 300e-6 stop 131e-6]
+    file delete [file join $folder steady_low.txt]
+    lassign [run_post_args channel_switch.tcl $folder --no-range] code figures output
+    if {$code != 0} {
+        error "channel_switch.tcl --no-range failed: $output"
+    }
+    same [dict get $figures switch_settle_cycles] [switch_expected 20.17e-6 3e-6] "switch_settle_cycles"
+    same [dict get $figures switch_cycles_recorded] 111 "switch_cycles_recorded"
+    if {[dict exists $figures range_settle_cycles]} {
+        error "a record without the range change printed range_settle_cycles"
+    }
+    # a range edge inside such a record, and an unknown option
+    set folder [write_switch_run [scratch_folder] stop 243e-6]
+    lassign [run_post_args channel_switch.tcl $folder --no-range] code figures output
+    if {$code == 0 || ![string match "*the range line rose in a record that should stop before*" $output]} {
+        error "--no-range took a record with a range change: $output"
+    }
+    lassign [run_post_args channel_switch.tcl $folder --range] code figures output
+    if {$code == 0 || ![string match "*usage: channel_switch.tcl ?--no-range?*" $output]} {
+        error "an unknown option was taken: $output"
+    }
+}

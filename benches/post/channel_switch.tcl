@@ -1,6 +1,12 @@
 # Settling of V_X and V_Y after SPI writes move the channel from WE5 to the Randles cell on WE2, then to the low range
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
+# --no-range: the record stops before the range change
+if {$argv ni {{} --no-range}} {
+    error "usage: channel_switch.tcl ?--no-range?"
+}
+set with_range [expr {$argv ne "--no-range"}]
+
 # Two periods of the 16 MHz CLK that the reader gives the logic in the bench
 set min_gap 125e-9
 set min_cycles 110
@@ -22,34 +28,40 @@ if {$gap < $min_gap} {
     error "the new switch closed [format %.1f [expr {$gap * 1e9}]] ns after the old one opened, under two CLK periods ([format %.0f [expr {$min_gap * 1e9}]] ns)"
 }
 
-# The range change, from the range line in the record
-set range_line [post::column $table switch range_line]
-set range_high [tcl::mathfunc::max {*}$range_line]
-if {$range_high < 1.0} {
-    error "the range line never rose (at most [format %.3f $range_high] V)"
-}
-set range_edges [measure::crossings $time $range_line [expr {$range_high / 2.0}]]
-if {[llength $range_edges] != 1 || [lindex $range_edges 0 1] != 1} {
-    error "the range line must rise once and never fall, but crosses half its swing [llength $range_edges] times"
-}
-set range_time [lindex $range_edges 0 0]
-post::figure range_change_us [expr {$range_time * 1e6}]
-if {$range_time <= $close} {
-    error "the range changed before the new switch closed"
+if {$with_range} {
+    # The range change, from the range line in the record
+    set range_line [post::column $table switch range_line]
+    set range_high [tcl::mathfunc::max {*}$range_line]
+    if {$range_high < 1.0} {
+        error "the range line never rose (at most [format %.3f $range_high] V)"
+    }
+    set range_edges [measure::crossings $time $range_line [expr {$range_high / 2.0}]]
+    if {[llength $range_edges] != 1 || [lindex $range_edges 0 1] != 1} {
+        error "the range line must rise once and never fall, but crosses half its swing [llength $range_edges] times"
+    }
+    set range_time [lindex $range_edges 0 0]
+    post::figure range_change_us [expr {$range_time * 1e6}]
+    if {$range_time <= $close} {
+        error "the range changed before the new switch closed"
+    }
+} elseif {[tcl::mathfunc::max {*}[post::column $table switch range_line]] > 0.9} {
+    error "the range line rose in a record that should stop before the range change"
 }
 
 # Whole LO cycles from the one in which the old switch opened, up to the one
 # in which the range changed
 set first_cycle [expr {int(floor($open / $period + 1e-9))}]
-set range_cycle [expr {int(floor($range_time / $period + 1e-9))}]
 set start [expr {$first_cycle * $period}]
-set xs [lrange [measure::cycle_averages $time [post::column $table switch vx] $period $start] \
-    0 [expr {$range_cycle - $first_cycle - 1}]]
-set ys [lrange [measure::cycle_averages $time [post::column $table switch vy] $period $start] \
-    0 [expr {$range_cycle - $first_cycle - 1}]]
+set xs [measure::cycle_averages $time [post::column $table switch vx] $period $start]
+set ys [measure::cycle_averages $time [post::column $table switch vy] $period $start]
+if {$with_range} {
+    set range_cycle [expr {int(floor($range_time / $period + 1e-9))}]
+    set xs [lrange $xs 0 [expr {$range_cycle - $first_cycle - 1}]]
+    set ys [lrange $ys 0 [expr {$range_cycle - $first_cycle - 1}]]
+}
 post::figure switch_cycles_recorded [llength $xs]
 if {[llength $xs] < $min_cycles} {
-    error "the record holds [llength $xs] whole LO cycles between the channel change and the range change, fewer than $min_cycles"
+    error "the record holds [llength $xs] whole LO cycles [expr {$with_range ? {between the channel change and the range change} : {after the change}}], fewer than $min_cycles"
 }
 
 # Counted against the steady reading of the new load, not the record's own end
@@ -77,6 +89,10 @@ set expected [expr {$randles_ymag / $test_ymag}]
 post::figure switch_ratio $ratio
 if {abs($ratio / $expected - 1.0) > 0.1} {
     error "the reading after the write is [format %.3f $ratio] of the one before, not near [format %.3f $expected]: the channel did not move to WE2"
+}
+
+if {!$with_range} {
+    exit 0
 }
 
 # The range change, counted as the channel change is, against the low range's

@@ -13,7 +13,9 @@ quadrature LO pairs, and low-pass filtered by MIM capacitors into the DC
 outputs V_X and V_Y. Each mixer's quad is driven by its own LO buffer, whose
 gates overlap high so that the mixer input pair stays saturated through every
 LO transfer. The control logic `leaquad_ctrl` takes the reader's SPI frames and
-changes electrodes break-before-make. After an offset and a 10 kΩ calibration
+changes electrodes break-before-make. Its RANGE bit switches both TIA stages
+to a low gain range, 20 dB down, for loads from 1 kΩ to 10 kΩ read at 10 mV.
+After an offset and a 10 kΩ calibration
 reading, |Y| and the phase of the load follow from V_X and V_Y, and a second
 calibration resistor also removes the impedance in series with the load.
 
@@ -27,6 +29,7 @@ calibration resistor also removes the impedance in series with the load.
      +------------------ tia_core -------------+----------------------+
      |  boost_ota (SENSE) --> M2 gate   tia_cg (M2, M1, R_L, PMOS src) +--> TIA_OUT
      |  boost_ota --> replica tia_cg ------------------------------------+--> REF_RAW
+     |  RANGE: both stages to the low range (R_L || XRX, more sink)      |
      +--------------------------------------------------------------------+
          TIA_OUT ---------------------------+-----------------+
          REF_RAW -- ref_filter -- REF ------+                 |
@@ -34,6 +37,7 @@ calibration resistor also removes the impedance in series with the load.
                          LOQ -- lo_buffer -- mixer Q --> VYP/VYN
  IBIAS --> bias (mirrors, VCM, filtered gate lines) --> every block
  CLK, RSTB, SCLK, CSB, SDI --> leaquad_ctrl --> SW0..SW7 --> emux (TIE = NOR of SW);  SDO <--
+                                            +--> RANGE --> tia_core
 ```
 
 ## Results
@@ -175,8 +179,8 @@ channel drawn.
 ```
 make              # channel_admittance at typical: prints its figures (a list, not a verdict)
 make check        # the test command: measurement tests, the layout, then signoff run on each configuration
-make layout       # the drawn TIA core and its leaves into build/gds/ (Magic)
-make layout-png   # doc/tia_cg_layout.png, doc/boost_ota_layout.png and doc/tia_core_layout.png from the built GDS (KLayout)
+make layout       # the drawn TIA core, its leaves and the bias block into build/gds/ (Magic)
+make layout-png   # doc/CELL_layout.png for tia_cg, boost_ota, tia_core and bias from the built GDS (KLayout)
 make blocks       # block benches (TIA operating point, OTA offset, mixer, LO crossings, reference filter, input range, noise by device, LO buffer trip point and delay) at the three corners
 make crossings    # each block's shortest bench at the eight crossings of supply, temperature and passives
 make sweep        # model sweep of both Randles states and the transistor channel at 10 kHz and 100 kHz, into build/sweep/

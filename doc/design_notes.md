@@ -1287,6 +1287,20 @@ capacitance back in the low range: 0.2 pF (XCCX) with 50.5 kΩ (XRZX), the
 OTA's own zero time constant, switched onto GATE by XMNC. The least margin in
 the low range is then 68.7° at ff_1v90_85C (`boost_loop_low`, schematic).
 
+**The compensation switch at low supply (open).** That fix was run at
+ff_1v90_85C only before it was drawn. CI then found the low range's loops
+short of 55° at ss_1v70_0C (49.9° at 0 °C and 52.1° at 27 °C, the pad loop
+with the cartridge removed) and at tt_1v80_27C and 0 °C (54.5°), on the drawn
+core (`boost_loop_low`). ss at 0 °C gives 52.1° on the schematic as well. GATE
+sits at 1.12 V there, and XMNC, an NMOS with its gate at VDD = 1.7 V and its
+body on VSS, is then barely on, so the 0.2 pF is not switched in. A switch at
+GATE cannot be made to conduct there by either device type, since GATE sits
+mid-supply with body effect on both. The fix is the switch between the
+capacitor and VSS, which conducts with the whole supply, at the price of the
+resistor's capacitance hanging on GATE in the high range (1.2° at ff, above).
+That needs tia_cg redrawn, so the two low-range margin rows stay pending at
+ss and at tt at 0 °C.
+
 The first try put the switch between the capacitor and VSS. In the high range
 the resistor then hung on GATE with its own substrate capacitance, and the
 pad loop lost 1.2° at ff_1v90_85C (62.3° to 61.1° at 85 °C). With the switch

@@ -41,7 +41,7 @@ block's unit fingers:
 Resistors are res_high_po at the kit's 1.41 µm width, drawn as one snake
 each. Magic extracts a 1.41 µm snake as nx·l + 1.2 − 0.93·(nx − 1) µm, so the
 scripts draw each stripe to make the extracted length equal the schematic's
-(XRL reads 309.33 µm against 309.3 µm, XRZX 217.93 µm against 218 µm). The
+(XRL reads 323.01 µm against 323 µm, XRZX 217.93 µm against 218 µm). The
 schematics keep one resistor each.
 
 The floorplan keeps a 27.5 µm square for XCC (about 1.5 pF), so the
