@@ -43,21 +43,16 @@ calibration resistor also removes the impedance in series with the load.
 ## Results
 
 The figures below come from the `signoff run` of CI (`.ci/run` on a fresh
-clone of this tree). In every bench the drawn leaves of the TIA core (tia_cg
-and boost_ota, main and replica) are simulated from their extracted layout,
-capacitance only, while the bias block, multiplexer, reference filter, LO
-buffers and mixers stay schematic with estimated wire loads, as does the
-wiring between the leaves inside tia_core. signoff therefore reports each row
-as "met on the schematic", because not every block is drawn. A row with
-temperatures runs at 0, 27 and 85 °C at each corner, and the worst figure
-names where it was found. Corners are tt_1v80_27C, ss_1v70_0C (res and cap
-high) and ff_1v90_85C (res and cap low).
-
-The bias block has been drawn since that CI run and is now simulated from its
-extracted layout as well. At tt_1v80_27C the drawn bias moves the VDD ripple
-at f_LO from 0.506 to 0.491 nA/mV and leaves the tia_ac rows within 0.01 dB,
-0.01 MHz and 0.1 Ω (`signoff sim`, one corner, 27 °C). The other corners have
-not been run with it.
+clone of this tree). In every bench the drawn TIA core (tia_core, with its
+leaves tia_cg and boost_ota, main and replica) and the drawn bias block are
+simulated from their extracted layout, capacitance only, while the
+multiplexer, reference filter, LO buffers and mixers stay schematic with
+estimated wire loads. signoff therefore reports each row as "met on the
+schematic", because not every block is drawn. A row with temperatures runs at
+0, 27 and 85 °C at each corner, and the worst figure names where it was
+found. Corners are tt_1v80_27C, ss_1v70_0C (res and cap high) and ff_1v90_85C
+(res and cap low). The configuration ends in SIGNOFF OPEN: every row of the
+specification is met, and what is not met stands in `signoff/pending`.
 
 Every bench runs the shipped top `leaquad` as a reading uses it. Each WE pin
 carries 2 pF of cartridge wiring and the kit's one-diode analog pad, whose two
@@ -69,56 +64,69 @@ excitation and parked.
 
 | Row | Bench | Limit | Typical | Worst | Where |
 |---|---|---|---|---|---|
-| Transimpedance at 1 MHz, into WE0 | tia_ac | ≥ 94 dBΩ | 96.8 dBΩ | 95.3 dBΩ | ff, 0 °C |
-| −3 dB bandwidth | tia_ac | ≥ 5 MHz | 21.4 MHz | 17.2 MHz | ss, 85 °C |
-| Input impedance at 1 MHz, at WE0 | tia_ac | ≤ 300 Ω | 126 Ω | 185 Ω | ss, 85 °C |
-| Input noise at 1 MHz (.noise), source on WE0 | tia_noise | ≤ 4 pA/√Hz | 2.69 pA/√Hz | 3.03 pA/√Hz | ff, 85 °C |
-| TIA compression at 3 µA | tia_compression | ≤ 1 dB | 0.051 dB | 0.091 dB | ff, 85 °C |
-| Boost-loop phase margin, worst of WE0 with the electrode, WE0 with the cartridge removed, the gap state and the replica | boost_loop | ≥ 55° | 64.2° | 58.6° | ff, 85 °C |
+| Transimpedance at 1 MHz, into WE0 | tia_ac | ≥ 94 dBΩ | 97.1 dBΩ | 95.7 dBΩ | ff, 0 °C |
+| −3 dB bandwidth | tia_ac | ≥ 5 MHz | 18.8 MHz | 15.1 MHz | ss, 85 °C |
+| Input impedance at 1 MHz, at WE0 | tia_ac | ≤ 300 Ω | 130 Ω | 191 Ω | ss, 85 °C |
+| Input noise at 1 MHz (.noise), source on WE0 | tia_noise | ≤ 4 pA/√Hz | 2.68 pA/√Hz | 3.02 pA/√Hz | ff, 85 °C |
+| TIA compression at 3 µA | tia_compression | ≤ 1 dB | 0.049 dB | 0.089 dB | ff, 85 °C |
+| Boost-loop phase margin, worst of WE0 with the electrode, WE0 with the cartridge removed, the gap state and the replica | boost_loop | ≥ 55° | 64.9° | 59.4° | ff, 85 °C |
 | Start-up | startup | start_ok = 1 | 1 | 1 | every point |
-| \|Y\| error, 10 kΩ + 22 pF | channel_admittance | ≤ 3 % | 1.06 % | 1.23 % | ff |
-| Phase error, 10 kΩ + 22 pF | channel_admittance | ≤ 2° | 0.057° | 0.088° | ff |
-| \|Y\| error, 8 mismatch samples | channel_admittance | ≤ 3 % | | 1.37 % | sample 1 |
-| Phase error, 8 mismatch samples | channel_admittance | ≤ 2° | | 0.13° | sample 7 |
+| \|Y\| error, 10 kΩ + 22 pF | channel_admittance | ≤ 3 % | 1.08 % | 1.23 % | ff |
+| Phase error, 10 kΩ + 22 pF | channel_admittance | ≤ 2° | 0.074° | 0.101° | ff |
+| \|Y\| error, 8 mismatch samples | channel_admittance | ≤ 3 % | | 1.29 % | sample 8 |
+| Phase error, 8 mismatch samples | channel_admittance | ≤ 2° | | 0.34° | sample 4 |
 | Settling of V_X, V_Y (Randles cell) | channel_tt | ≤ 100 cycles | 11 cycles | | typical only |
-| \|Y\| error, Randles cell | channel_tt | ≤ 3 % | 0.076 % | | typical only |
-| Phase error, Randles cell | channel_tt | ≤ 2° | 0.022° | | typical only |
+| \|Y\| error, Randles cell | channel_tt | ≤ 3 % | 0.079 % | | typical only |
+| Phase error, Randles cell | channel_tt | ≤ 2° | 0.021° | | typical only |
 | Supply current (VDD pin, with the reader's IBIAS) | channel_tt | ≤ 300 µA | 174 µA | | typical only |
-| \|Y\| of the model against the transistors | model | ≤ 2 % | 0.074 % | 0.16 % | ff |
+| \|Y\| of the model against the transistors | model | ≤ 2 % | 0.070 % | | |
 
 Rows of the project's own, from the design reviews:
 
 | Row | Bench | Limit | Typical | Worst | Where |
 |---|---|---|---|---|---|
-| Channel compression through the mixers (1 ns step limit) | channel_compression | ≤ 0.1 dB | 0.059 dB | 0.091 dB | ff |
-| Channel compression, 4 mismatch samples | channel_compression_mismatch | ≤ 0.1 dB | | 0.065 dB | sample 1 |
-| Boost-loop phase margin through WE0 on the kit's pad, with the electrode and with the cartridge removed | boost_loop | ≥ 55° | 64.2° | 58.6° | ff, 85 °C |
-| VDD ripple at f_LO, referred to the input, pad diodes in | supply_ripple | ≤ 1 nA/mV | 0.51 nA/mV | 0.54 nA/mV | ss, 0 °C |
-| VDD ripple at 3 f_LO, weighted by 1/3 | supply_ripple | ≤ 1 nA/mV | 0.47 nA/mV | 0.53 nA/mV | ss, 0 °C |
-| \|Y\| error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 3 % | 1.05 % | 1.22 % | ff |
-| Phase error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 2° | 0.053° | 0.081° | ff |
-| Conversion gain G, read by the model | model_gain | 18 to 36 kV/A | 25.0 kV/A | 21.3 and 28.6 kV/A | ff and ss |
-| G of the model against the transistors | model | ≤ 2 % | 0.76 % | 1.11 % | ff |
+| Channel compression through the mixers (1 ns step limit) | channel_compression | ≤ 0.1 dB | 0.058 dB | 0.091 dB | ff |
+| Channel compression, 4 mismatch samples | channel_compression_mismatch | ≤ 0.1 dB | | 0.064 dB | sample 1 |
+| VDD ripple at f_LO, referred to the input, pad diodes in | supply_ripple | ≤ 1 nA/mV | 0.74 nA/mV | 0.78 nA/mV | ff, 0 °C |
+| VDD ripple at 3 f_LO, weighted by 1/3 | supply_ripple | ≤ 1 nA/mV | 0.56 nA/mV | 0.60 nA/mV | ss, 0 °C |
+| \|Y\| error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 3 % | 1.07 % | 1.22 % | ff |
+| Phase error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 2° | 0.069° | 0.096° | ss |
+| Conversion gain G, read by the model | model_gain | 18 to 36 kV/A | 26.1 kV/A | 22.2 and 30.0 kV/A | ff and ss |
+| G of the model against the transistors | model | ≤ 2 % | 0.75 % | | |
 
 Rows of the multiplexer and the control logic:
 
 | Row | Bench | Limit | Typical | Worst | Where |
 |---|---|---|---|---|---|
-| Input impedance at 1 MHz at the selected WE pin | we_ac | ≤ 300 Ω | 126 Ω | 185 Ω | ss, 85 °C |
-| Current into EL from seven parked 10 kΩ cells at 30 mV, 1 MHz | we_ac | ≤ 100 pA | 27.5 pA | 49.5 pA | ff, 85 °C |
-| \|Y\| and phase error, 10 kΩ + 22 pF on WE5, calibrated on WE0 | channel_admittance | ≤ 3 %, ≤ 2° | 1.06 %, 0.057° | 1.23 %, 0.088° | ff |
-| Boost-loop phase margin through WE0 on the kit's pad, cartridge removed | boost_loop | ≥ 55° | 64.2° | 58.6° | ff, 85 °C |
-| Supply current, every corner | channel_admittance | ≤ 300 µA | 174 µA | 177 µA | ff |
+| Input impedance at 1 MHz at the selected WE pin | we_ac | ≤ 300 Ω | 130 Ω | 191 Ω | ss, 85 °C |
+| Current into EL from seven parked 10 kΩ cells at 30 mV, 1 MHz | we_ac | ≤ 100 pA | 26.3 pA | 46.8 pA | ff, 85 °C |
+| Boost-loop phase margin through WE0 on the kit's pad, cartridge removed | boost_loop | ≥ 55° | 64.9° | 59.4° | ff, 85 °C |
+| Supply current, every corner | channel_admittance | ≤ 300 µA | 174 µA | 176 µA | ff |
 | Force-path R_on, WE0 to EL | emux_ron | ≤ 100 Ω | 56.5 Ω | 89.3 Ω | ss, 85 °C |
 | VPARK buffer phase margin | vpark_loop | ≥ 60° | 103.7° | 101.9° | ss, 0 °C |
 | VPARK within 10 mV of VCM over the last 10 µs after the supply ramp | startup | 1 | 1 | 1 | every point |
-| Settling after an SPI write from 10 kΩ + 22 pF on WE5 to the Randles cell on WE2, C_DL started 10 mV off its parked level (logic in d_cosim) | channel_switch | ≤ 100 cycles | 16 cycles | 21 cycles | ff |
-| 33 kΩ, 330 kΩ and 1 MΩ at 30 mV, two-resistor calibration, \|Y\| | channel_resistors | ≤ 0.5 % | 0.14 % | 0.32 % | ss, 1 MΩ |
-| The same, phase | channel_resistors | ≤ 0.3° | 0.028° | 0.14° | ss, 1 MΩ |
-| Logic bench failures, RTL and sky130hd netlist | logic_bench | 0 | 0 and 0 of 1539 checks | | one run |
-| Setup slack, ss_n40C_1v60, 5 % derate: CLK group at 32 MHz, SCLK group at 10 MHz | logic_flow | ≥ 0 ns | 22.83 ns (CLK), 9.014 ns (SCLK) | | one run |
-| Hold slack, ff_n40C_1v95, 5 % derate, CLK group | logic_flow | ≥ 0 ns | 0.1106 ns | | one run |
+| Settling after an SPI write from 10 kΩ + 22 pF on WE5 to the Randles cell on WE2, C_DL started 10 mV off its parked level (logic in d_cosim) | channel_switch | ≤ 100 cycles | 15 cycles | 19 cycles | ff |
+| 33 kΩ, 330 kΩ and 1 MΩ at 30 mV, two-resistor calibration, \|Y\| | channel_resistors | ≤ 0.5 % | 0.13 % | 0.19 % | ff |
+| The same, phase | channel_resistors | ≤ 0.3° | 0.023° | 0.13° | ss |
+| Logic bench failures, RTL and sky130hd netlist | logic_bench | 0 | 0 and 0 of 1718 checks | | one run |
+| Setup slack, ss_n40C_1v60, 5 % derate, worst group (SCLK at 10 MHz; CLK at 32 MHz 22.8 ns) | logic_flow | ≥ 0 ns | 8.585 ns | | one run |
+| Hold slack, ff_n40C_1v95, 5 % derate, CLK group | logic_flow | ≥ 0 ns | 0.1084 ns | | one run |
 | Routing and DRC violations | logic_flow | 0 | 0 and 0 | | one run |
+
+Rows of the low gain range (RANGE = 1), read at 10 mV:
+
+| Row | Bench | Limit | Typical | Worst | Where |
+|---|---|---|---|---|---|
+| Transimpedance at 1 MHz, into WE0 | tia_ac_low | 74 to 80 dBΩ | 77.4 dBΩ | 76.0 and 78.8 dBΩ | ff, 0 °C and ss, 85 °C |
+| Input impedance at 1 MHz, at WE0 | tia_ac_low | ≤ 300 Ω | 66.4 Ω | 85.5 Ω | tt, 85 °C |
+| Boost-loop phase margin, every state | boost_loop_low | ≥ 55° | 60.7° | 49.9°, unmet (pending) | ss, 0 °C |
+| TIA compression at 10 µA against 1 µA | tia_range_low | ≤ 0.1 dB | −0.0002 dB | −0.0002 dB | every corner |
+| 1 dB input range | tia_range_low | ≥ 20 µA | 54.5 µA | 54.1 µA | ff |
+| Channel compression, 10 µA against 1 µA on 1 kΩ | channel_low | ≤ 0.1 dB | 0.0046 dB | 0.0052 dB | ss |
+| \|Y\| and phase error, 1 kΩ + 220 pF, calibrated on 1 kΩ and 3.3 kΩ | channel_low | ≤ 3 %, ≤ 2° | 0.11 %, 0.058° | 0.11 %, 0.058° | tt |
+| \|Y\| and phase error, 1.5, 4.7 and 10 kΩ | channel_low | ≤ 0.5 %, ≤ 0.3° | 0.009 %, 0.033° | 0.024 %, 0.063° | ss |
+| Supply current | channel_low | ≤ 300 µA | 205 µA | 207 µA | ff |
+| Settling after an SPI write of RANGE = 1 (logic in d_cosim) | channel_switch | ≤ 100 cycles | 16 cycles | | typical in CI (20 at ss, 13 at ff in one full run) |
 
 The setup row of `signoff/leaquad.toml` holds the worst of the groups, which
 is the SCLK group (SDO against the master's SCLK edge).
@@ -127,52 +135,58 @@ Stretch rows, which gate nothing:
 
 | Row | Bench | Limit | Figure |
 |---|---|---|---|
-| V_X offset, mean ± 3σ over 20 samples | channel_offset | ±10 mV | −1.50 mV to 1.10 mV |
-| V_Y offset, mean ± 3σ over 20 samples | channel_offset | ±10 mV | −1.83 mV to 1.48 mV |
-| Input noise | tia_noise | ≤ 2 pA/√Hz | 3.03 pA/√Hz at ff, 85 °C, unmet |
+| V_X offset, mean ± 3σ over 20 samples | channel_offset | ±10 mV | −1.73 mV to 2.05 mV |
+| V_Y offset, mean ± 3σ over 20 samples | channel_offset | ±10 mV | −1.35 mV to 1.32 mV |
+| Input noise | tia_noise | ≤ 2 pA/√Hz | 3.02 pA/√Hz at ff, 85 °C, unmet |
 
 With the specification's one-resistor calibration the same resistive loads
-read 1.1 % to 2.2 % high and 0.48° to 0.72° off, because the 150 to 240 Ω
-in series with the calibration resistor (the source and the input impedance
-at the pin) is not removed (`channel_resistors`, every corner). The control
-logic, `leaquad_ctrl` in `logic/`, has 239 cells, 66 of them flip-flops, and
-102 tap cells on a 98.6 µm square die (`logic_flow`).
+read 0.95 % to 2.2 % high and 0.36° to 0.71° off, because the impedance in series with
+the calibration resistor (the source and the input impedance at the pin) is
+not removed (`channel_resistors`, every corner). The control logic,
+`leaquad_ctrl` in `logic/`, has 263 cells, 67 of them flip-flops, and 105 tap
+cells on a 100.0 µm square die (`logic_flow`).
 
-The TIA core is now drawn as one cell, tia_core, with its leaves tia_cg and
+The TIA core is drawn as one cell, tia_core, with its leaves tia_cg and
 boost_ota inside, and the bias block is drawn as a cell of its own. Both pass
 DRC and LVS in `signoff/tia_core.toml`, whose own row holds the input
-impedance of the drawn core at EL, with no pin selected, at 182 Ω at worst
-(ss, 85 °C, `signoff run` of that configuration on the drawn tia_core). DRC
-runs the kit's KLayout deck and Magic's drc(full) style. It does not run
-antenna rules, nor density rules, which signoff checks only on cells marked
-`density = true` (neither cell is). The areas are 31729 µm² (tia_core), of
-which the leaves are 4122 µm² (tia_cg, with the low range) and 4170 µm²
-(boost_ota), and 27394 µm² (bias, most of it the 25 pF of MIMs). The figures
-in the tables above come from the CI run before tia_core was drawn. The layout, the wiring
-capacitance of the nets that matter and the schematic against extracted
-figures of the single-electrode channel are in `doc/layout.md`. The eight
-corner crossings of supply, temperature and passives (`make crossings`) are in
-`doc/design_notes.md`; they were run before the multiplexer. The input range
-at 1 dB of TIA compression is 6.86 µA peak at ff_1v90_85C on the drawn leaves
-(`make range`, run before the pins moved to the kit's pad).
+impedance of the drawn core at EL, with no pin selected, at 186 Ω at worst
+(ss, 85 °C). DRC runs the kit's KLayout deck and Magic's drc(full) style. It
+does not run antenna rules, nor density rules, which signoff checks only on
+cells marked `density = true` (neither cell is). The areas are 31800 µm²
+(tia_core), of which the leaves are 4155 µm² (tia_cg, with the low range) and
+4170 µm² (boost_ota), and 27394 µm² (bias, most of it the 25 pF of MIMs). The
+layout, the wiring capacitance of the nets that matter and the schematic
+against extracted figures are in `doc/layout.md`. The eight corner crossings
+of supply, temperature and passives (`make crossings`) are in
+`doc/design_notes.md`; they were run before the multiplexer, as was
+`make range`.
+
+Drawing the core cost the supply-ripple row margin (0.54 to 0.78 nA/mV at
+worst), because PB_SRC's wiring to VSS pulls the PMOS sources' gate line off
+VDD, and cost the bandwidth about 2 MHz. The low range lowered the TIA's
+compression margin through the switch in the PMOS source's drain, which R_L,
+now 74.5 kΩ, gives back (design notes, Low gain range).
 
 Each channel row's figure was shown once to move by less than a tenth of its
 margin when the step limit is halved and reltol tightened to 1e-4, at the
-corner where its margin is least (design notes, Converged figures).
+corner where its margin is least (design notes, Converged figures). The
+channel decks built on `benches/common/channel.sp` and the two TIA transients
+run with KLU, compared against Sparse at one corner each.
 
 The datasheet, `doc/datasheet.md`, gives every figure with its conditions and
-source, the pins and the SPI register, the input range, both calibrations with
-worked examples, the sweep of both Randles states from 10 kHz to 1 MHz with
-its dynamic range, and the curves. The real-number model and its bench are
-described in `doc/model.md`.
+source, the pins and the SPI register, the input range, the gain ranges, both
+calibrations with worked examples, the sweep of both Randles states from
+10 kHz to 1 MHz with its dynamic range, and the curves. The real-number model
+and its bench are described in `doc/model.md`.
 
 `signoff/pending`, which CI prints, holds the noise stretch row, unmet at
-3.03 pA/√Hz (the design notes record three attempts at it and why the best one
-is not in the design), and one row under a key of its own for each part of the
-plan that is not built yet: the low gain range, the quieter input stage, the
-bias block drawn whole, the on-chip LO and excitation,
-power-down, the supply in the mode that draws most, and the rest of the
-channel drawn.
+3.02 pA/√Hz on the drawn core (the design notes record four attempts; the
+fourth meets the row on the schematic and is not in the design yet), the
+low range's boost-loop margin at ss and at tt at 0 °C, the range change at
+ss and ff (run at typical in CI for its CPU time), and one row under a key of
+its own for each part of the plan that is not built yet: the quieter input
+stage in the drawn core, the on-chip LO and excitation, power-down, the
+supply in the mode that draws most, and the rest of the channel drawn.
 
 ## Using it
 
@@ -204,30 +218,34 @@ run's figure is the user and system time of all of CI's children. CI fails
 above 200 CPU-minutes, so that a 2-core machine lands it within two hours.
 
 On this 8-core machine, with nothing else running, the last CI run on a fresh
-clone took 1133 s (18 min 53 s) of wall time and 125 CPU-minutes, of which
-the benches' runs were 114.5 CPU-minutes. `signoff run` of
-`signoff/leaquad.toml` took 899 s for its rows and 164 s for its four planted
-faults. The same commit's figures repeat exactly from run to run, but its CPU
+clone took 2010 s (33 min 30 s) of wall time and 191 CPU-minutes, of which
+the benches' runs were 178.6 CPU-minutes. `signoff run` of
+`signoff/leaquad.toml` took 1571 s for its rows and 336 s for its five planted
+faults. The drawn tia_core and bias make every transient bench slower than the
+drawn leaves did, which is why the range change runs at the typical corner
+only. The same commit's figures repeat exactly from run to run, but its CPU
 time does not: two runs of one earlier commit took 132 and 153 CPU-minutes,
 with every bench slower by about the same factor in the second. The channel
 transients are most of it:
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| channel_admittance | 11 | 19.3 |
-| channel_switch | 3 | 19.0 |
-| channel_resistors (reltol 3e-4) | 3 | 16.0 |
-| channel_compression (1 ns step limit) | 3 | 10.8 |
-| channel_offset | 20 | 8.7 |
-| channel_compression_mismatch | 4 | 8.2 |
-| model | 3 | 6.8 |
-| channel_slow_edges | 3 | 6.3 |
-| startup (KLU) | 9 | 4.2 |
-| tia_compression | 9 | 3.8 |
-| channel_tt | 1 | 3.4 |
-| logic_flow | 1 | 2.4 |
-| boost_loop (KLU) | 9 | 1.7 |
-| every other bench | 67 | 3.9 |
+| channel_switch (the range change at typical) | 3 | 36.9 |
+| channel_resistors (reltol 3e-4) | 3 | 22.1 |
+| channel_admittance (KLU) | 11 | 20.8 |
+| channel_low | 3 | 19.7 |
+| channel_compression (1 ns step limit, KLU) | 3 | 12.7 |
+| model | 3 | 10.0 |
+| channel_compression_mismatch (KLU) | 4 | 9.7 |
+| channel_offset (KLU) | 20 | 8.6 |
+| channel_slow_edges (KLU) | 3 | 7.6 |
+| startup (KLU) | 9 | 5.6 |
+| tia_compression (KLU) | 9 | 4.0 |
+| tia_range_low (KLU) | 3 | 3.9 |
+| channel_tt (KLU) | 1 | 3.8 |
+| logic_flow | 1 | 2.7 |
+| boost_loop and boost_loop_low (KLU) | 18 | 4.4 |
+| every other bench, core_zin included | 76 | 6.1 |
 
 ## Tools
 

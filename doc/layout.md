@@ -228,13 +228,13 @@ LVS, now of tia_core.
 
 | Cell | Area | Width × height |
 |---|---|---|
-| tia_core | 31729 µm² | 260.8 µm × 121.7 µm |
-| tia_cg | 4122 µm² | 123.6 µm × 33.3 µm |
+| tia_core | 31800 µm² | 260.8 µm × 121.9 µm |
+| tia_cg | 4155 µm² | 123.6 µm × 33.6 µm |
 | boost_ota | 4170 µm² | 57.5 µm × 72.5 µm |
 | bias | 27394 µm² | 280.4 µm × 97.7 µm |
 
 The areas are signoff's `CELL.area_um2`, the box of each cell. The leaves'
-figures were read from the same LVS check while they were still listed.
+figures are the boxes of their GDS (KLayout), since they are no longer listed on their own.
 
 Wiring capacitance of the nets that matter, from `signoff extract
 signoff/tia_core.toml tia_core` (Magic, capacitance only):
