@@ -79,7 +79,7 @@ excitation and parked.
 | \|Y\| error, Randles cell | channel_tt | ≤ 3 % | 0.079 % | | typical only |
 | Phase error, Randles cell | channel_tt | ≤ 2° | 0.021° | | typical only |
 | Supply current (VDD pin, with the reader's IBIAS) | channel_tt | ≤ 300 µA | 174 µA | | typical only |
-| \|Y\| of the model against the transistors | model | ≤ 2 % | 0.070 % | | |
+| \|Y\| of the model against the transistors | model | ≤ 2 % | 0.070 % | 0.13 % | ff |
 
 Rows of the project's own, from the design reviews:
 
@@ -92,7 +92,7 @@ Rows of the project's own, from the design reviews:
 | \|Y\| error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 3 % | 1.07 % | 1.22 % | ff |
 | Phase error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 2° | 0.069° | 0.096° | ss |
 | Conversion gain G, read by the model | model_gain | 18 to 36 kV/A | 26.1 kV/A | 22.2 and 30.0 kV/A | ff and ss |
-| G of the model against the transistors | model | ≤ 2 % | 0.75 % | | |
+| G of the model against the transistors | model | ≤ 2 % | 0.75 % | 1.07 % | ff |
 
 Rows of the multiplexer and the control logic:
 

@@ -154,7 +154,7 @@ otherwise.
 | \|Y\| and phase error, two-resistor calibration | 33 kΩ, 330 kΩ, 1 MΩ at 30 mV, 1 MHz | 0.13 %, 0.023° | 0.19 % (ff), 0.13° (ss) | ≤ 0.5 %, ≤ 0.3° | extracted, `channel_resistors` |
 | Settling after a channel change | SPI write, WE5 to the Randles cell on WE2, 1 MHz | 15 cycles | 19 cycles (ff) | ≤ 100 cycles | extracted, logic in Icarus, `channel_switch` |
 | Conversion gain G | from calibration, 1 MHz | 26.1 kV/A | 22.2 to 30.0 kV/A | 18 to 36 kV/A | model, `model_gain` |
-| Model against transistors, \|Y\| and G | 10 kΩ + 22 pF, 1 MHz | 0.070 %, 0.75 % | | ≤ 2 %, ≤ 2 % | model and extracted, `model` |
+| Model against transistors, \|Y\| and G | 10 kΩ + 22 pF, 1 MHz | 0.070 %, 0.75 % | 0.13 %, 1.07 % (ff) | ≤ 2 %, ≤ 2 % | model and extracted, `model` |
 | Output offset, mean ± 3σ | 20 mismatch samples, typical | | −1.73 to 2.05 mV (V_X), −1.35 to 1.32 mV (V_Y) | ±10 mV, stretch | extracted, `channel_offset` |
 | VDD ripple referred to the input | at f_LO; at 3 f_LO weighted by 1/3; pad diodes on VDD and VSS | 0.74, 0.56 nA/mV | 0.78 nA/mV (ff, 0 °C), 0.60 nA/mV (ss, 0 °C) | ≤ 1 nA/mV | extracted, `supply_ripple` |
 | Supply current | VDD pin | 174 µA | 176 µA (ff) | ≤ 300 µA | extracted, `channel_tt`, `channel_admittance` |
