@@ -34,7 +34,7 @@ XRSX SINK_X VSS VSS sky130_fd_pr__res_high_po w=1.41 l=42.9 ; 10.1 kOhm, the sam
 * the boost loops cross higher, so the low range switches that much back in, with
 * the OTA's own zero. The switch sits at GATE, so that the high range sees only
 * its junction and not the resistor's capacitance.
-XMNC GATE RANGE RZX_TOP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; a few kOhm beside XRZX
+XMNC GATE RANGE RZX_TOP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; a few kOhm beside XRZX at tt and ff, but barely on at ss and 1.7 V, where GATE sits at 1.12 V
 XRZX RZX_TOP CZX VSS sky130_fd_pr__res_high_po w=1.41 l=218 ; 50.5 kOhm, the OTA's RZ CC time constant
 XCCX CZX VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF
 .ends tia_cg

@@ -23,7 +23,7 @@ XBOOST_R VCM EL_R BOOST_R VDD VSS PB_TAIL boost_ota
 * range inverter
 * Both stages switch together, so that REF_RAW follows TIA_OUT in either range.
 XMRP RANGE_B RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ; drives six switch gates
-XMRN RANGE_B RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XMRN RANGE_B RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ; half the PMOS width, for a trip point near mid-supply
 
 * replica EL load
 * The replica EL gets the 2 pF of the electrode wiring and no resistor. Its loop is then
