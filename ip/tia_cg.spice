@@ -32,9 +32,10 @@ XRSX SINK_X VSS VSS sky130_fd_pr__res_high_po w=1.41 l=42.9 ; 10.1 kOhm, the sam
 * low-range compensation
 * With R_L at a tenth, M2's Miller capacitance at GATE falls by about 0.2 pF and
 * the boost loops cross higher, so the low range switches that much back in, with
-* the OTA's own zero. The switch sits at GATE, so that the high range sees only
-* its junction and not the resistor's capacitance.
-XMNC GATE RANGE RZX_TOP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; a few kOhm beside XRZX at tt and ff, but barely on at ss and 1.7 V, where GATE sits at 1.12 V
-XRZX RZX_TOP CZX VSS sky130_fd_pr__res_high_po w=1.41 l=218 ; 50.5 kOhm, the OTA's RZ CC time constant
-XCCX CZX VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF
+* the OTA's own zero. The switch sits between the capacitor and VSS, where its
+* gate sees the whole supply. At GATE, mid-supply with body effect, it would barely
+* conduct at ss and cold and leave the loops short of margin.
+XRZX GATE CZX VSS sky130_fd_pr__res_high_po w=0.35 l=49.7 ; 50.4 kOhm, the OTA's RZ CC time constant, narrow so that the high range sees little of its capacitance
+XCCX CZX SWC sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, bottom plate on the switch side
+XMNC SWC RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a few hundred Ohm in series with XRZX
 .ends tia_cg

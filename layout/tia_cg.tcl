@@ -17,7 +17,7 @@ set XMNX {w 2.5 l 0.15 nf 2}
 set XM1X {w 9 l 8 nf 3}
 set XRSX {l 42.9 nx 6}
 set XMNC {w 2 l 0.15 nf 1}
-set XRZX {l 218 nx 20}
+set XRZX {w 0.35 l 49.7 nx 4}
 set XCCX {w 10 l 10}
 
 # Floorplan, um
@@ -101,10 +101,12 @@ proc stripe_bus {parameters x y stripes {extend_left 0} {extend_right 0}} {
     }
 }
 
+# A snake at w = 1.41 unless the size dict gives the width
 proc snake {cell values} {
-    set stripe [snake_stripe [dict get $values l] [dict get $values nx]]
-    return [device $cell sky130_fd_pr__res_high_po_1p41 \
-        [list w 1.41 l $stripe nx [dict get $values nx] snake 1 guard 0]]
+    set width [expr {[dict exists $values w] ? [dict get $values w] : 1.41}]
+    set stripe [snake_stripe [dict get $values l] [dict get $values nx] $width]
+    set kind sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]]
+    return [device $cell $kind [list w $width l $stripe nx [dict get $values nx] snake 1 guard 0]]
 }
 
 # Devices
@@ -171,16 +173,18 @@ set row2_top [expr {$y2 + $mp_hh + $ring_margin}]
 set mp_left [expr {$mp_x - $mp_hw - $ring_margin}]
 ring nwell $mp_left $row2_bottom $row1_right $row2_top
 
-# Top left: XRZX and XMNC in a ring of their own
-set compensation_right [expr {$mp_left - $ring_gap - 0.6}]
-set rzx_x [expr {$ring_margin + $rzx_hw}]
+# Top left: XMNC and XRZX in a ring of their own. XMNC sits over XCCX and
+# XRZX at the right-hand end, beside the column where tia_core taps EL, GATE
+# and RANGE, so that the GATE track stays short.
+set tap_column 10.0
+set compensation_used [expr {$mp_left - $tap_column}]
+set mnc_x [expr {$ring_margin + $loop_room + $mnc_hw}]
+set rzx_x [expr {$compensation_used - $ring_margin - $rzx_hw}]
 set rzx_y [expr {$row2_bottom + $ring_margin + $rzx_hh}]
-set mnc_x [expr {$rzx_x + $rzx_hw + $device_gap + $mnc_hw}]
-place tia_cg_rzx $rzx_x $rzx_y
-set compensation_used [expr {$mnc_x + $loop_room + $ring_margin}]
-if {$compensation_used > $compensation_right} {
-    error "XRZX and XMNC need [expr {$compensation_used - $compensation_right}] um more room beside XMP"
+if {$rzx_x - $rzx_hw < $mnc_x + $mnc_hw + $loop_room + $device_gap} {
+    error "XRZX and XMNC need more room beside XMP"
 }
+place tia_cg_rzx $rzx_x $rzx_y
 ring ptap 0 $row2_bottom $compensation_used [expr {$rzx_y + $rzx_hh + $ring_margin}]
 
 # XCCX over XRS and XRSX, whose region has no metal3
@@ -321,30 +325,36 @@ foreach {x y} [list $rs_last $rs_end_y $rsx_first $rsx_end_y] {
 }
 label_at VSS m1 $rs_last [expr {$rs_end_y / 2.0}]
 
-# XMNC: drain on GATE, source on RZX_TOP, gate on RANGE through a loop
-# round its right side
-lassign [snake_ends $rzx_x $rzx_y $rzx_hw $rzx_hh [dict get $XRZX nx]] rzx_first rzx_end_y rzx_last
+# XRZX: GATE on its last stripe, down to the GATE track, and CZX on its
+# first, down to the top plate of XCCX on metal4
+lassign [snake_ends $rzx_x $rzx_y $rzx_hw $rzx_hh [dict get $XRZX nx] [dict get $XRZX w]] \
+    rzx_first rzx_end_y rzx_last
+stack $rzx_last $rzx_end_y li m1
+vwire m1 $rzx_last $gate_track_y $rzx_end_y 0.23
+stack $rzx_last $gate_track_y m1 m2
+hwire m2 $rzx_last [expr {$gate_x - 3.0}] $gate_track_y $bus_width
+stack $rzx_first $rzx_end_y li m4
+vwire m3 $rzx_first [expr {$rzx_end_y - 0.3}] [expr {$rzx_end_y + 0.3}] 0.6
+path m4 0.4 [list $rzx_first $rzx_end_y $rzx_first $range_y $ccx_x $range_y \
+    $ccx_x [expr {$y1 + [dict get $XCCX l] / 2.0 - 1.0}]]
+
+# XMNC: source on VSS through the ring below, drain (SWC) on metal3 down to the bottom
+# plate of XCCX, gate on RANGE through a loop round its right side
 set mnc_y [expr {$rzx_end_y + 0.2}]
 place tia_cg_mnc $mnc_x $mnc_y
 set mnc_half [expr {[finger_pitch [dict get $XMNC l]] / 2.0 - 0.02}]
 set mnc_pad_y [expr {$mnc_y + [dict get $XMNC w] / 2.0 + 0.275 - 0.155}]
 path m1 0.23 [list $mnc_x $mnc_pad_y [expr {$mnc_x + 0.9}] $mnc_pad_y [expr {$mnc_x + 0.9}] $range_y]
 stack [expr {$mnc_x + 0.9}] $range_y m1 m2
-vwire m1 [expr {$mnc_x + $mnc_half}] $gate_track_y $mnc_y 0.23
-stack [expr {$mnc_x + $mnc_half}] $gate_track_y m1 m2
-hwire m2 [expr {$mnc_x + $mnc_half}] [expr {$gate_x - 3.0}] $gate_track_y $bus_width
-stack $rzx_last $rzx_end_y li m1
-hwire m1 $rzx_last [expr {$mnc_x - $mnc_half}] $rzx_end_y 0.23
-
-# XRZX's first stripe (CZX) down to the top plate of XCCX on metal4
-stack $rzx_first $rzx_end_y li m4
-vwire m3 $rzx_first [expr {$rzx_end_y - 0.3}] [expr {$rzx_end_y + 0.3}] 0.6
-path m4 1.0 [list $rzx_first $rzx_end_y $rzx_first $range_y $ccx_x $range_y \
-    $ccx_x [expr {$y1 + [dict get $XCCX l] / 2.0 - 1.0}]]
-
-# XCCX bottom plate to VSS at the XRS end
-stack $rs_last 0 m1 m3
-vwire m3 $rs_last 0 [expr {$y1 - $ccx_hh + 0.6}] 0.6
+hwire li 0 [expr {$mnc_x - $mnc_half}] $mnc_y 0.23
+set vss_strap_x [expr {$ring_margin / 2.0}]
+stack $vss_strap_x $mnc_y li m1
+stack $vss_strap_x [expr {2 * $y1}] li m1
+vwire m1 $vss_strap_x [expr {2 * $y1}] $mnc_y 0.3
+set swc_x [expr {$mnc_x + $mnc_half}]
+set swc_y [expr {$y1 + $ccx_hh - 0.6}]
+stack $swc_x $mnc_y m1 m3
+path m3 0.3 [list $swc_x $mnc_y $swc_x $swc_y [expr {$ccx_x - $ccx_hw + 0.6}] $swc_y]
 
 write_ports tia_cg
 file mkdir build/gds

@@ -97,7 +97,7 @@ if op_boost_low lt 0.15 or op_boost_high gt v(vdd) - 0.15
   echo "Error: a boost output is within 0.15 V of a rail"
 end
 
-ac dec 40 1k 1g
+ac dec 40 100k 1g
 wrdata tian_run1.txt v(a_e) v(a_w) v(a_g) v(a_r)
 
 alter @v_tian_e[acmag] = 0
@@ -108,7 +108,7 @@ alter @i_tian_e[acmag] = 1
 alter @i_tian_w[acmag] = 1
 alter @i_tian_g[acmag] = 1
 alter @i_tian_r[acmag] = 1
-ac dec 40 1k 1g
+ac dec 40 100k 1g
 wrdata tian_run2.txt i(v_tian_e) i(v_tian_w) i(v_tian_g) i(v_tian_r)
 
 * CPU seconds of this run, for CI's budget
