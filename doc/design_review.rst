@@ -276,8 +276,8 @@ as well.
        the boost loop holds the WE pin itself, and the low range is
        calibrated with two resistors.
      - ``we_ac`` (project row ``input_impedance_we``) and
-       ``channel_resistors`` (two-resistor calibration rows); the low range
-       is not built yet.
+       ``channel_resistors`` (two-resistor calibration rows) and
+       ``channel_low``.
    * - R28
      - The plan's supply budget added up to 305 µA.
      - serious (plan)
@@ -410,7 +410,7 @@ as well.
      - serious (plan)
      - The low range is read at 10 mV, with compression of at most 0.1 dB at
        10 µA and a 1 dB point of 20 µA or more.
-     - The low range's rows, which are not built yet.
+     - ``tia_range_low`` and ``channel_low``.
    * - R44
      - Mismatch applies only at the typical corner, and a quadrature row on
        nominal devices cannot fail.
@@ -427,3 +427,9 @@ as well.
      - 150 CPU-minutes for the repairs and 200 for the whole plan, printed
        by CI with each bench's time.
      - ``.ci/run``.
+   * - R47
+     - The datasheet's Randles sweep left the mixer tails' noise, the
+       largest source after the TIA, out of its 18 % and 1.5 dB.
+     - minor
+     - Figures withdrawn, sources named, table called optimistic.
+     - Not run; documents only.

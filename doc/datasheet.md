@@ -349,14 +349,21 @@ was added, and has not been run again since.
 The phase shift is the phase after hybridization less the phase before. The
 noise of one reading is the standard deviation of V_X over 20 seeded readings
 with the excitation off, referred to the input as the current amplitude that
-reads the same. The model's noise is white at the TIA's .noise density at the
-LO frequency. Two sources are left out of that figure. The mixer loads add
-about 1.1 pA/√Hz referred to the input at G = 25.6 kV/A, and the odd LO
-harmonics fold the TIA's noise from 3 f_LO, 5 f_LO and above into the
-reading, about 11 % more (both hand figures). At 1 MHz, with the TIA's
-2.65 pA/√Hz, together they would raise the noise of one reading by about 18 %
-and lower the dynamic range by about 1.5 dB (hand figures). The dynamic range is the input range (7.30 µA peak at
-tt_1v80_27C, `tia_range` on the schematic leaves, from the `make sweep` run that made this table) over that noise.
+reads the same. The dynamic range is the input range (7.30 µA peak at
+tt_1v80_27C, `tia_range` on the schematic leaves, from the `make sweep` run
+that made this table) over that noise.
+
+The model's noise is white at the TIA's .noise density at the LO frequency,
+and nothing after the TIA adds to it. Three sources are left out. The largest
+is the mixer's input stage, whose two split tail sources (XMT1, XMT2) drive
+the input pair through the 64 kΩ degeneration resistor, so that their noise
+reaches the outputs as a differential current. The mixer loads add about
+1.1 pA/√Hz referred to the input at G = 25.6 kV/A, and the odd LO harmonics
+fold the TIA's noise from 3 f_LO, 5 f_LO and above into the reading, about
+11 % more (both hand figures). The table's noise of one reading is therefore
+optimistic and its dynamic range too high, and the project has not simulated
+by how much. The specification's noise row is the TIA's own and is not
+affected.
 
 Two points were checked on the transistor channel at tt_1v80_27C
 (`benches/sweep/sweep.toml`, extracted TIA leaves, `make sweep`):
