@@ -427,6 +427,14 @@ as well.
      - 150 CPU-minutes for the repairs and 200 for the whole plan, printed
        by CI with each bench's time.
      - ``.ci/run``.
+   * - R46
+     - Low-range margin rows ran at each corner's own supply. At ss, 1.8 V,
+       0 °C the replica loop read 48.8°, with XMNC at GATE barely
+       conducting.
+     - serious
+     - XMNC moved between XCCX and VSS.
+     - ``low_boost_phase_margin`` and ``low_pad_phase_margin`` at 1.7, 1.8
+       and 1.9 V.
    * - R47
      - The datasheet's Randles sweep left the mixer tails' noise, the
        largest source after the TIA, out of its 18 % and 1.5 dB.

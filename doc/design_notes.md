@@ -1282,29 +1282,56 @@ swing at TIA_OUT for a given gate voltage falls by ten, and M2's Miller
 capacitance at the gate falls with it, by about 0.2 pF against the OTA's
 0.6 pF. The loops then cross at a higher frequency. With the extra sink
 switched off as a trial, the replica read 59.1° and the pad loop 57.4°, so
-the load did most of it and the extra gm2 the rest. The fix puts that
-capacitance back in the low range: 0.2 pF (XCCX) with 50.5 kΩ (XRZX), the
-OTA's own zero time constant, switched onto GATE by XMNC. The least margin in
-the low range is then 68.7° at ff_1v90_85C (`boost_loop_low`, schematic).
+the load did most of it and the extra gm2 the rest. The low range therefore
+puts that capacitance back: 0.2 pF (XCCX) in series with 50.4 kΩ (XRZX), the
+OTA's own zero time constant, which XMNC connects from GATE to VSS.
 
-**The compensation switch at low supply (open).** That fix was run at
-ff_1v90_85C only before it was drawn. CI then found the low range's loops
-short of 55° at ss_1v70_0C (49.9° at 0 °C and 52.1° at 27 °C, the pad loop
-with the cartridge removed) and at tt_1v80_27C and 0 °C (54.5°), on the drawn
-core (`boost_loop_low`). ss at 0 °C gives 52.1° on the schematic as well. GATE
-sits at 1.12 V there, and XMNC, an NMOS with its gate at VDD = 1.7 V and its
-body on VSS, is then barely on, so the 0.2 pF is not switched in. A switch at
-GATE cannot be made to conduct there by either device type, since GATE sits
-mid-supply with body effect on both. The fix is the switch between the
-capacitor and VSS, which conducts with the whole supply, at the price of the
-resistor's capacitance hanging on GATE in the high range (1.2° at ff, above).
-That needs tia_cg redrawn, so the two low-range margin rows stay pending at
-ss and at tt at 0 °C.
+XMNC sits between the bottom plate of XCCX and VSS, so its gate has the whole
+supply at every corner (about 430 Ω at ss_1v70_0C and 0 °C, in series with
+XRZX). In the high range XMNC is open, and GATE sees the capacitance of CZX
+and SWC, about 10 fF, through XRZX. XRZX is drawn at 0.35 µm to keep its own
+capacitance small. The high range pays 0.3° of margin for it (59.4° to 59.1°,
+pad loop at ff_1v90_85C and 85 °C) and about 1 % of input impedance at 1 MHz
+(129.5 Ω to 130.9 Ω at tt_1v80_27C and 27 °C, `tia_ac`), both extracted.
 
-The first try put the switch between the capacitor and VSS. In the high range
-the resistor then hung on GATE with its own substrate capacitance, and the
-pad loop lost 1.2° at ff_1v90_85C (62.3° to 61.1° at 85 °C). With the switch
-at GATE the high range sees only its junction and loses 0.04°.
+The loops cross higher as VDD rises, so the two low-range margin rows run at
+1.7, 1.8 and 1.9 V at every corner and at 0, 27 and 85 °C. On the drawn core
+the least margin is 63.0°, the pad loop with the cartridge removed at
+ss_1v70_0C, 1.9 V and 0 °C, and the replica reads 63.8° there
+(`signoff sim signoff/leaquad.toml boost_loop_low`, all 27 points). At each
+corner and temperature the margin moves one way from 1.7 V to 1.9 V, by 1°
+at most.
+
+**Compensation switch at GATE.** XMNC first sat between GATE and XRZX, so
+that the high range saw only the switch's junction. GATE sits near
+1.1 V at ss_1v70_0C and 0 °C, and an NMOS there with its body on VSS barely
+conducts, so the 0.2 pF did not switch in. Run at 1.7, 1.8 and 1.9 V on the
+drawn core of that version, `boost_loop_low` missed 55° at seven of the 27
+points. The worst was 48.8° (replica, ss_1v70_0C, 1.8 V, 0 °C), and ss at
+0 °C read 49.9°, 48.8° and 51.1° at the three supplies, since the switch's
+resistance and the higher crossover at high VDD pull against each other.
+CI ran the corners at their own supply only, where the loops missed at ss at
+0 °C and 27 °C and at tt at 0 °C. The other misses were at ss, 1.8 V and
+1.9 V, 0 °C, at ss, 1.8 V, 27 °C (52.5°) and at tt, 1.7 V, 0 °C (52.4°).
+
+Trials on the schematic before drawing, at ss_1v70_0C at 1.7, 1.8 and 1.9 V
+and 0 °C and 27 °C, tt_1v80_27C at the three supplies and 0 °C, and
+ff_1v90_85C at 1.7 and 1.9 V and 0 °C and 85 °C (`signoff sim ...
+--schematic`), each the least of all four loops at those 13 points:
+
+| Low-range compensation | Low range | High range |
+|---|---|---|
+| XMNC at GATE, XRZX 1.41 µm by 218 µm (before) | 45.9° | 62.1° |
+| XMNC at VSS, the same XRZX | 61.5° | 60.9° |
+| XMNC at VSS, 0.2 pF alone with no XRZX | 52.3° | not run |
+| XMNC at VSS, XRZX 0.69 µm by 106 µm | 61.8° | 61.8° |
+| XMNC at VSS, XRZX 0.35 µm by 49.7 µm (the design) | 62.2° | 62.0° |
+
+The resistor matters in the low range, where it gives the zero that a bare
+capacitor lacks, and its width in the high range, where its capacitance hangs
+on GATE. At the worst points the extracted core reads 0.8° to 1.6° more than
+the schematic in the low range, and 2.9° less in the high range (59.1°
+against 62.0°).
 
 **Schematic figures of the first cut**, each worst over the corner's three
 temperatures where the bench runs them (`signoff sim ... --schematic`):

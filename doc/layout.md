@@ -39,10 +39,11 @@ block's unit fingers:
 | XM1X (tia_cg) | 3 fingers of 9 µm, l = 8 µm | bias diode finger |
 
 Resistors are res_high_po at the kit's 1.41 µm width, drawn as one snake
-each. Magic extracts a 1.41 µm snake as nx·l + 1.2 − 0.93·(nx − 1) µm, so the
-scripts draw each stripe to make the extracted length equal the schematic's
-(XRL reads 323.01 µm against 323 µm, XRZX 217.93 µm against 218 µm). The
-schematics keep one resistor each.
+each, except XRZX in tia_cg, which is 0.35 µm wide. Magic extracts a 1.41 µm
+snake as nx·l + 1.2 − 0.93·(nx − 1) µm, so the scripts draw each stripe to
+make the extracted length equal the schematic's (XRL reads 323.01 µm against
+323 µm). The 0.35 µm snakes follow the formula given under bias below (XRZX
+reads 49.71 µm against 49.7 µm). The schematics keep one resistor each.
 
 The floorplan keeps a 27.5 µm square for XCC (about 1.5 pF), so the
 compensation can change without a new floorplan, and the script stops with an
@@ -93,10 +94,14 @@ above, in a VDD well, with the two PMOS switches on its right: XMPS takes
 XMP's drains (SRC_D) to OUT, and XMPX above it connects VDD to XRX. XRX and
 XRL share the ring on the right, and XRX's OUT end joins XRL's at the bottom.
 
-XRZX and XMNC have a ring of their own on the top left. XMNC's drain sits on
-the GATE track, so the high range sees only its junction at GATE and the
-resistor stays on the switched side. Between that ring and XMP's well a free
-column is left, where tia_core taps EL, GATE and RANGE.
+XMNC and XRZX have a ring of their own on the top left. XMNC sits at its
+left-hand end above XCCX, and its drain takes XCCX's bottom plate (SWC) on
+metal3. Its source is strapped on metal1 to the VSS ring below, because a
+source fed only through the substrate counts as open in LVS. XRZX sits at the
+right-hand end, so that its GATE end reaches the GATE track beside the free
+column, and its other end (CZX) runs on metal4 to XCCX's top plate. Between
+that ring and XMP's well the free column is left, where tia_core taps EL, GATE
+and RANGE.
 
 At l = 0.15 µm the generator staggers the gate contacts of a two-finger
 device, one above finger 1 and one below finger 0, so each of the three
@@ -245,7 +250,7 @@ signoff/tia_core.toml tia_core` (Magic, capacitance only):
 | SENSE | 21.1 fF | 3.4 fF | 7.3 fF to the OTA tail, 4.9 fF to VCM |
 | TIA_OUT | 13.2 fF | 4.3 fF | 3.7 fF to EL, 1.3 fF to GATE |
 | REF_RAW | 13.2 fF | 4.3 fF | 3.7 fF to EL_R, 1.3 fF to GATE_R |
-| GATE | 12.7 fF | 4.8 fF | 4.1 fF to RANGE, 1.4 fF to EL |
+| GATE | 12.4 fF | 5.2 fF | 3.8 fF to RANGE, 1.4 fF to EL |
 | BOOST | 29.6 fF | 5.9 fF | 11.9 fF to the OTA tail, 4.6 fF to SENSE |
 | EL_R | 147 fF | 112 fF | beside XCEL_R's 1.99 pF |
 | VCM | 163 fF | 119 fF | beside XCVCM's 1.99 pF |
@@ -265,17 +270,17 @@ is from `signoff run signoff/tia_core.toml`.
 
 | Figure | Bench | Corner | Schematic | Extracted |
 |---|---|---|---|---|
-| Transimpedance at 1 MHz, 27 °C | tia_ac | tt_1v80_27C | 96.85 dBΩ | 96.75 dBΩ |
-| −3 dB bandwidth, 27 °C | tia_ac | tt_1v80_27C | 22.0 MHz | 19.7 MHz |
-| Input impedance at 1 MHz, 27 °C | tia_ac | tt_1v80_27C | 115 Ω | 127 Ω |
-| Input impedance at EL, no pin selected, 85 °C | core_zin | tt_1v80_27C | 142 Ω | 157 Ω |
+| Transimpedance at 1 MHz, 27 °C | tia_ac | tt_1v80_27C | 97.23 dBΩ | 97.13 dBΩ |
+| −3 dB bandwidth, 27 °C | tia_ac | tt_1v80_27C | 21.1 MHz | 18.9 MHz |
+| Input impedance at 1 MHz, 27 °C | tia_ac | tt_1v80_27C | 118 Ω | 131 Ω |
+| Input impedance at EL, no pin selected, 85 °C | core_zin | tt_1v80_27C | 146 Ω | 161 Ω |
 | The same, worst of the three corners | core_zin | ss_1v70_0C, 85 °C | | 182 Ω |
-| Boost-loop phase margin, worst loop (WE0 on the pad), 85 °C | boost_loop | ff_1v90_85C | 61.8° | 59.1° |
-| VDD ripple at f_LO, worst of 0, 27 and 85 °C | supply_ripple | tt_1v80_27C | 0.44 nA/mV | 0.71 nA/mV |
-| VDD ripple at 3 f_LO, weighted by 1/3 | supply_ripple | tt_1v80_27C | 0.42 nA/mV | 0.55 nA/mV |
-| Low-range transimpedance at 1 MHz | tia_ac_low | tt_1v80_27C | 77.40 dBΩ | 77.41 dBΩ |
-| Low-range input impedance at 1 MHz | tia_ac_low | tt_1v80_27C | 61.0 Ω | 66.4 Ω |
-| Low-range bandwidth | tia_ac_low | tt_1v80_27C | 79.2 MHz | 67.2 MHz |
+| Boost-loop phase margin, worst loop (WE0 on the pad), 85 °C | boost_loop | ff_1v90_85C | 62.0° | 59.1° |
+| VDD ripple at f_LO, worst of 0, 27 and 85 °C | supply_ripple | tt_1v80_27C | 0.44 nA/mV | 0.76 nA/mV |
+| VDD ripple at 3 f_LO, weighted by 1/3, the same | supply_ripple | tt_1v80_27C | 0.43 nA/mV | 0.57 nA/mV |
+| Low-range transimpedance at 1 MHz, 27 °C | tia_ac_low | tt_1v80_27C | 77.44 dBΩ | 77.44 dBΩ |
+| Low-range input impedance at 1 MHz, 27 °C | tia_ac_low | tt_1v80_27C | 59.0 Ω | 64.4 Ω |
+| Low-range bandwidth, 27 °C | tia_ac_low | tt_1v80_27C | 75.4 MHz | 65.0 MHz |
 
 The extracted supply ripple at all three corners is at most 0.73 nA/mV, at
 ff_1v90_85C and 0 °C, against the limit of 1 nA/mV.
