@@ -51,8 +51,11 @@ estimated wire loads. signoff therefore reports each row as "met on the
 schematic", because not every block is drawn. A row with temperatures runs at
 0, 27 and 85 °C at each corner, and the worst figure names where it was
 found. Corners are tt_1v80_27C, ss_1v70_0C (res and cap high) and ff_1v90_85C
-(res and cap low). The configuration ends in SIGNOFF OPEN: every row of the
-specification is met, and what is not met stands in `signoff/pending`.
+(res and cap low). Every row of the specification is met, and what is not
+met stands in `signoff/pending`. The last CI run ended in SIGNOFF FAIL only
+because channel_switch ran past its 30-minute time-out at tt_1v80_27C and
+ff_1v90_85C on a slow machine (CPU time, below); its figures at those corners
+come from one run outside CI with the same circuit.
 
 Every bench runs the shipped top `leaquad` as a reading uses it. Each WE pin
 carries 2 pF of cartridge wiring and the kit's one-diode analog pad, whose two
@@ -65,16 +68,16 @@ excitation and parked.
 | Row | Bench | Limit | Typical | Worst | Where |
 |---|---|---|---|---|---|
 | Transimpedance at 1 MHz, into WE0 | tia_ac | ≥ 94 dBΩ | 97.1 dBΩ | 95.7 dBΩ | ff, 0 °C |
-| −3 dB bandwidth | tia_ac | ≥ 5 MHz | 18.8 MHz | 15.1 MHz | ss, 85 °C |
-| Input impedance at 1 MHz, at WE0 | tia_ac | ≤ 300 Ω | 130 Ω | 191 Ω | ss, 85 °C |
+| −3 dB bandwidth | tia_ac | ≥ 5 MHz | 18.9 MHz | 15.1 MHz | ss, 85 °C |
+| Input impedance at 1 MHz, at WE0 | tia_ac | ≤ 300 Ω | 131 Ω | 193 Ω | ss, 85 °C |
 | Input noise at 1 MHz (.noise), source on WE0 | tia_noise | ≤ 4 pA/√Hz | 2.68 pA/√Hz | 3.02 pA/√Hz | ff, 85 °C |
 | TIA compression at 3 µA | tia_compression | ≤ 1 dB | 0.049 dB | 0.089 dB | ff, 85 °C |
-| Boost-loop phase margin, worst of WE0 with the electrode, WE0 with the cartridge removed, the gap state and the replica | boost_loop | ≥ 55° | 64.9° | 59.4° | ff, 85 °C |
+| Boost-loop phase margin, worst of WE0 with the electrode, WE0 with the cartridge removed, the gap state and the replica | boost_loop | ≥ 55° | 64.5° | 59.1° | ff, 85 °C |
 | Start-up | startup | start_ok = 1 | 1 | 1 | every point |
 | \|Y\| error, 10 kΩ + 22 pF | channel_admittance | ≤ 3 % | 1.08 % | 1.23 % | ff |
-| Phase error, 10 kΩ + 22 pF | channel_admittance | ≤ 2° | 0.074° | 0.101° | ff |
-| \|Y\| error, 8 mismatch samples | channel_admittance | ≤ 3 % | | 1.29 % | sample 8 |
-| Phase error, 8 mismatch samples | channel_admittance | ≤ 2° | | 0.34° | sample 4 |
+| Phase error, 10 kΩ + 22 pF | channel_admittance | ≤ 2° | 0.071° | 0.098° | ff |
+| \|Y\| error, 8 mismatch samples | channel_admittance | ≤ 3 % | | 1.38 % | sample 8 |
+| Phase error, 8 mismatch samples | channel_admittance | ≤ 2° | | 0.35° | sample 3 |
 | Settling of V_X, V_Y (Randles cell) | channel_tt | ≤ 100 cycles | 11 cycles | | typical only |
 | \|Y\| error, Randles cell | channel_tt | ≤ 3 % | 0.079 % | | typical only |
 | Phase error, Randles cell | channel_tt | ≤ 2° | 0.021° | | typical only |
@@ -86,11 +89,11 @@ Rows of the project's own, from the design reviews:
 | Row | Bench | Limit | Typical | Worst | Where |
 |---|---|---|---|---|---|
 | Channel compression through the mixers (1 ns step limit) | channel_compression | ≤ 0.1 dB | 0.058 dB | 0.091 dB | ff |
-| Channel compression, 4 mismatch samples | channel_compression_mismatch | ≤ 0.1 dB | | 0.064 dB | sample 1 |
+| Channel compression, 4 mismatch samples | channel_compression_mismatch | ≤ 0.1 dB | | 0.069 dB | sample 2 |
 | VDD ripple at f_LO, referred to the input, pad diodes in | supply_ripple | ≤ 1 nA/mV | 0.74 nA/mV | 0.78 nA/mV | ff, 0 °C |
 | VDD ripple at 3 f_LO, weighted by 1/3 | supply_ripple | ≤ 1 nA/mV | 0.56 nA/mV | 0.60 nA/mV | ss, 0 °C |
-| \|Y\| error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 3 % | 1.07 % | 1.22 % | ff |
-| Phase error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 2° | 0.069° | 0.096° | ss |
+| \|Y\| error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 3 % | 1.08 % | 1.23 % | ff |
+| Phase error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 2° | 0.066° | 0.092° | ss |
 | Conversion gain G, read by the model | model_gain | 18 to 36 kV/A | 26.1 kV/A | 22.2 and 30.0 kV/A | ff and ss |
 | G of the model against the transistors | model | ≤ 2 % | 0.75 % | 1.07 % | ff |
 
@@ -98,14 +101,14 @@ Rows of the multiplexer and the control logic:
 
 | Row | Bench | Limit | Typical | Worst | Where |
 |---|---|---|---|---|---|
-| Input impedance at 1 MHz at the selected WE pin | we_ac | ≤ 300 Ω | 130 Ω | 191 Ω | ss, 85 °C |
+| Input impedance at 1 MHz at the selected WE pin | we_ac | ≤ 300 Ω | 131 Ω | 193 Ω | ss, 85 °C |
 | Current into EL from seven parked 10 kΩ cells at 30 mV, 1 MHz | we_ac | ≤ 100 pA | 26.3 pA | 46.8 pA | ff, 85 °C |
-| Boost-loop phase margin through WE0 on the kit's pad, cartridge removed | boost_loop | ≥ 55° | 64.9° | 59.4° | ff, 85 °C |
+| Boost-loop phase margin through WE0 on the kit's pad, cartridge removed | boost_loop | ≥ 55° | 64.5° | 59.1° | ff, 85 °C |
 | Supply current, every corner | channel_admittance | ≤ 300 µA | 174 µA | 176 µA | ff |
 | Force-path R_on, WE0 to EL | emux_ron | ≤ 100 Ω | 56.5 Ω | 89.3 Ω | ss, 85 °C |
 | VPARK buffer phase margin | vpark_loop | ≥ 60° | 103.7° | 101.9° | ss, 0 °C |
 | VPARK within 10 mV of VCM over the last 10 µs after the supply ramp | startup | 1 | 1 | 1 | every point |
-| Settling after an SPI write from 10 kΩ + 22 pF on WE5 to the Randles cell on WE2, C_DL started 10 mV off its parked level (logic in d_cosim) | channel_switch | ≤ 100 cycles | 15 cycles | 19 cycles | ff |
+| Settling after an SPI write from 10 kΩ + 22 pF on WE5 to the Randles cell on WE2, C_DL started 10 mV off its parked level (logic in d_cosim) | channel_switch | ≤ 100 cycles | 15 cycles | 19 cycles | ff (tt and ff from one run outside CI) |
 | 33 kΩ, 330 kΩ and 1 MΩ at 30 mV, two-resistor calibration, \|Y\| | channel_resistors | ≤ 0.5 % | 0.13 % | 0.19 % | ff |
 | The same, phase | channel_resistors | ≤ 0.3° | 0.023° | 0.13° | ss |
 | Logic bench failures, RTL and sky130hd netlist | logic_bench | 0 | 0 and 0 of 1718 checks | | one run |
@@ -118,15 +121,15 @@ Rows of the low gain range (RANGE = 1), read at 10 mV:
 | Row | Bench | Limit | Typical | Worst | Where |
 |---|---|---|---|---|---|
 | Transimpedance at 1 MHz, into WE0 | tia_ac_low | 74 to 80 dBΩ | 77.4 dBΩ | 76.0 and 78.8 dBΩ | ff, 0 °C and ss, 85 °C |
-| Input impedance at 1 MHz, at WE0 | tia_ac_low | ≤ 300 Ω | 66.4 Ω | 85.5 Ω | tt, 85 °C |
-| Boost-loop phase margin, every state | boost_loop_low | ≥ 55° | 60.7° | 49.9°, unmet (pending) | ss, 0 °C |
+| Input impedance at 1 MHz, at WE0 | tia_ac_low | ≤ 300 Ω | 64.4 Ω | 94.3 Ω | ss, 85 °C |
+| Boost-loop phase margin, every state, at 1.7, 1.8 and 1.9 V | boost_loop_low | ≥ 55° | 67.4° | 63.0° | ss, 1.9 V, 0 °C |
 | TIA compression at 10 µA against 1 µA | tia_range_low | ≤ 0.1 dB | −0.0002 dB | −0.0002 dB | every corner |
 | 1 dB input range | tia_range_low | ≥ 20 µA | 54.5 µA | 54.1 µA | ff |
-| Channel compression, 10 µA against 1 µA on 1 kΩ | channel_low | ≤ 0.1 dB | 0.0046 dB | 0.0052 dB | ss |
-| \|Y\| and phase error, 1 kΩ + 220 pF, calibrated on 1 kΩ and 3.3 kΩ | channel_low | ≤ 3 %, ≤ 2° | 0.11 %, 0.058° | 0.11 %, 0.058° | tt |
-| \|Y\| and phase error, 1.5, 4.7 and 10 kΩ | channel_low | ≤ 0.5 %, ≤ 0.3° | 0.009 %, 0.033° | 0.024 %, 0.063° | ss |
+| Channel compression, 10 µA against 1 µA on 1 kΩ | channel_low | ≤ 0.1 dB | 0.0047 dB | 0.0052 dB | ss |
+| \|Y\| and phase error, 1 kΩ + 220 pF, calibrated on 1 kΩ and 3.3 kΩ | channel_low | ≤ 3 %, ≤ 2° | 0.11 %, 0.058° | 0.11 %, 0.064° | ff, ss |
+| \|Y\| and phase error, 1.5, 4.7 and 10 kΩ | channel_low | ≤ 0.5 %, ≤ 0.3° | 0.009 %, 0.033° | 0.011 %, 0.064° | ss |
 | Supply current | channel_low | ≤ 300 µA | 205 µA | 207 µA | ff |
-| Settling after an SPI write of RANGE = 1 (logic in d_cosim) | channel_switch | ≤ 100 cycles | 16 cycles | | typical in CI (20 at ss, 13 at ff in one full run) |
+| Settling after an SPI write of RANGE = 1 (logic in d_cosim) | channel_switch | ≤ 100 cycles | 16 cycles | 20 cycles | ss (one run of each corner outside CI; CI runs tt only) |
 
 The setup row of `signoff/leaquad.toml` holds the worst of the groups, which
 is the SCLK group (SDO against the master's SCLK edge).
@@ -135,8 +138,8 @@ Stretch rows, which gate nothing:
 
 | Row | Bench | Limit | Figure |
 |---|---|---|---|
-| V_X offset, mean ± 3σ over 20 samples | channel_offset | ±10 mV | −1.73 mV to 2.05 mV |
-| V_Y offset, mean ± 3σ over 20 samples | channel_offset | ±10 mV | −1.35 mV to 1.32 mV |
+| V_X offset, mean ± 3σ over 20 samples | channel_offset | ±10 mV | −1.74 mV to 2.03 mV |
+| V_Y offset, mean ± 3σ over 20 samples | channel_offset | ±10 mV | −1.40 mV to 1.34 mV |
 | Input noise | tia_noise | ≤ 2 pA/√Hz | 3.02 pA/√Hz at ff, 85 °C, unmet |
 
 With the specification's one-resistor calibration the same resistive loads
@@ -149,7 +152,7 @@ cells on a 100.0 µm square die (`logic_flow`).
 The TIA core is drawn as one cell, tia_core, with its leaves tia_cg and
 boost_ota inside, and the bias block is drawn as a cell of its own. Both pass
 DRC and LVS in `signoff/tia_core.toml`, whose own row holds the input
-impedance of the drawn core at EL, with no pin selected, at 186 Ω at worst
+impedance of the drawn core at EL, with no pin selected, at 188 Ω at worst
 (ss, 85 °C). DRC runs the kit's KLayout deck and Magic's drc(full) style. It
 does not run antenna rules, nor density rules, which signoff checks only on
 cells marked `density = true` (neither cell is). The areas are 31800 µm²
@@ -182,11 +185,11 @@ and its bench are described in `doc/model.md`.
 `signoff/pending`, which CI prints, holds the noise stretch row, unmet at
 3.02 pA/√Hz on the drawn core (the design notes record four attempts; the
 fourth meets the row on the schematic and is not in the design yet), the
-low range's boost-loop margin at ss and at tt at 0 °C, the range change at
-ss and ff (run at typical in CI for its CPU time), and one row under a key of
-its own for each part of the plan that is not built yet: the quieter input
-stage in the drawn core, the on-chip LO and excitation, power-down, the
-supply in the mode that draws most, and the rest of the channel drawn.
+range change at ss and ff (run at typical in CI for its CPU time), and one
+row under a key of its own for each part of the plan that is not built yet:
+the quieter input stage in the drawn core, the on-chip LO and excitation,
+power-down, the supply in the mode that draws most, and the rest of the
+channel drawn.
 
 ## Using it
 
@@ -217,35 +220,43 @@ as `cpu_s`, `scripts/cpu_report.tcl` adds them up by bench, and the whole
 run's figure is the user and system time of all of CI's children. CI fails
 above 200 CPU-minutes, so that a 2-core machine lands it within two hours.
 
-On this 8-core machine, with nothing else running, the last CI run on a fresh
-clone took 2010 s (33 min 30 s) of wall time and 191 CPU-minutes, of which
-the benches' runs were 178.6 CPU-minutes. `signoff run` of
-`signoff/leaquad.toml` took 1571 s for its rows and 336 s for its five planted
-faults. The drawn tia_core and bias make every transient bench slower than the
-drawn leaves did, which is why the range change runs at the typical corner
-only. The same commit's figures repeat exactly from run to run, but its CPU
-time does not: two runs of one earlier commit took 132 and 153 CPU-minutes,
-with every bench slower by about the same factor in the second. The channel
-transients are most of it:
+CPU time depends on the machine. The last CI run on a fresh clone, of the
+commit whose figures are given here, ran alone on an 8-core machine that is
+slower than the earlier one. It took 5571 s of wall time and 518 CPU-minutes,
+so `.ci/run` failed its budget there, and channel_switch at tt_1v80_27C and
+ff_1v90_85C ran past the bench's 30-minute time-out, which left
+channel_change_settling without a figure at those corners. Every other row
+was met or is listed in `signoff/pending`, and the five planted faults were
+caught. Bench for bench, that run took 2.1 to 3.5 times the CPU time of the
+last passing run, of 7124d10 on the earlier machine: 2010 s of wall time and
+191 CPU-minutes, of which the benches' runs were 178.6. The same commit's
+figures repeat exactly from run to run, but its CPU time does not: two runs of
+one earlier commit took 132 and 153 CPU-minutes, with every bench slower by
+about the same factor in the second. The drawn tia_core and bias make every
+transient bench slower than the drawn leaves did, which is why the range
+change runs at the typical corner only. The low range's margin rows now run
+at three supplies, 27 runs of boost_loop_low instead of 9, and the loop
+benches sweep from 100 kHz, which at the earlier machine's speed adds about
+3.4 CPU-minutes. The channel transients are most of it:
 
-| Bench | Runs | CPU-minutes |
-|---|---|---|
-| channel_switch (the range change at typical) | 3 | 36.9 |
-| channel_resistors (reltol 3e-4) | 3 | 22.1 |
-| channel_admittance (KLU) | 11 | 20.8 |
-| channel_low | 3 | 19.7 |
-| channel_compression (1 ns step limit, KLU) | 3 | 12.7 |
-| model | 3 | 10.0 |
-| channel_compression_mismatch (KLU) | 4 | 9.7 |
-| channel_offset (KLU) | 20 | 8.6 |
-| channel_slow_edges (KLU) | 3 | 7.6 |
-| startup (KLU) | 9 | 5.6 |
-| tia_compression (KLU) | 9 | 4.0 |
-| tia_range_low (KLU) | 3 | 3.9 |
-| channel_tt (KLU) | 1 | 3.8 |
-| logic_flow | 1 | 2.7 |
-| boost_loop and boost_loop_low (KLU) | 18 | 4.4 |
-| every other bench, core_zin included | 76 | 6.1 |
+| Bench | Runs | CPU-minutes, 7124d10, earlier machine | Runs | CPU-minutes, last run, slower machine |
+|---|---|---|---|---|
+| channel_switch (the range change at typical) | 3 | 36.9 | 3 | 29.0 at ss; tt and ff stopped at 30 minutes each |
+| channel_resistors (reltol 3e-4) | 3 | 22.1 | 3 | 68.0 |
+| channel_admittance (KLU) | 11 | 20.8 | 11 | 72.0 |
+| channel_low | 3 | 19.7 | 3 | 48.9 |
+| channel_compression (1 ns step limit, KLU) | 3 | 12.7 | 3 | 39.9 |
+| model | 3 | 10.0 | 3 | 30.3 |
+| channel_compression_mismatch (KLU) | 4 | 9.7 | 4 | 27.6 |
+| channel_offset (KLU) | 20 | 8.6 | 20 | 29.2 |
+| channel_slow_edges (KLU) | 3 | 7.6 | 3 | 26.5 |
+| startup (KLU) | 9 | 5.6 | 9 | 18.9 |
+| tia_compression (KLU) | 9 | 4.0 | 9 | 15.5 |
+| tia_range_low (KLU) | 3 | 3.9 | 3 | 13.1 |
+| channel_tt (KLU) | 1 | 3.8 | 1 | 12.3 |
+| logic_flow | 1 | 2.7 | 1 | 6.7 |
+| boost_loop and boost_loop_low (KLU) | 18 | 4.4 | 36 | 18.8 |
+| every other bench, core_zin included | 76 | 6.1 | 76 | 18.1 |
 
 ## Tools
 

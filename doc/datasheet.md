@@ -128,34 +128,34 @@ and the drawn bias block from their extracted layout, capacitance only, and
 the other blocks as schematics with estimated wire loads. For such runs
 signoff prints "met on the schematic", because not every block is drawn.
 Extracted and model figures come from the `signoff run` of CI (`.ci/run` on a
-fresh clone of the commit that carries this datasheet), schematic figures
-from `signoff sim --schematic` and `make blocks`, and sweep figures from
-`make sweep`. The figures are in the high range (RANGE = 0) unless a row says
-otherwise.
+fresh clone of a commit with the same circuits and benches as the one that
+carries this datasheet), schematic figures from `signoff sim --schematic` and
+`make blocks`, and sweep figures from `make sweep`. The figures are in the
+high range (RANGE = 0) unless a row says otherwise.
 
 | Parameter | Condition | Typ | Worst | Limit | Source |
 |---|---|---|---|---|---|
 | Transimpedance, TIA_OUT − REF | 1 MHz, into WE0 | 97.1 dBΩ | 95.7 dBΩ (ff, 0 °C) | ≥ 94 dBΩ | extracted, `tia_ac` |
-| −3 dB bandwidth of the TIA | into WE0 | 18.8 MHz | 15.1 MHz (ss, 85 °C) | ≥ 5 MHz | extracted, `tia_ac` |
-| Input impedance at the selected WE pin | 1 MHz, with its wiring and pad | 130 Ω | 191 Ω (ss, 85 °C) | ≤ 300 Ω | extracted, `tia_ac`, `we_ac` |
-| Input impedance at EL of the drawn core alone | 1 MHz, no pin selected | 127 Ω | 186 Ω (ss, 85 °C) | ≤ 300 Ω | extracted, `core_zin` |
+| −3 dB bandwidth of the TIA | into WE0 | 18.9 MHz | 15.1 MHz (ss, 85 °C) | ≥ 5 MHz | extracted, `tia_ac` |
+| Input impedance at the selected WE pin | 1 MHz, with its wiring and pad | 131 Ω | 193 Ω (ss, 85 °C) | ≤ 300 Ω | extracted, `tia_ac`, `we_ac` |
+| Input impedance at EL of the drawn core alone | 1 MHz, no pin selected | 129 Ω | 188 Ω (ss, 85 °C) | ≤ 300 Ω | extracted, `core_zin` |
 | Input current noise | 1 MHz, source on WE0, estimate from .noise | 2.68 pA/√Hz | 3.02 pA/√Hz (ff, 85 °C) | ≤ 4 pA/√Hz | extracted, `tia_noise` |
 | TIA compression | 3 µA against 0.3 µA peak into WE0 | 0.049 dB | 0.089 dB (ff, 85 °C) | ≤ 1 dB | extracted, `tia_compression` |
-| Channel compression through the mixers | 3 µA against 0.3 µA peak | 0.058 dB | 0.091 dB (ff); 0.064 dB over 4 mismatch samples | ≤ 0.1 dB | extracted, `channel_compression`, `channel_compression_mismatch` |
-| Boost-loop phase margin | WE0 with the electrode, WE0 with the cartridge removed, the gap with no pin selected, replica | 64.9° | 59.4° (ff, 85 °C, cartridge removed) | ≥ 55° | extracted, `boost_loop` |
+| Channel compression through the mixers | 3 µA against 0.3 µA peak | 0.058 dB | 0.091 dB (ff); 0.069 dB over 4 mismatch samples | ≤ 0.1 dB | extracted, `channel_compression`, `channel_compression_mismatch` |
+| Boost-loop phase margin | WE0 with the electrode, WE0 with the cartridge removed, the gap with no pin selected, replica | 64.5° | 59.1° (ff, 85 °C, cartridge removed) | ≥ 55° | extracted, `boost_loop` |
 | Current into EL from seven parked cells | 10 kΩ each, 30 mV, 1 MHz | 26.3 pA | 46.8 pA (ff, 85 °C) | ≤ 100 pA | extracted, `we_ac` |
 | Force-path R_on, WE0 to EL | at EL's operating point | 56.5 Ω | 89.3 Ω (ss, 85 °C) | ≤ 100 Ω | extracted, `emux_ron` |
 | VPARK buffer phase margin | cells parked, or cartridge removed | 103.7° | 101.9° (ss, 0 °C) | ≥ 60° | extracted, `vpark_loop` |
 | \|Y\| error after calibration | 10 kΩ + 22 pF on WE5, 10 kΩ on WE0, 1 MHz | 1.08 % | 1.23 % (ff) | ≤ 3 % | extracted, `channel_admittance` |
-| Phase error after calibration | the same | 0.074° | 0.101° (ff) | ≤ 2° | extracted, `channel_admittance` |
-| \|Y\| and phase error, 8 mismatch samples | the same | | 1.29 % (sample 8), 0.34° (sample 4) | ≤ 3 %, ≤ 2° | extracted, `channel_admittance` |
-| \|Y\| and phase error, 20 ns LO edges | the same | 1.07 %, 0.069° | 1.22 % (ff), 0.096° (ss) | ≤ 3 %, ≤ 2° | extracted, `channel_slow_edges` |
+| Phase error after calibration | the same | 0.071° | 0.098° (ff) | ≤ 2° | extracted, `channel_admittance` |
+| \|Y\| and phase error, 8 mismatch samples | the same | | 1.38 % (sample 8), 0.35° (sample 3) | ≤ 3 %, ≤ 2° | extracted, `channel_admittance` |
+| \|Y\| and phase error, 20 ns LO edges | the same | 1.08 %, 0.066° | 1.23 % (ff), 0.092° (ss) | ≤ 3 %, ≤ 2° | extracted, `channel_slow_edges` |
 | \|Y\| and phase error, Randles cell | both states, 1 MHz, typical only | 0.079 %, 0.021° | | ≤ 3 %, ≤ 2° | extracted, `channel_tt` |
 | \|Y\| and phase error, two-resistor calibration | 33 kΩ, 330 kΩ, 1 MΩ at 30 mV, 1 MHz | 0.13 %, 0.023° | 0.19 % (ff), 0.13° (ss) | ≤ 0.5 %, ≤ 0.3° | extracted, `channel_resistors` |
-| Settling after a channel change | SPI write, WE5 to the Randles cell on WE2, 1 MHz | 15 cycles | 19 cycles (ff) | ≤ 100 cycles | extracted, logic in Icarus, `channel_switch` |
+| Settling after a channel change | SPI write, WE5 to the Randles cell on WE2, 1 MHz | 15 cycles | 19 cycles (ff) | ≤ 100 cycles | extracted, logic in Icarus, `channel_switch` (tt and ff from one run outside CI) |
 | Conversion gain G | from calibration, 1 MHz | 26.1 kV/A | 22.2 to 30.0 kV/A | 18 to 36 kV/A | model, `model_gain` |
-| Model against transistors, \|Y\| and G | 10 kΩ + 22 pF, 1 MHz | 0.070 %, 0.75 % | 0.13 %, 1.07 % (ff) | ≤ 2 %, ≤ 2 % | model and extracted, `model` |
-| Output offset, mean ± 3σ | 20 mismatch samples, typical | | −1.73 to 2.05 mV (V_X), −1.35 to 1.32 mV (V_Y) | ±10 mV, stretch | extracted, `channel_offset` |
+| Model against transistors, \|Y\| and G | 10 kΩ + 22 pF, 1 MHz | 0.069 %, 0.75 % | 0.13 %, 1.07 % (ff) | ≤ 2 %, ≤ 2 % | model and extracted, `model` |
+| Output offset, mean ± 3σ | 20 mismatch samples, typical | | −1.74 to 2.03 mV (V_X), −1.40 to 1.34 mV (V_Y) | ±10 mV, stretch | extracted, `channel_offset` |
 | VDD ripple referred to the input | at f_LO; at 3 f_LO weighted by 1/3; pad diodes on VDD and VSS | 0.74, 0.56 nA/mV | 0.78 nA/mV (ff, 0 °C), 0.60 nA/mV (ss, 0 °C) | ≤ 1 nA/mV | extracted, `supply_ripple` |
 | Supply current | VDD pin | 174 µA | 176 µA (ff) | ≤ 300 µA | extracted, `channel_tt`, `channel_admittance` |
 | Output time constant | MIM filter with the ADC load | 1.97 µs | 1.55 µs (ff) to 2.46 µs (ss) | | model parameter, `model` |
@@ -199,24 +199,24 @@ TIA_OUT in both ranges, and the outputs need no other change.
 | Parameter | Condition | Typ | Worst | Limit | Source |
 |---|---|---|---|---|---|
 | Transimpedance, TIA_OUT − REF | 1 MHz, into WE0 | 77.4 dBΩ | 76.0 dBΩ (ff, 0 °C) to 78.8 dBΩ (ss, 85 °C) | 74 to 80 dBΩ | extracted, `tia_ac_low` |
-| Input impedance at the selected WE pin | 1 MHz | 66.4 Ω | 85.5 Ω (tt, 85 °C) | ≤ 300 Ω | extracted, `tia_ac_low` |
+| Input impedance at the selected WE pin | 1 MHz | 64.4 Ω | 94.3 Ω (ss, 85 °C) | ≤ 300 Ω | extracted, `tia_ac_low` |
 | TIA compression | 10 µA against 1 µA peak into WE0 | −0.0002 dB | −0.0002 dB | ≤ 0.1 dB | extracted, `tia_range_low` |
 | Input range, 1 dB compression | into WE0, LO held | 54.5 µA | 54.1 µA (ff) | ≥ 20 µA | extracted, `tia_range_low` |
-| Channel compression through the mixers | 10 mV against 1 mV on 1 kΩ (10 µA against 1 µA) | 0.0046 dB | 0.0052 dB (ss) | ≤ 0.1 dB | extracted, `channel_low` |
-| \|Y\| and phase error, 1 kΩ + 220 pF | 10 mV, 1 MHz, calibrated on 1 kΩ and 3.3 kΩ | 0.11 %, 0.058° | 0.11 %, 0.058° (tt) | ≤ 3 %, ≤ 2° | extracted, `channel_low` |
-| \|Y\| and phase error, 1.5, 4.7 and 10 kΩ | the same | 0.009 %, 0.033° | 0.024 %, 0.063° (ss) | ≤ 0.5 %, ≤ 0.3° | extracted, `channel_low` |
-| Boost-loop phase margin, every state | WE0 with the electrode or the cartridge removed, gap, replica | 60.7° | 49.9° (ss, 0 °C), not met | ≥ 55° | extracted, `boost_loop_low` |
-| Settling after a range change | SPI write of RANGE = 1 on the Randles cell at 30 mV | 16 cycles | 20 cycles (ss) | ≤ 100 cycles | extracted, logic in Icarus, `channel_switch` |
+| Channel compression through the mixers | 10 mV against 1 mV on 1 kΩ (10 µA against 1 µA) | 0.0047 dB | 0.0052 dB (ss) | ≤ 0.1 dB | extracted, `channel_low` |
+| \|Y\| and phase error, 1 kΩ + 220 pF | 10 mV, 1 MHz, calibrated on 1 kΩ and 3.3 kΩ | 0.11 %, 0.058° | 0.11 % (ff), 0.064° (ss) | ≤ 3 %, ≤ 2° | extracted, `channel_low` |
+| \|Y\| and phase error, 1.5, 4.7 and 10 kΩ | the same | 0.009 %, 0.033° | 0.011 %, 0.064° (ss) | ≤ 0.5 %, ≤ 0.3° | extracted, `channel_low` |
+| Boost-loop phase margin, every state | WE0 with the electrode or the cartridge removed, gap, replica, at 1.7, 1.8 and 1.9 V | 67.4° | 63.0° (ss, 1.9 V, 0 °C, cartridge removed) | ≥ 55° | extracted, `boost_loop_low` |
+| Settling after a range change | SPI write of RANGE = 1 on the Randles cell at 30 mV | 16 cycles | 20 cycles (ss) | ≤ 100 cycles | extracted, logic in Icarus, `channel_switch` (one run of each corner outside CI) |
 | Supply current | VDD pin, the most of any reading | 204.8 µA | 206.8 µA (ff) | ≤ 300 µA | extracted, `channel_low` |
-| Model against transistors, \|Y\| and G | 10 kΩ + 22 pF at 30 mV, typical | 0.083 %, 0.31 % | | | model and extracted, `model` |
+| Model against transistors, \|Y\| and G | 10 kΩ + 22 pF at 30 mV, typical | 0.083 %, 0.30 % | | | model and extracted, `model` |
 
-The low range's boost loops are short of 55° at ss_1v70_0C at 0 °C and 27 °C
-and at tt_1v80_27C at 0 °C, because the switch that adds the low range's
-compensation barely conducts where GATE sits near mid-supply at low VDD. The
-design notes (Low gain range) give the cause and the fix, which is not built
-yet. The range change settles within 20 LO cycles at every corner in one full
-run of the drawn core, and CI repeats it at the typical corner only, for its
-CPU budget. The low range's input noise is not specified.
+The low range switches 0.2 pF in series with 50.4 kΩ from GATE to VSS in each
+stage, to make up for the Miller capacitance that M2 loses when R_L falls.
+The loops cross higher as VDD rises, so the low range's boost-loop row is
+taken at 1.7, 1.8 and 1.9 V at each corner and temperature. The range change
+settles within 20 LO cycles at every corner in one run of each corner outside
+CI, and CI repeats it at the typical corner only, for its CPU budget. The low
+range's input noise is not specified.
 
 ## Calibration and readout
 

@@ -1300,7 +1300,9 @@ the least margin is 63.0°, the pad loop with the cartridge removed at
 ss_1v70_0C, 1.9 V and 0 °C, and the replica reads 63.8° there
 (`signoff sim signoff/leaquad.toml boost_loop_low`, all 27 points). At each
 corner and temperature the margin moves one way from 1.7 V to 1.9 V, by 1°
-at most.
+at most. The high range, run the same way at the 27 points outside CI
+(`boost_loop --at vdd=1.7,1.8,1.9 --at temp=0,27,85`), reads 59.07° at worst,
+the pad loop at ff_1v90_85C, 1.7 V and 85 °C.
 
 **Compensation switch at GATE.** XMNC first sat between GATE and XRZX, so
 that the high range saw only the switch's junction. GATE sits near
@@ -1358,4 +1360,11 @@ the LO cycle in which the range line rises against a steady reading of the
 Randles cell in the low range, over the 112 cycles that follow. The range
 line's edge comes from the logic in Icarus. PB_SRC and NB_SINK see the
 switched devices' gate charge change when the PMOS source and the extra sink
-go in or out, and recover with the 1 MΩ filters in a few µs.
+go in or out, and recover with the 1 MΩ filters in a few µs. CI runs the range
+change at tt_1v80_27C only, because it doubles the record. With the
+compensation switch at VSS, one run at each corner with the range change on
+(a copy of `benches/channel_switch.tcl` that takes it at every corner, drawn
+core) gave 16, 20 and 13 LO cycles at tt_1v80_27C, ss_1v70_0C and
+ff_1v90_85C, and the channel change 15, 17 and 19 cycles. The run at
+tt_1v80_27C took 1872 CPU-seconds on the machine that made it, beyond the
+bench's 30-minute time-out there.

@@ -274,7 +274,7 @@ is from `signoff run signoff/tia_core.toml`.
 | −3 dB bandwidth, 27 °C | tia_ac | tt_1v80_27C | 21.1 MHz | 18.9 MHz |
 | Input impedance at 1 MHz, 27 °C | tia_ac | tt_1v80_27C | 118 Ω | 131 Ω |
 | Input impedance at EL, no pin selected, 85 °C | core_zin | tt_1v80_27C | 146 Ω | 161 Ω |
-| The same, worst of the three corners | core_zin | ss_1v70_0C, 85 °C | | 182 Ω |
+| The same, worst of the three corners | core_zin | ss_1v70_0C, 85 °C | | 188 Ω |
 | Boost-loop phase margin, worst loop (WE0 on the pad), 85 °C | boost_loop | ff_1v90_85C | 62.0° | 59.1° |
 | VDD ripple at f_LO, worst of 0, 27 and 85 °C | supply_ripple | tt_1v80_27C | 0.44 nA/mV | 0.76 nA/mV |
 | VDD ripple at 3 f_LO, weighted by 1/3, the same | supply_ripple | tt_1v80_27C | 0.43 nA/mV | 0.57 nA/mV |
@@ -282,8 +282,8 @@ is from `signoff run signoff/tia_core.toml`.
 | Low-range input impedance at 1 MHz, 27 °C | tia_ac_low | tt_1v80_27C | 59.0 Ω | 64.4 Ω |
 | Low-range bandwidth, 27 °C | tia_ac_low | tt_1v80_27C | 75.4 MHz | 65.0 MHz |
 
-The extracted supply ripple at all three corners is at most 0.73 nA/mV, at
-ff_1v90_85C and 0 °C, against the limit of 1 nA/mV.
+The extracted supply ripple at all three corners is at most 0.78 nA/mV, at
+ff_1v90_85C and 0 °C (CI), against the limit of 1 nA/mV.
 
 ### bias against its schematic
 
