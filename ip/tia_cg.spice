@@ -37,5 +37,5 @@ XRSX SINK_X VSS VSS sky130_fd_pr__res_high_po w=1.41 l=42.9 ; 10.1 kOhm, the sam
 * conduct at ss and cold and leave the loops short of margin.
 XRZX GATE CZX VSS sky130_fd_pr__res_high_po w=0.35 l=49.7 ; 50.4 kOhm, the OTA's RZ CC time constant, narrow so that the high range sees little of its capacitance
 XCCX CZX SWC sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF, bottom plate on the switch side
-XMNC SWC RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a few hundred Ohm in series with XRZX
+XMNC SWC RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 430 Ohm at ss, 1.7 V, 0 C and at ff, 85 C, in series with XRZX
 .ends tia_cg

@@ -338,8 +338,8 @@ vwire m3 $rzx_first [expr {$rzx_end_y - 0.3}] [expr {$rzx_end_y + 0.3}] 0.6
 path m4 0.4 [list $rzx_first $rzx_end_y $rzx_first $range_y $ccx_x $range_y \
     $ccx_x [expr {$y1 + [dict get $XCCX l] / 2.0 - 1.0}]]
 
-# XMNC: source on VSS through the ring below, drain (SWC) on metal3 down to the bottom
-# plate of XCCX, gate on RANGE through a loop round its right side
+# XMNC: source strapped to the VSS ring below, drain (SWC) on metal3 down to
+# the bottom plate of XCCX, gate on RANGE through a loop round its right side
 set mnc_y [expr {$rzx_end_y + 0.2}]
 place tia_cg_mnc $mnc_x $mnc_y
 set mnc_half [expr {[finger_pitch [dict get $XMNC l]] / 2.0 - 0.02}]
