@@ -1,8 +1,9 @@
 * Leaquad compression through the mixers on mismatch samples at typical
 .include common/channel.sp
 
-* The samples compress by about 0.06 dB, so the channel's usual 4 ns step limit
-* holds the figure to a tenth of its margin here.
+* The samples compress by about 0.06 dB, so the channel's usual 16 ns step
+* limit holds the figure to a tenth of its margin here: sample 2 moved by
+* 0.0003 dB from 16 ns to 8 ns, against 0.004 dB.
 .control
 set num_threads=1
 .include common/setup.ctl

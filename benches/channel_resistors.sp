@@ -1,11 +1,11 @@
 * Leaquad resistive loads from 33 kOhm to 1 MOhm with the two-resistor calibration
 .include common/channel_base.sp
 
-* The 1 MOhm reading is under 1 mV at the outputs, which sit near 1.6 V, so the
-* default reltol of 1e-3 let the phase error at ss move by 0.017 deg with the
-* step limit against a tenth of the margin of 0.015 deg. At 3e-4 it moves by
-* 0.0002 deg.
-.options reltol=3e-4
+* The 1 MOhm reading is under 1 mV at the outputs, which sit near 1.6 V. With
+* the LO's breakpoints at mid-edge and the default reltol of 1e-3, the worst
+* phase error (ss_1v70_0C) moved by 0.002 deg from a 16 ns to an 8 ns step
+* limit, against a tenth of its margin of 0.017 deg, and read within 0.004 deg
+* of a run at reltol 3e-4, trtol=1 and a 4 ns limit.
 
 .param excitation_v=0 pin=0 range=0
 X_select SW0 SW1 SW2 SW3 SW4 SW5 SW6 SW7 electrode_select pin={pin} high={vdd}

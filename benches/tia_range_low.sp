@@ -9,6 +9,9 @@ V_sense drive WE0 0
 * KLU gave the same figures as Sparse to five digits at tt_1v80_27C (tia_compression)
 * and ff_1v90_85C (tia_range_low), at about 0.8 of the CPU time.
 .options klu
+* The LO is held, so the records are smooth sines: a 10 ns step limit gave a
+* 1 dB point of 54.09 uA at ff_1v90_85C, against 54.06 uA at 2 ns and 54.12 uA
+* at 20 ns, for under half the CPU time of 2 ns.
 .control
 set num_threads=1
 set el_node = x_dut.el
@@ -27,7 +30,7 @@ op
 .include common/pin_proof.ctl
 
 * small-signal reference
-tran 1n 12u 0 2n
+tran 1n 12u 0 10n
 let vout = v(x_dut.x_channel.tia_out) - v(x_dut.x_channel.ref)
 let iin = i(v_sense)
 wrdata small.txt vout iin
@@ -36,7 +39,7 @@ wrdata small.txt vout iin
 foreach amplitude 10u 20u 40u 60u 80u
   alterparam input_a = $amplitude
   reset
-  tran 1n 12u 0 2n
+  tran 1n 12u 0 10n
   let vout = v(x_dut.x_channel.tia_out) - v(x_dut.x_channel.ref)
   let iin = i(v_sense)
   let level = level + 1

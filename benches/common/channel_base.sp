@@ -13,10 +13,13 @@
 
 .param lo_period=1u lo_edge=5n
 
-* The LO buffers switch in a few hundred ps, in the middle of a slow LO edge
-* where the source has no breakpoint. With the default truncation tolerance
-* ngspice stepped across those edges and |Y| moved by 0.3 % with 20 ns edges.
-.options trtol=1
+* The LO buffers switch in a few hundred ps, in the middle of each LO edge.
+* The LO fixture puts a breakpoint there, so the channel decks keep ngspice's
+* default truncation tolerance: without that breakpoint |Y| moved by 0.3 %
+* with 20 ns edges. The breakpoint, the default tolerance and the 16 ns step
+* limit of common/setup.ctl ran channel_admittance at tt_1v80_27C in 0.52 of
+* the CPU time of trtol=1 and a 4 ns limit, within 0.02 % and 0.02 deg of a
+* run at trtol=1 and a 2 ns limit.
 
 V_supply VDD 0 {vdd}
 X_ibias VDD IBIAS ibias_source

@@ -6,4 +6,7 @@ set numdgt=12
 set tran_step = 2n
 set tran_stop = 20u
 set offset_stop = 12u
-set tran_max = 4n
+* Step limit: with 8 ns in place of 16, channel_admittance at tt_1v80_27C moved
+* by 0.002 % and 0.035 deg, against tenths of margin of 0.19 % and 0.19 deg.
+* Benches that need finer steps set their own after this file.
+set tran_max = 16n
