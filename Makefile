@@ -72,7 +72,19 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # tia_core places the leaves from their GDS and their port places
 build/gds/tia_core.gds: build/gds/tia_cg.gds build/gds/boost_ota.gds
 
-layout: $(LEAVES:%=build/gds/%.gds)
+# The leaquad benches simulate the extracted core and bias with their exactly
+# parallel fingers written once (scripts/merge_parallel.tcl): the same devices,
+# capacitances and mismatch, in about a third of the device evaluations.
+# signoff/tia_core.toml judges Magic's own extraction as it is.
+MERGED := build/merged/tia_core.spice build/merged/bias.spice
+
+layout: $(LEAVES:%=build/gds/%.gds) $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds signoff/tia_core.toml scripts/merge_parallel.tcl lib/parallel.tcl
+	@mkdir -p build/merged
+	@signoff extract signoff/tia_core.toml $* >build/merged/$*.log 2>&1 || \
+	    { cat build/merged/$*.log >&2; echo "signoff extract failed for $*" >&2; exit 1; }
+	@tclsh scripts/merge_parallel.tcl build/extracted/$*.spice $@
 
 build/gds/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/gds

@@ -41,8 +41,16 @@ proc run_deck {name text} {
     return $output
 }
 
-# The loads without the logic
-set log [run_deck steady [model::deck benches/channel_switch_steady.sp $header $netlist]]
+# The loads without the logic; the low range's steady reading only where the
+# record reaches the range change
+set text [model::deck benches/channel_switch_steady.sp $header $netlist]
+if {!$range_change} {
+    if {![string match "*set low_steady = 1*" $text]} {
+        error "benches/channel_switch_steady.sp no longer sets low_steady = 1"
+    }
+    set text [string map {"set low_steady = 1" "set low_steady = 0"} $text]
+}
+set log [run_deck steady $text]
 set parked_v [measure::printed_value $log parked_interface_v]
 set cdl_parked_mv [measure::printed_value $log cdl_parked_mv]
 

@@ -27,8 +27,13 @@ alterparam pin = 2
 set reading = steady.txt
 .include common/reading.ctl
 
-alterparam range = 1
-set reading = steady_low.txt
-.include common/reading.ctl
+* The low range's steady reading, for the range change. benches/channel_switch.tcl
+* sets low_steady to 0 where the record stops before the range change.
+set low_steady = 1
+if $low_steady
+  alterparam range = 1
+  set reading = steady_low.txt
+  .include common/reading.ctl
+end
 .endc
 .end

@@ -901,6 +901,7 @@ source [file join $root tests logic_flow.tcl]
 source [file join $root tests model.tcl]
 source [file join $root tests sweep_check.tcl]
 source [file join $root tests plots.tcl]
+source [file join $root tests parallel.tcl]
 source [file join $root tests cpu.tcl]
 
 puts "$passed passed, $failed failed"
