@@ -8,7 +8,7 @@ TYPICAL := tt_1v80_27C
 # leaquad_ctrl with the reader's frames, for the channel-change bench (channel_switch)
 SWITCH_VVP := build/logic/reader_switch.vvp
 
-.PHONY: run check test signoff pending clean layout layout-png plots logic-sim logic-flow logic-cosim
+.PHONY: run check test signoff pending clean layout gds layout-png plots logic-sim logic-flow logic-cosim
 
 # The drawn leaves are simulated from their layout, so the main command builds it first
 run: layout
@@ -78,7 +78,11 @@ build/gds/tia_core.gds: build/gds/tia_cg.gds build/gds/boost_ota.gds
 # signoff/tia_core.toml judges Magic's own extraction as it is.
 MERGED := build/merged/tia_core.spice build/merged/bias.spice
 
-layout: $(LEAVES:%=build/gds/%.gds) $(MERGED)
+layout: gds $(MERGED)
+
+# The drawn leaves alone, for a planted fault that LVS must refuse before any
+# netlist is extracted
+gds: $(LEAVES:%=build/gds/%.gds)
 
 build/merged/%.spice: build/gds/%.gds signoff/tia_core.toml scripts/merge_parallel.tcl lib/parallel.tcl
 	@mkdir -p build/merged

@@ -1,5 +1,8 @@
 * Leaquad channel and range change through leaquad_ctrl: 10 kOhm + 22 pF on WE5, the Randles cell on WE2, then the low range
 .include common/channel_base.sp
+* KLU: over the SPI frame at ss_1v70_0C the whole-cycle averages of V_X and
+* V_Y agreed with Sparse to 5 digits, for about 0.9 of the CPU time.
+.options klu
 .include fixtures/test_load.sp
 
 .param excitation_v=30m
@@ -10,8 +13,14 @@ X_test DRIVE WE5 test_load
 X_randles DRIVE WE2 randles_before
 
 * leaquad_ctrl and the reader's CLK, reset and SPI frames in Icarus
+* The logic's outputs leave d_cosim 20 ns after Icarus makes them. With the
+* default 1 ns, an output that fell inside a longer analog step made d_cosim cut
+* that step back behind Icarus's time, which the Icarus shim refuses ("time
+* reversal") during the SPI frames. 20 ns is more than the 16 ns step limit, so
+* an output never cuts a step; every select and range edge comes 20 ns late,
+* against LO cycles of 1 us and a break-before-make gap of 125 ns or more.
 a_ctrl null [sdo range_d sw7_d sw6_d sw5_d sw4_d sw3_d sw2_d sw1_d sw0_d] ctrl_model
-.model ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/reader_switch.vvp"]
+.model ctrl_model d_cosim delay=20n simulation="ivlng" sim_args=["$ROOT/build/logic/reader_switch.vvp"]
 
 * select and range lines at the logic's 1.8 V levels, 1 ns edges, through the output stage's 1 kOhm
 a_out [sw0_d sw1_d sw2_d sw3_d sw4_d sw5_d sw6_d sw7_d range_d] [sw0_l sw1_l sw2_l sw3_l sw4_l sw5_l sw6_l sw7_l range_l] logic_out

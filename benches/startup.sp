@@ -36,7 +36,10 @@ X_electrode DRIVE WE0 randles_before
 .control
 set num_threads=1
 save x_dut.el vcm vdd x_dut.x_channel.x_core.el_r x_dut.gate x_dut.gate_r x_dut.vpark
-tran 10n 50u 0 20n uic
+* The loops settle over microseconds: a 50 ns step limit gave every figure of
+* a 20 ns and a 25 ns limit to 1 uV (ss_1v70_0C at 0 C, ff_1v90_85C at 85 C),
+* for about 0.8 of the CPU time of 20 ns.
+tran 10n 50u 0 50n uic
 
 * The loops are judged over the last 10 us, so that a loop still ringing or
 * slewing there fails where one instant could have caught it near VCM.

@@ -662,6 +662,63 @@ Randles) and the two TIA transients now use KLU. channel_resistors keeps
 Sparse, and so do channel_low and channel_switch, which were not compared.
 The other corners were not compared, and CI's run is the first of them on KLU.
 
+**CI's CPU budget on a slower machine.** The CI run of 7bef834 (the low
+range's compensation switch at VSS) took 518 CPU-minutes against the budget
+of 200, on a machine that ran every bench 2.1 to 3.5 times slower than the one
+where 7124d10 had taken 191; channel_switch ran past its 30-minute time-out at
+tt and ff. Nothing in the design had grown much: the budget had never had
+room for a slower machine. Three changes to how the benches simulate, none to
+what they measure, bring it back. The runs below are single decks taken from
+that CI run's folders (`build/signoff/leaquad/spec/BENCH/CORNER/run.sp` of
+the extracted core, other blocks schematic), edited and run with ngspice
+beside up to seven others; CPU seconds are ngspice's own.
+
+1. *Breakpoints at mid-edge.* The LO fixture's edges have a point at their
+   middle, where the buffers switch. With that breakpoint ngspice's default
+   truncation tolerance follows the switching, and `trtol = 1` could go. In
+   `channel_admittance` at tt_1v80_27C (three readings):
+
+   | Settings | \|Y\| error | Phase error | CPU (s) |
+   |---|---|---|---|
+   | trtol 1, 2 ns step limit (reference) | 1.0874 % | 0.0699° | 337 |
+   | trtol 1, 4 ns (the old setting) | 1.0855 % | 0.0710° | 307 |
+   | trtol 7, 4 ns | 1.0357 % | 0.0796° | 189 |
+   | trtol 7, 16 ns | 1.1716 % | 0.1095° | 122 |
+   | mid-edge, trtol 7, 8 ns | 1.1086 % | 0.0530° | 168 |
+   | mid-edge, trtol 7, 16 ns (the new setting) | 1.1063 % | 0.0880° | 160 |
+   | mid-edge, trtol 7, 32 ns | 1.1790 % | 0.1322° | 139 |
+   | mid-edge, trtol 7, 16 ns, device bypass | 1.1594 % | 0.0998° | 96 |
+
+   Device bypass also moved the conversion gain by 0.35 % and EL's LO ripple
+   tenfold, so it is not used. Without the mid-edge breakpoint trtol 7 is
+   biased where the margin is least: `channel_compression` at ff_1v90_85C read
+   0.0899 dB at 4 ns and 0.0896 dB at 2 ns, against 0.0914 dB at trtol 1 and
+   1 ns; with it, 0.0908 dB at 4 ns and 0.0907 dB at 2 ns. For the mismatch
+   samples, sample 2 of `channel_compression_mismatch` read 0.0615, 0.0617 and
+   0.0619 dB at 16, 8 and 4 ns, and 0.0625 dB with the breakpoints, trtol 1
+   and 1 ns; the old setting (trtol 1, 4 ns, no breakpoint) had read
+   0.0694 dB there, 0.007 dB high. `channel_resistors` at ss_1v70_0C no longer
+   needs reltol 3e-4: at the default reltol its worst phase error read 0.1254°
+   at 16 ns and 0.1274° at 8 ns, against 0.1286° in CI, in 340 s against
+   616 s at 3e-4. At ff its worst \|Y\| error read 0.1926 % at 16 ns and 0.1942 % at
+   8 ns at the default reltol, against 0.1926 % in CI. The TIA transients with the LO
+   held read the same at a 10 ns step limit: `tia_compression` at
+   ff_1v90_85C, 85 °C gave 0.0885, 0.0886 and 0.0887 dB at 10, 2 and 20 ns, and
+   `tia_range_low` at ff gave 54.09, 54.06 and 54.12 µA.
+2. *Parallel fingers merged.* Magic writes each finger of the drawn core and
+   bias as its own instance, 176 transistors in all.
+   `scripts/merge_parallel.tcl` writes fingers on the same four nets with the
+   same model and parameters once, with `m` for the simulator and `mult`,
+   which the kit's models take into the area of their threshold mismatch, so
+   that one draw has the spread of the mean of the fingers. 57 instances are
+   left. `channel_admittance` at tt_1v80_27C read the same conversion gain
+   (25926.3 V/A) and supply current (174.38 µA), 1.1088 % and 0.0970° against
+   1.1063 % and 0.0880°, in 106 s against 160 s. The merged netlist is what
+   signoff/leaquad.toml simulates (`extracted`); signoff/tia_core.toml judges
+   Magic's own.
+3. *No reading that is not used.* channel_switch reads the low range's steady
+   level only at the corner where it runs the range change.
+
 ## Real-number model
 
 **Package variables through ports.** The first model read its parameters
