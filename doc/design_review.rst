@@ -354,10 +354,10 @@ as well.
        step limit doubled.
      - serious
      - The figure converges at first order in the step, because the TIA's
-       own large-signal response does. The row runs at a 1 ns step limit at
-       its corners, and the mismatch samples at 4 ns in their own bench,
-       each shown converged. Each channel row's stability is tabled in the
-       design notes.
+       own large-signal response does. With breakpoints at the LO's
+       mid-edges the row runs at a 4 ns step limit at its corners, and the
+       mismatch samples at 16 ns in their own bench, each shown converged.
+       Each channel row's stability is tabled in the design notes.
      - ``channel_compression`` and ``channel_compression_mismatch``; the
        design notes (Converged figures).
    * - R37
@@ -441,3 +441,12 @@ as well.
      - minor
      - Figures withdrawn, sources named, table called optimistic.
      - Not run; documents only.
+   * - R48
+     - CI took 518 of its 200 CPU-minutes on a slower machine, and
+       channel_switch ran past its time-out.
+     - serious
+     - Breakpoints at the LO's mid-edges in place of trtol = 1, the
+       extracted core's parallel fingers merged, KLU and a 20 ns d_cosim
+       output delay in channel_switch. No row was dropped, nor any reading
+       that a row uses.
+     - CI's CPU report; the design notes (Converged figures).

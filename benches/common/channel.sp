@@ -8,8 +8,9 @@
 
 * KLU gave channel_admittance at tt_1v80_27C and channel_compression at
 * ff_1v90_85C within a tenth of their margins of Sparse, at about 0.8 of the
-* CPU time. channel_resistors, channel_low and channel_switch keep Sparse,
-* since KLU fell back to a transient operating point in channel_resistors at ss.
+* CPU time. channel_resistors and channel_low keep Sparse: KLU once fell back
+* to a transient operating point in channel_resistors at ss, and gained
+* nothing measurable in channel_low. channel_switch.sp sets KLU itself.
 .options klu
 
 .param excitation_v=0 load=1 range=0

@@ -45,17 +45,18 @@ calibration resistor also removes the impedance in series with the load.
 The figures below come from the `signoff run` of CI (`.ci/run` on a fresh
 clone of this tree). In every bench the drawn TIA core (tia_core, with its
 leaves tia_cg and boost_ota, main and replica) and the drawn bias block are
-simulated from their extracted layout, capacitance only, while the
+simulated from their extracted layout, capacitance only (Magic's
+extraction, with the fingers that sit on the same nets at the same size
+written once, with `m` and `mult`, by `scripts/merge_parallel.tcl`), while the
 multiplexer, reference filter, LO buffers and mixers stay schematic with
 estimated wire loads. signoff therefore reports each row as "met on the
 schematic", because not every block is drawn. A row with temperatures runs at
 0, 27 and 85 °C at each corner, and the worst figure names where it was
 found. Corners are tt_1v80_27C, ss_1v70_0C (res and cap high) and ff_1v90_85C
 (res and cap low). Every row of the specification is met, and what is not
-met stands in `signoff/pending`. The last CI run ended in SIGNOFF FAIL only
-because channel_switch ran past its 30-minute time-out at tt_1v80_27C and
-ff_1v90_85C on a slow machine (CPU time, below); its figures at those corners
-come from one run outside CI with the same circuit.
+met stands in `signoff/pending`. The last CI run (f86451a) ended in SIGNOFF
+OPEN for leaquad, whose one failed item is on the pending list, and SIGNOFF
+PASS for tia_core, within its CPU budget (below).
 
 Every bench runs the shipped top `leaquad` as a reading uses it. Each WE pin
 carries 2 pF of cartridge wiring and the kit's one-diode analog pad, whose two
@@ -74,28 +75,28 @@ excitation and parked.
 | TIA compression at 3 µA | tia_compression | ≤ 1 dB | 0.049 dB | 0.089 dB | ff, 85 °C |
 | Boost-loop phase margin, worst of WE0 with the electrode, WE0 with the cartridge removed, the gap state and the replica | boost_loop | ≥ 55° | 64.5° | 59.1° | ff, 85 °C |
 | Start-up | startup | start_ok = 1 | 1 | 1 | every point |
-| \|Y\| error, 10 kΩ + 22 pF | channel_admittance | ≤ 3 % | 1.08 % | 1.23 % | ff |
-| Phase error, 10 kΩ + 22 pF | channel_admittance | ≤ 2° | 0.071° | 0.098° | ff |
-| \|Y\| error, 8 mismatch samples | channel_admittance | ≤ 3 % | | 1.38 % | sample 8 |
-| Phase error, 8 mismatch samples | channel_admittance | ≤ 2° | | 0.35° | sample 3 |
+| \|Y\| error, 10 kΩ + 22 pF | channel_admittance | ≤ 3 % | 1.11 % | 1.26 % | ff |
+| Phase error, 10 kΩ + 22 pF | channel_admittance | ≤ 2° | 0.086° | 0.119° | ff |
+| \|Y\| error, 8 mismatch samples | channel_admittance | ≤ 3 % | | 1.34 % | sample 3 |
+| Phase error, 8 mismatch samples | channel_admittance | ≤ 2° | | 0.34° | sample 6 |
 | Settling of V_X, V_Y (Randles cell) | channel_tt | ≤ 100 cycles | 11 cycles | | typical only |
 | \|Y\| error, Randles cell | channel_tt | ≤ 3 % | 0.079 % | | typical only |
-| Phase error, Randles cell | channel_tt | ≤ 2° | 0.021° | | typical only |
+| Phase error, Randles cell | channel_tt | ≤ 2° | 0.022° | | typical only |
 | Supply current (VDD pin, with the reader's IBIAS) | channel_tt | ≤ 300 µA | 174 µA | | typical only |
-| \|Y\| of the model against the transistors | model | ≤ 2 % | 0.070 % | 0.13 % | ff |
+| \|Y\| of the model against the transistors | model | ≤ 2 % | 0.095 % | 0.16 % | ff |
 
 Rows of the project's own, from the design reviews:
 
 | Row | Bench | Limit | Typical | Worst | Where |
 |---|---|---|---|---|---|
-| Channel compression through the mixers (1 ns step limit) | channel_compression | ≤ 0.1 dB | 0.058 dB | 0.091 dB | ff |
-| Channel compression, 4 mismatch samples | channel_compression_mismatch | ≤ 0.1 dB | | 0.069 dB | sample 2 |
+| Channel compression through the mixers (4 ns step limit) | channel_compression | ≤ 0.1 dB | 0.058 dB | 0.091 dB | ff |
+| Channel compression, 4 mismatch samples | channel_compression_mismatch | ≤ 0.1 dB | | 0.062 dB | sample 3 |
 | VDD ripple at f_LO, referred to the input, pad diodes in | supply_ripple | ≤ 1 nA/mV | 0.74 nA/mV | 0.78 nA/mV | ff, 0 °C |
 | VDD ripple at 3 f_LO, weighted by 1/3 | supply_ripple | ≤ 1 nA/mV | 0.56 nA/mV | 0.60 nA/mV | ss, 0 °C |
-| \|Y\| error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 3 % | 1.08 % | 1.23 % | ff |
-| Phase error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 2° | 0.066° | 0.092° | ss |
+| \|Y\| error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 3 % | 0.98 % | 1.18 % | ff |
+| Phase error, 10 kΩ + 22 pF, 20 ns LO edges | channel_slow_edges | ≤ 2° | 0.044° | 0.148° | ff |
 | Conversion gain G, read by the model | model_gain | 18 to 36 kV/A | 26.1 kV/A | 22.2 and 30.0 kV/A | ff and ss |
-| G of the model against the transistors | model | ≤ 2 % | 0.75 % | 1.07 % | ff |
+| G of the model against the transistors | model | ≤ 2 % | 0.81 % | 1.13 % | ff |
 
 Rows of the multiplexer and the control logic:
 
@@ -104,13 +105,13 @@ Rows of the multiplexer and the control logic:
 | Input impedance at 1 MHz at the selected WE pin | we_ac | ≤ 300 Ω | 131 Ω | 193 Ω | ss, 85 °C |
 | Current into EL from seven parked 10 kΩ cells at 30 mV, 1 MHz | we_ac | ≤ 100 pA | 26.3 pA | 46.8 pA | ff, 85 °C |
 | Boost-loop phase margin through WE0 on the kit's pad, cartridge removed | boost_loop | ≥ 55° | 64.5° | 59.1° | ff, 85 °C |
-| Supply current, every corner | channel_admittance | ≤ 300 µA | 174 µA | 176 µA | ff |
+| Supply current, every corner | channel_admittance | ≤ 300 µA | 174 µA | 177 µA | ff |
 | Force-path R_on, WE0 to EL | emux_ron | ≤ 100 Ω | 56.5 Ω | 89.3 Ω | ss, 85 °C |
 | VPARK buffer phase margin | vpark_loop | ≥ 60° | 103.7° | 101.9° | ss, 0 °C |
 | VPARK within 10 mV of VCM over the last 10 µs after the supply ramp | startup | 1 | 1 | 1 | every point |
-| Settling after an SPI write from 10 kΩ + 22 pF on WE5 to the Randles cell on WE2, C_DL started 10 mV off its parked level (logic in d_cosim) | channel_switch | ≤ 100 cycles | 15 cycles | 19 cycles | ff (tt and ff from one run outside CI) |
+| Settling after an SPI write from 10 kΩ + 22 pF on WE5 to the Randles cell on WE2, C_DL started 10 mV off its parked level (logic in d_cosim) | channel_switch | ≤ 100 cycles | 15 cycles | 19 cycles | ff |
 | 33 kΩ, 330 kΩ and 1 MΩ at 30 mV, two-resistor calibration, \|Y\| | channel_resistors | ≤ 0.5 % | 0.13 % | 0.19 % | ff |
-| The same, phase | channel_resistors | ≤ 0.3° | 0.023° | 0.13° | ss |
+| The same, phase | channel_resistors | ≤ 0.3° | 0.015° | 0.13° | ss |
 | Logic bench failures, RTL and sky130hd netlist | logic_bench | 0 | 0 and 0 of 1718 checks | | one run |
 | Setup slack, ss_n40C_1v60, 5 % derate, worst group (SCLK at 10 MHz; CLK at 32 MHz 22.8 ns) | logic_flow | ≥ 0 ns | 8.585 ns | | one run |
 | Hold slack, ff_n40C_1v95, 5 % derate, CLK group | logic_flow | ≥ 0 ns | 0.1084 ns | | one run |
@@ -125,9 +126,9 @@ Rows of the low gain range (RANGE = 1), read at 10 mV:
 | Boost-loop phase margin, every state, at 1.7, 1.8 and 1.9 V | boost_loop_low | ≥ 55° | 67.4° | 63.0° | ss, 1.9 V, 0 °C |
 | TIA compression at 10 µA against 1 µA | tia_range_low | ≤ 0.1 dB | −0.0002 dB | −0.0002 dB | every corner |
 | 1 dB input range | tia_range_low | ≥ 20 µA | 54.5 µA | 54.1 µA | ff |
-| Channel compression, 10 µA against 1 µA on 1 kΩ | channel_low | ≤ 0.1 dB | 0.0047 dB | 0.0052 dB | ss |
-| \|Y\| and phase error, 1 kΩ + 220 pF, calibrated on 1 kΩ and 3.3 kΩ | channel_low | ≤ 3 %, ≤ 2° | 0.11 %, 0.058° | 0.11 %, 0.064° | ff, ss |
-| \|Y\| and phase error, 1.5, 4.7 and 10 kΩ | channel_low | ≤ 0.5 %, ≤ 0.3° | 0.009 %, 0.033° | 0.011 %, 0.064° | ss |
+| Channel compression, 10 µA against 1 µA on 1 kΩ | channel_low | ≤ 0.1 dB | 0.0048 dB | 0.0052 dB | ss |
+| \|Y\| and phase error, 1 kΩ + 220 pF, calibrated on 1 kΩ and 3.3 kΩ | channel_low | ≤ 3 %, ≤ 2° | 0.083 %, 0.038° | 0.086 %, 0.046° | ss, ss |
+| \|Y\| and phase error, 1.5, 4.7 and 10 kΩ | channel_low | ≤ 0.5 %, ≤ 0.3° | 0.008 %, 0.040° | 0.011 %, 0.065° | ss |
 | Supply current | channel_low | ≤ 300 µA | 205 µA | 207 µA | ff |
 | Settling after an SPI write of RANGE = 1 (logic in d_cosim) | channel_switch | ≤ 100 cycles | 16 cycles | 20 cycles | ss (one run of each corner outside CI; CI runs tt only) |
 
@@ -170,11 +171,16 @@ VDD, and cost the bandwidth about 2 MHz. The low range lowered the TIA's
 compression margin through the switch in the PMOS source's drain, which R_L,
 now 74.5 kΩ, gives back (design notes, Low gain range).
 
-Each channel row's figure was shown once to move by less than a tenth of its
-margin when the step limit is halved and reltol tightened to 1e-4, at the
-corner where its margin is least (design notes, Converged figures). The
-channel decks built on `benches/common/channel.sp` and the two TIA transients
-run with KLU, compared against Sparse at one corner each.
+With the present bench settings, halving the step limit moved each of these
+by less than a tenth of its margin, at the corner named: channel_admittance
+(ff), channel_slow_edges (ff, by 0.11 % and 0.10° against 0.18 % and 0.19°),
+channel_tt, channel_low and channel_resistors (ss), channel_resistors (ff),
+channel_compression (ff), one sample of channel_compression_mismatch,
+tia_compression and tia_range_low (ff), and startup (ss and ff). The halved
+run was not made for channel_switch, channel_offset or the model's figures
+under these settings (design notes, Converged figures). The channel decks
+built on `benches/common/channel.sp`, channel_switch and the two TIA
+transients run with KLU, compared against Sparse at one corner each.
 
 The datasheet, `doc/datasheet.md`, gives every figure with its conditions and
 source, the pins and the SPI register, the input range, the gain ranges, both
@@ -196,7 +202,8 @@ channel drawn.
 ```
 make              # channel_admittance at typical: prints its figures (a list, not a verdict)
 make check        # the test command: measurement tests, the layout, then signoff run on each configuration
-make layout       # the drawn TIA core, its leaves and the bias block into build/gds/ (Magic)
+make layout       # the drawn TIA core, its leaves and the bias block into build/gds/ (Magic), and their extracted netlists with parallel fingers merged into build/merged/
+make gds          # the drawn cells alone, without the extracted netlists
 make layout-png   # doc/CELL_layout.png for tia_cg, boost_ota, tia_core and bias from the built GDS (KLayout)
 make blocks       # block benches (TIA operating point, OTA offset, mixer, LO crossings, reference filter, input range, noise by device, LO buffer trip point and delay) at the three corners
 make crossings    # each block's shortest bench at the eight crossings of supply, temperature and passives
@@ -220,43 +227,37 @@ as `cpu_s`, `scripts/cpu_report.tcl` adds them up by bench, and the whole
 run's figure is the user and system time of all of CI's children. CI fails
 above 200 CPU-minutes, so that a 2-core machine lands it within two hours.
 
-CPU time depends on the machine. The last CI run on a fresh clone, of the
-commit whose figures are given here, ran alone on an 8-core machine that is
-slower than the earlier one. It took 5571 s of wall time and 518 CPU-minutes,
-so `.ci/run` failed its budget there, and channel_switch at tt_1v80_27C and
-ff_1v90_85C ran past the bench's 30-minute time-out, which left
-channel_change_settling without a figure at those corners. Every other row
-was met or is listed in `signoff/pending`, and the five planted faults were
-caught. Bench for bench, that run took 2.1 to 3.5 times the CPU time of the
-last passing run, of 7124d10 on the earlier machine: 2010 s of wall time and
-191 CPU-minutes, of which the benches' runs were 178.6. The same commit's
-figures repeat exactly from run to run, but its CPU time does not: two runs of
-one earlier commit took 132 and 153 CPU-minutes, with every bench slower by
-about the same factor in the second. The drawn tia_core and bias make every
-transient bench slower than the drawn leaves did, which is why the range
-change runs at the typical corner only. The low range's margin rows now run
-at three supplies, 27 runs of boost_loop_low instead of 9, and the loop
-benches sweep from 100 kHz, which at the earlier machine's speed adds about
-3.4 CPU-minutes. The channel transients are most of it:
+CPU time depends on the machine. The last CI run, of f86451a on a fresh clone
+with an empty HOME, ran alone on an 8-core machine and took 2216 s of wall
+time and 195 CPU-minutes (of which the benches' runs were 176.9) against the
+budget of 200. The run before the present bench settings, of 7bef834 on the
+same machine, took 518 CPU-minutes, and channel_switch ran past its
+30-minute time-out at tt and ff there. Three changes to how the channel
+benches simulate, none to what they read, brought it down: breakpoints at
+the LO's mid-edges in place of trtol = 1 (with a 16 ns step limit, 4 ns for
+`channel_compression`, and the default reltol for `channel_resistors`), the
+extracted core and bias with their parallel fingers written once, and KLU and
+a 20 ns d_cosim output delay in `channel_switch` (design notes, Converged
+figures). The margin to the budget is 5 CPU-minutes on this machine, so a
+slower one may still exceed it. The channel transients are most of it:
 
-| Bench | Runs | CPU-minutes, 7124d10, earlier machine | Runs | CPU-minutes, last run, slower machine |
-|---|---|---|---|---|
-| channel_switch (the range change at typical) | 3 | 36.9 | 3 | 29.0 at ss; tt and ff stopped at 30 minutes each |
-| channel_resistors (reltol 3e-4) | 3 | 22.1 | 3 | 68.0 |
-| channel_admittance (KLU) | 11 | 20.8 | 11 | 72.0 |
-| channel_low | 3 | 19.7 | 3 | 48.9 |
-| channel_compression (1 ns step limit, KLU) | 3 | 12.7 | 3 | 39.9 |
-| model | 3 | 10.0 | 3 | 30.3 |
-| channel_compression_mismatch (KLU) | 4 | 9.7 | 4 | 27.6 |
-| channel_offset (KLU) | 20 | 8.6 | 20 | 29.2 |
-| channel_slow_edges (KLU) | 3 | 7.6 | 3 | 26.5 |
-| startup (KLU) | 9 | 5.6 | 9 | 18.9 |
-| tia_compression (KLU) | 9 | 4.0 | 9 | 15.5 |
-| tia_range_low (KLU) | 3 | 3.9 | 3 | 13.1 |
-| channel_tt (KLU) | 1 | 3.8 | 1 | 12.3 |
-| logic_flow | 1 | 2.7 | 1 | 6.7 |
-| boost_loop and boost_loop_low (KLU) | 18 | 4.4 | 36 | 18.8 |
-| every other bench, core_zin included | 76 | 6.1 | 76 | 18.1 |
+| Bench | Runs | CPU-minutes, 7bef834 | CPU-minutes, f86451a |
+|---|---|---|---|
+| channel_switch (the range change at typical) | 3 | 29.0 at ss; tt and ff stopped at 30 minutes each | 40.3 |
+| channel_admittance | 11 | 72.0 | 16.9 |
+| channel_resistors | 3 | 68.0 | 12.9 |
+| startup | 9 | 18.9 | 13.1 |
+| channel_low | 3 | 48.9 | 14.4 |
+| model | 3 | 30.3 | 9.8 |
+| channel_compression | 3 | 39.9 | 9.2 |
+| channel_offset | 20 | 29.2 | 8.6 |
+| channel_compression_mismatch | 4 | 27.6 | 7.5 |
+| channel_slow_edges | 3 | 26.5 | 5.3 |
+| channel_tt | 1 | 12.3 | 3.2 |
+| logic_flow | 1 | 6.7 | 5.6 |
+| boost_loop and boost_loop_low | 36 | 18.8 | 14.1 |
+| tia_compression and tia_range_low | 12 | 28.6 | 5.2 |
+| every other bench, core_zin included | 76 | 18.1 | 10.8 |
 
 ## Tools
 

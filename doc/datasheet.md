@@ -141,23 +141,23 @@ high range (RANGE = 0) unless a row says otherwise.
 | Input impedance at EL of the drawn core alone | 1 MHz, no pin selected | 129 Ω | 188 Ω (ss, 85 °C) | ≤ 300 Ω | extracted, `core_zin` |
 | Input current noise | 1 MHz, source on WE0, estimate from .noise | 2.68 pA/√Hz | 3.02 pA/√Hz (ff, 85 °C) | ≤ 4 pA/√Hz | extracted, `tia_noise` |
 | TIA compression | 3 µA against 0.3 µA peak into WE0 | 0.049 dB | 0.089 dB (ff, 85 °C) | ≤ 1 dB | extracted, `tia_compression` |
-| Channel compression through the mixers | 3 µA against 0.3 µA peak | 0.058 dB | 0.091 dB (ff); 0.069 dB over 4 mismatch samples | ≤ 0.1 dB | extracted, `channel_compression`, `channel_compression_mismatch` |
+| Channel compression through the mixers | 3 µA against 0.3 µA peak | 0.058 dB | 0.091 dB (ff); 0.062 dB over 4 mismatch samples | ≤ 0.1 dB | extracted, `channel_compression`, `channel_compression_mismatch` |
 | Boost-loop phase margin | WE0 with the electrode, WE0 with the cartridge removed, the gap with no pin selected, replica | 64.5° | 59.1° (ff, 85 °C, cartridge removed) | ≥ 55° | extracted, `boost_loop` |
 | Current into EL from seven parked cells | 10 kΩ each, 30 mV, 1 MHz | 26.3 pA | 46.8 pA (ff, 85 °C) | ≤ 100 pA | extracted, `we_ac` |
 | Force-path R_on, WE0 to EL | at EL's operating point | 56.5 Ω | 89.3 Ω (ss, 85 °C) | ≤ 100 Ω | extracted, `emux_ron` |
 | VPARK buffer phase margin | cells parked, or cartridge removed | 103.7° | 101.9° (ss, 0 °C) | ≥ 60° | extracted, `vpark_loop` |
-| \|Y\| error after calibration | 10 kΩ + 22 pF on WE5, 10 kΩ on WE0, 1 MHz | 1.08 % | 1.23 % (ff) | ≤ 3 % | extracted, `channel_admittance` |
-| Phase error after calibration | the same | 0.071° | 0.098° (ff) | ≤ 2° | extracted, `channel_admittance` |
-| \|Y\| and phase error, 8 mismatch samples | the same | | 1.38 % (sample 8), 0.35° (sample 3) | ≤ 3 %, ≤ 2° | extracted, `channel_admittance` |
-| \|Y\| and phase error, 20 ns LO edges | the same | 1.08 %, 0.066° | 1.23 % (ff), 0.092° (ss) | ≤ 3 %, ≤ 2° | extracted, `channel_slow_edges` |
-| \|Y\| and phase error, Randles cell | both states, 1 MHz, typical only | 0.079 %, 0.021° | | ≤ 3 %, ≤ 2° | extracted, `channel_tt` |
-| \|Y\| and phase error, two-resistor calibration | 33 kΩ, 330 kΩ, 1 MΩ at 30 mV, 1 MHz | 0.13 %, 0.023° | 0.19 % (ff), 0.13° (ss) | ≤ 0.5 %, ≤ 0.3° | extracted, `channel_resistors` |
-| Settling after a channel change | SPI write, WE5 to the Randles cell on WE2, 1 MHz | 15 cycles | 19 cycles (ff) | ≤ 100 cycles | extracted, logic in Icarus, `channel_switch` (tt and ff from one run outside CI) |
+| \|Y\| error after calibration | 10 kΩ + 22 pF on WE5, 10 kΩ on WE0, 1 MHz | 1.11 % | 1.26 % (ff) | ≤ 3 % | extracted, `channel_admittance` |
+| Phase error after calibration | the same | 0.086° | 0.119° (ff) | ≤ 2° | extracted, `channel_admittance` |
+| \|Y\| and phase error, 8 mismatch samples | the same | | 1.34 % (sample 3), 0.34° (sample 6) | ≤ 3 %, ≤ 2° | extracted, `channel_admittance` |
+| \|Y\| and phase error, 20 ns LO edges | the same | 0.98 %, 0.044° | 1.18 % (ff), 0.148° (ff) | ≤ 3 %, ≤ 2° | extracted, `channel_slow_edges` |
+| \|Y\| and phase error, Randles cell | both states, 1 MHz, typical only | 0.079 %, 0.022° | | ≤ 3 %, ≤ 2° | extracted, `channel_tt` |
+| \|Y\| and phase error, two-resistor calibration | 33 kΩ, 330 kΩ, 1 MΩ at 30 mV, 1 MHz | 0.13 %, 0.015° | 0.19 % (ff), 0.13° (ss) | ≤ 0.5 %, ≤ 0.3° | extracted, `channel_resistors` |
+| Settling after a channel change | SPI write, WE5 to the Randles cell on WE2, 1 MHz | 15 cycles | 19 cycles (ff) | ≤ 100 cycles | extracted, logic in Icarus, `channel_switch` |
 | Conversion gain G | from calibration, 1 MHz | 26.1 kV/A | 22.2 to 30.0 kV/A | 18 to 36 kV/A | model, `model_gain` |
-| Model against transistors, \|Y\| and G | 10 kΩ + 22 pF, 1 MHz | 0.069 %, 0.75 % | 0.13 %, 1.07 % (ff) | ≤ 2 %, ≤ 2 % | model and extracted, `model` |
-| Output offset, mean ± 3σ | 20 mismatch samples, typical | | −1.74 to 2.03 mV (V_X), −1.40 to 1.34 mV (V_Y) | ±10 mV, stretch | extracted, `channel_offset` |
+| Model against transistors, \|Y\| and G | 10 kΩ + 22 pF, 1 MHz | 0.095 %, 0.81 % | 0.16 %, 1.13 % (ff) | ≤ 2 %, ≤ 2 % | model and extracted, `model` |
+| Output offset, mean ± 3σ | 20 mismatch samples, typical | | −1.76 to 1.97 mV (V_X), −1.74 to 2.13 mV (V_Y) | ±10 mV, stretch | extracted, `channel_offset` |
 | VDD ripple referred to the input | at f_LO; at 3 f_LO weighted by 1/3; pad diodes on VDD and VSS | 0.74, 0.56 nA/mV | 0.78 nA/mV (ff, 0 °C), 0.60 nA/mV (ss, 0 °C) | ≤ 1 nA/mV | extracted, `supply_ripple` |
-| Supply current | VDD pin | 174 µA | 176 µA (ff) | ≤ 300 µA | extracted, `channel_tt`, `channel_admittance` |
+| Supply current | VDD pin | 174 µA | 177 µA (ff) | ≤ 300 µA | extracted, `channel_tt`, `channel_admittance` |
 | Output time constant | MIM filter with the ADC load | 1.97 µs | 1.55 µs (ff) to 2.46 µs (ss) | | model parameter, `model` |
 
 The input noise is an estimate. ngspice has no periodic noise analysis and its
@@ -202,9 +202,9 @@ TIA_OUT in both ranges, and the outputs need no other change.
 | Input impedance at the selected WE pin | 1 MHz | 64.4 Ω | 94.3 Ω (ss, 85 °C) | ≤ 300 Ω | extracted, `tia_ac_low` |
 | TIA compression | 10 µA against 1 µA peak into WE0 | −0.0002 dB | −0.0002 dB | ≤ 0.1 dB | extracted, `tia_range_low` |
 | Input range, 1 dB compression | into WE0, LO held | 54.5 µA | 54.1 µA (ff) | ≥ 20 µA | extracted, `tia_range_low` |
-| Channel compression through the mixers | 10 mV against 1 mV on 1 kΩ (10 µA against 1 µA) | 0.0047 dB | 0.0052 dB (ss) | ≤ 0.1 dB | extracted, `channel_low` |
-| \|Y\| and phase error, 1 kΩ + 220 pF | 10 mV, 1 MHz, calibrated on 1 kΩ and 3.3 kΩ | 0.11 %, 0.058° | 0.11 % (ff), 0.064° (ss) | ≤ 3 %, ≤ 2° | extracted, `channel_low` |
-| \|Y\| and phase error, 1.5, 4.7 and 10 kΩ | the same | 0.009 %, 0.033° | 0.011 %, 0.064° (ss) | ≤ 0.5 %, ≤ 0.3° | extracted, `channel_low` |
+| Channel compression through the mixers | 10 mV against 1 mV on 1 kΩ (10 µA against 1 µA) | 0.0048 dB | 0.0052 dB (ss) | ≤ 0.1 dB | extracted, `channel_low` |
+| \|Y\| and phase error, 1 kΩ + 220 pF | 10 mV, 1 MHz, calibrated on 1 kΩ and 3.3 kΩ | 0.083 %, 0.038° | 0.086 % (ss), 0.046° (ss) | ≤ 3 %, ≤ 2° | extracted, `channel_low` |
+| \|Y\| and phase error, 1.5, 4.7 and 10 kΩ | the same | 0.008 %, 0.040° | 0.011 %, 0.065° (ss) | ≤ 0.5 %, ≤ 0.3° | extracted, `channel_low` |
 | Boost-loop phase margin, every state | WE0 with the electrode or the cartridge removed, gap, replica, at 1.7, 1.8 and 1.9 V | 67.4° | 63.0° (ss, 1.9 V, 0 °C, cartridge removed) | ≥ 55° | extracted, `boost_loop_low` |
 | Settling after a range change | SPI write of RANGE = 1 on the Randles cell at 30 mV | 16 cycles | 20 cycles (ss) | ≤ 100 cycles | extracted, logic in Icarus, `channel_switch` (one run of each corner outside CI) |
 | Supply current | VDD pin, the most of any reading | 204.8 µA | 206.8 µA (ff) | ≤ 300 µA | extracted, `channel_low` |
@@ -257,7 +257,7 @@ gain_v_per_a = 24831.1
 
 The load's own admittance is 81.02 µS at 35.87°. Calibration assumes that the
 10 kΩ resistor drew V_e / 10 kΩ, while it really drew V_e through the 50 Ω
-source and the channel's input impedance at the pin as well. That is most of the 1.08 %
+source and the channel's input impedance at the pin as well. That is most of the 1.11 %
 error, and it is the same for every load of the same size. The error against
 resistive loads, with calibration at 10 kΩ, is plotted below (model at
 tt_1v80_27C, noise left out).

@@ -718,6 +718,54 @@ beside up to seven others; CPU seconds are ngspice's own.
    Magic's own.
 3. *No reading that is not used.* channel_switch reads the low range's steady
    level only at the corner where it runs the range change.
+4. *The channel change under d_cosim.* With the new settings the CI run of
+   39b294c printed "Error: time reversal ... in Icarus Shim VPI!" in
+   channel_switch at all three corners, during the SPI frames, which voids
+   those runs. An output of the logic that falls inside an analog step makes
+   d_cosim cut the step back to the output's time, and with longer steps that
+   time fell before Icarus's own. The d_cosim model now delays its outputs by
+   20 ns, more than the 16 ns step limit, so that no output cuts a step: over
+   the second frame at ss_1v70_0C (24 µs of record) the 1 ns default printed
+   the error twice and 20 ns not at all, in the same CPU time. Every select
+   and range edge then comes 20 ns later, against LO cycles of 1 µs and a
+   break-before-make gap of at least 125 ns. The same deck with KLU gave
+   whole-cycle averages of V_X and V_Y equal to Sparse's to five digits over
+   that frame, in 0.91 of the CPU time. d_cosim in the deck doubles the time
+   points of every microsecond (350 against 182 over 40 µs at ss, with the
+   logic replaced by fixed select levels), whether the logic's clock runs or
+   not, so channel_switch costs about twice as much a microsecond as the
+   other channel benches.
+5. *Start-up.* At a 50 ns step limit `startup` gave every figure of a 20 ns
+   and a 25 ns limit to 1 µV (ss_1v70_0C at 0 °C, ff_1v90_85C at 85 °C), in
+   about 0.8 of the CPU time of 20 ns.
+
+CI on a fresh clone of f86451a, alone on the same slow machine: 195
+CPU-minutes against the budget of 200 (benches 176.9), 2216 s of wall time,
+SIGNOFF PASS for tia_core and SIGNOFF OPEN for leaquad, whose one failed item,
+range_change_settling at ss and ff, is pending as before. channel_switch took
+40.3 CPU-minutes of it (tt 17.7, ss 11.9, ff 10.6), against 29.0 at ss alone
+in the run of 7bef834. The figures of that run moved within a tenth of their
+margins against 7bef834, except where a row's values belong to new mismatch
+draws: the merged fingers draw their threshold mismatch once a group, so the
+mismatch samples are new samples (admittance 1.34 % and 0.34° worst against
+1.38 % and 0.35°, channel compression 0.062 dB against 0.069 dB, offsets
+within ±2.13 mV against ±2.03 mV). `channel_slow_edges` moved most: its phase
+error at ff read 0.148° against 0.092° at ss before.
+
+Halved step limit (8 ns) against that CI run (16 ns), from the run folders of
+f86451a's CI; channel_switch, channel_offset and the model's figures were not
+re-run this way:
+
+| Bench, corner | 16 ns (CI) | 8 ns | Tenth of the margin |
+|---|---|---|---|
+| channel_admittance, ff | 1.2573 %, 0.1190° | 1.2403 %, 0.1047° | 0.174 %, 0.188° |
+| channel_slow_edges, ff | 1.1844 %, 0.1484° | 1.0787 %, 0.0502° | 0.182 %, 0.185° |
+| channel_tt, tt | 11 cycles, 0.0789 %, 0.0222° | 11 cycles, 0.0792 %, 0.0255° | 8.9 cycles, 0.29 %, 0.20° |
+| channel_low, ss, resistors | 0.0108 %, 0.0654° | 0.0109 %, 0.0753° | 0.049 %, 0.023° |
+| channel_low, ss, 1 kΩ + 220 pF | 0.0860 %, 0.0456° | 0.0965 %, 0.0627° | 0.29 %, 0.195° |
+
+The slow-edge figures pass, but move by about half the allowance: the
+buffers switch away from the 20 ns edge's middle, where the breakpoint is.
 
 ## Real-number model
 
