@@ -13,8 +13,8 @@
 
 .param lo_period=1u lo_edge=5n
 
-* The LO buffers switch in a few hundred ps, in the middle of each LO edge.
-* The LO fixture puts a breakpoint there, so the channel decks keep ngspice's
+* The LO buffers switch in a few hundred ps, near the middle of each LO edge.
+* The LO fixture puts a breakpoint at the middle, so the channel decks keep ngspice's
 * default truncation tolerance: without that breakpoint |Y| moved by 0.3 %
 * with 20 ns edges. The breakpoint, the default tolerance and the 16 ns step
 * limit of common/setup.ctl ran channel_admittance at tt_1v80_27C in 0.52 of

@@ -176,8 +176,9 @@ by less than a tenth of its margin, at the corner named: channel_admittance
 (ff), channel_slow_edges (ff, by 0.11 % and 0.10° against 0.18 % and 0.19°),
 channel_tt, channel_low and channel_resistors (ss), channel_resistors (ff),
 channel_compression (ff), one sample of channel_compression_mismatch,
-tia_compression and tia_range_low (ff), and startup (ss and ff). The halved
-run was not made for channel_switch, channel_offset or the model's figures
+tia_compression and tia_range_low (ff), and startup (ss and ff); the
+resistor, compression and mismatch-sample runs were made on the extraction
+before its parallel fingers were merged. The halved run was not made for channel_switch, channel_offset or the model's figures
 under these settings (design notes, Converged figures). The channel decks
 built on `benches/common/channel.sp`, channel_switch and the two TIA
 transients run with KLU, compared against Sparse at one corner each.
